@@ -1,0 +1,434 @@
+// ------------------------------------------------------------------------------
+// ficc/check.rs : closed-cage rules on rectangles, for the model and for GDS
+// ------------------------------------------------------------------------------
+
+use std::collections::VecDeque;
+use std::fmt;
+
+use crate::geom::{to_um, Nm, Point, Rect};
+use crate::kit::{Kit, Layer};
+use crate::layout::ReadCell;
+
+/// Bounds of the closed-cage rules, in nm.
+#[derive(Clone, Copy, Debug)]
+pub struct CageRules {
+    /// Width of the met2 ring that carries the via rows.
+    pub ring_width: Nm,
+    /// Floor and roof must cover the inner electrode grown by this much.
+    pub margin: Nm,
+    /// Largest centre-to-centre gap of two neighbouring vias along the ring.
+    pub via1_max_gap: Nm,
+    pub via2_max_gap: Nm,
+    /// Largest side of the one floor opening through which FG leaves.
+    pub exit_max: Nm,
+}
+
+pub const CAGE_RULES: CageRules = CageRules {
+    ring_width: 320,
+    margin: 300,
+    via1_max_gap: 480,
+    via2_max_gap: 600,
+    exit_max: 1200,
+};
+
+/// The metal of a cage and its inner electrode, as rectangles.
+#[derive(Clone, Debug, Default)]
+pub struct CageShapes {
+    pub met1: Vec<Rect>,
+    pub via1: Vec<Rect>,
+    pub met2: Vec<Rect>,
+    pub via2: Vec<Rect>,
+    pub met3: Vec<Rect>,
+    /// A point on the inner electrode (met2).
+    pub inner: Point,
+}
+
+impl CageShapes {
+    /// Takes the metal of a GDS cell and the position of its FG label on met2.
+    pub fn from_read(cell: &ReadCell, fg_net: &str) -> Result<Self, CageFault> {
+        let label = cell
+            .labels
+            .iter()
+            .find(|(name, layer, _)| name == fg_net && *layer == Layer::Met2)
+            .ok_or_else(|| CageFault::new(&format!("no {} label on met2: no inner electrode to check", fg_net), None))?;
+        Ok(CageShapes {
+            met1: cell.on(Layer::Met1).to_vec(),
+            via1: cell.on(Layer::Via1).to_vec(),
+            met2: cell.on(Layer::Met2).to_vec(),
+            via2: cell.on(Layer::Via2).to_vec(),
+            met3: cell.on(Layer::Met3).to_vec(),
+            inner: label.2,
+        })
+    }
+}
+
+/// A broken cage rule, with the place it was found.
+#[derive(Clone, Debug, PartialEq)]
+pub struct CageFault {
+    pub what: String,
+    pub at: Option<Point>,
+}
+
+impl CageFault {
+    fn new(what: &str, at: Option<Point>) -> Self {
+        CageFault {
+            what: what.to_string(),
+            at,
+        }
+    }
+}
+
+impl fmt::Display for CageFault {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        match self.at {
+            Some(p) => write!(f, "{} at ({:.3}, {:.3}) um", self.what, to_um(p.x), to_um(p.y)),
+            None => write!(f, "{}", self.what),
+        }
+    }
+}
+
+/// What a passing check measured.
+#[derive(Clone, Debug)]
+pub struct CageReport {
+    pub via1_count: usize,
+    pub via2_count: usize,
+    pub via1_gap: Nm,
+    pub via2_gap: Nm,
+    pub exit: Rect,
+    pub outline: Rect,
+}
+
+// ------------------------------------------------------------------------------
+// Compressed raster
+// ------------------------------------------------------------------------------
+
+/// A grid whose lines are every rectangle edge, so that each cell is wholly in
+/// or out of every layer and a gap of one grid step is a cell of its own.
+struct Grid {
+    xs: Vec<Nm>,
+    ys: Vec<Nm>,
+}
+
+impl Grid {
+    fn new(rects: &[&Vec<Rect>], border: Nm) -> Option<Grid> {
+        let mut xs = Vec::new();
+        let mut ys = Vec::new();
+        for set in rects {
+            for r in set.iter() {
+                xs.extend([r.x0, r.x1]);
+                ys.extend([r.y0, r.y1]);
+            }
+        }
+        if xs.is_empty() {
+            return None;
+        }
+        let (xmin, xmax) = (*xs.iter().min()?, *xs.iter().max()?);
+        let (ymin, ymax) = (*ys.iter().min()?, *ys.iter().max()?);
+        xs.extend([xmin - border, xmax + border]);
+        ys.extend([ymin - border, ymax + border]);
+        xs.sort_unstable();
+        xs.dedup();
+        ys.sort_unstable();
+        ys.dedup();
+        Some(Grid { xs, ys })
+    }
+
+    fn nx(&self) -> usize {
+        self.xs.len() - 1
+    }
+
+    fn ny(&self) -> usize {
+        self.ys.len() - 1
+    }
+
+    fn idx(&self, i: usize, j: usize) -> usize {
+        j * self.nx() + i
+    }
+
+    fn cell_rect(&self, i: usize, j: usize) -> Rect {
+        Rect::new(self.xs[i], self.ys[j], self.xs[i + 1], self.ys[j + 1])
+    }
+
+    fn centre(&self, k: usize) -> Point {
+        let (i, j) = (k % self.nx(), k / self.nx());
+        self.cell_rect(i, j).centre()
+    }
+
+    fn paint(&self, rects: &[Rect]) -> Vec<bool> {
+        let mut map = vec![false; self.nx() * self.ny()];
+        for r in rects {
+            let i0 = self.xs.partition_point(|x| *x < r.x0);
+            let i1 = self.xs.partition_point(|x| *x < r.x1);
+            let j0 = self.ys.partition_point(|y| *y < r.y0);
+            let j1 = self.ys.partition_point(|y| *y < r.y1);
+            for j in j0..j1 {
+                for i in i0..i1 {
+                    map[j * self.nx() + i] = true;
+                }
+            }
+        }
+        map
+    }
+
+    fn find(&self, p: Point) -> Option<usize> {
+        let i = self.xs.partition_point(|x| *x <= p.x).checked_sub(1)?;
+        let j = self.ys.partition_point(|y| *y <= p.y).checked_sub(1)?;
+        if i >= self.nx() || j >= self.ny() {
+            return None;
+        }
+        Some(self.idx(i, j))
+    }
+
+    fn neighbours(&self, k: usize) -> impl Iterator<Item = usize> + '_ {
+        let (i, j) = ((k % self.nx()) as isize, (k / self.nx()) as isize);
+        [(i - 1, j), (i + 1, j), (i, j - 1), (i, j + 1)]
+            .into_iter()
+            .filter(|(a, b)| *a >= 0 && *b >= 0 && (*a as usize) < self.nx() && (*b as usize) < self.ny())
+            .map(|(a, b)| self.idx(a as usize, b as usize))
+    }
+
+    /// Cells reachable from the seeds through cells where `pass` holds.
+    fn flood(&self, seeds: &[usize], pass: &dyn Fn(usize) -> bool) -> Vec<bool> {
+        let mut seen = vec![false; self.nx() * self.ny()];
+        let mut queue = VecDeque::new();
+        for s in seeds {
+            if pass(*s) && !seen[*s] {
+                seen[*s] = true;
+                queue.push_back(*s);
+            }
+        }
+        while let Some(k) = queue.pop_front() {
+            for n in self.neighbours(k) {
+                if !seen[n] && pass(n) {
+                    seen[n] = true;
+                    queue.push_back(n);
+                }
+            }
+        }
+        seen
+    }
+
+    fn border(&self) -> Vec<usize> {
+        let mut out = Vec::new();
+        for i in 0..self.nx() {
+            out.push(self.idx(i, 0));
+            out.push(self.idx(i, self.ny() - 1));
+        }
+        for j in 0..self.ny() {
+            out.push(self.idx(0, j));
+            out.push(self.idx(self.nx() - 1, j));
+        }
+        out
+    }
+}
+
+// ------------------------------------------------------------------------------
+// The rules
+// ------------------------------------------------------------------------------
+
+/// Checks that the inner electrode is closed in: a met2 ring with no gap, a
+/// met1 floor and a met3 roof over the electrode plus the margin, one floor
+/// opening for the FG exit, and via rows along the ring with no gap over the
+/// largest pitch.
+pub fn check_cage(shapes: &CageShapes, rules: &CageRules) -> Result<CageReport, CageFault> {
+    let layers = [&shapes.met1, &shapes.via1, &shapes.met2, &shapes.via2, &shapes.met3];
+    let grid = Grid::new(&layers, 1000).ok_or_else(|| CageFault::new("no metal in the cell", None))?;
+    let m1 = grid.paint(&shapes.met1);
+    let v1 = grid.paint(&shapes.via1);
+    let m2 = grid.paint(&shapes.met2);
+    let m3 = grid.paint(&shapes.met3);
+
+    // Inner electrode
+    let seed = grid
+        .find(shapes.inner)
+        .filter(|k| m2[*k])
+        .ok_or_else(|| CageFault::new("the FG label is not on met2", Some(shapes.inner)))?;
+    let inner = grid.flood(&[seed], &|k| m2[k]);
+    let inner_rects: Vec<Rect> = (0..inner.len())
+        .filter(|k| inner[*k])
+        .map(|k| grid.cell_rect(k % grid.nx(), k / grid.nx()))
+        .collect();
+    let inner_box = crate::geom::bbox(inner_rects.iter()).expect("seeded");
+
+    // Ring
+    let outside = grid.flood(&grid.border(), &|k| !m2[k]);
+    for k in 0..inner.len() {
+        if inner[k] {
+            if let Some(n) = grid.neighbours(k).find(|n| outside[*n]) {
+                return Err(CageFault::new(
+                    "met2 ring is open: the inner electrode is reached from outside",
+                    Some(grid.centre(n)),
+                ));
+            }
+        }
+    }
+    let enclosed: Vec<bool> = (0..outside.len()).map(|k| !outside[k]).collect();
+    let outline = crate::geom::bbox(
+        (0..enclosed.len())
+            .filter(|k| enclosed[*k])
+            .map(|k| grid.cell_rect(k % grid.nx(), k / grid.nx()))
+            .collect::<Vec<_>>()
+            .iter(),
+    )
+    .expect("inner is enclosed");
+
+    // Floor and roof
+    let cover = inner_box.grow(rules.margin);
+    let in_cover = |k: usize| cover.contains(&grid.cell_rect(k % grid.nx(), k / grid.nx()));
+    if let Some(k) = (0..m3.len()).find(|k| in_cover(*k) && !m3[*k]) {
+        return Err(CageFault::new(
+            "met3 roof does not cover the inner electrode and its margin",
+            Some(grid.centre(k)),
+        ));
+    }
+    let fg_via: Vec<usize> = (0..v1.len()).filter(|k| v1[*k] && inner[*k]).collect();
+    let fg_m1 = grid.flood(&fg_via, &|k| m1[k]);
+    let floor = |k: usize| m1[k] && !fg_m1[k];
+    let mut seen = vec![false; m1.len()];
+    let mut openings: Vec<(Rect, bool)> = Vec::new();
+    for k in 0..m1.len() {
+        if in_cover(k) && !floor(k) && !seen[k] {
+            let part = grid.flood(&[k], &|n| in_cover(n) && !floor(n));
+            let cells: Vec<usize> = (0..part.len()).filter(|n| part[*n]).collect();
+            for n in &cells {
+                seen[*n] = true;
+            }
+            let rects: Vec<Rect> = cells
+                .iter()
+                .map(|n| grid.cell_rect(n % grid.nx(), n / grid.nx()))
+                .collect();
+            let b = crate::geom::bbox(rects.iter()).expect("non-empty");
+            let holds_fg = cells.iter().any(|n| fg_m1[*n]);
+            openings.push((b, holds_fg));
+        }
+    }
+    let exits: Vec<&(Rect, bool)> = openings.iter().filter(|(_, fg)| *fg).collect();
+    if let Some((b, _)) = openings.iter().find(|(_, fg)| !*fg) {
+        return Err(CageFault::new(
+            "met1 floor has an opening other than the FG exit",
+            Some(b.centre()),
+        ));
+    }
+    let exit = match exits.as_slice() {
+        [] => {
+            return Err(CageFault::new(
+                "met1 floor has no FG exit: FG does not leave the cage through the floor",
+                Some(shapes.inner),
+            ))
+        }
+        [one] => one.0,
+        [_, second, ..] => {
+            return Err(CageFault::new("met1 floor has a second FG exit", Some(second.0.centre())))
+        }
+    };
+    if exit.width() > rules.exit_max || exit.height() > rules.exit_max {
+        return Err(CageFault::new(
+            &format!(
+                "FG exit is {:.3} x {:.3} um, over the {:.3} um bound",
+                to_um(exit.width()),
+                to_um(exit.height()),
+                to_um(rules.exit_max)
+            ),
+            Some(exit.centre()),
+        ));
+    }
+
+    // Via rows along the ring
+    let ring = outline;
+    let (via1_count, via1_gap) = via_row(&shapes.via1, &ring, rules.ring_width, rules.via1_max_gap, "via1", &|r| {
+        let c = r.centre();
+        grid.find(c).map(|k| m2[k] && floor(k) && !inner[k]).unwrap_or(false)
+    })?;
+    let (via2_count, via2_gap) = via_row(&shapes.via2, &ring, rules.ring_width, rules.via2_max_gap, "via2", &|r| {
+        let c = r.centre();
+        grid.find(c).map(|k| m2[k] && m3[k] && !inner[k]).unwrap_or(false)
+    })?;
+
+    Ok(CageReport {
+        via1_count,
+        via2_count,
+        via1_gap,
+        via2_gap,
+        exit,
+        outline,
+    })
+}
+
+/// Places every via of the ring on the ring's centre line and returns the
+/// count and the largest gap between neighbours along the loop.
+fn via_row(
+    vias: &[Rect],
+    outline: &Rect,
+    ring_width: Nm,
+    max_gap: Nm,
+    name: &str,
+    joins: &dyn Fn(&Rect) -> bool,
+) -> Result<(usize, Nm), CageFault> {
+    let line = outline.grow(-ring_width / 2);
+    let (w, h) = (line.width(), line.height());
+    let perimeter = 2 * (w + h);
+    let mut positions: Vec<(Nm, Point)> = Vec::new();
+    for v in vias {
+        let c = v.centre();
+        let inside_band = outline.contains(v) && !outline.grow(-ring_width).contains(v);
+        if !inside_band || !joins(v) {
+            continue;
+        }
+        let dl = (c.x - line.x0).abs();
+        let dr = (c.x - line.x1).abs();
+        let db = (c.y - line.y0).abs();
+        let dt = (c.y - line.y1).abs();
+        let nearest = dl.min(dr).min(db).min(dt);
+        let t = if nearest == db {
+            c.x.clamp(line.x0, line.x1) - line.x0
+        } else if nearest == dr {
+            w + c.y.clamp(line.y0, line.y1) - line.y0
+        } else if nearest == dt {
+            w + h + line.x1 - c.x.clamp(line.x0, line.x1)
+        } else {
+            2 * w + h + line.y1 - c.y.clamp(line.y0, line.y1)
+        };
+        positions.push((t, c));
+    }
+    if positions.len() < 4 {
+        return Err(CageFault::new(
+            &format!("{} row along the ring has {} vias", name, positions.len()),
+            Some(outline.centre()),
+        ));
+    }
+    positions.sort_by_key(|p| p.0);
+    let mut worst = 0;
+    let mut worst_at = positions[0].1;
+    for i in 0..positions.len() {
+        let (t0, p0) = positions[i];
+        let (t1, p1) = if i + 1 < positions.len() {
+            positions[i + 1]
+        } else {
+            (positions[0].0 + perimeter, positions[0].1)
+        };
+        let gap = t1 - t0;
+        if gap > worst {
+            worst = gap;
+            worst_at = Point::new((p0.x + p1.x) / 2, (p0.y + p1.y) / 2);
+        }
+    }
+    if worst > max_gap {
+        return Err(CageFault::new(
+            &format!(
+                "{} row has a gap of {:.3} um, over the {:.3} um pitch bound",
+                name,
+                to_um(worst),
+                to_um(max_gap)
+            ),
+            Some(worst_at),
+        ));
+    }
+    Ok((positions.len(), worst))
+}
+
+/// The command's whole check on one cell of a GDS file.
+pub fn check_gds(kit: &Kit, path: &std::path::Path, cell: Option<&str>) -> Result<CageReport, String> {
+    let read = crate::layout::read_gds(kit, path, cell)?;
+    let shapes = CageShapes::from_read(&read, "FG").map_err(|f| format!("{}: {}", read.name, f))?;
+    check_cage(&shapes, &CAGE_RULES).map_err(|f| format!("{}: {}", read.name, f))
+}

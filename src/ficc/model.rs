@@ -1,0 +1,343 @@
+// ------------------------------------------------------------------------------
+// ficc/model.rs : capacitance predicted from Magic's sky130A extraction rules
+// ------------------------------------------------------------------------------
+//
+// The model reads the drawn rectangles with their nets and sums the three terms
+// that Magic's extractor uses: sidewall coupling between facing edges on one
+// layer, parallel-plate overlap between layers with nothing drawn between, and
+// fringe from an edge to a plate below or above it.
+
+use crate::geom::{to_um, Nm, Rect};
+use crate::kit::sky130a::CapRules;
+use crate::kit::Layer;
+
+/// Net classes the model tells apart.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub enum Net {
+    Fg,
+    Cg,
+    Agg,
+    Other,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Tagged {
+    pub layer: Layer,
+    pub rect: Rect,
+    pub net: Net,
+}
+
+/// The terms of one predicted coupling, in fF.
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct CapTerms {
+    pub sidewall: f64,
+    pub plate: f64,
+    pub fringe: f64,
+}
+
+impl CapTerms {
+    pub fn total(&self) -> f64 {
+        self.sidewall + self.plate + self.fringe
+    }
+}
+
+/// Furthest lateral distance at which the model counts a sidewall or fringe term.
+pub const HALO: Nm = 1000;
+
+/// Layers in stacking order from the substrate up, as the model counts them.
+const STACK: [Layer; 5] = [Layer::Poly, Layer::Li1, Layer::Met1, Layer::Met2, Layer::Met3];
+
+fn level(layer: Layer) -> Option<usize> {
+    STACK.iter().position(|l| *l == layer)
+}
+
+fn sidewall_of(caps: &CapRules, layer: Layer) -> Option<(f64, f64)> {
+    match layer {
+        Layer::Met1 => Some((caps.met1.k_af_per_um, caps.met1.offset_um)),
+        Layer::Met2 => Some((caps.met2.k_af_per_um, caps.met2.offset_um)),
+        Layer::Met3 => Some((caps.met3.k_af_per_um, caps.met3.offset_um)),
+        Layer::Li1 => Some((25.5, 0.14)),
+        _ => None,
+    }
+}
+
+/// Area cap (aF/um2) of `upper` over `lower`, and the fringe (aF/um) of an edge
+/// of `upper` onto `lower` below it and of an edge of `lower` onto `upper` above.
+fn plate_of(caps: &CapRules, upper: Layer, lower: Layer) -> Option<(f64, f64, f64)> {
+    use Layer::*;
+    let p = match (upper, lower) {
+        (Met2, Met1) => caps.met2_met1,
+        (Met3, Met2) => caps.met3_met2,
+        (Met3, Met1) => caps.met3_met1,
+        (Met1, Li1) => return Some((114.20, 59.50, 34.70)),
+        (Met1, Poly) => return Some((44.81, 46.72, 16.69)),
+        (Li1, Poly) => return Some((94.16, 51.85, 25.14)),
+        (Met2, Li1) => return Some((37.56, 46.28, 21.74)),
+        _ => return None,
+    };
+    Some((p.area_af_per_um2, p.fringe_down_af_per_um, p.fringe_up_af_per_um))
+}
+
+/// Share of an edge's fringe that lands between lateral distances d0 and d1.
+/// Magic spreads the fringe over its halo with a quarter-circle field, so the
+/// share grows as (2/pi) atan(d / h) where h is the height of the dielectric.
+fn fringe_share(d0: f64, d1: f64, h: f64) -> f64 {
+    let f = |d: f64| (2.0 / std::f64::consts::PI) * (d / h).atan();
+    (f(d1) - f(d0)).max(0.0)
+}
+
+fn height_between(caps: &CapRules, a: Layer, b: Layer) -> f64 {
+    use Layer::*;
+    let (lo, hi) = if level(a) < level(b) { (a, b) } else { (b, a) };
+    match (lo, hi) {
+        (Met1, Met2) => caps.gap_met1_met2_um,
+        (Met2, Met3) => caps.gap_met2_met3_um,
+        (Met1, Met3) => caps.gap_met1_met2_um + caps.thick_met2_um + caps.gap_met2_met3_um,
+        _ => 0.3,
+    }
+}
+
+fn overlap_1d(a0: Nm, a1: Nm, b0: Nm, b1: Nm) -> Nm {
+    (a1.min(b1) - a0.max(b0)).max(0)
+}
+
+fn intersect(a: &Rect, b: &Rect) -> Option<Rect> {
+    let x0 = a.x0.max(b.x0);
+    let y0 = a.y0.max(b.y0);
+    let x1 = a.x1.min(b.x1);
+    let y1 = a.y1.min(b.y1);
+    if x0 < x1 && y0 < y1 {
+        Some(Rect::new(x0, y0, x1, y1))
+    } else {
+        None
+    }
+}
+
+/// Area of `region` not covered by any of `covers`, by a compressed raster.
+fn uncovered_area(region: &Rect, covers: &[Rect]) -> f64 {
+    let clipped: Vec<Rect> = covers.iter().filter_map(|c| intersect(region, c)).collect();
+    if clipped.is_empty() {
+        return region.area() as f64;
+    }
+    let mut xs: Vec<Nm> = vec![region.x0, region.x1];
+    let mut ys: Vec<Nm> = vec![region.y0, region.y1];
+    for c in &clipped {
+        xs.extend([c.x0, c.x1]);
+        ys.extend([c.y0, c.y1]);
+    }
+    xs.sort_unstable();
+    xs.dedup();
+    ys.sort_unstable();
+    ys.dedup();
+    let mut area = 0.0;
+    for i in 0..xs.len() - 1 {
+        for j in 0..ys.len() - 1 {
+            let cx = (xs[i] + xs[i + 1]) / 2;
+            let cy = (ys[j] + ys[j + 1]) / 2;
+            let covered = clipped
+                .iter()
+                .any(|c| c.x0 <= cx && cx < c.x1 && c.y0 <= cy && cy < c.y1);
+            if !covered {
+                area += ((xs[i + 1] - xs[i]) as f64) * ((ys[j + 1] - ys[j]) as f64);
+            }
+        }
+    }
+    area
+}
+
+/// An edge of a rectangle: the line it lies on, its span and its outward side.
+#[derive(Clone, Copy, Debug)]
+struct Edge {
+    horizontal: bool,
+    at: Nm,
+    lo: Nm,
+    hi: Nm,
+    outward: Nm,
+}
+
+fn edges(r: &Rect) -> [Edge; 4] {
+    [
+        Edge { horizontal: false, at: r.x0, lo: r.y0, hi: r.y1, outward: -1 },
+        Edge { horizontal: false, at: r.x1, lo: r.y0, hi: r.y1, outward: 1 },
+        Edge { horizontal: true, at: r.y0, lo: r.x0, hi: r.x1, outward: -1 },
+        Edge { horizontal: true, at: r.y1, lo: r.x0, hi: r.x1, outward: 1 },
+    ]
+}
+
+/// Lateral distance from an edge to a rectangle beyond it, over the edge's
+/// span: (near distance, far distance, shared length) or None.
+fn beyond(edge: &Edge, r: &Rect) -> Option<(Nm, Nm, Nm)> {
+    let (near, far, lo, hi) = if edge.horizontal {
+        if edge.outward > 0 {
+            (r.y0 - edge.at, r.y1 - edge.at, r.x0, r.x1)
+        } else {
+            (edge.at - r.y1, edge.at - r.y0, r.x0, r.x1)
+        }
+    } else if edge.outward > 0 {
+        (r.x0 - edge.at, r.x1 - edge.at, r.y0, r.y1)
+    } else {
+        (edge.at - r.x1, edge.at - r.x0, r.y0, r.y1)
+    };
+    let shared = overlap_1d(edge.lo, edge.hi, lo, hi);
+    if far <= 0 || shared == 0 {
+        return None;
+    }
+    Some((near.max(0), far, shared))
+}
+
+/// Predicted coupling between nets `a` and `b` over the tagged shapes, in fF.
+pub fn coupling(caps: &CapRules, shapes: &[Tagged], a: Net, b: Net) -> CapTerms {
+    let mut terms = CapTerms::default();
+    let on = |layer: Layer| -> Vec<&Tagged> { shapes.iter().filter(|s| s.layer == layer).collect() };
+
+    // Sidewall, nearest facing edge with nothing drawn between
+    for layer in STACK {
+        let Some((k, off)) = sidewall_of(caps, layer) else { continue };
+        let here = on(layer);
+        for sa in here.iter().filter(|s| s.net == a) {
+            for edge in edges(&sa.rect) {
+                for sb in here.iter().filter(|s| s.net == b) {
+                    let Some((near, _, shared)) = beyond(&edge, &sb.rect) else { continue };
+                    if near == 0 || near > HALO {
+                        continue;
+                    }
+                    let blocked = here
+                        .iter()
+                        .any(|sc| sc.rect != sa.rect && sc.rect != sb.rect && between(&edge, &sb.rect, &sc.rect, near));
+                    if blocked {
+                        continue;
+                    }
+                    terms.sidewall += k / (to_um(near) + off) * to_um(shared) * 1e-3;
+                }
+            }
+        }
+    }
+
+    // Plates, less the area shielded by any layer between
+    for (ui, upper) in STACK.iter().enumerate() {
+        for lower in STACK.iter().take(ui) {
+            let Some((area_cap, _, _)) = plate_of(caps, *upper, *lower) else { continue };
+            let li = level(*lower).unwrap();
+            let between: Vec<Rect> = shapes
+                .iter()
+                .filter(|s| level(s.layer).map(|l| l > li && l < ui).unwrap_or(false))
+                .map(|s| s.rect)
+                .collect();
+            for (x, y) in [(a, b), (b, a)] {
+                for su in on(*upper).iter().filter(|s| s.net == x) {
+                    for sl in on(*lower).iter().filter(|s| s.net == y) {
+                        if let Some(ov) = intersect(&su.rect, &sl.rect) {
+                            let area = uncovered_area(&ov, &between);
+                            terms.plate += area * 1e-6 * area_cap * 1e-3;
+                        }
+                    }
+                }
+            }
+        }
+    }
+
+    // Fringe from an edge onto a plate of the other net on an adjacent level
+    for (x, y) in [(a, b), (b, a)] {
+        for se in shapes.iter().filter(|s| s.net == x) {
+            let Some(le) = level(se.layer) else { continue };
+            let same: Vec<&Tagged> = on(se.layer);
+            for edge in edges(&se.rect) {
+                // Nearest same-layer shape beyond the edge shields the fringe past it.
+                let shield = same
+                    .iter()
+                    .filter(|s| s.rect != se.rect)
+                    .filter_map(|s| beyond(&edge, &s.rect).map(|(n, _, _)| n))
+                    .filter(|n| *n > 0)
+                    .min()
+                    .unwrap_or(HALO)
+                    .min(HALO);
+                for sp in shapes.iter().filter(|s| s.net == y && s.layer != se.layer) {
+                    let Some(lp) = level(sp.layer) else { continue };
+                    let (upper, lower) = if lp > le { (sp.layer, se.layer) } else { (se.layer, sp.layer) };
+                    let Some((_, down, up)) = plate_of(caps, upper, lower) else { continue };
+                    let per_um = if lp < le { down } else { up };
+                    let Some((near, far, shared)) = beyond(&edge, &sp.rect) else { continue };
+                    let lo = near.min(shield);
+                    let hi = far.min(shield);
+                    if hi <= lo {
+                        continue;
+                    }
+                    let h = height_between(caps, se.layer, sp.layer);
+                    let share = fringe_share(to_um(lo), to_um(hi), h);
+                    terms.fringe += per_um * to_um(shared) * share * 1e-3;
+                }
+            }
+        }
+    }
+    terms
+}
+
+/// Whether `other` stands between an edge and a shape `near` away over their shared span.
+fn between(edge: &Edge, target: &Rect, other: &Rect, near: Nm) -> bool {
+    let Some((n, _, _)) = beyond(edge, other) else { return false };
+    if n >= near {
+        return false;
+    }
+    let (t0, t1) = span(edge, target);
+    let (o0, o1) = span(edge, other);
+    overlap_1d(edge.lo.max(t0), edge.hi.min(t1), o0, o1) > 0
+}
+
+fn span(edge: &Edge, r: &Rect) -> (Nm, Nm) {
+    if edge.horizontal {
+        (r.x0, r.x1)
+    } else {
+        (r.y0, r.y1)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::kit::sky130a::CAPS;
+
+    fn t(layer: Layer, rect: Rect, net: Net) -> Tagged {
+        Tagged { layer, rect, net }
+    }
+
+    #[test]
+    fn sidewall_matches_tech_file_numbers() {
+        // Two met2 lines 10 um long at 0.14 um: 10 x 50 / (0.14 + 0.3) aF.
+        let shapes = [
+            t(Layer::Met2, Rect::new(0, 0, 10_000, 140), Net::Fg),
+            t(Layer::Met2, Rect::new(0, 280, 10_000, 420), Net::Cg),
+        ];
+        let c = coupling(&CAPS, &shapes, Net::Fg, Net::Cg);
+        let hand = 10.0 * 50.0 / 0.44 * 1e-3;
+        assert!((c.sidewall - hand).abs() < 1e-9, "{} vs {}", c.sidewall, hand);
+        assert_eq!(c.plate, 0.0);
+    }
+
+    #[test]
+    fn plate_is_shielded_by_a_layer_between() {
+        let open = [
+            t(Layer::Met3, Rect::new(0, 0, 2000, 2000), Net::Fg),
+            t(Layer::Met1, Rect::new(0, 0, 2000, 2000), Net::Cg),
+        ];
+        let c = coupling(&CAPS, &open, Net::Fg, Net::Cg);
+        assert!((c.plate - 4.0 * 34.54e-3).abs() < 1e-9);
+        let shielded = [
+            open[0],
+            open[1],
+            t(Layer::Met2, Rect::new(0, 0, 2000, 1000), Net::Other),
+        ];
+        let c = coupling(&CAPS, &shielded, Net::Fg, Net::Cg);
+        assert!((c.plate - 2.0 * 34.54e-3).abs() < 1e-9);
+    }
+
+    #[test]
+    fn far_line_is_shielded_by_a_near_one() {
+        let shapes = [
+            t(Layer::Met2, Rect::new(0, 0, 10_000, 140), Net::Fg),
+            t(Layer::Met2, Rect::new(0, 280, 10_000, 420), Net::Other),
+            t(Layer::Met2, Rect::new(0, 560, 10_000, 700), Net::Cg),
+        ];
+        let c = coupling(&CAPS, &shapes, Net::Fg, Net::Cg);
+        assert_eq!(c.sidewall, 0.0);
+    }
+}

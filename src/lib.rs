@@ -1,0 +1,11 @@
+// ------------------------------------------------------------------------------
+// lib.rs : libcage generator library
+// ------------------------------------------------------------------------------
+
+pub mod circuit;
+pub mod cmd;
+pub mod device;
+pub mod ficc;
+pub mod geom;
+pub mod kit;
+pub mod layout;
