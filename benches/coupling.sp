@@ -4,8 +4,6 @@
 * sit on 0 V sources; the imaginary current into each source gives the
 * capacitance from FG to that net alone.
 
-.param freq = 1e6
-
 Xcage fgc cgc dc sc vssc aggc ficc_probe
 Vfgc  fgc  0 dc 0 ac 1
 Vcgc  cgc  0 0

@@ -3,13 +3,14 @@
 // ------------------------------------------------------------------------------
 
 pub mod cap;
+pub mod compare;
 
 use std::collections::BTreeMap;
 use std::path::Path;
 
 use crate::kit;
 
-pub const USAGE: &str = "usage: libcage cap --target C --kit KIT [--out DIR] | libcage cage-check FILE.gds [CELL]";
+pub const USAGE: &str = "usage: libcage cap --target C --kit KIT [--out DIR] | cage-check FILE.gds [CELL] | compare --pred FILE --extracted DIR";
 
 /// Runs one command and returns what it prints. Nothing is written on error.
 pub fn run(args: &[String]) -> Result<String, String> {
@@ -19,6 +20,7 @@ pub fn run(args: &[String]) -> Result<String, String> {
     match command.as_str() {
         "cap" => cap::run(rest),
         "cage-check" => cage_check(rest),
+        "compare" => compare::run(rest),
         "help" | "--help" | "-h" => Ok(format!("{}\n", USAGE)),
         other => Err(format!("unknown command '{}': {}", other, USAGE)),
     }

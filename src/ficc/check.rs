@@ -262,7 +262,7 @@ pub fn check_cage(shapes: &CageShapes, rules: &CageRules) -> Result<CageReport, 
             }
         }
     }
-    let enclosed: Vec<bool> = (0..outside.len()).map(|k| !outside[k]).collect();
+    let enclosed = grid.flood(&[seed], &|k| !outside[k]);
     let outline = crate::geom::bbox(
         (0..enclosed.len())
             .filter(|k| enclosed[*k])

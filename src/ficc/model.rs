@@ -314,6 +314,37 @@ mod tests {
     }
 
     #[test]
+    fn small_comb_against_hand_calculation() {
+        // Three met2 fingers 5 um long at 0.14 um over a CG met1 plate:
+        // sidewall 2 x 5 x 50 / 0.44 aF, plate of the two FG fingers
+        // 2 x 0.7 um2 x 133.86 aF/um2, and the FG edges that face no finger
+        // fringe 67.05 aF/um onto the plate out to the 1 um halo.
+        let fg = Net::Fg;
+        let cg = Net::Cg;
+        let shapes = [
+            t(Layer::Met2, Rect::new(0, 0, 140, 5000), fg),
+            t(Layer::Met2, Rect::new(280, 0, 420, 5000), cg),
+            t(Layer::Met2, Rect::new(560, 0, 700, 5000), fg),
+            t(Layer::Met1, Rect::new(-2000, -2000, 2700, 7000), cg),
+        ];
+        let c = coupling(&CAPS, &shapes, fg, cg);
+        let sidewall = 2.0 * 5.0 * 50.0 / 0.44 * 1e-3;
+        let plate = 2.0 * 0.14 * 5.0 * 133.86 * 1e-3;
+        let share = |d0: f64, d1: f64| {
+            (2.0 / std::f64::consts::PI) * ((d1 / 0.27f64).atan() - (d0 / 0.27f64).atan())
+        };
+        let outer_long = 2.0 * 5.0 * 67.05 * share(0.0, 1.0);
+        let inner_long = 2.0 * 5.0 * 67.05 * share(0.0, 0.14);
+        let ends = 4.0 * 0.14 * 67.05 * share(0.0, 1.0);
+        let fringe = (outer_long + inner_long + ends) * 1e-3;
+        assert!((c.sidewall - sidewall).abs() < 1e-9, "sidewall {} vs {}", c.sidewall, sidewall);
+        assert!((c.plate - plate).abs() < 1e-9, "plate {} vs {}", c.plate, plate);
+        assert!((c.fringe - fringe).abs() < 1e-9, "fringe {} vs {}", c.fringe, fringe);
+        let total = sidewall + plate + fringe;
+        assert!((c.total() - total).abs() / total < 0.01);
+    }
+
+    #[test]
     fn plate_is_shielded_by_a_layer_between() {
         let open = [
             t(Layer::Met3, Rect::new(0, 0, 2000, 2000), Net::Fg),

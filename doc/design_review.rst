@@ -1,0 +1,83 @@
+=====================================
+nvreg8 design review table
+=====================================
+
+1 Findings
+==========
+
+The table below holds each finding of the design review of the register plan, with its severity, the fix in the design (or the reason there is none), and the test or run that covers it. A part that comes in a later issue is marked "not built yet", and its row stays open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Store classification with a fixed 4.5 V "written" threshold: a written cell reaches only alpha x 5.0 V (4.40 V at alpha 0.88), so every bit is misread.
+     - high
+     - Program and erase thresholds derived from the alpha measured in the same run.
+     - Not built yet: pattern row and the threshold unit tests of ``libcage size``.
+   * - 2
+     - Thin-oxide overstress in store: an NMOS-only write gate lets the FG channel boost the drain and source nodes to 2.0 to 4.0 V.
+     - high
+     - Transmission-gate write and source gates, WE asserted before CG rises and released after it falls.
+     - Not built yet: store_stress row (pattern.v_thin_max).
+   * - 3
+     - SAE from an inverter chain tuned at tt fires late at sf_cold, with 8 mV of bitline differential left.
+     - high
+     - SAE from a replica of the read path, or a self-timed sense amplifier.
+     - Not built yet: restore_margin rows at every corner and Monte Carlo at sf_cold.
+   * - 4
+     - Store residue on the drain and source nodes reads the wrong sign early in the next restore.
+     - high
+     - During SET, with CG at 0 V, the read and source gates are on under precharge.
+     - Not built yet: pattern row, which stores and restores in one transient.
+   * - 5
+     - No erase: storing 1 then 0 leaves both cells programmed.
+     - high
+     - A store is an erase of both cells followed by a program of one.
+     - Not built yet: pattern row writing a pattern and then its complement.
+   * - 6
+     - CG read level one diode drop below VDD ranges from 0.85 to 1.46 V, and rows 1 and 2 fail at its low end.
+     - high
+     - The register is specified over a 1.3 to 1.5 V CG window, and alpha is sized at 1.3 V.
+     - Not built yet: restore_cg_window row.
+   * - 7
+     - At CG 1.8 V the erased cell still carries 17 to 26 % more current, so a fault aimed at spec:restore can not be caught.
+     - high
+     - restore.margin_mv row added, and the fault aimed at the margin and Monte Carlo rows.
+     - Not built yet: faults cg_read_1v8_margin and cg_read_1v8_mc.
+   * - 8
+     - Mismatch sizing at W L = 0.6 um2 leaves six sigma at 102 mV before the sense amplifier's share.
+     - medium
+     - Five sigma of the whole read path within 100 mV, W L >= 0.65 um2 at alpha 0.9.
+     - Not built yet: pred_offset row and the restore Monte Carlo rows.
+   * - 9
+     - Idle leakage scaled by width is far off, and four minimum-length 2 um drivers alone exceed 50 nA.
+     - medium
+     - Leakage summed per device at its own W and L; every PMOS off in idle is hvt or at least 0.5 um long.
+     - Not built yet: idle_current row and the leakage sum against an ngspice operating point.
+   * - 10
+     - CI time: about 220 ngspice starts exceed 60 minutes on 2 cores.
+     - medium
+     - One start per point for the alpha step and both data orders, with an explicit maximum step.
+     - The CI time printed by ``.ci/run``. The FiCC benches take seconds; the register's share is not built yet.
+   * - 11
+     - A Dickson pump sized for 5.0 V at ss_cold reaches 8.75 V unloaded at ff_hot.
+     - medium
+     - The pump output is limited or regulated to 5.0 V.
+     - Not built yet: the 5 V supply's own rows in a later release.
+   * - 12
+     - The data polarity was not fixed, so an inversion would be caught by the pattern row only.
+     - low
+     - D = 1 programs cell B, RBL discharges faster, and Q = 1.
+     - Not built yet: restore and pattern rows in both orders.
+   * - 13
+     - One via column removed from the cage: Magic's 2.5-D extraction keeps C(FG,AGG) at zero, because the met2 ring faces the aggressor and the floor and roof cover the gap.
+     - medium
+     - The cage is not weakened. ``libcage cage-check`` refuses a gap in a via row over the pitch bound, and ``Cage::close`` refuses it in the generator.
+     - Fault cage_via_check (caught) and fault cage_via_coupling (listed as a miss with C(FG,AGG) = 0 aF with and without the column).
