@@ -252,15 +252,15 @@ pub fn check_cage(shapes: &CageShapes, rules: &CageRules) -> Result<CageReport, 
 
     // Ring
     let outside = grid.flood(&grid.border(), &|k| !m2[k]);
-    for k in 0..inner.len() {
-        if inner[k] {
-            if let Some(n) = grid.neighbours(k).find(|n| outside[*n]) {
-                return Err(CageFault::new(
-                    "met2 ring is open: the inner electrode is reached from outside",
-                    Some(grid.centre(n)),
-                ));
-            }
-        }
+    let breached: Vec<usize> = (0..inner.len())
+        .filter(|k| inner[*k])
+        .flat_map(|k| grid.neighbours(k).filter(|n| outside[*n]).collect::<Vec<_>>())
+        .collect();
+    if !breached.is_empty() {
+        return Err(CageFault::new(
+            "met2 ring is open: the inner electrode is reached from outside",
+            Some(ring_gap(&grid, &m2, &inner, &breached)),
+        ));
     }
     let enclosed = grid.flood(&[seed], &|k| !outside[k]);
     let outline = crate::geom::bbox(
@@ -274,11 +274,15 @@ pub fn check_cage(shapes: &CageShapes, rules: &CageRules) -> Result<CageReport, 
 
     // Floor and roof
     let cover = inner_box.grow(rules.margin);
-    let in_cover = |k: usize| cover.contains(&grid.cell_rect(k % grid.nx(), k / grid.nx()));
+    // Every grid cell is wholly in or out of each layer, so a cell that only
+    // reaches into the cover decides for the part inside it.
+    let in_cover = |k: usize| cover.overlaps(&grid.cell_rect(k % grid.nx(), k / grid.nx()));
     if let Some(k) = (0..m3.len()).find(|k| in_cover(*k) && !m3[*k]) {
+        let r = grid.cell_rect(k % grid.nx(), k / grid.nx());
+        let inside = Rect::new(r.x0.max(cover.x0), r.y0.max(cover.y0), r.x1.min(cover.x1), r.y1.min(cover.y1));
         return Err(CageFault::new(
             "met3 roof does not cover the inner electrode and its margin",
-            Some(grid.centre(k)),
+            Some(inside.centre()),
         ));
     }
     let fg_via: Vec<usize> = (0..v1.len()).filter(|k| v1[*k] && inner[*k]).collect();
@@ -352,6 +356,64 @@ pub fn check_cage(shapes: &CageShapes, rules: &CageRules) -> Result<CageReport, 
         exit,
         outline,
     })
+}
+
+/// The place where a path from the electrode to the outside passes between
+/// two pieces of one met2 shape, nearest the outside end of the path.
+fn ring_gap(grid: &Grid, m2: &[bool], inner: &[bool], breached: &[usize]) -> Point {
+    let mut part = vec![usize::MAX; m2.len()];
+    let mut count = 0;
+    for k in 0..m2.len() {
+        if m2[k] && !inner[k] && part[k] == usize::MAX {
+            let piece = grid.flood(&[k], &|n| m2[n]);
+            for n in 0..piece.len() {
+                if piece[n] {
+                    part[n] = count;
+                }
+            }
+            count += 1;
+        }
+    }
+    let mut parent = vec![usize::MAX; m2.len()];
+    let mut queue = VecDeque::new();
+    for s in breached {
+        parent[*s] = *s;
+        queue.push_back(*s);
+    }
+    let border: std::collections::HashSet<usize> = grid.border().into_iter().collect();
+    let mut end = None;
+    while let Some(k) = queue.pop_front() {
+        if border.contains(&k) {
+            end = Some(k);
+            break;
+        }
+        for n in grid.neighbours(k) {
+            if !m2[n] && parent[n] == usize::MAX {
+                parent[n] = k;
+                queue.push_back(n);
+            }
+        }
+    }
+    let Some(mut k) = end else { return grid.centre(breached[0]) };
+    let nx = grid.nx();
+    loop {
+        let (i, j) = (k % nx, k / nx);
+        let squeezed = |a: Option<usize>, b: Option<usize>| match (a, b) {
+            (Some(a), Some(b)) => m2[a] && m2[b] && part[a] != usize::MAX && part[a] == part[b],
+            _ => false,
+        };
+        let left = (i > 0).then(|| k - 1);
+        let right = (i + 1 < nx).then(|| k + 1);
+        let below = (j > 0).then(|| k - nx);
+        let above = (j + 1 < grid.ny()).then(|| k + nx);
+        if squeezed(left, right) || squeezed(below, above) {
+            return grid.centre(k);
+        }
+        if parent[k] == k {
+            return grid.centre(k);
+        }
+        k = parent[k];
+    }
 }
 
 /// Places every via of the ring on the ring's centre line and returns the

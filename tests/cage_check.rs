@@ -1,0 +1,452 @@
+// ------------------------------------------------------------------------------
+// cage_check.rs : closed-cage check on damaged FiCC layouts
+// ------------------------------------------------------------------------------
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::OnceLock;
+
+use libcage::ficc::check::{check_gds, CageReport, CAGE_RULES};
+use libcage::ficc::design::{self, FiccDesign};
+use libcage::geom::{bbox, Nm, Point, Rect};
+use libcage::kit::{self, Kit, Layer};
+use libcage::layout::Cell;
+
+// ------------------------------------------------------------------------------
+// Inputs
+// ------------------------------------------------------------------------------
+
+fn sky130() -> Kit {
+    kit::by_name("sky130A").expect("sky130A kit")
+}
+
+/// The 30 fF design, built once for every test.
+fn design() -> &'static FiccDesign {
+    static DESIGN: OnceLock<FiccDesign> = OnceLock::new();
+    DESIGN.get_or_init(|| design::for_target(&sky130(), 30.0).expect("30 fF design"))
+}
+
+fn ficc() -> &'static Cell {
+    &design().element.cell
+}
+
+/// The cage outline, which the roof fills.
+fn outline(cell: &Cell) -> Rect {
+    bbox(cell.on(Layer::Met3)).expect("met3 roof")
+}
+
+/// Bounding box of the met2 shapes joined to the FG pin.
+fn fg_electrode(cell: &Cell) -> Rect {
+    let pin = cell.pins.iter().find(|pin| pin.net == "FG").expect("FG pin");
+    let metal: Vec<Rect> = cell.on(Layer::Met2).copied().collect();
+    let mut joined: Vec<bool> = metal.iter().map(|rect| rect.contains(&pin.rect)).collect();
+    let mut grew = true;
+    while grew {
+        grew = false;
+        for i in 0..metal.len() {
+            if !joined[i] && (0..metal.len()).any(|j| joined[j] && metal[i].touches(&metal[j])) {
+                joined[i] = true;
+                grew = true;
+            }
+        }
+    }
+    bbox(metal.iter().zip(&joined).filter(|(_, on)| **on).map(|(rect, _)| rect)).expect("FG met2")
+}
+
+/// Cuts of one layer on the left wall of the ring, lowest first.
+fn left_wall(cell: &Cell, layer: Layer) -> Vec<Rect> {
+    let wall = outline(cell).x0 + CAGE_RULES.ring_width;
+    let mut cuts: Vec<Rect> = cell.on(layer).copied().filter(|cut| cut.x1 <= wall).collect();
+    cuts.sort_by_key(|cut| cut.centre().y);
+    cuts
+}
+
+/// Index of the left-wall cut nearest the middle of the wall.
+fn middle(cell: &Cell, layer: Layer) -> usize {
+    let half = outline(cell).centre().y;
+    let cuts = left_wall(cell, layer);
+    (0..cuts.len())
+        .min_by_key(|i| (cuts[*i].centre().y - half).abs())
+        .expect("left wall cuts")
+}
+
+/// The cell with one shape of a layer replaced by others.
+fn replaced(cell: &Cell, layer: Layer, old: Rect, new: &[Rect]) -> Cell {
+    let found = cell.shapes.iter().filter(|shape| shape.layer == layer && shape.rect == old).count();
+    assert_eq!(found, 1, "{:?} {:?} is drawn {} times", layer, old, found);
+    let mut out = cell.clone();
+    out.shapes.retain(|shape| !(shape.layer == layer && shape.rect == old));
+    out.add_all(layer, new.iter().copied());
+    out
+}
+
+/// The cell with one left-wall cut moved up or down so that its centre lies
+/// `gap` above the centre of the cut below it. Returns the midpoint of that gap.
+fn with_gap(cell: &Cell, layer: Layer, index: usize, gap: Nm) -> (Cell, Point) {
+    let cuts = left_wall(cell, layer);
+    let below = cuts[index - 1].centre();
+    let above = cuts[index + 1].centre();
+    assert!(below.y + gap < above.y, "gap {} would pass the next cut", gap);
+    let cut = cuts[index];
+    let moved = cut.shift(0, below.y + gap - cut.centre().y);
+    assert!(moved.on_grid(), "{:?} is off the 5 nm grid", moved);
+    let midpoint = Point::new((below.x + moved.centre().x) / 2, (below.y + moved.centre().y) / 2);
+    (replaced(cell, layer, cut, &[moved]), midpoint)
+}
+
+/// A small region around a point, for the rounding of the reported place.
+fn around(point: Point) -> Rect {
+    Rect::new(point.x, point.y, point.x, point.y).grow(5)
+}
+
+// ------------------------------------------------------------------------------
+// Running the check
+// ------------------------------------------------------------------------------
+
+/// A fresh folder under the system temp folder, removed when dropped.
+struct Scratch {
+    folder: PathBuf,
+}
+
+impl Scratch {
+    fn new(case: &str) -> Scratch {
+        let folder = std::env::temp_dir().join(format!("libcage_cage_check_{}_{}", std::process::id(), case));
+        std::fs::remove_dir_all(&folder).ok();
+        std::fs::create_dir_all(&folder).expect("scratch folder");
+        Scratch { folder }
+    }
+
+    fn file(&self, name: &str) -> PathBuf {
+        self.folder.join(name)
+    }
+}
+
+impl Drop for Scratch {
+    fn drop(&mut self) {
+        std::fs::remove_dir_all(&self.folder).ok();
+    }
+}
+
+/// What `check_gds` and the `cage-check` command said of one file.
+struct Outcome {
+    library: Result<CageReport, String>,
+    success: bool,
+    stdout: String,
+    stderr: String,
+}
+
+fn check_file(path: &Path) -> Outcome {
+    let library = check_gds(&sky130(), path, None);
+    let output = Command::new(env!("CARGO_BIN_EXE_libcage"))
+        .arg("cage-check")
+        .arg(path)
+        .output()
+        .expect("run libcage");
+    Outcome {
+        library,
+        success: output.status.success(),
+        stdout: String::from_utf8_lossy(&output.stdout).into_owned(),
+        stderr: String::from_utf8_lossy(&output.stderr).into_owned(),
+    }
+}
+
+fn check_cell(case: &str, cell: &Cell) -> Outcome {
+    let scratch = Scratch::new(case);
+    let path = scratch.file(&format!("{}.gds", case));
+    cell.write_gds(&sky130(), &path).expect("write GDS");
+    check_file(&path)
+}
+
+/// The place of a reason ending in "at (x, y) um", in nm.
+fn place(reason: &str) -> Option<Point> {
+    let start = reason.rfind(" at (")? + " at (".len();
+    let (x, y) = reason[start..].strip_suffix(") um")?.split_once(", ")?;
+    let nm = |text: &str| text.parse::<f64>().ok().map(|value| (value * 1000.0).round() as Nm);
+    Some(Point::new(nm(x)?, nm(y)?))
+}
+
+impl Outcome {
+    /// Both pass; returns the library's report.
+    fn passes(&self) -> &CageReport {
+        assert!(self.success, "libcage cage-check failed: {}", self.stderr);
+        assert!(self.stdout.starts_with("cage closed"), "libcage cage-check said: {}", self.stdout);
+        self.library
+            .as_ref()
+            .unwrap_or_else(|reason| panic!("check_gds failed: {}", reason))
+    }
+
+    /// Both fail with the same one-line reason, which names the fault.
+    fn fails(&self, fault: &str) -> String {
+        let reason = match &self.library {
+            Ok(report) => panic!("check_gds passed: {:?}", report),
+            Err(reason) => reason.clone(),
+        };
+        assert!(reason.contains(fault), "check_gds: no '{}' in '{}'", fault, reason);
+        assert!(!self.success, "libcage cage-check passed: {}", self.stdout);
+        let lines: Vec<&str> = self.stderr.lines().collect();
+        assert_eq!(lines.len(), 1, "libcage stderr is not one line: {:?}", self.stderr);
+        assert_eq!(lines[0], format!("libcage: {}", reason));
+        reason
+    }
+
+    /// As `fails`, and the reason places the fault inside a region.
+    fn fails_in(&self, fault: &str, region: Rect) -> String {
+        let reason = self.fails(fault);
+        let at = place(&reason).unwrap_or_else(|| panic!("no place in um: {}", reason));
+        assert!(region.contains_point(at), "'{}' is not inside {}", reason, region);
+        reason
+    }
+}
+
+// ------------------------------------------------------------------------------
+// Clean cells
+// ------------------------------------------------------------------------------
+
+#[test]
+fn clean_ficc_passes() {
+    let report = check_cell("clean", ficc()).passes().clone();
+
+    assert_eq!(report.outline, outline(ficc()));
+    assert!(report.via1_gap <= CAGE_RULES.via1_max_gap);
+    assert!(report.via2_gap <= CAGE_RULES.via2_max_gap);
+}
+
+#[test]
+fn cap_command_output_passes() {
+    let scratch = Scratch::new("cap_command");
+    let status = Command::new(env!("CARGO_BIN_EXE_libcage"))
+        .args(["cap", "--target", "30f", "--kit", "sky130A", "--out"])
+        .arg(&scratch.folder)
+        .output()
+        .expect("run libcage cap")
+        .status;
+    assert!(status.success());
+
+    check_file(&scratch.file("ficc.gds")).passes();
+    check_file(&scratch.file("comb_probe.gds")).fails("met2 ring is open");
+}
+
+#[test]
+fn clean_ficc_probe_passes() {
+    let probe = libcage::ficc::ficc_probe_cell(&sky130(), "ficc_probe", &design().ficc).expect("probe cell");
+
+    check_cell("clean_probe", &probe.cell).passes();
+}
+
+// ------------------------------------------------------------------------------
+// Via rows
+// ------------------------------------------------------------------------------
+
+#[test]
+fn via_column_removed_fails() {
+    let via1 = left_wall(ficc(), Layer::Via1);
+    let via2 = left_wall(ficc(), Layer::Via2);
+    let (index1, index2) = (middle(ficc(), Layer::Via1), middle(ficc(), Layer::Via2));
+    let cell = replaced(ficc(), Layer::Via1, via1[index1], &[]);
+    let cell = replaced(&cell, Layer::Via2, via2[index2], &[]);
+
+    // Gap between the neighbours
+    let (below, above) = (via1[index1 - 1].centre(), via1[index1 + 1].centre());
+    let midpoint = Point::new(below.x, (below.y + above.y) / 2);
+    let reason = check_cell("column_removed", &cell).fails_in("via1 row has a gap", around(midpoint));
+    assert!(reason.contains(&format!("{:.3} um", (above.y - below.y) as f64 / 1000.0)), "{}", reason);
+}
+
+#[test]
+fn via1_gap_at_limit_passes() {
+    let (cell, _) = with_gap(ficc(), Layer::Via1, middle(ficc(), Layer::Via1), CAGE_RULES.via1_max_gap);
+
+    let report = check_cell("via1_at_limit", &cell).passes().clone();
+    assert_eq!(report.via1_gap, CAGE_RULES.via1_max_gap);
+}
+
+#[test]
+fn via1_gap_past_limit_fails() {
+    let (cell, midpoint) = with_gap(ficc(), Layer::Via1, middle(ficc(), Layer::Via1), CAGE_RULES.via1_max_gap + 5);
+
+    let reason = check_cell("via1_past_limit", &cell).fails_in("via1 row has a gap", around(midpoint));
+    assert!(reason.contains("gap of 0.485 um"), "{}", reason);
+}
+
+#[test]
+fn via2_gap_at_limit_passes() {
+    let (cell, _) = with_gap(ficc(), Layer::Via2, middle(ficc(), Layer::Via2), CAGE_RULES.via2_max_gap);
+
+    let report = check_cell("via2_at_limit", &cell).passes().clone();
+    assert_eq!(report.via2_gap, CAGE_RULES.via2_max_gap);
+}
+
+#[test]
+fn via2_gap_past_limit_fails() {
+    let (cell, midpoint) = with_gap(ficc(), Layer::Via2, middle(ficc(), Layer::Via2), CAGE_RULES.via2_max_gap + 5);
+
+    let reason = check_cell("via2_past_limit", &cell).fails_in("via2 row has a gap", around(midpoint));
+    assert!(reason.contains("gap of 0.605 um"), "{}", reason);
+}
+
+/// Two enlarged via1 gaps on the left wall, given from the bottom up. The
+/// loop runs down the left wall, so the upper gap comes first along the ring.
+fn two_gaps(case: &str, lower: Nm, upper: Nm) {
+    let centre = middle(ficc(), Layer::Via1);
+    let (cell, lower_at) = with_gap(ficc(), Layer::Via1, centre - 4, lower);
+    let (cell, upper_at) = with_gap(&cell, Layer::Via1, centre + 4, upper);
+    let larger_at = if lower > upper { lower_at } else { upper_at };
+
+    let reason = check_cell(case, &cell).fails_in("via1 row has a gap", around(larger_at));
+    assert!(reason.contains("gap of 0.490 um"), "{}", reason);
+}
+
+#[test]
+fn larger_via_gap_second_is_reported() {
+    two_gaps("larger_second", 490, 470);
+}
+
+#[test]
+fn larger_via_gap_first_is_reported() {
+    two_gaps("larger_first", 470, 490);
+}
+
+// ------------------------------------------------------------------------------
+// Ring, floor and roof
+// ------------------------------------------------------------------------------
+
+/// The cell with the ring's left wall split at mid-height by a gap.
+fn split_wall(gap: Nm) -> (Cell, Rect) {
+    let bounds = outline(ficc());
+    let wall = ficc()
+        .on(Layer::Met2)
+        .copied()
+        .find(|rect| rect.x0 == bounds.x0 && rect.x1 == bounds.x0 + CAGE_RULES.ring_width)
+        .expect("left wall");
+    let split = libcage::geom::snap_down(bounds.centre().y);
+    let pieces = [
+        Rect::new(wall.x0, wall.y0, wall.x1, split),
+        Rect::new(wall.x0, split + gap, wall.x1, wall.y1),
+    ];
+    let cut = Rect::new(wall.x0, split, wall.x1, split + gap);
+    (replaced(ficc(), Layer::Met2, wall, &pieces), cut)
+}
+
+#[test]
+fn ring_gap_of_one_grid_step_fails() {
+    let (cell, _) = split_wall(5);
+
+    let reason = check_cell("ring_gap", &cell).fails("met2 ring is open");
+    assert!(place(&reason).is_some(), "no place in um: {}", reason);
+}
+
+#[test]
+fn ring_gap_is_placed_at_the_gap() {
+    let (cell, cut) = split_wall(5);
+
+    check_cell("ring_gap_place", &cell).fails_in("met2 ring is open", cut.grow(CAGE_RULES.ring_width));
+}
+
+#[test]
+fn ring_pieces_touching_pass() {
+    let (cell, _) = split_wall(0);
+
+    check_cell("ring_touching", &cell).passes();
+}
+
+#[test]
+fn second_floor_opening_fails() {
+    let hole = Rect::new(2000, 5000, 2500, 5500);
+    let floor = ficc()
+        .on(Layer::Met1)
+        .copied()
+        .find(|rect| rect.contains(&hole.grow(5)))
+        .expect("floor around the hole");
+    let around_hole = [
+        Rect::new(floor.x0, floor.y0, floor.x1, hole.y0),
+        Rect::new(floor.x0, hole.y1, floor.x1, floor.y1),
+        Rect::new(floor.x0, hole.y0, hole.x0, hole.y1),
+        Rect::new(hole.x1, hole.y0, floor.x1, hole.y1),
+    ];
+    let cell = replaced(ficc(), Layer::Met1, floor, &around_hole);
+
+    check_cell("floor_hole", &cell).fails_in("opening other than the FG exit", hole);
+}
+
+/// The cell with the roof's left edge moved to `x`.
+fn roof_from(x: Nm) -> Cell {
+    let roof = outline(ficc());
+    replaced(ficc(), Layer::Met3, roof, &[Rect::new(x, roof.y0, roof.x1, roof.y1)])
+}
+
+#[test]
+fn roof_short_of_margin_fails() {
+    let cover = fg_electrode(ficc()).grow(CAGE_RULES.margin);
+    let cell = roof_from(cover.x0 + 5);
+
+    let strip = Rect::new(cover.x0, cover.y0, cover.x0 + 5, cover.y1);
+    check_cell("roof_short", &cell).fails_in("met3 roof does not cover", strip);
+}
+
+#[test]
+fn roof_at_margin_passes() {
+    let cover = fg_electrode(ficc()).grow(CAGE_RULES.margin);
+    let cell = roof_from(cover.x0);
+
+    check_cell("roof_at_margin", &cell).passes();
+}
+
+// ------------------------------------------------------------------------------
+// Files that hold no cage
+// ------------------------------------------------------------------------------
+
+#[test]
+fn missing_file_fails() {
+    let scratch = Scratch::new("missing");
+
+    check_file(&scratch.file("absent.gds")).fails("no such file");
+}
+
+#[test]
+fn garbled_files_fail() {
+    let scratch = Scratch::new("garbled");
+    let text = scratch.file("text_cell.bin");
+    std::fs::write(&text, "HEADER 600\nBGNLIB\nthis is not a GDS stream\n").expect("write text");
+
+    // Fixed pseudo-random bytes
+    let mut state: u32 = 0x2545_f491;
+    let noise: Vec<u8> = (0..4096)
+        .map(|_| {
+            state ^= state << 13;
+            state ^= state >> 17;
+            state ^= state << 5;
+            (state >> 24) as u8
+        })
+        .collect();
+    let random = scratch.file("garbled_cell.bin");
+    std::fs::write(&random, noise).expect("write noise");
+
+    check_file(&text).fails("not a readable GDS file");
+    check_file(&random).fails("not a readable GDS file");
+}
+
+#[test]
+fn uncaged_comb_fails() {
+    let probe = libcage::ficc::comb_probe_cell(&sky130(), "comb_probe", design().comb).expect("comb probe");
+
+    let reason = check_cell("comb_probe", &probe.cell).fails("met2 ring is open");
+    assert!(place(&reason).is_some(), "no place in um: {}", reason);
+}
+
+#[test]
+fn lone_labelled_plate_fails() {
+    let mut cell = Cell::new("lone_plate");
+    cell.add(Layer::Met2, Rect::new(0, 0, 2000, 2000));
+    cell.pin("FG", Layer::Met2, Rect::new(900, 900, 1100, 1100));
+
+    let reason = check_cell("lone_plate", &cell).fails("met2 ring is open");
+    assert!(place(&reason).is_some(), "no place in um: {}", reason);
+}
+
+#[test]
+fn missing_fg_label_fails() {
+    let mut cell = ficc().clone();
+    cell.pins.retain(|pin| pin.net != "FG");
+
+    check_cell("no_label", &cell).fails("no FG label on met2");
+}
