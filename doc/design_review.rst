@@ -81,3 +81,8 @@ The table below holds each finding of the design review of the register plan, wi
      - medium
      - The cage is not weakened. ``libcage cage-check`` refuses a gap in a via row over the pitch bound, and ``Cage::close`` refuses it in the generator.
      - Fault cage_via_check (caught) and fault cage_via_coupling (listed as a miss with C(FG,AGG) = 0 aF with and without the column).
+   * - 14
+     - No input selects the erase bias of a store. SET and RE turn on the source and read gates together and WE the write gates alone, so with all three low SL never reaches the cells, and a bench that erases with SET high sets every restore latch. Found by reading the plan (second review).
+     - high
+     - An ERASE input that turns on the source gates alone, with the read and write gates, SET action and sensing off. The pattern testbench drives only the register's ports (doc/nvreg8.rst, section 3).
+     - Not built yet: pattern row through the ports of nvreg8. At the pair, ``libcage pair-check`` applies the erase bias through the ports of ``nvpair`` alone and checks the erase field.

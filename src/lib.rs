@@ -2,6 +2,7 @@
 // lib.rs : libcage generator library
 // ------------------------------------------------------------------------------
 
+pub mod cells;
 pub mod circuit;
 pub mod cmd;
 pub mod device;
@@ -9,3 +10,4 @@ pub mod ficc;
 pub mod geom;
 pub mod kit;
 pub mod layout;
+pub mod size;

@@ -174,7 +174,7 @@ fn report(kit: &Kit, target_ff: f64, d: &FiccDesign, probe: &Built, comb: &Built
     out
 }
 
-fn write_views(kit: &Kit, r: &CapResult, dir: &Path) -> Result<(), String> {
+pub fn write_views(kit: &Kit, r: &CapResult, dir: &Path) -> Result<(), String> {
     std::fs::create_dir_all(dir).map_err(|e| format!("cannot create {}: {}", dir.display(), e))?;
     for built in [&r.design.element, &r.probe, &r.comb] {
         let name = &built.cell.name;

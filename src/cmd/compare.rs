@@ -59,23 +59,27 @@ pub fn run(args: &[String]) -> Result<String, String> {
     Ok(out)
 }
 
-/// The ratio, or why it is out of the band or can not be judged.
-pub fn judge(extracted: f64, predicted: f64) -> Result<f64, String> {
+/// The ratio, or why it is out of the band or can not be judged. Values are
+/// in any one unit, named by `unit`.
+pub fn judge_in(measured: f64, predicted: f64, unit: &str) -> Result<f64, String> {
     if !(predicted > 0.0) || !predicted.is_finite() {
-        return Err(format!("predicted value {:e} F can not be compared", predicted));
+        return Err(format!("predicted value {:.4} {} can not be compared", predicted, unit));
     }
-    let ratio = extracted / predicted;
-    if !ratio.is_finite() || ratio < BAND.0 || ratio > BAND.1 {
+    let ratio = measured / predicted;
+    // Values that reached the band's edge through unit scaling still count as on it.
+    let slack = 1e-9;
+    if !ratio.is_finite() || ratio < BAND.0 * (1.0 - slack) || ratio > BAND.1 * (1.0 + slack) {
         return Err(format!(
-            "extracted {:.3} fF over predicted {:.3} fF is {:.3}, outside {} to {}",
-            extracted * 1e15,
-            predicted * 1e15,
-            ratio,
-            BAND.0,
-            BAND.1
+            "measured {:.3} {} over predicted {:.3} {} is {:.3}, outside {} to {}",
+            measured, unit, predicted, unit, ratio, BAND.0, BAND.1
         ));
     }
     Ok(ratio)
+}
+
+/// The same for capacitances in farads.
+pub fn judge(extracted: f64, predicted: f64) -> Result<f64, String> {
+    judge_in(extracted * 1e15, predicted * 1e15, "fF")
 }
 
 /// `.param NAME = VALUE` lines of the prediction file.

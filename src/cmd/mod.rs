@@ -4,13 +4,18 @@
 
 pub mod cap;
 pub mod compare;
+pub mod emit;
+pub mod leakcheck;
+pub mod ngspice;
+pub mod paircheck;
+pub mod size;
 
 use std::collections::BTreeMap;
 use std::path::Path;
 
 use crate::kit;
 
-pub const USAGE: &str = "usage: libcage cap --target C --kit KIT [--out DIR] | cage-check FILE.gds [CELL] | compare --pred FILE --extracted DIR";
+pub const USAGE: &str = "usage: libcage cap --target C --kit KIT [--out DIR] | cage-check FILE.gds [CELL] | compare --pred FILE --extracted DIR | size --bits N --dvth V --vdd V --vcg-read V --out DIR | emit --views spice,gds DIR | leak-check DIR | pair-check DIR";
 
 /// Runs one command and returns what it prints. Nothing is written on error.
 pub fn run(args: &[String]) -> Result<String, String> {
@@ -21,6 +26,10 @@ pub fn run(args: &[String]) -> Result<String, String> {
         "cap" => cap::run(rest),
         "cage-check" => cage_check(rest),
         "compare" => compare::run(rest),
+        "size" => size::run(rest),
+        "emit" => emit::run(rest),
+        "leak-check" => leakcheck::run(rest),
+        "pair-check" => paircheck::run(rest),
         "help" | "--help" | "-h" => Ok(format!("{}\n", USAGE)),
         other => Err(format!("unknown command '{}': {}", other, USAGE)),
     }

@@ -2,11 +2,85 @@
 // device/mod.rs : own MOSFET, contact and tap generators
 // ------------------------------------------------------------------------------
 
+pub mod tgate;
+pub mod transistor;
+
+pub use tgate::{transmission_gate, TransmissionGate};
+pub use transistor::{transistor, Transistor};
+
 use crate::circuit::{Mos, MosModel};
-use crate::geom::{Nm, Rect};
-use crate::kit::sky130a::Rules;
+use crate::geom::{snap_up, Nm, Rect};
+use crate::kit::sky130a::{Rule, Rules};
 use crate::kit::{Kit, Layer};
 use crate::layout::Cell;
+
+// ------------------------------------------------------------------------------
+// Rules the kit's table leaves out
+// ------------------------------------------------------------------------------
+
+pub const GATE_WIDTH_MIN: Rule = Rule { name: "diff/tap.2", value: 420 };
+pub const NWELL_WIDTH: Rule = Rule { name: "nwell.1", value: 840 };
+pub const NWELL_PDIFF_ENCLOSURE: Rule = Rule { name: "diff/tap.8", value: 180 };
+pub const NWELL_NDIFF_SPACE: Rule = Rule { name: "diff/tap.9", value: 340 };
+pub const NWELL_NTAP_ENCLOSURE: Rule = Rule { name: "diff/tap.10", value: 180 };
+pub const NWELL_PTAP_SPACE: Rule = Rule { name: "diff/tap.11", value: 130 };
+pub const POLYCON_PDIFF_SPACE: Rule = Rule { name: "licon.9 + psdm.5a", value: 235 };
+pub const HVTP_PFET_ENCLOSURE: Rule = Rule { name: "hvtp.3", value: 180 };
+pub const NPC_SPACE: Rule = Rule { name: "npc.2", value: 270 };
+
+/// li1 of a gate pad past its contact along y; li.5 is met along x.
+const GATE_PAD_Y: Nm = 40;
+
+// ------------------------------------------------------------------------------
+// Models
+// ------------------------------------------------------------------------------
+
+/// What sets one kit model apart in the drawing.
+#[derive(Clone, Copy, Debug)]
+pub struct Flavour {
+    pub w_min: Nm,
+    pub l_min: Nm,
+    /// Implant over the channel's diffusion.
+    pub implant: Layer,
+    /// Implant over the body tap.
+    pub tap_implant: Layer,
+    /// Poly contact to the channel's diffusion.
+    pub polycon_space: Nm,
+    pub nwell: bool,
+    pub hvtp: bool,
+    pub thick_oxide: bool,
+}
+
+/// The drawing flavour of a kit model.
+pub fn flavour(model: MosModel, rules: &Rules) -> Flavour {
+    let n_type = Flavour {
+        w_min: GATE_WIDTH_MIN.value,
+        l_min: rules.poly_width.value,
+        implant: Layer::Nsdm,
+        tap_implant: Layer::Psdm,
+        polycon_space: rules.polycon_diff_space.value,
+        nwell: false,
+        hvtp: false,
+        thick_oxide: false,
+    };
+    let p_type = Flavour {
+        implant: Layer::Psdm,
+        tap_implant: Layer::Nsdm,
+        polycon_space: POLYCON_PDIFF_SPACE.value,
+        nwell: true,
+        ..n_type
+    };
+    match model {
+        MosModel::Nfet5v => Flavour {
+            l_min: rules.poly_length_mv.value,
+            thick_oxide: true,
+            ..n_type
+        },
+        MosModel::Nfet1v8 => n_type,
+        MosModel::Pfet1v8 => p_type,
+        MosModel::Pfet1v8Hvt => Flavour { hvtp: true, ..p_type },
+    }
+}
 
 /// A drawn transistor and the li1 places that the caller wires to.
 #[derive(Clone, Debug)]
@@ -33,10 +107,7 @@ pub struct MosSize {
 
 impl MosSize {
     pub fn check(&self, model: MosModel, rules: &Rules) -> Result<(), String> {
-        let (w_min, l_min) = match model {
-            MosModel::Nfet5v => (420, rules.poly_length_mv.value),
-            _ => (420, 150),
-        };
+        let Flavour { w_min, l_min, .. } = flavour(model, rules);
         if self.fingers == 0 {
             return Err("a transistor needs at least one finger".into());
         }
@@ -75,13 +146,42 @@ pub fn contact_row(lo: Nm, hi: Nm, size: Nm, space: Nm) -> Vec<Nm> {
     (0..count).map(|i| start + i as Nm * (size + space)).collect()
 }
 
-/// Draws an n-channel thick-oxide transistor (nfet_g5v0d10v5) with its gates
-/// vertical, the channel width along y from 0 to W, and a poly contact above
-/// every finger. Fingers alternate source and drain from the left.
-pub fn nfet_g5v0d10v5(kit: &Kit, size: MosSize) -> Result<MosLayout, String> {
+/// Rectangles along x, with neighbours closer than `space` drawn as one.
+fn joined(rects: &[Rect], space: Nm) -> Vec<Rect> {
+    let mut out: Vec<Rect> = Vec::new();
+    for r in rects {
+        match out.last_mut() {
+            Some(last) if r.x0 - last.x1 < space => *last = last.union(r),
+            _ => out.push(*r),
+        }
+    }
+    out
+}
+
+/// Height of the gate contacts' lower edge above the diffusion's top edge.
+/// A gate pad that faces the source and drain strips across less than the li1
+/// space (in Euclidean distance) is lifted until it clears them.
+fn gate_contact_lift(rules: &Rules, flavour: &Flavour, gate_pad: Rect, strip: Rect, w: Nm) -> Nm {
+    let space = rules.li_space.value;
+    let along = (gate_pad.x0 - strip.x1).max(0);
+    let base = flavour.polycon_space;
+    if along >= space {
+        return base;
+    }
+    let across = (((space * space - along * along) as f64).sqrt().ceil()) as Nm;
+    let bottom = snap_up(strip.y1 + across + GATE_PAD_Y);
+    base.max(bottom - w)
+}
+
+/// Draws a transistor of a kit model with its gates vertical, the channel
+/// width along y from 0 to W, and a poly contact above every finger. Fingers
+/// alternate source and drain from the left. Gate heads, npc and gate pads of
+/// fingers closer than their spacing rules are drawn as one bar.
+pub fn mosfet(kit: &Kit, model: MosModel, size: MosSize) -> Result<MosLayout, String> {
     let rules = kit.rules;
-    size.check(MosModel::Nfet5v, rules)?;
-    let mut cell = Cell::new("nfet_g5v0d10v5");
+    size.check(model, rules)?;
+    let flavour = flavour(model, rules);
+    let mut cell = Cell::new(short_name(model));
     let sd = sd_length(rules);
     let lic = rules.licon_size.value;
     let w = size.w;
@@ -91,13 +191,13 @@ pub fn nfet_g5v0d10v5(kit: &Kit, size: MosSize) -> Result<MosLayout, String> {
     let diff = Rect::new(0, 0, width, w);
     cell.add(Layer::Diff, diff);
 
+    // Source and drain columns
     let enc_end = rules.licon_diff_enclosure_end.value;
     let rows = contact_row(enc_end, w - enc_end, lic, rules.licon_space.value);
     if rows.is_empty() {
         return Err(format!("W {} nm leaves no room for a diffusion contact", w));
     }
     let li_end = rules.li_licon_enclosure_end.value;
-
     let mut sources = Vec::new();
     let mut drains = Vec::new();
     for column in 0..=n {
@@ -121,28 +221,52 @@ pub fn nfet_g5v0d10v5(kit: &Kit, size: MosSize) -> Result<MosLayout, String> {
         }
     }
 
-    let mut gate_pads = Vec::new();
-    let pc_bottom = w + rules.polycon_diff_space.value;
+    // Gates with a contact above each finger
+    let gate_x0 = |finger: Nm| sd + finger * (sd + l);
+    let pad_at = |bottom: Nm, finger: Nm| {
+        let lx = gate_x0(finger) + l / 2 - lic / 2;
+        Rect::new(lx - li_end, bottom - GATE_PAD_Y, lx + lic + li_end, bottom + lic + GATE_PAD_Y)
+    };
+    let lowest_pad = pad_at(w + flavour.polycon_space, 0);
+    let pc_bottom = w + gate_contact_lift(rules, &flavour, lowest_pad, sources[0], w);
     let pc_top = pc_bottom + lic;
     let poly_top = pc_top + rules.licon_poly_enclosure_end.value;
+    let head_width = lic + 2 * rules.licon_poly_enclosure.value;
+    let head_bottom = pc_bottom - rules.licon_poly_enclosure_end.value;
+    let mut heads = Vec::new();
+    let mut npcs = Vec::new();
+    let mut gate_pads = Vec::new();
     for finger in 0..n {
-        let gx0 = sd + finger * (sd + l);
+        let gx0 = gate_x0(finger);
         let gcx = gx0 + l / 2;
         cell.add(
             Layer::Poly,
             Rect::new(gx0, -rules.poly_endcap.value, gx0 + l, poly_top),
         );
+        if l < head_width {
+            heads.push(Rect::new(gcx - head_width / 2, head_bottom, gcx + head_width / 2, poly_top));
+        }
         let licon = Rect::new(gcx - lic / 2, pc_bottom, gcx - lic / 2 + lic, pc_top);
         cell.add(Layer::Licon, licon);
-        cell.add(Layer::Npc, licon.grow(rules.npc_polycon_enclosure.value));
-        let pad = Rect::new(licon.x0 - li_end, licon.y0 - 40, licon.x1 + li_end, licon.y1 + 40);
-        cell.add(Layer::Li1, pad);
-        gate_pads.push(pad);
+        npcs.push(licon.grow(rules.npc_polycon_enclosure.value));
+        gate_pads.push(pad_at(pc_bottom, finger));
     }
+    cell.add_all(Layer::Poly, joined(&heads, rules.poly_space.value));
+    cell.add_all(Layer::Npc, joined(&npcs, NPC_SPACE.value));
+    cell.add_all(Layer::Li1, joined(&gate_pads, rules.li_space.value));
 
+    // Implants, well and threshold layers
     let core = Rect::new(0, -rules.poly_endcap.value, width, poly_top);
-    cell.add(Layer::Nsdm, diff.grow(rules.implant_diff_enclosure.value));
-    cell.add(Layer::Hvntm, diff.grow(rules.hvntm_diff_enclosure.value));
+    cell.add(flavour.implant, diff.grow(rules.implant_diff_enclosure.value));
+    if flavour.thick_oxide {
+        cell.add(Layer::Hvntm, diff.grow(rules.hvntm_diff_enclosure.value));
+    }
+    if flavour.nwell {
+        cell.add(Layer::Nwell, at_least(diff.grow(NWELL_PDIFF_ENCLOSURE.value), NWELL_WIDTH.value));
+    }
+    if flavour.hvtp {
+        cell.add(Layer::Hvtp, diff.grow(HVTP_PFET_ENCLOSURE.value));
+    }
     Ok(MosLayout {
         cell,
         diff,
@@ -153,17 +277,39 @@ pub fn nfet_g5v0d10v5(kit: &Kit, size: MosSize) -> Result<MosLayout, String> {
     })
 }
 
+/// The model's name without the kit's prefix, as in nfet_01v8.
+pub fn short_name(model: MosModel) -> &'static str {
+    model.spice_name().trim_start_matches("sky130_fd_pr__")
+}
+
+/// Draws an n-channel thick-oxide transistor (nfet_g5v0d10v5), as `mosfet`.
+pub fn nfet_g5v0d10v5(kit: &Kit, size: MosSize) -> Result<MosLayout, String> {
+    mosfet(kit, MosModel::Nfet5v, size)
+}
+
+/// A rectangle grown about its centre to a minimum width and height.
+pub fn at_least(r: Rect, min: Nm) -> Rect {
+    let half = |short: Nm| snap_up((short.max(0) + 1) / 2);
+    r.grow_xy(half(min - r.width()), half(min - r.height()))
+}
+
 /// Draws a p-substrate tap of the given diffusion rectangle with a row of
 /// contacts and an li1 strip over them. Implant and thick-oxide layers are the
 /// caller's, because they must be merged with the transistor's.
 pub fn ptap(kit: &Kit, tap: Rect) -> Result<(Cell, Rect), String> {
+    body_tap(kit, tap)
+}
+
+/// Draws a tap as `ptap` does; the implant that the caller draws over it
+/// makes it a p-tap (psdm) or an n-tap (nsdm).
+pub fn body_tap(kit: &Kit, tap: Rect) -> Result<(Cell, Rect), String> {
     let rules = kit.rules;
     let lic = rules.licon_size.value;
     let enc = rules.licon_tap_enclosure_end.value;
     if tap.height() < lic + 2 * enc || tap.width() < lic + 2 * enc {
         return Err(format!("tap {} is too small for a contact", tap));
     }
-    let mut cell = Cell::new("ptap");
+    let mut cell = Cell::new("tap");
     cell.add(Layer::Tap, tap);
     let cy = tap.centre().y;
     let xs = contact_row(tap.x0 + enc, tap.x1 - enc, lic, rules.licon_space.value);

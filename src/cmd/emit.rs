@@ -1,0 +1,108 @@
+// ------------------------------------------------------------------------------
+// cmd/emit.rs : libcage emit, views of a sized design
+// ------------------------------------------------------------------------------
+
+use std::path::Path;
+
+use super::cap;
+use super::flags;
+use crate::cells::devices;
+use crate::ficc::GENERATOR;
+use crate::kit::{self, Kit};
+use crate::layout::Cell;
+
+pub const VIEWS: [&str; 2] = ["spice", "gds"];
+
+/// The values of design.toml that the views need.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Design {
+    pub c_target_ff: f64,
+    pub thin_l_um: f64,
+}
+
+pub fn read_design(text: &str) -> Result<Design, String> {
+    let value: toml::Value = text.parse().map_err(|e| format!("design.toml: {}", e))?;
+    let c_target_ff = value
+        .get("ficc")
+        .and_then(|f| f.get("c_target_ff"))
+        .and_then(|v| v.as_float())
+        .ok_or("design.toml: no ficc.c_target_ff")?;
+    let thin_l_um = value
+        .get("leakage")
+        .and_then(|l| l.get("device"))
+        .and_then(|d| d.as_array())
+        .and_then(|list| {
+            list.iter()
+                .find(|d| d.get("role").and_then(|r| r.as_str()) == Some("read gate"))
+        })
+        .and_then(|d| d.get("l_um"))
+        .and_then(|v| v.as_float())
+        .ok_or("design.toml: no read gate in leakage.device")?;
+    Ok(Design { c_target_ff, thin_l_um })
+}
+
+pub fn run(args: &[String]) -> Result<String, String> {
+    let (opts, words) = flags(args, &["views", "kit"])?;
+    let [dir] = words.as_slice() else {
+        return Err("usage: libcage emit --views spice,gds DIR".into());
+    };
+    let views: Vec<&str> = opts
+        .get("views")
+        .map(|v| v.split(',').collect())
+        .unwrap_or_else(|| VIEWS.to_vec());
+    if let Some(bad) = views.iter().find(|v| !VIEWS.contains(v)) {
+        return Err(format!("unknown view '{}': known views are {}", bad, VIEWS.join(", ")));
+    }
+    let kit = kit::by_name(opts.get("kit").map(|s| s.as_str()).unwrap_or("sky130A"))?;
+    let dir = Path::new(dir);
+    let text = std::fs::read_to_string(dir.join("design.toml"))
+        .map_err(|e| format!("{}: {}", dir.join("design.toml").display(), e))?;
+    let design = read_design(&text)?;
+    let cells = build(&kit, &design)?;
+    let ficc = cap::build(&kit, design.c_target_ff)?;
+    let mut written = Vec::new();
+    for (cell, spice) in &cells {
+        write(&kit, dir, cell, spice, &views)?;
+        written.push(cell.name.clone());
+    }
+    cap::write_views(&kit, &ficc, dir)?;
+    written.extend(["ficc", "ficc_probe", "comb_probe"].map(String::from));
+    Ok(format!("wrote {} into {}\n", written.join(", "), dir.display()))
+}
+
+/// Every cell of the design but the FiCC ones, with its schematic.
+pub fn build(kit: &Kit, _design: &Design) -> Result<Vec<(Cell, String)>, String> {
+    let mut out = Vec::new();
+    for t in devices::test_cells(kit)? {
+        let spice = t.schematic.to_spice(GENERATOR);
+        out.push((t.cell, spice));
+    }
+    Ok(out)
+}
+
+fn write(kit: &Kit, dir: &Path, cell: &Cell, spice: &str, views: &[&str]) -> Result<(), String> {
+    std::fs::create_dir_all(dir).map_err(|e| format!("cannot create {}: {}", dir.display(), e))?;
+    if views.contains(&"gds") {
+        cell.write_gds(kit, &dir.join(format!("{}.gds", cell.name)))?;
+    }
+    if views.contains(&"spice") {
+        std::fs::write(dir.join(format!("{}.spice", cell.name)), spice)
+            .map_err(|e| format!("cannot write {}.spice: {}", cell.name, e))?;
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn design_values() {
+        let text = "[ficc]\nc_target_ff = 25.0\n[leakage]\ntotal_na = 1.0\n[[leakage.device]]\nrole = \"read gate\"\nl_um = 0.5\n";
+        let d = read_design(text).unwrap();
+        assert_eq!(d, Design { c_target_ff: 25.0, thin_l_um: 0.5 });
+        assert!(read_design("[ficc]\n").is_err());
+        assert!(read_design(&text.replace("read gate", "other")).is_err());
+        assert!(read_design("garbage [").is_err());
+    }
+}

@@ -1,0 +1,472 @@
+// ------------------------------------------------------------------------------
+// size/mod.rs : sizing equations of the register and their assumptions
+// ------------------------------------------------------------------------------
+
+pub mod facts;
+
+use facts::Facts;
+
+/// A corner of the specification: supply as a share of nominal, temperature.
+#[derive(Clone, Copy, Debug)]
+pub struct Corner {
+    pub name: &'static str,
+    pub vdd_scale: f64,
+    pub temp: i32,
+}
+
+/// The corners of the nvreg8 specification, at nominal 1.8 V +/- 5 %.
+pub const CORNERS: [Corner; 7] = [
+    Corner { name: "tt", vdd_scale: 1.00, temp: 27 },
+    Corner { name: "ss_cold", vdd_scale: 0.95, temp: -40 },
+    Corner { name: "ss_hot", vdd_scale: 0.95, temp: 85 },
+    Corner { name: "ff_hot", vdd_scale: 1.05, temp: 85 },
+    Corner { name: "ff_cold", vdd_scale: 1.05, temp: -40 },
+    Corner { name: "sf_cold", vdd_scale: 0.95, temp: -40 },
+    Corner { name: "fs_hot", vdd_scale: 1.05, temp: 85 },
+];
+
+pub const FG_DEVICE: &str = "nfet_g5v0d10v5";
+
+/// One value used by the sizing, with where it came from.
+#[derive(Clone, Debug)]
+pub struct Assumption {
+    pub name: String,
+    pub value: String,
+    pub source: String,
+}
+
+fn assume(list: &mut Vec<Assumption>, name: &str, value: String, source: &str) {
+    list.push(Assumption {
+        name: name.to_string(),
+        value,
+        source: source.to_string(),
+    });
+}
+
+// ------------------------------------------------------------------------------
+// Equations
+// ------------------------------------------------------------------------------
+
+/// The largest value and where it occurs. Ties keep the first.
+pub fn worst<'a>(values: &'a [(String, f64)]) -> Option<&'a (String, f64)> {
+    values.iter().fold(None, |acc: Option<&(String, f64)>, v| match acc {
+        Some(a) if a.1 >= v.1 => Some(a),
+        _ => Some(v),
+    })
+}
+
+/// Smallest coupling ratio at which the erased cell conducts at the lowest CG
+/// read level: alpha Vcg_min >= Vth_max + Vov_min.
+pub fn alpha_min(vth_max: f64, vov_min: f64, vcg_min: f64) -> Result<f64, String> {
+    if vcg_min <= 0.0 {
+        return Err(format!("CG read level {:.3} V must be above zero", vcg_min));
+    }
+    let alpha = (vth_max + vov_min) / vcg_min;
+    if alpha >= 0.97 {
+        return Err(format!(
+            "CG read level {:.3} V needs a coupling ratio of {:.3}, beyond what a FiCC can give (0.97)",
+            vcg_min, alpha
+        ));
+    }
+    Ok(alpha)
+}
+
+/// Sigma budget of the read path for a threshold step: five sigma within dVth,
+/// split 0.8 to the cells and 0.6 to the sense amplifier (their squares add to one).
+pub fn sigma_budget(dvth: f64) -> (f64, f64, f64) {
+    let total = dvth / 5.0;
+    (total, 0.8 * total, 0.6 * total)
+}
+
+/// Smallest FG device area for a CG-referred pair sigma: sqrt(2) Avt / sqrt(W L) / alpha.
+pub fn fg_area_min(avt_mv_um: f64, sigma_cells_mv: f64, alpha: f64) -> f64 {
+    let root = std::f64::consts::SQRT_2 * avt_mv_um / (alpha * sigma_cells_mv);
+    root * root
+}
+
+/// CG-referred pair sigma of an FG device area.
+pub fn pair_sigma_mv(avt_mv_um: f64, area_um2: f64, alpha: f64) -> f64 {
+    std::f64::consts::SQRT_2 * avt_mv_um / area_um2.sqrt() / alpha
+}
+
+/// FiCC capacitance that gives alpha against the gate and parasitic load.
+pub fn ficc_target_ff(alpha: f64, c_gate_ff: f64, c_par_ff: f64) -> f64 {
+    alpha / (1.0 - alpha) * (c_gate_ff + c_par_ff)
+}
+
+pub fn alpha_of(c_ficc_ff: f64, c_gate_ff: f64, c_par_ff: f64) -> f64 {
+    c_ficc_ff / (c_ficc_ff + c_gate_ff + c_par_ff)
+}
+
+/// Mean of a tabulated C(V) from 0 to v, trapezoids, held flat past the last point.
+pub fn mean_over(points: &[(f64, f64)], v: f64) -> Result<f64, String> {
+    if points.len() < 2 || v <= 0.0 {
+        return Err("gate capacitance needs two bias points and a positive swing".into());
+    }
+    let mut pts = points.to_vec();
+    pts.sort_by(|a, b| a.0.partial_cmp(&b.0).unwrap());
+    let mut area = 0.0;
+    let mut x = pts[0].0.max(0.0);
+    if x > 0.0 {
+        area += pts[0].1 * x.min(v);
+    }
+    for pair in pts.windows(2) {
+        let (x0, c0) = pair[0];
+        let (x1, c1) = pair[1];
+        if x0 >= v {
+            break;
+        }
+        let x_end = x1.min(v);
+        let c_end = c0 + (c1 - c0) * (x_end - x0) / (x1 - x0);
+        area += 0.5 * (c0 + c_end) * (x_end - x0);
+        x = x_end;
+    }
+    if v > x {
+        area += pts[pts.len() - 1].1 * (v - x);
+    }
+    Ok(area / v)
+}
+
+/// Thresholds of the stated charge model at one corner, in V.
+#[derive(Clone, Debug)]
+pub struct Window {
+    pub corner: &'static str,
+    pub vdd: f64,
+    /// Program: a cell at or above this gate-to-channel voltage becomes +dVth.
+    pub program_threshold: f64,
+    /// The programmed cell's field (channel at 0 V) and the other cell's (channel at VDD).
+    pub written_field: f64,
+    pub unwritten_field: f64,
+    /// Erase: a source at or above this much over its FG erases the cell.
+    pub erase_threshold: f64,
+    pub erased_field: f64,
+    pub kept_field: f64,
+}
+
+impl Window {
+    pub fn open(&self) -> bool {
+        self.written_field >= self.program_threshold
+            && self.unwritten_field < self.program_threshold
+            && self.erased_field >= self.erase_threshold
+            && self.kept_field < self.erase_threshold
+    }
+}
+
+/// Program at CG = vstore with one channel at 0 V and the other at VDD; erase
+/// with CG and FG near 0 V and the source at VDD; a kept cell in erase sees its
+/// source at 0 V and its FG as low as -alpha dVth.
+pub fn window(corner: &'static str, vdd: f64, alpha: f64, vstore: f64, dvth: f64) -> Window {
+    let fg_programmed = -alpha * dvth;
+    Window {
+        corner,
+        vdd,
+        program_threshold: 0.9 * alpha * vstore,
+        written_field: alpha * vstore + fg_programmed.min(0.0),
+        unwritten_field: alpha * vstore - vdd,
+        erase_threshold: 0.9 * vdd,
+        erased_field: vdd - 0.0,
+        kept_field: 0.0 - fg_programmed,
+    }
+}
+
+/// A device that is off in idle, with its count over the register.
+#[derive(Clone, Debug)]
+pub struct Leaker {
+    pub role: &'static str,
+    pub device: &'static str,
+    pub w: f64,
+    pub l: f64,
+    pub count: usize,
+    pub ioff_pa: f64,
+}
+
+impl Leaker {
+    pub fn total_na(&self) -> f64 {
+        self.ioff_pa * self.count as f64 * 1e-3
+    }
+}
+
+pub fn leakage_na(list: &[Leaker]) -> f64 {
+    list.iter().map(|l| l.total_na()).sum()
+}
+
+/// Shortest characterised L at the given W whose summed leakage keeps within
+/// the budget, for every role of one device type at once.
+pub fn shortest_l(facts: &Facts, device: &str, w: f64, per_device_budget_pa: f64) -> Result<(f64, f64), String> {
+    let mut ls: Vec<f64> = facts
+        .sizes("ioff", device)
+        .into_iter()
+        .filter(|(wi, _)| (wi - w).abs() < 1e-6)
+        .map(|(_, l)| l)
+        .collect();
+    ls.sort_by(|a, b| a.partial_cmp(b).unwrap());
+    for l in &ls {
+        let i = facts.get("ioff", device, w, *l, "ff_hot")?;
+        if i <= per_device_budget_pa {
+            return Ok((*l, i));
+        }
+    }
+    Err(format!(
+        "no characterised L of {} at W {} um leaks under {:.1} pA at ff_hot",
+        device, w, per_device_budget_pa
+    ))
+}
+
+// ------------------------------------------------------------------------------
+// The sizing
+// ------------------------------------------------------------------------------
+
+#[derive(Clone, Debug)]
+pub struct Request {
+    pub bits: usize,
+    pub dvth: f64,
+    pub vdd: f64,
+    pub vcg_read: f64,
+}
+
+pub const VCG_WINDOW: f64 = 0.1;
+pub const VOV_MIN: f64 = 0.2;
+pub const VSTORE: f64 = 5.0;
+pub const ALPHA_MARGIN: f64 = 0.03;
+pub const ALPHA_FLOOR: f64 = 0.90;
+pub const C_PAR_FF: f64 = 0.5;
+pub const THIN_W: f64 = 0.42;
+pub const IDLE_TARGET_NA: f64 = 25.0;
+
+#[derive(Clone, Debug)]
+pub struct Sizing {
+    pub request: Request,
+    pub vth_worst: (String, f64),
+    pub alpha_min: f64,
+    pub alpha: f64,
+    pub sigma_total_mv: f64,
+    pub sigma_cells_mv: f64,
+    pub sigma_sense_mv: f64,
+    pub avt_mv_um: f64,
+    pub fg_area_min: f64,
+    pub fg_w: f64,
+    pub fg_l: f64,
+    pub pair_sigma_mv: f64,
+    pub c_gate_ff: f64,
+    pub c_ficc_target_ff: f64,
+    pub windows: Vec<Window>,
+    pub leakers: Vec<Leaker>,
+    pub assumptions: Vec<Assumption>,
+}
+
+impl Request {
+    pub fn check(&self) -> Result<(), String> {
+        if self.bits == 0 || self.bits > 64 {
+            return Err(format!("--bits {} is outside 1 to 64", self.bits));
+        }
+        if !(self.dvth >= 0.05 && self.dvth <= 0.5) {
+            return Err(format!(
+                "--dvth {} V is outside 0.05 to 0.5 V, the range of the mismatch equation's device sizes",
+                self.dvth
+            ));
+        }
+        if !(self.vdd >= 1.62 && self.vdd <= 1.98) {
+            return Err(format!(
+                "--vdd {} V is outside 1.62 to 1.98 V, where the 1.8 V devices are characterised",
+                self.vdd
+            ));
+        }
+        if !(self.vcg_read > VCG_WINDOW && self.vcg_read <= 3.0) {
+            return Err(format!("--vcg-read {} V is outside 0.1 to 3.0 V", self.vcg_read));
+        }
+        Ok(())
+    }
+}
+
+pub fn size(facts: &Facts, request: &Request) -> Result<Sizing, String> {
+    request.check()?;
+    let mut a = Vec::new();
+    let src = facts::SOURCE;
+
+    // Coupling ratio
+    let vth_rows: Vec<(String, f64)> = facts
+        .sizes("vth", FG_DEVICE)
+        .iter()
+        .flat_map(|(w, l)| facts.corners("vth", FG_DEVICE, *w, *l))
+        .collect();
+    let vth_worst = worst(&vth_rows).cloned().ok_or("device table has no threshold of the FG device")?;
+    let vcg_min = request.vcg_read - VCG_WINDOW;
+    assume(&mut a, "Vth of the FG device, worst corner", format!("{:.3} V at {}", vth_worst.1, vth_worst.0), src);
+    assume(&mut a, "Lowest CG read level", format!("{:.2} V", vcg_min), "read level less the 0.1 V half-window of the CG switch");
+    assume(&mut a, "Least overdrive of the erased cell", format!("{:.2} V", VOV_MIN), "stated assumption");
+    let alpha_min = alpha_min(vth_worst.1, VOV_MIN, vcg_min)?;
+    let alpha = ((alpha_min + ALPHA_MARGIN) * 100.0).ceil() / 100.0;
+    let alpha = alpha.max(ALPHA_FLOOR);
+    assume(&mut a, "Design coupling ratio", format!("{:.2}", alpha), "0.03 over the least, at least 0.90 (stated assumption)");
+
+    // FG device area
+    let (sigma_total, sigma_cells, sigma_sense) = sigma_budget(request.dvth);
+    assume(
+        &mut a,
+        "Read-path sigma, cells and sense amplifier",
+        format!("{:.1}, {:.1} and {:.1} mV", sigma_total * 1e3, sigma_cells * 1e3, sigma_sense * 1e3),
+        "five sigma within dVth, split 0.8 and 0.6 (stated assumption)",
+    );
+    let avt_rows = facts.corners("avt", FG_DEVICE, 1.0, 0.8);
+    let avt = avt_rows.first().map(|r| r.1).ok_or("device table has no Avt of the FG device")?;
+    assume(&mut a, "Matching constant Avt of the FG device", format!("{:.2} mV um", avt), src);
+    let area_min = fg_area_min(avt, sigma_cells * 1e3, alpha);
+    let mut sizes = facts.sizes("ioff", FG_DEVICE);
+    sizes.retain(|(w, l)| w * l >= area_min - 1e-9);
+    sizes.sort_by(|x, y| (x.0 * x.1).partial_cmp(&(y.0 * y.1)).unwrap().then(y.1.partial_cmp(&x.1).unwrap()));
+    let (fg_w, fg_l) = *sizes
+        .first()
+        .ok_or_else(|| format!("no characterised FG device size reaches W L = {:.3} um2", area_min))?;
+    let pair_sigma = pair_sigma_mv(avt, fg_w * fg_l, alpha);
+
+    // FiCC
+    let cgg: Vec<(f64, f64)> = facts
+        .rows
+        .iter()
+        .filter(|r| r.device == FG_DEVICE && r.quantity.starts_with("cgg_vgs"))
+        .filter_map(|r| r.quantity.trim_start_matches("cgg_vgs").parse::<f64>().ok().map(|v| (v, r.value)))
+        .collect();
+    let cgg_size = facts
+        .rows
+        .iter()
+        .find(|r| r.device == FG_DEVICE && r.quantity.starts_with("cgg_vgs"))
+        .map(|r| r.w_um * r.l_um)
+        .ok_or("device table has no gate capacitance of the FG device")?;
+    let fg_swing = alpha * request.vcg_read;
+    let c_gate = mean_over(&cgg, fg_swing)? * fg_w * fg_l / cgg_size;
+    assume(
+        &mut a,
+        "Gate capacitance of the FG device",
+        format!("{:.3} fF, mean over 0 to {:.2} V", c_gate, fg_swing),
+        src,
+    );
+    assume(&mut a, "FG parasitic capacitance but to CG", format!("{:.2} fF", C_PAR_FF), "extraction of ficc, rounded up (stated assumption)");
+    let c_target = ficc_target_ff(alpha, c_gate, C_PAR_FF);
+
+    // Program and erase thresholds
+    assume(&mut a, "Store CG level", format!("{:.1} V", VSTORE), "stated assumption of the charge model");
+    let windows: Vec<Window> = CORNERS
+        .iter()
+        .map(|c| window(c.name, request.vdd * c.vdd_scale, alpha, VSTORE, request.dvth))
+        .collect();
+
+    // Idle leakage
+    let budget_pa = IDLE_TARGET_NA * 1e3 / (request.bits as f64 * 12.0);
+    assume(&mut a, "Idle current target", format!("{:.0} nA", IDLE_TARGET_NA), "half the 50 nA limit");
+    let (ln, in_) = shortest_l(facts, "nfet_01v8", THIN_W, budget_pa)?;
+    let (lp, _) = shortest_l(facts, "pfet_01v8", THIN_W, budget_pa)?;
+    let lp = lp.max(0.5);
+    let ip = facts.get("ioff", "pfet_01v8", THIN_W, lp, "ff_hot")?;
+    let ifg = facts.get("ioff", FG_DEVICE, fg_w, fg_l, "ff_hot")?;
+    let bits = request.bits;
+    let leakers = vec![
+        Leaker { role: "FG transistor", device: FG_DEVICE, w: fg_w, l: fg_l, count: 2 * bits, ioff_pa: ifg },
+        Leaker { role: "write gate, n", device: "nfet_01v8", w: THIN_W, l: ln, count: 2 * bits, ioff_pa: in_ },
+        Leaker { role: "write gate, p", device: "pfet_01v8", w: THIN_W, l: lp, count: 2 * bits, ioff_pa: ip },
+        Leaker { role: "source gate, n", device: "nfet_01v8", w: THIN_W, l: ln, count: 2 * bits, ioff_pa: in_ },
+        Leaker { role: "source gate, p", device: "pfet_01v8", w: THIN_W, l: lp, count: 2 * bits, ioff_pa: ip },
+        Leaker { role: "read gate", device: "nfet_01v8", w: THIN_W, l: ln, count: 2 * bits, ioff_pa: in_ },
+    ];
+    assume(&mut a, "Off current of each device, ff, 85 C, 1.89 V", "per W and L, see the leakage table".into(), src);
+    assume(&mut a, "Off PMOS length", "at least 0.5 um".into(), "rule of the plan for every PMOS off in idle");
+
+    Ok(Sizing {
+        request: request.clone(),
+        vth_worst,
+        alpha_min,
+        alpha,
+        sigma_total_mv: sigma_total * 1e3,
+        sigma_cells_mv: sigma_cells * 1e3,
+        sigma_sense_mv: sigma_sense * 1e3,
+        avt_mv_um: avt,
+        fg_area_min: area_min,
+        fg_w,
+        fg_l,
+        pair_sigma_mv: pair_sigma,
+        c_gate_ff: c_gate,
+        c_ficc_target_ff: c_target,
+        windows,
+        leakers,
+        assumptions: a,
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn alpha_from_the_plan() {
+        let a = alpha_min(0.91, 0.2, 1.3).unwrap();
+        assert!((a - 0.8538).abs() < 1e-3);
+        assert!(alpha_min(0.91, 0.2, 1.14).is_err());
+        assert!(alpha_min(0.91, 0.2, 1.15).is_ok());
+        assert!(alpha_min(0.91, 0.2, 0.0).is_err());
+    }
+
+    #[test]
+    fn area_from_the_plan() {
+        let (total, cells, sense) = sigma_budget(0.1);
+        assert!((total - 0.020).abs() < 1e-12);
+        assert!((cells - 0.016).abs() < 1e-12);
+        assert!((sense - 0.012).abs() < 1e-12);
+        let area = fg_area_min(8.2, 16.0, 0.9);
+        assert!((area - 0.6485).abs() < 1e-3, "{}", area);
+        assert!(pair_sigma_mv(8.2, area, 0.9) <= 16.0 + 1e-9);
+        assert!(pair_sigma_mv(8.2, area * 0.99, 0.9) > 16.0);
+    }
+
+    #[test]
+    fn ficc_from_the_plan() {
+        let c = ficc_target_ff(0.9, 2.5, 0.5);
+        assert!((c - 27.0).abs() < 1e-9);
+        assert!((alpha_of(c, 2.5, 0.5) - 0.9).abs() < 1e-12);
+    }
+
+    #[test]
+    fn worst_in_both_orders() {
+        let a = vec![("ss_cold".to_string(), 0.91), ("tt".to_string(), 0.75)];
+        let b = vec![("tt".to_string(), 0.75), ("ss_cold".to_string(), 0.91)];
+        assert_eq!(worst(&a).unwrap().0, "ss_cold");
+        assert_eq!(worst(&b).unwrap().0, "ss_cold");
+        assert!(worst(&[]).is_none());
+    }
+
+    #[test]
+    fn mean_of_a_ramp() {
+        let pts = [(0.0, 1.0), (1.0, 3.0)];
+        assert!((mean_over(&pts, 1.0).unwrap() - 2.0).abs() < 1e-12);
+        assert!((mean_over(&pts, 2.0).unwrap() - 2.5).abs() < 1e-12);
+        assert!(mean_over(&pts[..1], 1.0).is_err());
+    }
+
+    #[test]
+    fn window_just_open_and_just_shut() {
+        let w = window("tt", 1.8, 0.9, 5.0, 0.1);
+        assert!(w.open());
+        assert!((w.program_threshold - 4.05).abs() < 1e-12);
+        assert!((w.unwritten_field - 2.7).abs() < 1e-12);
+        // The unwritten cell reaches the program threshold when VDD falls to alpha x 0.5 V.
+        let shut = window("low", 0.45 - 1e-9, 0.9, 5.0, 0.1);
+        assert!(!shut.open());
+        let edge = window("low", 0.45 + 1e-6, 0.9, 5.0, 0.1);
+        assert!(edge.open());
+    }
+
+    #[test]
+    fn requests_out_of_range() {
+        let good = Request { bits: 8, dvth: 0.1, vdd: 1.8, vcg_read: 1.4 };
+        assert!(good.check().is_ok());
+        for bad in [
+            Request { dvth: 0.049, ..good.clone() },
+            Request { dvth: 0.51, ..good.clone() },
+            Request { vdd: 1.61, ..good.clone() },
+            Request { vdd: 1.99, ..good.clone() },
+            Request { bits: 0, ..good.clone() },
+            Request { vcg_read: 0.1, ..good.clone() },
+            Request { dvth: f64::NAN, ..good.clone() },
+        ] {
+            assert!(bad.check().is_err(), "{:?}", bad);
+        }
+    }
+}

@@ -1,0 +1,214 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# test_characterise.py : parser and writer of scripts/characterise.py
+# ------------------------------------------------------------------------------
+#
+# Fed with captured ngspice text; no ngspice runs here. Run with
+# python3 -m unittest discover -s tests -p 'test_characterise.py'.
+
+import importlib.util
+import statistics
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("characterise", ROOT / "scripts" / "characterise.py")
+characterise = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(characterise)
+
+# Captured from build/characterise/vth_tt/ngspice.log
+VTH_LOG = """
+Note: Compatibility modes selected: hs a
+
+
+Circuit: vth : constant-current threshold voltage, one corner
+
+option SCALE: Scale is set to 1e-06 for instance and model parameters
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+ Reference value :  0.00000e+00
+No. of Data Rows : 2001
+vth_thick_a         =  7.898643e-01
+vth_thick_b         =  7.851230e-01
+vth_thick_c         =  7.862548e-01
+vth_nmos_a          =  6.800245e-01
+vth_nmos_b          =  5.922046e-01
+vth_pmos_a          =  7.302825e-01
+vth_pmos_b          =  9.086964e-01
+fact vth nfet_g5v0d10v5 1 0.8 0.789864
+fact vth nfet_g5v0d10v5 0.84 0.8 0.785123
+fact vth nfet_g5v0d10v5 1 1 0.786255
+fact vth nfet_01v8 1 0.15 0.680025
+fact vth nfet_01v8 1 0.5 0.592205
+fact vth pfet_01v8 1 0.15 0.730283
+fact vth pfet_01v8 1 0.5 0.908696
+Note: Simulation executed from .control section 
+"""
+
+# Captured from a run at a size without a model bin
+REFUSAL_LOG = """
+Note: Compatibility modes selected: hs a
+
+
+Circuit: ioff : off current of the thick-oxide nmos
+
+Error on line 12403 or its substitute:
+  m.xoff.msky130_fd_pr__nfet_g5v0d10v5 drain 0 0 0 nhv_model l=    1.500000000000000e-01     w=    1.000000000000000e+00
+could not find a valid modelname
+    Simulation interrupted due to error!
+
+Error: incomplete or empty netlist
+       or no ".plot", ".print", or ".fourier" lines in batch mode;
+no simulations run!
+"""
+
+MEAS_FAILURE = " meas dc vth_nmos_b when current_nmos_b=200e-9 failed!"
+MEAS_ERROR = "Error: measure  vth_nmos_b  when(WHEN) : out of interval"
+GOOD_LINE = "fact vth nfet_01v8 1 0.5 0.592205"
+
+
+def run_named(name):
+    return next(r for r in characterise.plan() if r.name == name)
+
+
+def sample_log(count, w="1", l="0.8"):
+    lines = [f"fact vth_sample nfet_g5v0d10v5 {w} {l} {0.79 + 0.001 * (k % 7)}" for k in range(count)]
+    return "No. of Data Rows : 1501\n" + "\n".join(lines) + "\n"
+
+
+def table(rows):
+    head = "# generated\nquantity\tdevice\tw_um\tl_um\tcorner\tvalue\tunit\n"
+    return head + "".join("\t".join(r) + "\n" for r in rows) + "# Refused by the models (no bin), so left out: none.\n"
+
+
+class ParseLog(unittest.TestCase):
+    def setUp(self):
+        self.run = run_named("vth_tt")
+
+    def test_good_sample_passes(self):
+        facts = characterise.parse_log(VTH_LOG, 0, self.run)
+        self.assertEqual(len(facts), 7)
+        self.assertAlmostEqual(facts[0].value, 0.789864)
+        self.assertEqual((facts[1].device, facts[1].w_um, facts[1].l_um), ("nfet_g5v0d10v5", 0.84, 0.8))
+
+    def test_error_line_fails(self):
+        with self.assertRaisesRegex(characterise.RunError, "out of interval"):
+            characterise.parse_log(VTH_LOG + MEAS_ERROR + "\n", 0, self.run)
+
+    def test_failed_measure_fails(self):
+        with self.assertRaisesRegex(characterise.RunError, "failed"):
+            characterise.parse_log(VTH_LOG + MEAS_FAILURE + "\n", 0, self.run)
+
+    def test_missing_value_fails(self):
+        empty_echo = VTH_LOG.replace(GOOD_LINE, "fact vth nfet_01v8 1 0.5 ")
+        with self.assertRaises(characterise.RunError):
+            characterise.parse_log(empty_echo, 0, self.run)
+        dropped = VTH_LOG.replace(GOOD_LINE + "\n", "")
+        with self.assertRaisesRegex(characterise.RunError, "0 values of vth of nfet_01v8"):
+            characterise.parse_log(dropped, 0, self.run)
+
+    def test_garbled_line_fails(self):
+        for garble in ("fact vth nfet_01v8 1 0.5 0.59x2205", "fact vth nfet_01v8 1 0.5 0.592205 V", "fact vth nfet_01v8 1 0.5 nan"):
+            with self.subTest(garble=garble), self.assertRaises(characterise.RunError):
+                characterise.parse_log(VTH_LOG.replace(GOOD_LINE, garble), 0, self.run)
+
+    def test_crash_fails(self):
+        with self.assertRaisesRegex(characterise.RunError, "signal 11"):
+            characterise.parse_log(VTH_LOG, -11, self.run)
+        with self.assertRaisesRegex(characterise.RunError, "exited with 1"):
+            characterise.parse_log(VTH_LOG, 1, self.run)
+
+    def test_duplicate_and_unexpected_fail(self):
+        with self.assertRaises(characterise.RunError):
+            characterise.parse_log(VTH_LOG + GOOD_LINE + "\n", 0, self.run)
+        with self.assertRaisesRegex(characterise.RunError, "unexpected"):
+            characterise.parse_log(VTH_LOG + "fact vth nfet_01v8 2 0.5 0.6\n", 0, self.run)
+
+    def test_sign_error_fails(self):
+        with self.assertRaisesRegex(characterise.RunError, "not positive"):
+            characterise.parse_log(VTH_LOG.replace(GOOD_LINE, "fact vth nfet_01v8 1 0.5 -0.592205"), 0, self.run)
+
+    def test_size_just_past_tolerance_fails(self):
+        past = 0.5 + characterise.SIZE_TOLERANCE_UM * 1.1
+        within = 0.5 + characterise.SIZE_TOLERANCE_UM * 0.9
+        with self.assertRaises(characterise.RunError):
+            characterise.parse_log(VTH_LOG.replace(GOOD_LINE, f"fact vth nfet_01v8 1 {past} 0.592205"), 0, self.run)
+        characterise.parse_log(VTH_LOG.replace(GOOD_LINE, f"fact vth nfet_01v8 1 {within} 0.592205"), 0, self.run)
+
+    def test_refusal_is_told_apart(self):
+        run = run_named("ioff_nfet_g5v0d10v5_w1.00_l0.50")
+        with self.assertRaises(characterise.Refused):
+            characterise.parse_log(REFUSAL_LOG, 1, run)
+
+    def test_sample_count_is_exact(self):
+        run = run_named("mismatch_nfet_g5v0d10v5")
+        self.assertEqual(len(characterise.parse_log(sample_log(characterise.SAMPLES), 0, run)), characterise.SAMPLES)
+        for count in (characterise.SAMPLES - 1, characterise.SAMPLES + 1):
+            with self.subTest(count=count), self.assertRaises(characterise.RunError):
+                characterise.parse_log(sample_log(count), 0, run)
+
+
+class Table(unittest.TestCase):
+    def test_reduce_renders_sorted_rows(self):
+        vth_run = run_named("vth_tt")
+        mismatch_run = run_named("mismatch_nfet_g5v0d10v5")
+        refused_run = run_named("ioff_pfet_01v8_hvt_w0.42_l0.35")
+        samples = characterise.parse_log(sample_log(characterise.SAMPLES), 0, mismatch_run)
+        rows, refused = characterise.reduce(
+            [(vth_run, characterise.parse_log(VTH_LOG, 0, vth_run)), (mismatch_run, samples), (refused_run, None)]
+        )
+        self.assertEqual(rows, sorted(rows, key=lambda r: (r.quantity, r.device, r.w_um, r.l_um)))
+        sigma = statistics.stdev(f.value for f in samples) * 1e3
+        avt = next(r for r in rows if r.quantity == "avt")
+        self.assertAlmostEqual(avt.value, sigma * 0.8 ** 0.5)
+        self.assertEqual(avt.unit, "mV um")
+        self.assertEqual(refused, [("ioff", "pfet_01v8_hvt", 0.42, 0.35)])
+
+        text = characterise.render(rows, refused, "ngspice-45")
+        lines = text.splitlines()
+        body = lines.index("\t".join(characterise.COLUMNS))
+        self.assertTrue(all(line.startswith("#") for line in lines[:body]))
+        self.assertIn("do not edit", text)
+        self.assertIn("ngspice-45", text)
+        self.assertIn("ioff pfet_01v8_hvt W 0.42 L 0.35", text)
+        self.assertTrue(all(len(line.split("\t")) == 7 for line in lines[body + 1:]))
+        self.assertEqual(characterise.compare(text, text), [])
+
+    def test_value_just_past_tolerance_fails(self):
+        committed = table([("vth", "nfet_g5v0d10v5", "1.00", "0.80", "ss_cold", "100.0", "V")])
+        past = table([("vth", "nfet_g5v0d10v5", "1.00", "0.80", "ss_cold", "100.51", "V")])
+        within = table([("vth", "nfet_g5v0d10v5", "1.00", "0.80", "ss_cold", "99.51", "V")])
+        self.assertEqual(len(characterise.compare(past, committed)), 1)
+        self.assertEqual(characterise.compare(within, committed), [])
+
+    def test_row_or_unit_change_fails(self):
+        committed = table([("ioff", "pfet_01v8", "0.42", "0.15", "ff_hot", "3400.5", "pA")])
+        missing = table([])
+        other_unit = table([("ioff", "pfet_01v8", "0.42", "0.15", "ff_hot", "3400.5", "nA")])
+        self.assertEqual(len(characterise.compare(missing, committed)), 1)
+        self.assertEqual(len(characterise.compare(committed, missing)), 1)
+        self.assertEqual(len(characterise.compare(other_unit, committed)), 1)
+
+    def test_garbled_table_fails(self):
+        with self.assertRaises(characterise.RunError):
+            characterise.read_table("vth\tnfet_01v8\t1.00\t0.50\ttt\tabc\tV\n")
+        with self.assertRaises(characterise.RunError):
+            characterise.read_table("vth\tnfet_01v8\t1.00\t0.50\ttt\n")
+
+    def test_writer_leaves_whole_table(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "table.tsv"
+            characterise.write_table(path, "# one\nrow\n")
+            self.assertEqual(path.read_text(), "# one\nrow\n")
+            self.assertEqual([p.name for p in Path(folder).iterdir()], ["table.tsv"])
+
+    def test_significant_digits(self):
+        self.assertEqual(characterise.significant(43943.07), "43943")
+        self.assertEqual(characterise.significant(2.499098), "2.4991")
+        self.assertEqual(characterise.significant(0.789864), "0.78986")
+
+
+if __name__ == "__main__":
+    unittest.main()
