@@ -7,21 +7,29 @@ export RUSTUP_HOME ?= /root/.rustup
 export PATH        := /root/.cargo/bin:$(PATH)
 
 LIBCAGE   := target/release/libcage
-FICC      := build/ficc
+NVREG8    := build/nvreg8
 SIGNOFF   := signoff/nvreg8.toml
-SOURCES   := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
+SOURCES   := Cargo.toml Cargo.lock $(shell find src -name '*.rs' -o -name '*.tsv')
+EXTRACTED := ficc ficc_probe comb_probe
 
-.PHONY: all test unit own-checks signoff clean
+.PHONY: all test unit own-checks signoff characterise clean
 
-all: $(FICC)/ficc.gds
+all: $(NVREG8)/ficc.gds
 
 $(LIBCAGE): $(SOURCES)
 	cargo build --release --locked
 	touch $@
 
-$(FICC)/ficc.gds: $(LIBCAGE)
-	rm -rf $(FICC)
-	$(LIBCAGE) cap --target 30f --kit sky130A --out $(FICC)
+$(NVREG8)/design.toml: $(LIBCAGE)
+	rm -rf $(NVREG8)
+	$(LIBCAGE) size --bits 8 --dvth 0.1 --vdd 1.8 --vcg-read 1.4 --out $(NVREG8)
+
+$(NVREG8)/ficc.gds: $(NVREG8)/design.toml
+	$(LIBCAGE) emit --views spice,gds $(NVREG8)
+
+# Writes the device table anew from the kit's models
+characterise:
+	python3 scripts/characterise.py
 
 # ------------------------------------------------------------------------------
 # Tests
@@ -31,12 +39,15 @@ test: unit own-checks signoff
 
 unit:
 	cargo test --release --locked
+	python3 -m unittest discover -s tests -p 'test_*.py'
 
 own-checks: all
-	$(LIBCAGE) cage-check $(FICC)/ficc.gds
-	$(LIBCAGE) cage-check $(FICC)/ficc_probe.gds
-	signoff extract $(SIGNOFF) ficc ficc_probe comb_probe
-	$(LIBCAGE) compare --pred $(FICC)/ficc.pred.spice --extracted build/extracted
+	python3 scripts/characterise.py --check
+	$(LIBCAGE) cage-check $(NVREG8)/ficc.gds
+	$(LIBCAGE) cage-check $(NVREG8)/ficc_probe.gds
+	$(LIBCAGE) leak-check $(NVREG8)
+	signoff extract $(SIGNOFF) $(EXTRACTED)
+	$(LIBCAGE) compare --pred $(NVREG8)/ficc.pred.spice --extracted build/extracted
 
 signoff: all
 	signoff run $(SIGNOFF)

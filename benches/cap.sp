@@ -4,7 +4,7 @@
 * read, so the FG transistor's own gate capacitance, which returns through D, S
 * and VSS, stays out of the figure.
 
-.include $ROOT/build/ficc/ficc.pred.spice
+.include $ROOT/build/nvreg8/ficc.pred.spice
 
 Xficc fg cg d s vss ficc
 Vfg  fg  0 dc 0 ac 1

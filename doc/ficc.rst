@@ -41,7 +41,7 @@ The ports of ``ficc`` are listed below. ``ficc_probe`` and ``comb_probe`` add AG
 3 Geometry
 ==========
 
-``libcage cap --target 30f --kit sky130A`` chooses the geometry below. Rib width and space are the met2 minimum, 0.14 um. The ring is 0.32 um wide, so that the via1 cuts keep 0.085 um of enclosure on both sides and the via2 cuts, set 0.165 um in from the outer edge, keep the 0.065 um roof enclosure (m3.4). The corner via2 cuts move 0.02 um along the ring to keep 0.085 um on two adjacent edges (via2.5).
+``libcage size`` asks for 26.55 fF (doc/nvreg8.rst, section 4), and the FiCC generator of ``libcage cap`` chooses the geometry below for it. Rib width and space are the met2 minimum, 0.14 um. The ring is 0.32 um wide, so that the via1 cuts keep 0.085 um of enclosure on both sides and the via2 cuts, set 0.165 um in from the outer edge, keep the 0.065 um roof enclosure (m3.4). The corner via2 cuts move 0.02 um along the ring to keep 0.085 um on two adjacent edges (via2.5).
 
 .. list-table::
    :header-rows: 1
@@ -49,17 +49,17 @@ The ports of ``ficc`` are listed below. ``ficc_probe`` and ``comb_probe`` add AG
    * - Quantity
      - Value
    * - Inner ribs
-     - 13 a side, arm 3.60 um
+     - 13 a side, arm 3.19 um
    * - Outer ribs
      - 12 a side
    * - Spine width
      - 0.30 um
    * - Cage outline
-     - 8.14 x 7.78 um (63.33 um2)
+     - 7.32 x 7.78 um (56.95 um2)
    * - Cell area with the transistor's pads and tap
-     - 76.92 um2
+     - 69.17 um2
    * - Via1 and via2 on the ring
-     - 86 and 70, largest gaps 0.36 and 0.47 um
+     - 82 and 66, largest gaps 0.36 and 0.47 um
    * - FG exit in the floor
      - 0.85 x 0.88 um
 
@@ -78,20 +78,20 @@ The figures below come from ``make test`` on this tree, through ``signoff run si
      - Extracted
      - Limit
    * - C(FG,CG) of ``ficc``
-     - 30.15 fF
-     - 29.03 fF
-     - cap.c_ratio 0.963, within 0.7 to 1.4
+     - 26.74 fF
+     - 25.81 fF
+     - cap.c_ratio 0.965, within 0.7 to 1.4
    * - Density over the cage
-     - 0.476 fF/um2
-     - 0.458 fF/um2
+     - 0.470 fF/um2
+     - 0.453 fF/um2
      -
    * - C(FG,CG) of ``comb_probe``
-     - 30.23 fF
-     - 29.88 fF
-     - coupling.c_match 1.029, within 0.9 to 1.1
+     - 26.81 fF
+     - 26.53 fF
+     - coupling.c_match 1.028, within 0.9 to 1.1
    * - C(FG,AGG) of ``comb_probe``
-     - 1.96 fF
-     - 1.92 fF
+     - 1.75 fF
+     - 1.71 fF
      -
    * - C(FG,AGG) of ``ficc_probe``
      - 0

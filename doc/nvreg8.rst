@@ -106,3 +106,84 @@ The control block derives the gate enables of every pair from the inputs as in t
      - reset where the pair reads 0
 
 ERASE, WE, SET and RE are exclusive. The register is not built yet, so this table is its rule, and ``pattern`` stays open in ``signoff/pending`` until the pattern testbench shows it through the ports.
+
+4 Sizing
+========
+
+``libcage size --bits 8 --dvth 0.1 --vdd 1.8 --vcg-read 1.4`` derives the bit cell from the device facts of ``src/size/sky130a_devices.tsv``, which ``scripts/characterise.py`` measures with ngspice on the kit's models. The figures below come from that command on this tree; ``build/nvreg8/size.txt`` holds its whole output, with every assumption and its source.
+
+The erased cell must conduct at the worst-corner threshold of the FG device and the low end of the CG window, so alpha >= (Vth + 0.2 V) / 1.3 V. Five sigma of the read path must stay within dVth, with 0.8 of the sigma given to the cells and 0.6 to the sense amplifier. The FiCC then follows from C(FG,CG) = alpha / (1 - alpha) x (Cgate + Cpar), where Cgate is the FG device's gate capacitance averaged over the FG swing of a read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Source
+   * - FG device threshold, worst corner
+     - 0.934 V at ss_cold
+     - characterisation, 100 nA x W/L at 0.1 V
+   * - Least and design coupling ratio
+     - 0.872 and 0.910
+     - equation, 0.03 margin
+   * - Matching constant of the FG device
+     - 8.49 mV um
+     - characterisation, 100 mismatch samples
+   * - FG device
+     - W 1.0 um, L 0.8 um (0.68 um2 needed)
+     - smallest characterised size
+   * - CG-referred pair sigma
+     - 14.75 mV, budget 16 mV
+     - equation
+   * - Gate capacitance over the read swing
+     - 2.13 fF
+     - characterisation, AC at 1 MHz
+   * - FG parasitic capacitance but to CG
+     - 0.5 fF
+     - stated, from the extraction of ``ficc`` (0.32 fF)
+   * - FiCC target and predicted C(FG,CG)
+     - 26.55 and 26.74 fF
+     - equation and FiCC model
+   * - Predicted coupling ratio
+     - 0.911
+     - model
+
+The program and erase thresholds of the stated charge model are shown below at each corner. A cell is programmed when its gate-to-channel voltage reaches 0.9 x alpha x 5.0 V, and erased when its source stands 0.9 x VDD above its FG. The window is open at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD
+     - Program threshold
+     - Written
+     - Unwritten
+     - Erase threshold
+     - Erased
+     - Kept
+   * - tt
+     - 1.80
+     - 4.095
+     - 4.459
+     - 2.750
+     - 1.620
+     - 1.800
+     - 0.091
+   * - ss_cold, ss_hot, sf_cold
+     - 1.71
+     - 4.095
+     - 4.459
+     - 2.840
+     - 1.539
+     - 1.710
+     - 0.091
+   * - ff_hot, ff_cold, fs_hot
+     - 1.89
+     - 4.095
+     - 4.459
+     - 2.660
+     - 1.701
+     - 1.890
+     - 0.091
+
+The idle leakage of the bit cells' devices, each summed at its own W and L at ff, 85 °C, 1.89 V, is 1.09 nA for eight bits, and an ngspice operating point of the same devices gives 1.094 nA (``libcage leak-check``). Every PMOS that is off in idle is 0.5 um long. The sense amplifier, precharge, restore latch and control block are not sized yet.
