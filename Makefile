@@ -25,7 +25,7 @@ $(NVREG8)/design.toml: $(LIBCAGE)
 	$(LIBCAGE) size --bits 8 --dvth 0.1 --vdd 1.8 --vcg-read 1.4 --out $(NVREG8)
 
 $(NVREG8)/ficc.gds: $(NVREG8)/design.toml
-	$(LIBCAGE) emit --views spice,gds $(NVREG8)
+	$(LIBCAGE) emit --views spice,gds,lef $(NVREG8)
 
 # Writes the device table anew from the kit's models
 characterise:

@@ -182,6 +182,11 @@ pub fn write_views(kit: &Kit, r: &CapResult, dir: &Path) -> Result<(), String> {
         std::fs::write(dir.join(format!("{}.spice", name)), built.schematic.to_spice(GENERATOR))
             .map_err(|e| format!("cannot write {}: {}", name, e))?;
     }
+    write_predictions(r, dir)
+}
+
+/// The predicted capacitances for the benches, and the printed table.
+pub fn write_predictions(r: &CapResult, dir: &Path) -> Result<(), String> {
     let caged = r.probe.c_fg_agg.unwrap_or_default().total();
     let open = r.comb.c_fg_agg.unwrap_or_default().total();
     let mut pred = String::new();

@@ -11,7 +11,7 @@ use crate::ficc::GENERATOR;
 use crate::kit::{self, Kit};
 use crate::layout::Cell;
 
-pub const VIEWS: [&str; 2] = ["spice", "gds"];
+pub const VIEWS: [&str; 3] = ["spice", "gds", "lef"];
 
 /// The values of design.toml that the views need.
 #[derive(Clone, Debug, PartialEq)]
@@ -44,7 +44,7 @@ pub fn read_design(text: &str) -> Result<Design, String> {
 pub fn run(args: &[String]) -> Result<String, String> {
     let (opts, words) = flags(args, &["views", "kit"])?;
     let [dir] = words.as_slice() else {
-        return Err("usage: libcage emit --views spice,gds DIR".into());
+        return Err("usage: libcage emit --views spice,gds,lef DIR".into());
     };
     let views: Vec<&str> = opts
         .get("views")
@@ -65,7 +65,11 @@ pub fn run(args: &[String]) -> Result<String, String> {
         write(&kit, dir, cell, spice, &views)?;
         written.push(cell.name.clone());
     }
-    cap::write_views(&kit, &ficc, dir)?;
+    for built in [&ficc.design.element, &ficc.probe, &ficc.comb] {
+        let spice = built.schematic.to_spice(GENERATOR);
+        write(&kit, dir, &built.cell, &spice, &views)?;
+    }
+    cap::write_predictions(&ficc, dir)?;
     written.extend(["ficc", "ficc_probe", "comb_probe"].map(String::from));
     Ok(format!("wrote {} into {}\n", written.join(", "), dir.display()))
 }
@@ -84,6 +88,9 @@ fn write(kit: &Kit, dir: &Path, cell: &Cell, spice: &str, views: &[&str]) -> Res
     std::fs::create_dir_all(dir).map_err(|e| format!("cannot create {}: {}", dir.display(), e))?;
     if views.contains(&"gds") {
         cell.write_gds(kit, &dir.join(format!("{}.gds", cell.name)))?;
+    }
+    if views.contains(&"lef") {
+        crate::layout::lef::write_lef(cell, &dir.join(format!("{}.lef", cell.name)))?;
     }
     if views.contains(&"spice") {
         std::fs::write(dir.join(format!("{}.spice", cell.name)), spice)

@@ -2,6 +2,8 @@
 // layout/mod.rs : layout cells, GDS writer and reader
 // ------------------------------------------------------------------------------
 
+pub mod lef;
+
 use std::collections::BTreeMap;
 use std::path::Path;
 
