@@ -20,12 +20,12 @@ The table below holds each finding of the design review of the register plan, wi
      - Store classification with a fixed 4.5 V "written" threshold: a written cell reaches only alpha x 5.0 V (4.40 V at alpha 0.88), so every bit is misread.
      - high
      - Program and erase thresholds derived from the alpha measured in the same run.
-     - Not built yet: pattern row and the threshold unit tests of ``libcage size``.
+     - ``libcage size`` prints both thresholds at every corner and shows the window open (doc/nvreg8.rst, section 4), with unit tests just inside and just past each threshold in ``src/size``. Not built yet: pattern row.
    * - 2
      - Thin-oxide overstress in store: an NMOS-only write gate lets the FG channel boost the drain and source nodes to 2.0 to 4.0 V.
      - high
      - Transmission-gate write and source gates, WE asserted before CG rises and released after it falls.
-     - Not built yet: store_stress row (pattern.v_thin_max).
+     - The transmission gates are drawn and signed off (``dev_tgate_a``, ``dev_tgate_b``) and used in ``nvpair``. Not built yet: store_stress row (pattern.v_thin_max).
    * - 3
      - SAE from an inverter chain tuned at tt fires late at sf_cold, with 8 mV of bitline differential left.
      - high
@@ -40,12 +40,12 @@ The table below holds each finding of the design review of the register plan, wi
      - No erase: storing 1 then 0 leaves both cells programmed.
      - high
      - A store is an erase of both cells followed by a program of one.
-     - Not built yet: pattern row writing a pattern and then its complement.
+     - ``libcage pair-check`` applies the erase bias (CG 0 V, SG on, SL at VDD) to the extracted ``nvpair`` and checks a source-to-FG field of at least 0.9 x VDD on both cells. Not built yet: pattern row writing a pattern and then its complement.
    * - 6
      - CG read level one diode drop below VDD ranges from 0.85 to 1.46 V, and rows 1 and 2 fail at its low end.
      - high
      - The register is specified over a 1.3 to 1.5 V CG window, and alpha is sized at 1.3 V.
-     - Not built yet: restore_cg_window row.
+     - ``libcage size`` sizes alpha at the 1.3 V end of the window (unit test ``alpha_from_the_plan``). Not built yet: restore_cg_window row.
    * - 7
      - At CG 1.8 V the erased cell still carries 17 to 26 % more current, so a fault aimed at spec:restore can not be caught.
      - high
@@ -55,12 +55,12 @@ The table below holds each finding of the design review of the register plan, wi
      - Mismatch sizing at W L = 0.6 um2 leaves six sigma at 102 mV before the sense amplifier's share.
      - medium
      - Five sigma of the whole read path within 100 mV, W L >= 0.65 um2 at alpha 0.9.
-     - Not built yet: pred_offset row and the restore Monte Carlo rows.
+     - ``libcage size`` takes W L from the five-sigma budget with the characterised matching constant (unit test ``area_from_the_plan``), giving 14.75 mV against 16 mV. Not built yet: pred_offset row and the restore Monte Carlo rows.
    * - 9
      - Idle leakage scaled by width is far off, and four minimum-length 2 um drivers alone exceed 50 nA.
      - medium
      - Leakage summed per device at its own W and L; every PMOS off in idle is hvt or at least 0.5 um long.
-     - Not built yet: idle_current row and the leakage sum against an ngspice operating point.
+     - ``libcage size`` sums the characterised off current of each device at its own W and L, and ``libcage leak-check`` compares the sum with an ngspice operating point of the same devices (1.091 against 1.094 nA). Not built yet: idle_current row of the whole register.
    * - 10
      - CI time: about 220 ngspice starts exceed 60 minutes on 2 cores.
      - medium
@@ -75,7 +75,7 @@ The table below holds each finding of the design review of the register plan, wi
      - The data polarity was not fixed, so an inversion would be caught by the pattern row only.
      - low
      - D = 1 programs cell B, RBL discharges faster, and Q = 1.
-     - Not built yet: restore and pattern rows in both orders.
+     - ``libcage pair-check`` starts the pair at (0 V, +0.1 V) and (+0.1 V, 0 V) and checks that the +0.1 V cell carries less current at tt, ss_cold and ff_hot. Not built yet: the D = 1 to cell B polarity through the write path, and the restore and pattern rows in both orders.
    * - 13
      - One via column removed from the cage: Magic's 2.5-D extraction keeps C(FG,AGG) at zero, because the met2 ring faces the aggressor and the floor and roof cover the gap.
      - medium

@@ -2,13 +2,13 @@
 
 libcage sizes, writes out and checks a nonvolatile shadow register for plain SKY130 (sky130A, no option layers). Each bit is a complementary pair of floating-gate cells. The floating gate (FG) of each cell is the gate of a `sky130_fd_pr__nfet_g5v0d10v5` and the inner electrode of a caged metal fringe capacitor (FiCC), whose outer electrode is the control gate (CG).
 
-This release draws the FiCC memory element, the two coupling probes and the closed-cage check. The register itself follows.
+This release sizes the bit cell from the kit's device models, and draws the FiCC memory element, the two coupling probes, the complementary pair cell `nvpair` and a test cell for each drawn transistor. The sense amplifier, restore latch and register top follow.
 
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine, from the root of a clone:
 
-    make          # builds the tool and writes the FiCC views under build/ficc
+    make          # builds the tool, sizes the register and writes its views under build/nvreg8
     make test     # unit tests, own checks, then signoff run signoff/nvreg8.toml
 
 `make test` needs the `signoff` command, the sign-off tool of this machine, on the PATH. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `.ci/run` prints.
@@ -21,12 +21,18 @@ The commands below exit non-zero with a one-line reason on bad input and then wr
 
 | Command | Result |
 |---|---|
-| `libcage cap --target 30f --kit sky130A [--out DIR]` | Chooses the FiCC geometry for the target, prints the geometry per layer, the predicted C(FG,CG) and C(FG,AGG) for the caged cell and for an uncaged comb of equal C, and writes `ficc`, `ficc_probe` and `comb_probe` (GDS and SPICE) and the predictions into DIR |
+| `libcage size --bits 8 --dvth 0.1 --vdd 1.8 --vcg-read 1.4 --out build/nvreg8` | Sizes the FG device, coupling ratio and FiCC, prints every assumption with its source, the program and erase thresholds at each corner and the idle leakage, and writes `design.toml` |
+| `libcage emit --views spice,gds,lef build/nvreg8` | Writes the cells of a sized design: `ficc`, `ficc_probe`, `comb_probe`, `nvpair` and the device test cells |
+| `libcage cap --target 30f --kit sky130A [--out DIR]` | Chooses the FiCC geometry for a target, prints the geometry per layer and the predicted C(FG,CG) and C(FG,AGG) for the caged cell and an uncaged comb of equal C, and writes the three FiCC cells |
 | `libcage cage-check FILE.gds [CELL]` | Checks that the cage around the FG electrode of a written cell is closed, and gives the place of the first fault in um |
 | `libcage compare --pred FILE --extracted DIR` | Compares the extracted C(FG,CG) and C(FG,AGG) with the predictions, within 0.7 to 1.4 |
+| `libcage leak-check DIR` | Compares the idle leakage sum of `design.toml` with an ngspice operating point of the same devices |
+| `libcage pair-check DIR EXTRACTED.spice` | Measures alpha, the read currents in both data orders and the erase field of the extracted `nvpair` at tt, ss_cold and ff_hot |
+
+`python3 scripts/characterise.py` writes the device table `src/size/sky130a_devices.tsv` anew from the kit's models, and `--check` proves the committed one current.
 
 ## Notes
 
 The crates gds21 and lef21 are used at version 0.2.0, the version that crates.io serves.
 
-The datasheet is in `doc/ficc.rst` and the design review table in `doc/design_review.rst`.
+The datasheets are `doc/ficc.rst` and `doc/nvreg8.rst`, and the design review table is `doc/design_review.rst`.
