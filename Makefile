@@ -10,7 +10,7 @@ LIBCAGE   := target/release/libcage
 NVREG8    := build/nvreg8
 SIGNOFF   := signoff/nvreg8.toml
 SOURCES   := Cargo.toml Cargo.lock $(shell find src -name '*.rs' -o -name '*.tsv')
-EXTRACTED := ficc ficc_probe comb_probe
+EXTRACTED := ficc ficc_probe comb_probe nvpair
 
 .PHONY: all test unit own-checks signoff characterise clean
 
@@ -48,6 +48,7 @@ own-checks: all
 	$(LIBCAGE) leak-check $(NVREG8)
 	signoff extract $(SIGNOFF) $(EXTRACTED)
 	$(LIBCAGE) compare --pred $(NVREG8)/ficc.pred.spice --extracted build/extracted
+	$(LIBCAGE) pair-check $(NVREG8) build/extracted/nvpair.spice
 
 signoff: all
 	signoff run $(SIGNOFF)

@@ -67,8 +67,10 @@ set dvth_a = 0.1
 set dvth_b = 0.1
 .include charge_start.ctl
 tran 10p 3n uic
-meas tran erase_a find par('v(sa) - v(xdut.fga)') at=2.8n
-meas tran erase_b find par('v(sb) - v(xdut.fgb)') at=2.8n
+let field_a = v(sa) - v(xdut.fga)
+let field_b = v(sb) - v(xdut.fgb)
+meas tran erase_a find field_a at=2.8n
+meas tran erase_b find field_b at=2.8n
 meas tran vdd_now find v(vdd) at=2.8n
 echo "erase_a = $&erase_a"
 echo "erase_b = $&erase_b"

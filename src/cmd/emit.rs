@@ -6,7 +6,9 @@ use std::path::Path;
 
 use super::cap;
 use super::flags;
-use crate::cells::devices;
+use crate::cells::{devices, pair};
+use crate::device::MosSize;
+use crate::geom::um;
 use crate::ficc::GENERATOR;
 use crate::kit::{self, Kit};
 use crate::layout::Cell;
@@ -58,25 +60,29 @@ pub fn run(args: &[String]) -> Result<String, String> {
     let text = std::fs::read_to_string(dir.join("design.toml"))
         .map_err(|e| format!("{}: {}", dir.join("design.toml").display(), e))?;
     let design = read_design(&text)?;
-    let cells = build(&kit, &design)?;
     let ficc = cap::build(&kit, design.c_target_ff)?;
+    let mut cells = build(&kit, &design, &ficc)?;
+    for built in [&ficc.design.element, &ficc.probe, &ficc.comb] {
+        cells.push((built.cell.clone(), built.schematic.to_spice(GENERATOR)));
+    }
     let mut written = Vec::new();
     for (cell, spice) in &cells {
         write(&kit, dir, cell, spice, &views)?;
         written.push(cell.name.clone());
     }
-    for built in [&ficc.design.element, &ficc.probe, &ficc.comb] {
-        let spice = built.schematic.to_spice(GENERATOR);
-        write(&kit, dir, &built.cell, &spice, &views)?;
-    }
     cap::write_predictions(&ficc, dir)?;
-    written.extend(["ficc", "ficc_probe", "comb_probe"].map(String::from));
     Ok(format!("wrote {} into {}\n", written.join(", "), dir.display()))
 }
 
-/// Every cell of the design but the FiCC ones, with its schematic.
-pub fn build(kit: &Kit, _design: &Design) -> Result<Vec<(Cell, String)>, String> {
-    let mut out = Vec::new();
+/// The pair and the device test cells of a design, with their schematics.
+pub fn build(kit: &Kit, design: &Design, ficc: &cap::CapResult) -> Result<Vec<(Cell, String)>, String> {
+    let thin = MosSize {
+        w: um(crate::size::THIN_W),
+        l: um(design.thin_l_um),
+        fingers: 1,
+    };
+    let pair = pair::nvpair(kit, &ficc.design.ficc, thin)?;
+    let mut out = vec![(pair.cell, pair.schematic.to_spice(GENERATOR))];
     for t in devices::test_cells(kit)? {
         let spice = t.schematic.to_spice(GENERATOR);
         out.push((t.cell, spice));

@@ -26,12 +26,21 @@ pub struct Pin {
     pub rect: Rect,
 }
 
+/// A net name on a conductor that is not a port: text alone, no pin shape.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Label {
+    pub net: String,
+    pub layer: Layer,
+    pub at: Point,
+}
+
 /// A flat layout cell.
 #[derive(Clone, Debug, Default)]
 pub struct Cell {
     pub name: String,
     pub shapes: Vec<Shape>,
     pub pins: Vec<Pin>,
+    pub labels: Vec<Label>,
 }
 
 impl Cell {
@@ -62,6 +71,16 @@ impl Cell {
         });
     }
 
+    /// Names an inner net on a conductor without making it a port.
+    pub fn label(&mut self, net: &str, layer: Layer, at: Point) {
+        assert!(layer.is_conductor(), "label {} on non-conductor {}", net, layer);
+        self.labels.push(Label {
+            net: net.to_string(),
+            layer,
+            at,
+        });
+    }
+
     pub fn merge(&mut self, other: &Cell, dx: i64, dy: i64) {
         for s in &other.shapes {
             self.add(s.layer, s.rect.shift(dx, dy));
@@ -72,6 +91,9 @@ impl Cell {
                 layer: p.layer,
                 rect: p.rect.shift(dx, dy),
             });
+        }
+        for l in &other.labels {
+            self.label(&l.net, l.layer, Point::new(l.at.x + dx, l.at.y + dy));
         }
     }
 
@@ -120,6 +142,16 @@ impl Cell {
                     ..Default::default()
                 }));
             }
+        }
+        for l in &self.labels {
+            let g = (kit.gds)(l.layer);
+            gs.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+                string: l.net.clone(),
+                layer: g.layer,
+                texttype: g.label.expect("label purpose"),
+                xy: GdsPoint::new(l.at.x as i32, l.at.y as i32),
+                ..Default::default()
+            }));
         }
         gs
     }

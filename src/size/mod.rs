@@ -232,6 +232,7 @@ pub const ALPHA_FLOOR: f64 = 0.90;
 pub const C_PAR_FF: f64 = 0.5;
 pub const THIN_W: f64 = 0.42;
 pub const IDLE_TARGET_NA: f64 = 25.0;
+pub const PMOS_OFF_L: f64 = 0.5;
 
 #[derive(Clone, Debug)]
 pub struct Sizing {
@@ -353,9 +354,13 @@ pub fn size(facts: &Facts, request: &Request) -> Result<Sizing, String> {
     // Idle leakage
     let budget_pa = IDLE_TARGET_NA * 1e3 / (request.bits as f64 * 12.0);
     assume(&mut a, "Idle current target", format!("{:.0} nA", IDLE_TARGET_NA), "half the 50 nA limit");
-    let (ln, in_) = shortest_l(facts, "nfet_01v8", THIN_W, budget_pa)?;
+    // The pair draws every thin device at one length, so the longest of the
+    // NMOS and PMOS choices, and at least 0.5 um for the PMOS, sets it.
+    let (ln, _) = shortest_l(facts, "nfet_01v8", THIN_W, budget_pa)?;
     let (lp, _) = shortest_l(facts, "pfet_01v8", THIN_W, budget_pa)?;
-    let lp = lp.max(0.5);
+    let thin_l = ln.max(lp).max(PMOS_OFF_L);
+    let (ln, lp) = (thin_l, thin_l);
+    let in_ = facts.get("ioff", "nfet_01v8", THIN_W, ln, "ff_hot")?;
     let ip = facts.get("ioff", "pfet_01v8", THIN_W, lp, "ff_hot")?;
     let ifg = facts.get("ioff", FG_DEVICE, fg_w, fg_l, "ff_hot")?;
     let bits = request.bits;
@@ -368,7 +373,8 @@ pub fn size(facts: &Facts, request: &Request) -> Result<Sizing, String> {
         Leaker { role: "read gate", device: "nfet_01v8", w: THIN_W, l: ln, count: 2 * bits, ioff_pa: in_ },
     ];
     assume(&mut a, "Off current of each device, ff, 85 C, 1.89 V", "per W and L, see the leakage table".into(), src);
-    assume(&mut a, "Off PMOS length", "at least 0.5 um".into(), "rule of the plan for every PMOS off in idle");
+    assume(&mut a, "Off PMOS length", format!("at least {} um", PMOS_OFF_L), "every PMOS off in idle is hvt or at least 0.5 um long");
+    assume(&mut a, "Thin device W and L in the pair", format!("{} and {} um", THIN_W, thin_l), "one length for every thin device, the longest chosen");
 
     Ok(Sizing {
         request: request.clone(),
