@@ -460,6 +460,27 @@ mod tests {
     }
 
     #[test]
+    fn shortest_length_under_the_budget() {
+        let table = "ioff\tnfet_01v8\t0.42\t0.5\tff_hot\t6.5\tpA\n\
+ioff\tnfet_01v8\t0.42\t0.15\tff_hot\t14.2\tpA\n\
+ioff\tnfet_01v8\t0.42\t1.0\tff_hot\t9.0\tpA\n";
+        let facts = Facts::parse(table).unwrap();
+        assert_eq!(shortest_l(&facts, "nfet_01v8", 0.42, 14.2).unwrap(), (0.15, 14.2));
+        assert_eq!(shortest_l(&facts, "nfet_01v8", 0.42, 14.19).unwrap(), (0.5, 6.5));
+        assert!(shortest_l(&facts, "nfet_01v8", 0.42, 6.49).is_err());
+        assert!(shortest_l(&facts, "nfet_01v8", 1.0, 100.0).is_err());
+    }
+
+    #[test]
+    fn leakage_adds_each_device_at_its_count() {
+        let list = [
+            Leaker { role: "a", device: "nfet_01v8", w: 0.42, l: 0.5, count: 16, ioff_pa: 6.5 },
+            Leaker { role: "b", device: "pfet_01v8", w: 0.42, l: 0.5, count: 8, ioff_pa: 2.5 },
+        ];
+        assert!((leakage_na(&list) - (16.0 * 6.5 + 8.0 * 2.5) * 1e-3).abs() < 1e-12);
+    }
+
+    #[test]
     fn requests_out_of_range() {
         let good = Request { bits: 8, dvth: 0.1, vdd: 1.8, vcg_read: 1.4 };
         assert!(good.check().is_ok());
