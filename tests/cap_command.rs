@@ -2,44 +2,28 @@
 // cap_command.rs : libcage cap on good and bad input
 // ------------------------------------------------------------------------------
 
-use std::path::PathBuf;
-use std::process::Command;
+mod common;
 
-fn scratch(name: &str) -> PathBuf {
-    let dir = std::env::temp_dir().join(format!("libcage_cap_{}_{}", name, std::process::id()));
-    std::fs::remove_dir_all(&dir).ok();
-    dir
-}
+use common::{libcage, refused_without_writing, scratch};
 
 fn cap(args: &[&str]) -> (bool, String, String) {
-    let out = Command::new(env!("CARGO_BIN_EXE_libcage"))
-        .arg("cap")
-        .args(args)
-        .output()
-        .expect("libcage runs");
-    (
-        out.status.success(),
-        String::from_utf8_lossy(&out.stdout).to_string(),
-        String::from_utf8_lossy(&out.stderr).to_string(),
-    )
+    let mut all = vec!["cap"];
+    all.extend_from_slice(args);
+    libcage(&all)
 }
 
 fn refused(args: &[&str], word: &str) {
-    let dir = scratch(&word.replace(' ', "_"));
+    let dir = scratch(&format!("cap_{}", word.replace(' ', "_")));
     let out = dir.to_str().unwrap();
-    let mut all = args.to_vec();
+    let mut all = vec!["cap"];
+    all.extend_from_slice(args);
     all.extend(["--out", out]);
-    let (ok, stdout, stderr) = cap(&all);
-    assert!(!ok, "{:?} was accepted", args);
-    assert!(stdout.is_empty());
-    assert_eq!(stderr.lines().count(), 1, "reason on one line: {}", stderr);
-    assert!(stderr.contains(word), "'{}' not in: {}", word, stderr);
-    assert!(!dir.exists(), "{:?} wrote {}", args, dir.display());
+    refused_without_writing(&all, word, &dir);
 }
 
 #[test]
 fn writes_the_three_cells() {
-    let dir = scratch("good");
+    let dir = scratch("cap_good");
     let (ok, stdout, _) = cap(&["--target", "30f", "--kit", "sky130A", "--out", dir.to_str().unwrap()]);
     assert!(ok);
     assert!(stdout.contains("C(FG,CG) FiCC"));

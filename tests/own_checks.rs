@@ -2,23 +2,18 @@
 // own_checks.rs : own check commands on missing and garbled input
 // ------------------------------------------------------------------------------
 
-use std::path::PathBuf;
-use std::process::Command;
+mod common;
 
-fn libcage(args: &[&str]) -> (bool, String) {
-    let out = Command::new(env!("CARGO_BIN_EXE_libcage")).args(args).output().expect("libcage runs");
-    (out.status.success(), String::from_utf8_lossy(&out.stderr).to_string())
-}
+use common::libcage;
 
-fn scratch(name: &str) -> PathBuf {
-    let dir = std::env::temp_dir().join(format!("libcage_own_{}_{}", name, std::process::id()));
-    std::fs::remove_dir_all(&dir).ok();
+fn scratch(name: &str) -> std::path::PathBuf {
+    let dir = common::scratch(&format!("own_{}", name));
     std::fs::create_dir_all(&dir).unwrap();
     dir
 }
 
 fn fails(args: &[&str], word: &str) {
-    let (ok, stderr) = libcage(args);
+    let (ok, _, stderr) = libcage(args);
     assert!(!ok, "{:?} passed", args);
     assert_eq!(stderr.lines().count(), 1, "{}", stderr);
     assert!(stderr.contains(word), "'{}' not in {}", word, stderr);

@@ -2,26 +2,14 @@
 // size_command.rs : libcage size on good and bad input
 // ------------------------------------------------------------------------------
 
-use std::path::PathBuf;
-use std::process::Command;
+mod common;
 
-fn scratch(name: &str) -> PathBuf {
-    let dir = std::env::temp_dir().join(format!("libcage_size_{}_{}", name, std::process::id()));
-    std::fs::remove_dir_all(&dir).ok();
-    dir
-}
+use common::{libcage, refused_without_writing, scratch};
 
 fn size(args: &[&str]) -> (bool, String, String) {
-    let out = Command::new(env!("CARGO_BIN_EXE_libcage"))
-        .arg("size")
-        .args(args)
-        .output()
-        .expect("libcage runs");
-    (
-        out.status.success(),
-        String::from_utf8_lossy(&out.stdout).to_string(),
-        String::from_utf8_lossy(&out.stderr).to_string(),
-    )
+    let mut all = vec!["size"];
+    all.extend_from_slice(args);
+    libcage(&all)
 }
 
 const GOOD: [&str; 8] = ["--bits", "8", "--dvth", "0.1", "--vdd", "1.8", "--vcg-read", "1.4"];
@@ -34,21 +22,17 @@ fn with(key: &str, value: &str) -> Vec<String> {
 }
 
 fn refused(args: Vec<String>, word: &str) {
-    let dir = scratch(&word.replace([' ', '-'], "_"));
-    let mut all = args.clone();
-    all.extend(["--out".to_string(), dir.to_str().unwrap().to_string()]);
-    let refs: Vec<&str> = all.iter().map(|s| s.as_str()).collect();
-    let (ok, stdout, stderr) = size(&refs);
-    assert!(!ok, "{:?} was accepted", args);
-    assert!(stdout.is_empty());
-    assert_eq!(stderr.lines().count(), 1, "reason on one line: {}", stderr);
-    assert!(stderr.contains(word), "'{}' not in: {}", word, stderr);
-    assert!(!dir.exists(), "{:?} wrote {}", args, dir.display());
+    let dir = scratch(&format!("size_{}", word.replace([' ', '-'], "_")));
+    let mut all: Vec<&str> = vec!["size"];
+    all.extend(args.iter().map(|s| s.as_str()));
+    let out = dir.to_str().unwrap().to_string();
+    all.extend(["--out", &out]);
+    refused_without_writing(&all, word, &dir);
 }
 
 #[test]
 fn writes_design_toml() {
-    let dir = scratch("good");
+    let dir = scratch("size_good");
     let mut args: Vec<&str> = GOOD.to_vec();
     let out = dir.to_str().unwrap().to_string();
     args.extend(["--out", &out]);

@@ -1,0 +1,36 @@
+// ------------------------------------------------------------------------------
+// common/mod.rs : helpers shared by the command tests
+// ------------------------------------------------------------------------------
+
+use std::path::PathBuf;
+use std::process::Command;
+
+/// A fresh path under the temporary folder, not yet created.
+pub fn scratch(name: &str) -> PathBuf {
+    let dir = std::env::temp_dir().join(format!("libcage_{}_{}", name, std::process::id()));
+    std::fs::remove_dir_all(&dir).ok();
+    dir
+}
+
+/// Runs the tool and returns success, standard output and standard error.
+pub fn libcage(args: &[&str]) -> (bool, String, String) {
+    let out = Command::new(env!("CARGO_BIN_EXE_libcage")).args(args).output().expect("libcage runs");
+    (
+        out.status.success(),
+        String::from_utf8_lossy(&out.stdout).to_string(),
+        String::from_utf8_lossy(&out.stderr).to_string(),
+    )
+}
+
+/// The command must fail with one line naming `word`, print nothing on
+/// standard output, and leave `out` unwritten.
+// Each test crate compiles this module alone and some use only part of it.
+#[allow(dead_code)]
+pub fn refused_without_writing(args: &[&str], word: &str, out: &PathBuf) {
+    let (ok, stdout, stderr) = libcage(args);
+    assert!(!ok, "{:?} was accepted", args);
+    assert!(stdout.is_empty());
+    assert_eq!(stderr.lines().count(), 1, "reason on one line: {}", stderr);
+    assert!(stderr.contains(word), "'{}' not in: {}", word, stderr);
+    assert!(!out.exists(), "{:?} wrote {}", args, out.display());
+}
