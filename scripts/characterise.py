@@ -3,12 +3,8 @@
 # characterise.py : device facts from the sky130A models
 # ------------------------------------------------------------------------------
 #
-# Runs the ngspice decks of benches/characterise, one ngspice process per
-# corner, size or deck and at most four at once, and writes the facts to
-# src/size/sky130a_devices.tsv. With --check it writes no table and exits
-# non-zero if the fresh facts differ from the committed table by more than
-# 0.5 %. Any ngspice error, missing or garbled value or crash stops the script
-# with the reason before anything is written.
+# With --check the table is not written; the run fails instead where a fresh
+# fact differs from the committed one by more than 0.5 %.
 
 import argparse
 import collections

@@ -1,14 +1,6 @@
 // ------------------------------------------------------------------------------
 // pair.rs : complementary FiCC cell of one bit
 // ------------------------------------------------------------------------------
-//
-// Floor plan: element A at the origin and element B to its right, the gap
-// between their cages filled on met1 and met3 so that CG is one net. Under them
-// a channel of horizontal met3 tracks, one per net or split into a left (A)
-// and a right (B) piece, then a row of thin devices under each element. Every
-// terminal reaches its track on a vertical met2 stub. VSS runs on met1 (a strap
-// over the elements' tap pads, a riser between the rows, a rail under them),
-// VDD on a met2 rail under the rows.
 
 use crate::circuit::{Device, MosModel, Subckt};
 use crate::device::{mos_device, transistor, transmission_gate, via1_stack, MosSize, NWELL_NDIFF_SPACE};
@@ -326,6 +318,13 @@ fn draw_tracks(
 
 /// Two memory elements with their write, source and read gates: the
 /// complementary pair of one bit without its sense amplifier.
+///
+/// Element A sits at the origin and element B to its right, the gap between
+/// their cages filled on met1 and met3 so that CG is one net. Under them runs
+/// a channel of horizontal met3 tracks, one per net or split into an A and a B
+/// piece, then a row of thin devices under each element. Every terminal
+/// reaches its track on a vertical met2 stub. VSS runs on met1 and VDD on a
+/// met2 rail under the rows.
 pub fn nvpair(kit: &Kit, ficc: &Ficc, thin: MosSize) -> Result<Built, String> {
     let rules = kit.rules;
     let routing = Routing::of(kit);
