@@ -605,3 +605,66 @@ pub fn comb_probe_cell(kit: &Kit, name: &str, size: CombSize) -> Result<Built, S
         c_fg_agg: Some(c_agg),
     })
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::kit;
+
+    fn parts() -> (Kit, FishboneSize, Electrodes, Rect, Cage) {
+        let kit = kit::by_name("sky130A").unwrap();
+        let size = FishboneSize::new(8, 2000);
+        let (e, island, opening) = fishbone(&kit, &size, exit_height(&size));
+        let cage = Cage::around(&kit, size.outline(), size.ring_width, opening);
+        (kit, size, e, island, cage)
+    }
+
+    fn close(e: &Electrodes, island: Rect, cage: Cage) -> Result<ClosedCage, CageFault> {
+        cage.close(&e.on(Layer::Met2, Net::Fg), &[island])
+    }
+
+    #[test]
+    fn closes_a_drawn_cage() {
+        let (_, _, e, island, cage) = parts();
+        assert!(close(&e, island, cage).is_ok());
+    }
+
+    #[test]
+    fn refuses_a_missing_via() {
+        let (_, _, e, island, mut cage) = parts();
+        let middle = cage.via1.len() / 2;
+        cage.via1.remove(middle);
+        let fault = close(&e, island, cage).unwrap_err();
+        assert!(fault.what.contains("via1 row has a gap"), "{}", fault);
+    }
+
+    #[test]
+    fn refuses_an_open_ring() {
+        let (_, _, e, island, mut cage) = parts();
+        let left = cage.ring[2];
+        let cut = left.centre().y;
+        cage.ring[2] = Rect::new(left.x0, left.y0, left.x1, cut);
+        cage.ring.push(Rect::new(left.x0, cut + 5, left.x1, left.y1));
+        let fault = close(&e, island, cage).unwrap_err();
+        assert!(fault.what.contains("ring is open"), "{}", fault);
+    }
+
+    #[test]
+    fn refuses_a_second_opening_and_a_short_roof() {
+        let (_, size, e, island, mut cage) = parts();
+        let floor = cage.floor[1];
+        let hole = Rect::new(floor.x0 + 1000, floor.y1 - 1500, floor.x0 + 1500, floor.y1 - 1000);
+        cage.floor[1] = Rect::new(floor.x0, floor.y0, floor.x1, hole.y0);
+        cage.floor.push(Rect::new(floor.x0, hole.y1, floor.x1, floor.y1));
+        cage.floor.push(Rect::new(floor.x0, hole.y0, hole.x0, hole.y1));
+        cage.floor.push(Rect::new(hole.x1, hole.y0, floor.x1, hole.y1));
+        let fault = close(&e, island, cage).unwrap_err();
+        assert!(fault.what.contains("opening other than the FG exit"), "{}", fault);
+
+        let (_, _, e, island, mut cage) = parts();
+        let o = size.outline();
+        cage.roof = vec![Rect::new(o.x0 + size.ring_width + 5, o.y0, o.x1, o.y1)];
+        let fault = close(&e, island, cage).unwrap_err();
+        assert!(fault.what.contains("roof does not cover"), "{}", fault);
+    }
+}
