@@ -175,12 +175,8 @@ fn report(kit: &Kit, target_ff: f64, d: &FiccDesign, probe: &Built, comb: &Built
 }
 
 pub fn write_views(kit: &Kit, r: &CapResult, dir: &Path) -> Result<(), String> {
-    std::fs::create_dir_all(dir).map_err(|e| format!("cannot create {}: {}", dir.display(), e))?;
     for built in [&r.design.element, &r.probe, &r.comb] {
-        let name = &built.cell.name;
-        built.cell.write_gds(kit, &dir.join(format!("{}.gds", name)))?;
-        std::fs::write(dir.join(format!("{}.spice", name)), built.schematic.to_spice(GENERATOR))
-            .map_err(|e| format!("cannot write {}: {}", name, e))?;
+        super::emit::write(kit, dir, &built.cell, &built.schematic.to_spice(GENERATOR), &["gds", "spice"])?;
     }
     write_predictions(r, dir)
 }

@@ -90,7 +90,8 @@ pub fn build(kit: &Kit, design: &Design, ficc: &cap::CapResult) -> Result<Vec<(C
     Ok(out)
 }
 
-fn write(kit: &Kit, dir: &Path, cell: &Cell, spice: &str, views: &[&str]) -> Result<(), String> {
+/// Writes the asked-for views of one cell into `dir`.
+pub fn write(kit: &Kit, dir: &Path, cell: &Cell, spice: &str, views: &[&str]) -> Result<(), String> {
     std::fs::create_dir_all(dir).map_err(|e| format!("cannot create {}: {}", dir.display(), e))?;
     if views.contains(&"gds") {
         cell.write_gds(kit, &dir.join(format!("{}.gds", cell.name)))?;

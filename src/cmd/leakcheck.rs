@@ -6,7 +6,7 @@ use std::fmt::Write;
 use std::path::Path;
 
 use super::compare::judge_in;
-use super::ngspice::{self, MODELS};
+use super::ngspice;
 use crate::size::Leaker;
 
 /// One off device of each kind at ff, 85 C, 1.89 V: the NMOS with its drain at
@@ -108,7 +108,7 @@ pub fn parse(text: &str, count: usize) -> Result<Vec<f64>, String> {
 pub fn check(leakers: &[Leaker], sum_na: f64, dir: &Path) -> Result<String, String> {
     std::fs::create_dir_all(dir).map_err(|e| format!("cannot create {}: {}", dir.display(), e))?;
     let path = dir.join("leakage.sp");
-    std::fs::write(&path, deck(leakers, MODELS)).map_err(|e| format!("cannot write the deck: {}", e))?;
+    std::fs::write(&path, deck(leakers, &ngspice::models())).map_err(|e| format!("cannot write the deck: {}", e))?;
     let text = ngspice::run(dir, "leakage.sp")?;
     let currents = parse(&text, leakers.len())?;
     let simulated_na: f64 = leakers.iter().zip(&currents).map(|(l, i)| i * 1e9 * l.count as f64).sum();

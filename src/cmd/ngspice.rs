@@ -5,7 +5,12 @@
 use std::path::Path;
 use std::process::Command;
 
-pub const MODELS: &str = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice";
+/// The kit's combined model library under $PDK_ROOT, as the characterisation
+/// script finds it.
+pub fn models() -> String {
+    let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
+    format!("{}/sky130A/libs.tech/combined/sky130.lib.spice", root)
+}
 
 /// Runs `ngspice -b DECK` in `dir` and returns what it printed. A failed start,
 /// a non-zero exit or an error line in the output is refused.

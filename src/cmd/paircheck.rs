@@ -5,7 +5,7 @@
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
-use super::ngspice::{self, MODELS};
+use super::ngspice;
 
 /// Measured alpha may differ from the prediction by this much. A factor of 2
 /// in C(FG,CG) moves alpha by about 0.04 at alpha = 0.9.
@@ -111,7 +111,7 @@ fn corner_deck(bench: &str, process: &str, temp: i32, vdd: f64, netlist: &Path) 
     Ok(format!(
         "{}\n.lib {} {}\n.temp {}\n.param vdd = {:.4}\n.include {}\n{}",
         title,
-        MODELS,
+        ngspice::models(),
         process,
         temp,
         vdd,
