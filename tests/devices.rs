@@ -2,18 +2,20 @@
 // devices.rs : tests of the drawn transistors and their test cells
 // ------------------------------------------------------------------------------
 
-use std::path::PathBuf;
 
 use libcage::cells::devices::{test_cells, MODELS};
 use libcage::circuit::{Device, MosModel};
 use libcage::device::{flavour, mosfet, transistor, transmission_gate, MosSize};
-use libcage::ficc::GENERATOR;
+use libcage::ficc::{FG_SIZE, GENERATOR};
 use libcage::geom::Nm;
 use libcage::kit::{self, Kit, Layer};
 
 fn sky130a() -> Kit {
     kit::by_name("sky130A").unwrap()
 }
+
+/// The pair's thin devices at the length that `libcage size` chooses.
+const PAIR_THIN: MosSize = MosSize { w: 420, l: 500, fingers: 1 };
 
 fn size(w: Nm, l: Nm, fingers: u32) -> MosSize {
     MosSize { w, l, fingers }
@@ -22,7 +24,7 @@ fn size(w: Nm, l: Nm, fingers: u32) -> MosSize {
 #[test]
 fn test_cells_are_named_and_on_grid() {
     let kit = sky130a();
-    let cells = test_cells(&kit).unwrap();
+    let cells = test_cells(&kit, PAIR_THIN, FG_SIZE).unwrap();
     let names: Vec<&str> = cells.iter().map(|c| c.cell.name.as_str()).collect();
     assert_eq!(
         names,
@@ -37,6 +39,10 @@ fn test_cells_are_named_and_on_grid() {
             "dev_nfet_g5v0d10v5_b",
             "dev_tgate_a",
             "dev_tgate_b",
+            "dev_nfet_01v8_c",
+            "dev_pfet_01v8_c",
+            "dev_nfet_g5v0d10v5_c",
+            "dev_tgate_c",
         ]
     );
     for c in &cells {
@@ -54,7 +60,7 @@ fn test_cells_are_named_and_on_grid() {
 #[test]
 fn device_counts() {
     let kit = sky130a();
-    for c in test_cells(&kit).unwrap() {
+    for c in test_cells(&kit, PAIR_THIN, FG_SIZE).unwrap() {
         let expected = if c.cell.name.starts_with("dev_tgate") { 2 } else { 1 };
         assert_eq!(c.schematic.devices.len(), expected, "{}", c.cell.name);
     }
@@ -72,11 +78,24 @@ fn device_counts() {
 #[test]
 fn spice_widths_are_totals() {
     let kit = sky130a();
-    let cells = test_cells(&kit).unwrap();
+    let cells = test_cells(&kit, PAIR_THIN, FG_SIZE).unwrap();
     let b = cells.iter().find(|c| c.cell.name == "dev_pfet_01v8_b").unwrap();
     let Device::Mos(m) = &b.schematic.devices[0];
     assert_eq!((m.w, m.fingers), (1000, 2));
     assert!(b.schematic.to_spice(GENERATOR).contains("sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=2"));
+}
+
+#[test]
+fn pair_sizes_have_test_cells() {
+    let kit = sky130a();
+    let cells = test_cells(&kit, PAIR_THIN, FG_SIZE).unwrap();
+    let spice = |name: &str| cells.iter().find(|c| c.cell.name == name).unwrap().schematic.to_spice(GENERATOR);
+    assert!(spice("dev_nfet_01v8_c").contains("sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1"));
+    assert!(spice("dev_pfet_01v8_c").contains("sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1"));
+    assert!(spice("dev_nfet_g5v0d10v5_c").contains("sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 nf=1"));
+    let tgate = spice("dev_tgate_c");
+    assert!(tgate.contains("sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1"));
+    assert!(tgate.contains("sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1"));
 }
 
 #[test]
@@ -108,22 +127,5 @@ fn terminals_lie_on_met1_and_the_well_holds_the_tap() {
         }
         let well = t.cell.on(Layer::Nwell).copied().reduce(|a, b| a.union(&b)).unwrap();
         assert!(well.contains(&t.tap.grow(180)) && well.contains(&t.device.diff.grow(180)));
-    }
-}
-
-/// Writes gds/CELL.gds and spice/CELL.spice of every test cell under the
-/// folder in DEVICES_OUT, for the sign-off run.
-#[test]
-#[ignore]
-fn write_test_cells() {
-    let kit = sky130a();
-    let out = PathBuf::from(std::env::var("DEVICES_OUT").expect("DEVICES_OUT names the folder"));
-    std::fs::create_dir_all(out.join("gds")).unwrap();
-    std::fs::create_dir_all(out.join("spice")).unwrap();
-    for c in test_cells(&kit).unwrap() {
-        let name = &c.cell.name;
-        c.cell.write_gds(&kit, &out.join("gds").join(format!("{}.gds", name))).unwrap();
-        let spice = c.schematic.to_spice(GENERATOR);
-        std::fs::write(out.join("spice").join(format!("{}.spice", name)), spice).unwrap();
     }
 }

@@ -2,7 +2,6 @@
 // pair.rs : tests of the complementary FiCC cell
 // ------------------------------------------------------------------------------
 
-use std::path::PathBuf;
 use std::sync::OnceLock;
 
 use libcage::cells::pair::{nvpair, PORTS};
@@ -71,19 +70,4 @@ fn floating_gates_are_labelled_not_ports() {
         assert!(!built.cell.pins.iter().any(|p| p.net == fg));
         assert!(!built.schematic.ports.iter().any(|p| p == fg));
     }
-}
-
-/// Writes gds/nvpair.gds and spice/nvpair.spice under the folder in PAIR_OUT,
-/// for the sign-off run.
-#[test]
-#[ignore]
-fn write_pair() {
-    let kit = sky130a();
-    let out = PathBuf::from(std::env::var("PAIR_OUT").expect("PAIR_OUT names the folder"));
-    std::fs::create_dir_all(out.join("gds")).unwrap();
-    std::fs::create_dir_all(out.join("spice")).unwrap();
-    let built = pair();
-    built.cell.write_gds(&kit, &out.join("gds").join("nvpair.gds")).unwrap();
-    std::fs::write(out.join("spice").join("nvpair.spice"), built.schematic.to_spice(GENERATOR)).unwrap();
-    println!("nvpair {:?} {:.1} um2", built.cell.extent(), built.cell.area_um2());
 }

@@ -46,6 +46,50 @@ fn writes_design_toml() {
     std::fs::remove_dir_all(&dir).ok();
 }
 
+/// Runs size with one value changed and returns its output, which must pass.
+fn accepted(key: &str, value: &str) -> String {
+    let dir = scratch(&format!("size_ok_{}_{}", key.trim_start_matches('-'), value.replace('.', "_")));
+    let mut args = with(key, value);
+    args.extend(["--out".to_string(), dir.to_str().unwrap().to_string()]);
+    let refs: Vec<&str> = args.iter().map(|s| s.as_str()).collect();
+    let (ok, stdout, stderr) = size(&refs);
+    assert!(ok, "{} {} refused: {}", key, value, stderr);
+    assert!(dir.join("design.toml").exists());
+    std::fs::remove_dir_all(&dir).ok();
+    stdout
+}
+
+fn design_alpha(stdout: &str) -> f64 {
+    let line = stdout.lines().rev().find(|l| l.trim_start().starts_with("Design coupling ratio")).expect("alpha line");
+    line.split_whitespace().last().unwrap().parse().unwrap()
+}
+
+#[test]
+fn design_alpha_just_inside_and_just_past_its_bound() {
+    let stdout = accepted("--vcg-read", "1.31");
+    assert!((design_alpha(&stdout) - 0.97).abs() < 1e-9, "{}", stdout);
+    refused(with("--vcg-read", "1.3"), "coupling ratio");
+    refused(with("--vcg-read", "1.29"), "coupling ratio");
+}
+
+#[test]
+fn bits_just_inside_and_just_past() {
+    accepted("--bits", "64");
+    refused(with("--bits", "65"), "--bits");
+    refused(with("--bits", "0"), "--bits");
+}
+
+#[test]
+fn read_level_at_its_top() {
+    accepted("--vcg-read", "3.0");
+    refused(with("--vcg-read", "3.01"), "--vcg-read");
+}
+
+#[test]
+fn threshold_step_at_the_window_edge() {
+    refused(with("--dvth", "0.5"), "--dvth");
+}
+
 #[test]
 fn unknown_kit() {
     let mut args = with("--bits", "8");

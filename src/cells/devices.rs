@@ -50,35 +50,49 @@ fn labelled(cell: &Cell, name: &str, pins: &[(&str, Rect)]) -> Cell {
     out
 }
 
+fn transistor_cell(kit: &Kit, model: MosModel, size: MosSize, name: String) -> Result<TestCell, String> {
+    let t = transistor(kit, model, size)?;
+    let pins: Vec<_> = TRANSISTOR_PORTS.into_iter().zip(t.terminals(0, 0)).collect();
+    let mut schematic = Subckt::new(&name, &TRANSISTOR_PORTS);
+    schematic.add(Device::Mos(mos_device("M1", model, size, TRANSISTOR_PORTS)));
+    Ok(TestCell {
+        cell: labelled(&t.cell, &name, &pins),
+        schematic,
+    })
+}
+
+fn tgate_cell(kit: &Kit, n_size: MosSize, p_size: MosSize, name: String) -> Result<TestCell, String> {
+    let tg = transmission_gate(kit, n_size, p_size)?;
+    let places = [tg.a, tg.b, tg.en, tg.en_b, tg.vdd, tg.vss];
+    let pins: Vec<_> = TGATE_PORTS.into_iter().zip(places).collect();
+    let mut schematic = Subckt::new(&name, &TGATE_PORTS);
+    schematic.add(Device::Mos(mos_device("MN", MosModel::Nfet1v8, n_size, ["B", "EN", "A", "VSS"])));
+    schematic.add(Device::Mos(mos_device("MP", MosModel::Pfet1v8, p_size, ["B", "EN_B", "A", "VDD"])));
+    Ok(TestCell {
+        cell: labelled(&tg.cell, &name, &pins),
+        schematic,
+    })
+}
+
 /// One cell of each transistor at each size, then the transmission gates,
-/// named dev_MODEL_a, dev_MODEL_b, dev_tgate_a and dev_tgate_b.
-pub fn test_cells(kit: &Kit) -> Result<Vec<TestCell>, String> {
+/// named dev_MODEL_a, dev_MODEL_b, dev_tgate_a and dev_tgate_b. The c cells
+/// hold the pair's own sizes: its thin NMOS, PMOS and transmission gate, and
+/// the FG device.
+pub fn test_cells(kit: &Kit, thin: MosSize, fg: MosSize) -> Result<Vec<TestCell>, String> {
     let mut out = Vec::new();
     for model in MODELS {
         for (size, suffix) in transistor_sizes(kit, model).into_iter().zip(SUFFIXES) {
-            let name = format!("dev_{}_{}", short_name(model), suffix);
-            let t = transistor(kit, model, size)?;
-            let pins: Vec<_> = TRANSISTOR_PORTS.into_iter().zip(t.terminals(0, 0)).collect();
-            let mut schematic = Subckt::new(&name, &TRANSISTOR_PORTS);
-            schematic.add(Device::Mos(mos_device("M1", model, size, TRANSISTOR_PORTS)));
-            out.push(TestCell {
-                cell: labelled(&t.cell, &name, &pins),
-                schematic,
-            });
+            out.push(transistor_cell(kit, model, size, format!("dev_{}_{}", short_name(model), suffix))?);
         }
     }
     for ((n_size, p_size), suffix) in TGATE_SIZES.into_iter().zip(SUFFIXES) {
-        let name = format!("dev_tgate_{}", suffix);
-        let tg = transmission_gate(kit, n_size, p_size)?;
-        let places = [tg.a, tg.b, tg.en, tg.en_b, tg.vdd, tg.vss];
-        let pins: Vec<_> = TGATE_PORTS.into_iter().zip(places).collect();
-        let mut schematic = Subckt::new(&name, &TGATE_PORTS);
-        schematic.add(Device::Mos(mos_device("MN", MosModel::Nfet1v8, n_size, ["B", "EN", "A", "VSS"])));
-        schematic.add(Device::Mos(mos_device("MP", MosModel::Pfet1v8, p_size, ["B", "EN_B", "A", "VDD"])));
-        out.push(TestCell {
-            cell: labelled(&tg.cell, &name, &pins),
-            schematic,
-        });
+        out.push(tgate_cell(kit, n_size, p_size, format!("dev_tgate_{}", suffix))?);
     }
+
+    // Pair sizes
+    for (model, size) in [(MosModel::Nfet1v8, thin), (MosModel::Pfet1v8, thin), (MosModel::Nfet5v, fg)] {
+        out.push(transistor_cell(kit, model, size, format!("dev_{}_c", short_name(model)))?);
+    }
+    out.push(tgate_cell(kit, thin, thin, "dev_tgate_c".to_string())?);
     Ok(out)
 }

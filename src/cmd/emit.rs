@@ -12,6 +12,10 @@ use crate::geom::um;
 use crate::ficc::GENERATOR;
 use crate::kit::{self, Kit};
 use crate::layout::Cell;
+use crate::size::{self, facts::Facts};
+
+/// W L of the FG device that the FiCC cells draw.
+const FG_AREA_UM2: f64 = 1.0 * 0.8;
 
 pub const VIEWS: [&str; 3] = ["spice", "gds", "lef"];
 
@@ -40,7 +44,32 @@ pub fn read_design(text: &str) -> Result<Design, String> {
         .and_then(|d| d.get("l_um"))
         .and_then(|v| v.as_float())
         .ok_or("design.toml: no read gate in leakage.device")?;
-    Ok(Design { c_target_ff, thin_l_um })
+    let design = Design { c_target_ff, thin_l_um };
+    design.check(&Facts::sky130a()?)?;
+    Ok(design)
+}
+
+impl Design {
+    /// Every value within what `libcage size` can write, before anything is drawn.
+    pub fn check(&self, facts: &Facts) -> Result<(), String> {
+        let (least, largest) = size::ficc_target_range(facts, FG_AREA_UM2)?;
+        if !(self.c_target_ff >= least && self.c_target_ff <= largest) {
+            return Err(format!(
+                "design.toml: ficc.c_target_ff {} is outside {:.2} to {:.2} fF, the targets that libcage size can write",
+                self.c_target_ff, least, largest
+            ));
+        }
+        let lengths = size::thin_lengths(facts);
+        if !lengths.iter().any(|l| (l - self.thin_l_um).abs() < 1e-9) {
+            let list: Vec<String> = lengths.iter().map(|l| l.to_string()).collect();
+            return Err(format!(
+                "design.toml: read gate l_um {} is none of the lengths that libcage size can choose ({} um)",
+                self.thin_l_um,
+                list.join(", ")
+            ));
+        }
+        Ok(())
+    }
 }
 
 pub fn run(args: &[String]) -> Result<String, String> {
@@ -83,7 +112,7 @@ pub fn build(kit: &Kit, design: &Design, ficc: &cap::CapResult) -> Result<Vec<(C
     };
     let pair = pair::nvpair(kit, &ficc.design.ficc, thin)?;
     let mut out = vec![(pair.cell, pair.schematic.to_spice(GENERATOR))];
-    for t in devices::test_cells(kit)? {
+    for t in devices::test_cells(kit, thin, crate::ficc::FG_SIZE)? {
         let spice = t.schematic.to_spice(GENERATOR);
         out.push((t.cell, spice));
     }
@@ -118,5 +147,23 @@ mod tests {
         assert!(read_design("[ficc]\n").is_err());
         assert!(read_design(&text.replace("read gate", "other")).is_err());
         assert!(read_design("garbage [").is_err());
+    }
+
+    #[test]
+    fn values_out_of_range() {
+        let text = |c: &str, l: &str| {
+            format!("[ficc]\nc_target_ff = {}\n[leakage]\n[[leakage.device]]\nrole = \"read gate\"\nl_um = {}\n", c, l)
+        };
+        assert!(read_design(&text("26.55", "0.5")).is_ok());
+        assert!(read_design(&text("26.55", "1.0")).is_ok());
+        for (c, l) in [("nan", "0.5"), ("inf", "0.5"), ("-26.55", "0.5"), ("1e6", "0.5"), ("26.55", "1e9"), ("26.55", "1e4"), ("26.55", "-0.5"), ("26.55", "0.15"), ("26.55", "0.51")] {
+            assert!(read_design(&text(c, l)).is_err(), "{} {}", c, l);
+        }
+        let facts = Facts::sky130a().unwrap();
+        let (least, largest) = size::ficc_target_range(&facts, FG_AREA_UM2).unwrap();
+        for (c, ok) in [(least, true), (least * 0.999, false), (largest, true), (largest * 1.001, false)] {
+            let d = Design { c_target_ff: c, thin_l_um: 0.5 };
+            assert_eq!(d.check(&facts).is_ok(), ok, "{}", c);
+        }
     }
 }

@@ -58,14 +58,24 @@ pub fn worst<'a>(values: &'a [(String, f64)]) -> Option<&'a (String, f64)> {
 /// Smallest coupling ratio at which the erased cell conducts at the lowest CG
 /// read level: alpha Vcg_min >= Vth_max + Vov_min.
 pub fn alpha_min(vth_max: f64, vov_min: f64, vcg_min: f64) -> Result<f64, String> {
-    if vcg_min <= 0.0 {
+    if !(vcg_min > 0.0) {
         return Err(format!("CG read level {:.3} V must be above zero", vcg_min));
     }
-    let alpha = (vth_max + vov_min) / vcg_min;
-    if alpha >= 0.97 {
+    Ok((vth_max + vov_min) / vcg_min)
+}
+
+/// Design coupling ratio: the least plus the margin, rounded up to the next
+/// hundredth, at least the floor, and never past the largest that a FiCC can give.
+pub fn design_alpha(alpha_min: f64, vcg_min: f64) -> Result<f64, String> {
+    if !alpha_min.is_finite() {
+        return Err(format!("least coupling ratio '{}' is not a number", alpha_min));
+    }
+    // The small offset keeps a sum such as 0.94 + 0.03 from rounding up to 0.98.
+    let alpha = (((alpha_min + ALPHA_MARGIN) * 100.0 - 1e-9).ceil() / 100.0).max(ALPHA_FLOOR);
+    if !(alpha <= ALPHA_MAX + 1e-12) {
         return Err(format!(
-            "CG read level {:.3} V needs a coupling ratio of {:.3}, beyond what a FiCC can give (0.97)",
-            vcg_min, alpha
+            "CG read level {:.3} V needs a coupling ratio of {:.3} ({:.3} and the {} margin), beyond what a FiCC can give ({})",
+            vcg_min, alpha, alpha_min, ALPHA_MARGIN, ALPHA_MAX
         ));
     }
     Ok(alpha)
@@ -82,6 +92,14 @@ pub fn sigma_budget(dvth: f64) -> (f64, f64, f64) {
 pub fn fg_area_min(avt_mv_um: f64, sigma_cells_mv: f64, alpha: f64) -> f64 {
     let root = std::f64::consts::SQRT_2 * avt_mv_um / (alpha * sigma_cells_mv);
     root * root
+}
+
+/// The characterised (W, L) of least area that reaches `area_min`; of two
+/// equal areas the longer one, whose channel is further from the short-channel bins.
+pub fn smallest_size(sizes: &[(f64, f64)], area_min: f64) -> Option<(f64, f64)> {
+    let mut fit: Vec<(f64, f64)> = sizes.iter().copied().filter(|(w, l)| w * l >= area_min - 1e-9).collect();
+    fit.sort_by(|x, y| (x.0 * x.1).total_cmp(&(y.0 * y.1)).then(y.1.total_cmp(&x.1)));
+    fit.first().copied()
 }
 
 /// CG-referred pair sigma of an FG device area.
@@ -143,7 +161,42 @@ pub struct Window {
     pub kept_field: f64,
 }
 
+/// State of a cell after one pulse of the stated charge model.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum CellState {
+    Programmed,
+    Erased,
+    Kept,
+}
+
 impl Window {
+    /// Program pulse: at or above the threshold the cell is programmed, at or
+    /// below the unwritten cell's field it keeps its charge, and in between the
+    /// store has failed.
+    pub fn classify_program(&self, field: f64) -> Result<CellState, String> {
+        if !field.is_finite() {
+            return Err(format!("program field '{}' is not a number", field));
+        }
+        if field >= self.program_threshold {
+            Ok(CellState::Programmed)
+        } else if field <= self.unwritten_field {
+            Ok(CellState::Kept)
+        } else {
+            Err(format!(
+                "program field {:.4} V lies between the unwritten level {:.4} V and the threshold {:.4} V",
+                field, self.unwritten_field, self.program_threshold
+            ))
+        }
+    }
+
+    /// Erase pulse: a source at or above the threshold over its FG erases the cell.
+    pub fn classify_erase(&self, field: f64) -> Result<CellState, String> {
+        if !field.is_finite() {
+            return Err(format!("erase field '{}' is not a number", field));
+        }
+        Ok(if field >= self.erase_threshold { CellState::Erased } else { CellState::Kept })
+    }
+
     pub fn open(&self) -> bool {
         self.written_field >= self.program_threshold
             && self.unwritten_field < self.program_threshold
@@ -212,6 +265,53 @@ pub fn shortest_l(facts: &Facts, device: &str, w: f64, per_device_budget_pa: f64
     ))
 }
 
+/// Gate capacitance points of the FG device at its characterised size, (Vgs, fF).
+pub fn gate_capacitance(facts: &Facts) -> Result<(Vec<(f64, f64)>, f64), String> {
+    let points: Vec<(f64, f64)> = facts
+        .rows
+        .iter()
+        .filter(|r| r.device == FG_DEVICE && r.quantity.starts_with("cgg_vgs"))
+        .filter_map(|r| r.quantity.trim_start_matches("cgg_vgs").parse::<f64>().ok().map(|v| (v, r.value)))
+        .collect();
+    let area = facts
+        .rows
+        .iter()
+        .find(|r| r.device == FG_DEVICE && r.quantity.starts_with("cgg_vgs"))
+        .map(|r| r.w_um * r.l_um)
+        .ok_or("device table has no gate capacitance of the FG device")?;
+    Ok((points, area))
+}
+
+/// Every FiCC target that `size` can ask for with an FG device of `area_um2`:
+/// the floor and top coupling ratios against the least and largest gate capacitance.
+pub fn ficc_target_range(facts: &Facts, area_um2: f64) -> Result<(f64, f64), String> {
+    let (points, cgg_area) = gate_capacitance(facts)?;
+    let scale = area_um2 / cgg_area;
+    let least = points.iter().map(|p| p.1).fold(f64::INFINITY, f64::min) * scale;
+    let largest = points.iter().map(|p| p.1).fold(f64::NEG_INFINITY, f64::max) * scale;
+    Ok((ficc_target_ff(ALPHA_FLOOR, least, C_PAR_FF), ficc_target_ff(ALPHA_MAX, largest, C_PAR_FF)))
+}
+
+/// The thin-device lengths that `size` can choose: characterised for both the
+/// NMOS and the PMOS at the pair's W, and at least the off-PMOS length.
+pub fn thin_lengths(facts: &Facts) -> Vec<f64> {
+    let at_w = |device: &str| -> Vec<f64> {
+        facts
+            .sizes("ioff", device)
+            .into_iter()
+            .filter(|(w, _)| (w - THIN_W).abs() < 1e-6)
+            .map(|(_, l)| l)
+            .collect()
+    };
+    let p = at_w("pfet_01v8");
+    let mut out: Vec<f64> = at_w("nfet_01v8")
+        .into_iter()
+        .filter(|l| *l >= PMOS_OFF_L - 1e-9 && p.iter().any(|q| (q - l).abs() < 1e-6))
+        .collect();
+    out.sort_by(f64::total_cmp);
+    out
+}
+
 // ------------------------------------------------------------------------------
 // The sizing
 // ------------------------------------------------------------------------------
@@ -227,8 +327,13 @@ pub struct Request {
 pub const VCG_WINDOW: f64 = 0.1;
 pub const VOV_MIN: f64 = 0.2;
 pub const VSTORE: f64 = 5.0;
+pub const DVTH_MIN: f64 = 0.05;
+/// An already-programmed cell sees alpha (VSTORE - dVth) against the program
+/// threshold 0.9 alpha VSTORE, so dVth must stay under 0.1 VSTORE.
+pub const DVTH_MAX: f64 = 0.1 * VSTORE;
 pub const ALPHA_MARGIN: f64 = 0.03;
 pub const ALPHA_FLOOR: f64 = 0.90;
+pub const ALPHA_MAX: f64 = 0.97;
 pub const C_PAR_FF: f64 = 0.5;
 pub const THIN_W: f64 = 0.42;
 pub const IDLE_TARGET_NA: f64 = 25.0;
@@ -260,10 +365,10 @@ impl Request {
         if self.bits == 0 || self.bits > 64 {
             return Err(format!("--bits {} is outside 1 to 64", self.bits));
         }
-        if !(self.dvth >= 0.05 && self.dvth <= 0.5) {
+        if !(self.dvth >= DVTH_MIN && self.dvth < DVTH_MAX) {
             return Err(format!(
-                "--dvth {} V is outside 0.05 to 0.5 V, the range of the mismatch equation's device sizes",
-                self.dvth
+                "--dvth {} V is outside {} to {} V: the mismatch equation's device sizes end at the low side, and at {} V a programmed cell reaches the program threshold exactly",
+                self.dvth, DVTH_MIN, DVTH_MAX, DVTH_MAX
             ));
         }
         if !(self.vdd >= 1.62 && self.vdd <= 1.98) {
@@ -296,9 +401,13 @@ pub fn size(facts: &Facts, request: &Request) -> Result<Sizing, String> {
     assume(&mut a, "Lowest CG read level", format!("{:.2} V", vcg_min), "read level less the 0.1 V half-window of the CG switch");
     assume(&mut a, "Least overdrive of the erased cell", format!("{:.2} V", VOV_MIN), "stated assumption");
     let alpha_min = alpha_min(vth_worst.1, VOV_MIN, vcg_min)?;
-    let alpha = ((alpha_min + ALPHA_MARGIN) * 100.0).ceil() / 100.0;
-    let alpha = alpha.max(ALPHA_FLOOR);
-    assume(&mut a, "Design coupling ratio", format!("{:.2}", alpha), "0.03 over the least, at least 0.90 (stated assumption)");
+    let alpha = design_alpha(alpha_min, vcg_min)?;
+    assume(
+        &mut a,
+        "Design coupling ratio",
+        format!("{:.2}", alpha),
+        "0.03 over the least, at least 0.90 and at most 0.97 (stated assumption)",
+    );
 
     // FG device area
     let (sigma_total, sigma_cells, sigma_sense) = sigma_budget(request.dvth);
@@ -312,27 +421,12 @@ pub fn size(facts: &Facts, request: &Request) -> Result<Sizing, String> {
     let avt = avt_rows.first().map(|r| r.1).ok_or("device table has no Avt of the FG device")?;
     assume(&mut a, "Matching constant Avt of the FG device", format!("{:.2} mV um", avt), src);
     let area_min = fg_area_min(avt, sigma_cells * 1e3, alpha);
-    let mut sizes = facts.sizes("ioff", FG_DEVICE);
-    sizes.retain(|(w, l)| w * l >= area_min - 1e-9);
-    sizes.sort_by(|x, y| (x.0 * x.1).partial_cmp(&(y.0 * y.1)).unwrap().then(y.1.partial_cmp(&x.1).unwrap()));
-    let (fg_w, fg_l) = *sizes
-        .first()
+    let (fg_w, fg_l) = smallest_size(&facts.sizes("ioff", FG_DEVICE), area_min)
         .ok_or_else(|| format!("no characterised FG device size reaches W L = {:.3} um2", area_min))?;
     let pair_sigma = pair_sigma_mv(avt, fg_w * fg_l, alpha);
 
     // FiCC
-    let cgg: Vec<(f64, f64)> = facts
-        .rows
-        .iter()
-        .filter(|r| r.device == FG_DEVICE && r.quantity.starts_with("cgg_vgs"))
-        .filter_map(|r| r.quantity.trim_start_matches("cgg_vgs").parse::<f64>().ok().map(|v| (v, r.value)))
-        .collect();
-    let cgg_size = facts
-        .rows
-        .iter()
-        .find(|r| r.device == FG_DEVICE && r.quantity.starts_with("cgg_vgs"))
-        .map(|r| r.w_um * r.l_um)
-        .ok_or("device table has no gate capacitance of the FG device")?;
+    let (cgg, cgg_size) = gate_capacitance(facts)?;
     let fg_swing = alpha * request.vcg_read;
     let c_gate = mean_over(&cgg, fg_swing)? * fg_w * fg_l / cgg_size;
     assume(
@@ -350,6 +444,9 @@ pub fn size(facts: &Facts, request: &Request) -> Result<Sizing, String> {
         .iter()
         .map(|c| window(c.name, request.vdd * c.vdd_scale, alpha, VSTORE, request.dvth))
         .collect();
+    if let Some(shut) = windows.iter().find(|w| !w.open()) {
+        return Err(format!("the program and erase window is shut at {}: {:?}", shut.corner, shut));
+    }
 
     // Idle leakage
     let budget_pa = IDLE_TARGET_NA * 1e3 / (request.bits as f64 * 12.0);
@@ -405,9 +502,36 @@ mod tests {
     fn alpha_from_the_plan() {
         let a = alpha_min(0.91, 0.2, 1.3).unwrap();
         assert!((a - 0.8538).abs() < 1e-3);
-        assert!(alpha_min(0.91, 0.2, 1.14).is_err());
-        assert!(alpha_min(0.91, 0.2, 1.15).is_ok());
+        assert!((design_alpha(a, 1.3).unwrap() - 0.90).abs() < 1e-12);
         assert!(alpha_min(0.91, 0.2, 0.0).is_err());
+        assert!(alpha_min(0.91, 0.2, f64::NAN).is_err());
+    }
+
+    #[test]
+    fn design_alpha_held_to_the_bound() {
+        assert!((design_alpha(0.94, 1.2).unwrap() - 0.97).abs() < 1e-12);
+        assert!((design_alpha(0.9301, 1.2).unwrap() - 0.97).abs() < 1e-12);
+        assert!(design_alpha(0.9401, 1.2).is_err());
+        assert!(design_alpha(0.95, 1.2).is_err());
+        assert!(design_alpha(f64::NAN, 1.2).is_err());
+        assert!((design_alpha(0.5, 3.0).unwrap() - ALPHA_FLOOR).abs() < 1e-12);
+    }
+
+    #[test]
+    fn smallest_size_in_both_orders() {
+        let small_first = [(0.42, 0.5), (1.0, 0.8), (2.0, 1.0)];
+        let large_first = [(2.0, 1.0), (1.0, 0.8), (0.42, 0.5)];
+        assert_eq!(smallest_size(&small_first, 0.68), Some((1.0, 0.8)));
+        assert_eq!(smallest_size(&large_first, 0.68), Some((1.0, 0.8)));
+        assert_eq!(smallest_size(&small_first, 0.80), Some((1.0, 0.8)));
+        assert_eq!(smallest_size(&large_first, 0.80), Some((1.0, 0.8)));
+        assert_eq!(smallest_size(&small_first, 0.80 + 1e-6), Some((2.0, 1.0)));
+        assert_eq!(smallest_size(&large_first, 0.80 + 1e-6), Some((2.0, 1.0)));
+        assert_eq!(smallest_size(&large_first, 2.01), None);
+        let tie_long_first = [(1.0, 0.5), (0.5, 1.0)];
+        let tie_long_last = [(0.5, 1.0), (1.0, 0.5)];
+        assert_eq!(smallest_size(&tie_long_first, 0.5), Some((0.5, 1.0)));
+        assert_eq!(smallest_size(&tie_long_last, 0.5), Some((0.5, 1.0)));
     }
 
     #[test]
@@ -446,6 +570,54 @@ mod tests {
         assert!(mean_over(&pts[..1], 1.0).is_err());
     }
 
+    /// Requests at the ends and the middle of every accepted range.
+    fn accepted_requests() -> Vec<Request> {
+        let mut out = Vec::new();
+        for dvth in [0.06, 0.1, 0.499] {
+            for vdd in [1.62, 1.8, 1.98] {
+                for vcg_read in [1.31, 1.4, 3.0] {
+                    out.push(Request { bits: 8, dvth, vdd, vcg_read });
+                }
+            }
+        }
+        out
+    }
+
+    #[test]
+    fn window_open_for_every_accepted_request() {
+        let facts = Facts::sky130a().unwrap();
+        for r in accepted_requests() {
+            let s = size(&facts, &r).unwrap();
+            assert_eq!(s.windows.len(), CORNERS.len());
+            for w in &s.windows {
+                assert!(w.open(), "{:?} {:?}", r, w);
+            }
+        }
+    }
+
+    #[test]
+    fn classifier_just_inside_and_just_past_each_threshold() {
+        let facts = Facts::sky130a().unwrap();
+        let step = 1e-6;
+        for r in accepted_requests() {
+            let s = size(&facts, &r).unwrap();
+            for w in &s.windows {
+                use CellState::*;
+                assert_eq!(w.classify_program(w.program_threshold).unwrap(), Programmed);
+                assert_eq!(w.classify_program(w.written_field).unwrap(), Programmed, "{:?}", w);
+                assert!(w.classify_program(w.program_threshold - step).is_err());
+                assert_eq!(w.classify_program(w.unwritten_field).unwrap(), Kept);
+                assert!(w.classify_program(w.unwritten_field + step).is_err());
+                assert_eq!(w.classify_erase(w.erase_threshold).unwrap(), Erased);
+                assert_eq!(w.classify_erase(w.erased_field).unwrap(), Erased);
+                assert_eq!(w.classify_erase(w.erase_threshold - step).unwrap(), Kept);
+                assert_eq!(w.classify_erase(w.kept_field).unwrap(), Kept);
+                assert!(w.classify_program(f64::NAN).is_err());
+                assert!(w.classify_erase(f64::NAN).is_err());
+            }
+        }
+    }
+
     #[test]
     fn window_just_open_and_just_shut() {
         let w = window("tt", 1.8, 0.9, 5.0, 0.1);
@@ -457,6 +629,29 @@ mod tests {
         assert!(!shut.open());
         let edge = window("low", 0.45 + 1e-6, 0.9, 5.0, 0.1);
         assert!(edge.open());
+    }
+
+    #[test]
+    fn every_accepted_request_lies_in_the_emit_ranges() {
+        let facts = Facts::sky130a().unwrap();
+        let (least, largest) = ficc_target_range(&facts, 0.8).unwrap();
+        let lengths = thin_lengths(&facts);
+        assert!(!lengths.is_empty());
+        assert!(lengths.iter().all(|l| *l >= PMOS_OFF_L));
+        // The FiCC cells draw the FG device at W 1 um, L 0.8 um alone.
+        let mut drawn = 0;
+        for r in accepted_requests() {
+            let s = size(&facts, &r).unwrap();
+            if (s.fg_w * s.fg_l - 0.8).abs() > 1e-9 {
+                continue;
+            }
+            drawn += 1;
+            let c = s.c_ficc_target_ff;
+            assert!(c >= least && c <= largest, "{} not in {} to {}", c, least, largest);
+            let thin = s.leakers.iter().find(|l| l.role == "read gate").unwrap().l;
+            assert!(lengths.iter().any(|l| (l - thin).abs() < 1e-9), "{}", thin);
+        }
+        assert!(drawn >= 3, "{} requests size to the drawn FG device", drawn);
     }
 
     #[test]
@@ -487,10 +682,13 @@ ioff\tnfet_01v8\t0.42\t1.0\tff_hot\t9.0\tpA\n";
         for bad in [
             Request { dvth: 0.049, ..good.clone() },
             Request { dvth: 0.51, ..good.clone() },
+            Request { dvth: 0.5, ..good.clone() },
             Request { vdd: 1.61, ..good.clone() },
             Request { vdd: 1.99, ..good.clone() },
             Request { bits: 0, ..good.clone() },
             Request { vcg_read: 0.1, ..good.clone() },
+            Request { vcg_read: 3.0001, ..good.clone() },
+            Request { bits: 65, ..good.clone() },
             Request { dvth: f64::NAN, ..good.clone() },
         ] {
             assert!(bad.check().is_err(), "{:?}", bad);
