@@ -32,7 +32,7 @@ Vcg  cg  0 pwl(0 0 1n 0 1.2n {vcg})
 .control
 set num_threads=1
 
-* Coupling ratio, both FGs from 0 V
+* CG coupling ratio alpha, both FGs from 0 V
 tran 10p 3n uic
 set t_cg0 = 0.9n
 set t_cg1 = 1.6n

@@ -97,7 +97,7 @@ The figures below come from ``make test`` on this tree, through ``signoff run si
      - 0
      - 0
      -
-   * - coupling.ratio
+   * - Aggressor coupling ratio (coupling.ratio)
      - 0
      - 0
      - at most 0.2 (0.1 stretch)

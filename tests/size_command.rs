@@ -60,7 +60,7 @@ fn accepted(key: &str, value: &str) -> String {
 }
 
 fn design_alpha(stdout: &str) -> f64 {
-    let line = stdout.lines().rev().find(|l| l.trim_start().starts_with("Design coupling ratio")).expect("alpha line");
+    let line = stdout.lines().rev().find(|l| l.trim_start().starts_with("Design CG coupling ratio")).expect("alpha line");
     line.split_whitespace().last().unwrap().parse().unwrap()
 }
 
@@ -68,8 +68,8 @@ fn design_alpha(stdout: &str) -> f64 {
 fn design_alpha_just_inside_and_just_past_its_bound() {
     let stdout = accepted("--vcg-read", "1.31");
     assert!((design_alpha(&stdout) - 0.97).abs() < 1e-9, "{}", stdout);
-    refused(with("--vcg-read", "1.3"), "coupling ratio");
-    refused(with("--vcg-read", "1.29"), "coupling ratio");
+    refused(with("--vcg-read", "1.3"), "CG coupling ratio");
+    refused(with("--vcg-read", "1.29"), "CG coupling ratio");
 }
 
 #[test]
@@ -112,7 +112,7 @@ fn supply_outside_the_characterised_range() {
 
 #[test]
 fn read_level_too_low_for_the_erased_cell() {
-    refused(with("--vcg-read", "1.2"), "coupling ratio");
+    refused(with("--vcg-read", "1.2"), "CG coupling ratio");
 }
 
 #[test]

@@ -155,7 +155,7 @@ fn report(kit: &Kit, target_ff: f64, d: &FiccDesign, probe: &Built, comb: &Built
     writeln!(out).unwrap();
     let area = d.element.cell.area_um2();
     let c = d.element.c_fg_cg.total();
-    writeln!(out, "  {:<28} {:>9.4}", "coupling ratio", ratio).unwrap();
+    writeln!(out, "  {:<28} {:>9.4}", "aggressor coupling ratio", ratio).unwrap();
     writeln!(out, "  {:<28} {:>9.3}", "comb over FiCC C(FG,CG)", comb.c_fg_cg.total() / c).unwrap();
     writeln!(out, "  {:<28} {:>9.2} um2", "FiCC cell area", area).unwrap();
     writeln!(out, "  {:<28} {:>9.2} um2", "cage area", o.area() as f64 * 1e-6).unwrap();

@@ -99,8 +99,8 @@ fn report(s: &Sizing, f: &FiccDesign, alpha_predicted: f64) -> String {
     writeln!(out).unwrap();
     writeln!(out, "Sizing").unwrap();
     let rows: Vec<(&str, String)> = vec![
-        ("Least coupling ratio", format!("{:.3}", s.alpha_min)),
-        ("Design coupling ratio", format!("{:.3}", s.alpha)),
+        ("Least CG coupling ratio", format!("{:.3}", s.alpha_min)),
+        ("Design CG coupling ratio", format!("{:.3}", s.alpha)),
         ("FG device W L needed", format!("{:.3} um2", s.fg_area_min)),
         ("FG device", format!("W {:.2} um, L {:.2} um", s.fg_w, s.fg_l)),
         ("CG-referred pair sigma", format!("{:.2} mV (budget {:.1})", s.pair_sigma_mv, s.sigma_cells_mv)),
@@ -111,7 +111,7 @@ fn report(s: &Sizing, f: &FiccDesign, alpha_predicted: f64) -> String {
             let o = f.ficc.size.outline();
             format!("{:.2} x {:.2} um", o.width() as f64 / 1e3, o.height() as f64 / 1e3)
         }),
-        ("Coupling ratio predicted", format!("{:.3}", alpha_predicted)),
+        ("CG coupling ratio predicted", format!("{:.3}", alpha_predicted)),
     ];
     for (k, v) in rows {
         writeln!(out, "  {:<46} {}", k, v).unwrap();

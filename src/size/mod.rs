@@ -55,7 +55,7 @@ pub fn worst<'a>(values: &'a [(String, f64)]) -> Option<&'a (String, f64)> {
     })
 }
 
-/// Smallest coupling ratio at which the erased cell conducts at the lowest CG
+/// Smallest CG coupling ratio at which the erased cell conducts at the lowest CG
 /// read level: alpha Vcg_min >= Vth_max + Vov_min.
 pub fn alpha_min(vth_max: f64, vov_min: f64, vcg_min: f64) -> Result<f64, String> {
     if !(vcg_min > 0.0) {
@@ -64,17 +64,17 @@ pub fn alpha_min(vth_max: f64, vov_min: f64, vcg_min: f64) -> Result<f64, String
     Ok((vth_max + vov_min) / vcg_min)
 }
 
-/// Design coupling ratio: the least plus the margin, rounded up to the next
+/// Design CG coupling ratio: the least plus the margin, rounded up to the next
 /// hundredth, at least the floor, and never past the largest that a FiCC can give.
 pub fn design_alpha(alpha_min: f64, vcg_min: f64) -> Result<f64, String> {
     if !alpha_min.is_finite() {
-        return Err(format!("least coupling ratio '{}' is not a number", alpha_min));
+        return Err(format!("least CG coupling ratio '{}' is not a number", alpha_min));
     }
     // The small offset keeps a sum such as 0.94 + 0.03 from rounding up to 0.98.
     let alpha = (((alpha_min + ALPHA_MARGIN) * 100.0 - 1e-9).ceil() / 100.0).max(ALPHA_FLOOR);
     if !(alpha <= ALPHA_MAX + 1e-12) {
         return Err(format!(
-            "CG read level {:.3} V needs a coupling ratio of {:.3} ({:.3} and the {} margin), beyond what a FiCC can give ({})",
+            "CG read level {:.3} V needs a CG coupling ratio of {:.3} ({:.3} and the {} margin), beyond what a FiCC can give ({})",
             vcg_min, alpha, alpha_min, ALPHA_MARGIN, ALPHA_MAX
         ));
     }
@@ -283,7 +283,7 @@ pub fn gate_capacitance(facts: &Facts) -> Result<(Vec<(f64, f64)>, f64), String>
 }
 
 /// Every FiCC target that `size` can ask for with an FG device of `area_um2`:
-/// the floor and top coupling ratios against the least and largest gate capacitance.
+/// the floor and top CG coupling ratios against the least and largest gate capacitance.
 pub fn ficc_target_range(facts: &Facts, area_um2: f64) -> Result<(f64, f64), String> {
     let (points, cgg_area) = gate_capacitance(facts)?;
     let scale = area_um2 / cgg_area;
@@ -389,7 +389,7 @@ pub fn size(facts: &Facts, request: &Request) -> Result<Sizing, String> {
     let mut a = Vec::new();
     let src = facts::SOURCE;
 
-    // Coupling ratio
+    // CG coupling ratio
     let vth_rows: Vec<(String, f64)> = facts
         .sizes("vth", FG_DEVICE)
         .iter()
@@ -404,7 +404,7 @@ pub fn size(facts: &Facts, request: &Request) -> Result<Sizing, String> {
     let alpha = design_alpha(alpha_min, vcg_min)?;
     assume(
         &mut a,
-        "Design coupling ratio",
+        "Design CG coupling ratio",
         format!("{:.2}", alpha),
         "0.03 over the least, at least 0.90 and at most 0.97 (stated assumption)",
     );

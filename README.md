@@ -21,7 +21,7 @@ The commands below exit non-zero with a one-line reason on bad input and then wr
 
 | Command | Result |
 |---|---|
-| `libcage size --bits 8 --dvth 0.1 --vdd 1.8 --vcg-read 1.4 --out build/nvreg8` | Sizes the FG device, coupling ratio and FiCC, prints every assumption with its source, the program and erase thresholds at each corner and the idle leakage, and writes `design.toml` |
+| `libcage size --bits 8 --dvth 0.1 --vdd 1.8 --vcg-read 1.4 --out build/nvreg8` | Sizes the FG device, CG coupling ratio alpha and FiCC, prints every assumption with its source, the program and erase thresholds at each corner and the idle leakage, and writes `design.toml` |
 | `libcage emit --views spice,gds,lef build/nvreg8` | Writes the cells of a sized design: `ficc`, `ficc_probe`, `comb_probe`, `nvpair` and the device test cells |
 | `libcage cap --target 30f --kit sky130A [--out DIR]` | Chooses the FiCC geometry for a target, prints the geometry per layer and the predicted C(FG,CG) and C(FG,AGG) for the caged cell and an uncaged comb of equal C, and writes the three FiCC cells |
 | `libcage cage-check FILE.gds [CELL]` | Checks that the cage around the FG electrode of a written cell is closed, and gives the place of the first fault in um |
