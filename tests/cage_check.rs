@@ -53,21 +53,41 @@ fn fg_electrode(cell: &Cell) -> Rect {
     bbox(metal.iter().zip(&joined).filter(|(_, on)| **on).map(|(rect, _)| rect)).expect("FG met2")
 }
 
-/// Cuts of one layer on the left wall of the ring, lowest first.
-fn left_wall(cell: &Cell, layer: Layer) -> Vec<Rect> {
-    let wall = outline(cell).x0 + CAGE_RULES.ring_width;
-    let mut cuts: Vec<Rect> = cell.on(layer).copied().filter(|cut| cut.x1 <= wall).collect();
+/// Cuts of one layer on the left wall of a cage's ring, lowest first.
+fn wall_of(cell: &Cell, cage: Rect, layer: Layer) -> Vec<Rect> {
+    let wall = Rect::new(cage.x0, cage.y0, cage.x0 + CAGE_RULES.ring_width, cage.y1);
+    let mut cuts: Vec<Rect> = cell.on(layer).copied().filter(|cut| wall.contains(cut)).collect();
     cuts.sort_by_key(|cut| cut.centre().y);
     cuts
 }
 
-/// Index of the left-wall cut nearest the middle of the wall.
-fn middle(cell: &Cell, layer: Layer) -> usize {
-    let half = outline(cell).centre().y;
-    let cuts = left_wall(cell, layer);
+fn left_wall(cell: &Cell, layer: Layer) -> Vec<Rect> {
+    wall_of(cell, outline(cell), layer)
+}
+
+/// Index of the left-wall cut nearest the middle of a cage's wall.
+fn middle_of(cell: &Cell, cage: Rect, layer: Layer) -> usize {
+    let half = cage.centre().y;
+    let cuts = wall_of(cell, cage, layer);
     (0..cuts.len())
         .min_by_key(|i| (cuts[*i].centre().y - half).abs())
         .expect("left wall cuts")
+}
+
+fn middle(cell: &Cell, layer: Layer) -> usize {
+    middle_of(cell, outline(cell), layer)
+}
+
+/// The cell without the via1 and via2 cuts nearest the middle of a cage's left
+/// wall. Returns the midpoint of the via1 gap left behind and its length.
+fn without_column(cell: &Cell, cage: Rect) -> (Cell, Point, Nm) {
+    let via1 = wall_of(cell, cage, Layer::Via1);
+    let via2 = wall_of(cell, cage, Layer::Via2);
+    let (index1, index2) = (middle_of(cell, cage, Layer::Via1), middle_of(cell, cage, Layer::Via2));
+    let out = replaced(cell, Layer::Via1, via1[index1], &[]);
+    let out = replaced(&out, Layer::Via2, via2[index2], &[]);
+    let (below, above) = (via1[index1 - 1].centre(), via1[index1 + 1].centre());
+    (out, Point::new(below.x, (below.y + above.y) / 2), above.y - below.y)
 }
 
 /// The cell with one shape of a layer replaced by others.
@@ -239,17 +259,10 @@ fn clean_ficc_probe_passes() {
 
 #[test]
 fn via_column_removed_fails() {
-    let via1 = left_wall(ficc(), Layer::Via1);
-    let via2 = left_wall(ficc(), Layer::Via2);
-    let (index1, index2) = (middle(ficc(), Layer::Via1), middle(ficc(), Layer::Via2));
-    let cell = replaced(ficc(), Layer::Via1, via1[index1], &[]);
-    let cell = replaced(&cell, Layer::Via2, via2[index2], &[]);
+    let (cell, midpoint, gap) = without_column(ficc(), outline(ficc()));
 
-    // Gap between the neighbours
-    let (below, above) = (via1[index1 - 1].centre(), via1[index1 + 1].centre());
-    let midpoint = Point::new(below.x, (below.y + above.y) / 2);
     let reason = check_cell("column_removed", &cell).fails_in("via1 row has a gap", around(midpoint));
-    assert!(reason.contains(&format!("{:.3} um", (above.y - below.y) as f64 / 1000.0)), "{}", reason);
+    assert!(reason.contains(&format!("{:.3} um", gap as f64 / 1000.0)), "{}", reason);
 }
 
 #[test]
@@ -347,6 +360,19 @@ fn ring_pieces_touching_pass() {
     let (cell, _) = split_wall(0);
 
     check_cell("ring_touching", &cell).passes();
+}
+
+/// Met2 joined to the outer edge of the ring, as the fill between the cages of
+/// a pair, must not widen the cage outline that the via rows are taken on.
+#[test]
+fn ring_joined_from_outside_keeps_its_outline() {
+    let cage = outline(ficc());
+    let mut cell = ficc().clone();
+    cell.add(Layer::Met2, Rect::new(cage.x0 - 2000, cage.y0, cage.x0, cage.y1));
+
+    assert_eq!(check_cell("ring_joined", &cell).passes().outline, cage);
+    let (cell, midpoint, _) = without_column(&cell, cage);
+    check_cell("ring_joined_column", &cell).fails_in("via1 row has a gap", around(midpoint));
 }
 
 #[test]

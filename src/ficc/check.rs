@@ -262,15 +262,19 @@ pub fn check_cage(shapes: &CageShapes, rules: &CageRules) -> Result<CageReport, 
             Some(ring_gap(&grid, &m2, &inner, &breached)),
         ));
     }
-    let enclosed = grid.flood(&[seed], &|k| !outside[k]);
+    // The outline is taken from the hole inside the ring. What met2 encloses
+    // would run on along any met2 that joins the ring from outside, such as
+    // the fill between the two cages of a pair, and take in the other cage.
+    let hole = grid.flood(&[seed], &|k| !m2[k] || inner[k]);
     let outline = crate::geom::bbox(
-        (0..enclosed.len())
-            .filter(|k| enclosed[*k])
+        (0..hole.len())
+            .filter(|k| hole[*k])
             .map(|k| grid.cell_rect(k % grid.nx(), k / grid.nx()))
             .collect::<Vec<_>>()
             .iter(),
     )
-    .expect("inner is enclosed");
+    .expect("inner is enclosed")
+    .grow(rules.ring_width);
 
     // Floor and roof
     let cover = inner_box.grow(rules.margin);
