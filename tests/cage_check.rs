@@ -6,7 +6,9 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::OnceLock;
 
-use libcage::ficc::check::{check_gds, CageReport, CAGE_RULES};
+use libcage::cells::pair::nvpair;
+use libcage::device::MosSize;
+use libcage::ficc::check::{check_gds, is_fg_name, CageReport, CAGE_RULES};
 use libcage::ficc::design::{self, FiccDesign};
 use libcage::geom::{bbox, Nm, Point, Rect};
 use libcage::kit::{self, Kit, Layer};
@@ -15,6 +17,8 @@ use libcage::layout::Cell;
 // ------------------------------------------------------------------------------
 // Inputs
 // ------------------------------------------------------------------------------
+
+const THIN: MosSize = MosSize { w: 420, l: 500, fingers: 1 };
 
 fn sky130() -> Kit {
     kit::by_name("sky130A").expect("sky130A kit")
@@ -28,6 +32,30 @@ fn design() -> &'static FiccDesign {
 
 fn ficc() -> &'static Cell {
     &design().element.cell
+}
+
+/// The complementary pair of the 30 fF design.
+fn pair() -> &'static Cell {
+    static PAIR: OnceLock<Cell> = OnceLock::new();
+    PAIR.get_or_init(|| nvpair(&sky130(), &design().ficc, THIN).expect("nvpair").cell)
+}
+
+/// The cage outline of one side of the pair. Element A sits at the origin, as
+/// the lone FiCC does, and element B is moved along x by the FG label offset.
+fn pair_cage(fg: &str) -> Rect {
+    let label = |net: &str| pair().labels.iter().find(|label| label.net == net).expect("FG label").at;
+    outline(ficc()).shift(label(fg).x - label("FGA").x, 0)
+}
+
+/// The pair with one FG label renamed, or dropped when `name` is None.
+fn relabelled(cell: &Cell, fg: &str, name: Option<&str>) -> Cell {
+    let mut out = cell.clone();
+    assert_eq!(out.labels.iter().filter(|label| label.net == fg).count(), 1, "one {} label", fg);
+    match name {
+        Some(name) => out.labels.iter_mut().filter(|label| label.net == fg).for_each(|label| label.net = name.into()),
+        None => out.labels.retain(|label| label.net != fg),
+    }
+    out
 }
 
 /// The cage outline, which the roof fills.
@@ -149,7 +177,7 @@ impl Drop for Scratch {
 
 /// What `check_gds` and the `cage-check` command said of one file.
 struct Outcome {
-    library: Result<CageReport, String>,
+    library: Result<Vec<(String, CageReport)>, String>,
     success: bool,
     stdout: String,
     stderr: String,
@@ -186,13 +214,27 @@ fn place(reason: &str) -> Option<Point> {
 }
 
 impl Outcome {
-    /// Both pass; returns the library's report.
-    fn passes(&self) -> &CageReport {
+    /// Both pass with one line per floating gate, in the order given; returns
+    /// the library's reports.
+    fn passes_as(&self, names: &[&str]) -> Vec<CageReport> {
         assert!(self.success, "libcage cage-check failed: {}", self.stderr);
-        assert!(self.stdout.starts_with("cage closed"), "libcage cage-check said: {}", self.stdout);
-        self.library
+        let reports = self
+            .library
             .as_ref()
-            .unwrap_or_else(|reason| panic!("check_gds failed: {}", reason))
+            .unwrap_or_else(|reason| panic!("check_gds failed: {}", reason));
+        let found: Vec<&str> = reports.iter().map(|(name, _)| name.as_str()).collect();
+        assert_eq!(found, names);
+        let lines: Vec<&str> = self.stdout.lines().collect();
+        assert_eq!(lines.len(), names.len(), "libcage cage-check said: {}", self.stdout);
+        for (line, name) in lines.iter().zip(names) {
+            assert!(line.starts_with(&format!("{}: cage closed", name)), "libcage cage-check said: {}", line);
+        }
+        reports.iter().map(|(_, report)| report.clone()).collect()
+    }
+
+    /// Both pass on a cell with the one floating gate FG.
+    fn passes(&self) -> CageReport {
+        self.passes_as(&["FG"]).remove(0)
     }
 
     /// Both fail with the same one-line reason, which names the fault.
@@ -224,7 +266,7 @@ impl Outcome {
 
 #[test]
 fn clean_ficc_passes() {
-    let report = check_cell("clean", ficc()).passes().clone();
+    let report = check_cell("clean", ficc()).passes();
 
     assert_eq!(report.outline, outline(ficc()));
     assert!(report.via1_gap <= CAGE_RULES.via1_max_gap);
@@ -261,7 +303,7 @@ fn clean_ficc_probe_passes() {
 fn via_column_removed_fails() {
     let (cell, midpoint, gap) = without_column(ficc(), outline(ficc()));
 
-    let reason = check_cell("column_removed", &cell).fails_in("via1 row has a gap", around(midpoint));
+    let reason = check_cell("column_removed", &cell).fails_in("FG: via1 row has a gap", around(midpoint));
     assert!(reason.contains(&format!("{:.3} um", gap as f64 / 1000.0)), "{}", reason);
 }
 
@@ -269,7 +311,7 @@ fn via_column_removed_fails() {
 fn via1_gap_at_limit_passes() {
     let (cell, _) = with_gap(ficc(), Layer::Via1, middle(ficc(), Layer::Via1), CAGE_RULES.via1_max_gap);
 
-    let report = check_cell("via1_at_limit", &cell).passes().clone();
+    let report = check_cell("via1_at_limit", &cell).passes();
     assert_eq!(report.via1_gap, CAGE_RULES.via1_max_gap);
 }
 
@@ -285,7 +327,7 @@ fn via1_gap_past_limit_fails() {
 fn via2_gap_at_limit_passes() {
     let (cell, _) = with_gap(ficc(), Layer::Via2, middle(ficc(), Layer::Via2), CAGE_RULES.via2_max_gap);
 
-    let report = check_cell("via2_at_limit", &cell).passes().clone();
+    let report = check_cell("via2_at_limit", &cell).passes();
     assert_eq!(report.via2_gap, CAGE_RULES.via2_max_gap);
 }
 
@@ -372,7 +414,7 @@ fn ring_joined_from_outside_keeps_its_outline() {
 
     assert_eq!(check_cell("ring_joined", &cell).passes().outline, cage);
     let (cell, midpoint, _) = without_column(&cell, cage);
-    check_cell("ring_joined_column", &cell).fails_in("via1 row has a gap", around(midpoint));
+    check_cell("ring_joined_column", &cell).fails_in("FG: via1 row has a gap", around(midpoint));
 }
 
 #[test]
@@ -475,4 +517,117 @@ fn missing_fg_label_fails() {
     cell.pins.retain(|pin| pin.net != "FG");
 
     check_cell("no_label", &cell).fails("no FG label on met2");
+}
+
+#[test]
+fn plate_without_label_or_gate_fails() {
+    let mut cell = Cell::new("bare_plate");
+    cell.add(Layer::Met2, Rect::new(0, 0, 2000, 2000));
+
+    check_cell("bare_plate", &cell).fails("bare_plate: no FG label on met2: no inner electrode to check");
+}
+
+// ------------------------------------------------------------------------------
+// Every floating gate of a cell
+// ------------------------------------------------------------------------------
+
+#[test]
+fn fg_names() {
+    for name in ["FG", "FGA", "FGB", "FG0"] {
+        assert!(is_fg_name(name), "{}", name);
+    }
+    for name in ["", "F", "fg", "fgb", "FG_B", "FGb", "XFG", "GB"] {
+        assert!(!is_fg_name(name), "{}", name);
+    }
+}
+
+#[test]
+fn clean_nvpair_passes() {
+    let reports = check_cell("nvpair", pair()).passes_as(&["FGA", "FGB"]);
+
+    assert_eq!(reports[0].outline, pair_cage("FGA"));
+    assert_eq!(reports[1].outline, pair_cage("FGB"));
+}
+
+/// The pair with the middle via column of one cage's left wall removed fails
+/// on that cage alone.
+fn one_cage_opened(fg: &str, other: &str) {
+    let (cell, midpoint, _) = without_column(pair(), pair_cage(fg));
+
+    let reason = check_cell(&format!("nvpair_column_{}", fg), &cell)
+        .fails_in(&format!("nvpair: {}: via1 row has a gap", fg), around(midpoint));
+    assert!(!reason.contains(&format!("{}:", other)), "{}", reason);
+}
+
+#[test]
+fn nvpair_fgb_column_removed_fails() {
+    one_cage_opened("FGB", "FGA");
+}
+
+#[test]
+fn nvpair_fga_column_removed_fails() {
+    one_cage_opened("FGA", "FGB");
+}
+
+#[test]
+fn nvpair_both_columns_removed_names_both() {
+    let (cell, _, _) = without_column(pair(), pair_cage("FGA"));
+    let (cell, _, _) = without_column(&cell, pair_cage("FGB"));
+
+    let reason = check_cell("nvpair_columns", &cell).fails("FGA: via1 row has a gap");
+    assert!(reason.contains("; FGB: via1 row has a gap"), "{}", reason);
+}
+
+#[test]
+fn nvpair_fgb_renamed_fails() {
+    for name in ["fgb", "GB", "FG_B"] {
+        let cell = relabelled(pair(), "FGB", Some(name));
+
+        let fault = format!("floating gate with no FG label on met2, labelled {}", name);
+        check_cell(&format!("nvpair_renamed_{}", name), &cell).fails_in(&fault, pair_cage("FGB"));
+    }
+}
+
+#[test]
+fn nvpair_fgb_label_removed_fails() {
+    let cell = relabelled(pair(), "FGB", None);
+
+    check_cell("nvpair_unlabelled", &cell).fails_in("floating gate with no FG label on met2", pair_cage("FGB"));
+}
+
+#[test]
+fn nvpair_renamed_and_opened_fails() {
+    let (cell, _, _) = without_column(pair(), pair_cage("FGB"));
+    let cell = relabelled(&cell, "FGB", Some("fgb"));
+
+    check_cell("nvpair_renamed_opened", &cell).fails_in("labelled fgb", pair_cage("FGB"));
+}
+
+#[test]
+fn one_name_on_two_electrodes_fails() {
+    let cell = relabelled(pair(), "FGB", Some("FGA"));
+
+    check_cell("nvpair_fga_twice", &cell).fails("label FGA names two electrodes");
+}
+
+#[test]
+fn two_names_on_one_electrode_fail() {
+    let mut cell = ficc().clone();
+    let pin = cell.pins.iter().find(|pin| pin.net == "FG").expect("FG pin").rect;
+    cell.label("FGA", Layer::Met2, pin.centre());
+
+    check_cell("two_names", &cell).fails("labels FG and FGA name one electrode");
+}
+
+#[test]
+fn unlabelled_gate_outside_the_cage_fails() {
+    let cage = outline(ficc());
+    let diff = Rect::new(cage.x1 + 2000, cage.y0, cage.x1 + 3000, cage.y0 + 420);
+    let poly = Rect::new(diff.x0 + 250, diff.y0 - 130, diff.x0 + 750, diff.y1 + 130);
+    let mut cell = ficc().clone();
+    cell.add(Layer::Diff, diff);
+    cell.add(Layer::Poly, poly);
+
+    let reason = check_cell("lone_gate", &cell).fails_in("floating gate with no FG label on met2", around(poly.centre()));
+    assert!(!reason.contains("FG:"), "{}", reason);
 }

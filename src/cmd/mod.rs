@@ -95,16 +95,22 @@ fn cage_check(args: &[String]) -> Result<String, String> {
         _ => return Err("usage: libcage cage-check FILE.gds [CELL]".into()),
     };
     let kit = kit::by_name("sky130A")?;
-    let report = crate::ficc::check::check_gds(&kit, Path::new(file), cell)?;
-    Ok(format!(
-        "cage closed: {} via1 and {} via2 on the ring, largest gaps {:.3} and {:.3} um, FG exit {:.3} x {:.3} um\n",
-        report.via1_count,
-        report.via2_count,
-        report.via1_gap as f64 / 1000.0,
-        report.via2_gap as f64 / 1000.0,
-        report.exit.width() as f64 / 1000.0,
-        report.exit.height() as f64 / 1000.0
-    ))
+    let reports = crate::ficc::check::check_gds(&kit, Path::new(file), cell)?;
+    let mut out = String::new();
+    for (name, report) in reports {
+        out += &format!(
+            "{}: cage closed, {} via1 and {} via2 on the ring, largest gaps {:.3} and {:.3} um, \
+             FG exit {:.3} x {:.3} um\n",
+            name,
+            report.via1_count,
+            report.via2_count,
+            report.via1_gap as f64 / 1000.0,
+            report.via2_gap as f64 / 1000.0,
+            report.exit.width() as f64 / 1000.0,
+            report.exit.height() as f64 / 1000.0
+        );
+    }
+    Ok(out)
 }
 
 #[cfg(test)]

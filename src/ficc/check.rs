@@ -4,6 +4,9 @@
 
 use std::collections::VecDeque;
 use std::fmt;
+use std::path::Path;
+
+use gds21::{GdsElement, GdsLibrary};
 
 use crate::geom::{to_um, Nm, Point, Rect};
 use crate::kit::{Kit, Layer};
@@ -44,21 +47,16 @@ pub struct CageShapes {
 }
 
 impl CageShapes {
-    /// Takes the metal of a GDS cell and the position of its FG label on met2.
-    pub fn from_read(cell: &ReadCell, fg_net: &str) -> Result<Self, CageFault> {
-        let label = cell
-            .labels
-            .iter()
-            .find(|(name, layer, _)| name == fg_net && *layer == Layer::Met2)
-            .ok_or_else(|| CageFault::new(&format!("no {} label on met2: no inner electrode to check", fg_net), None))?;
-        Ok(CageShapes {
+    /// Takes the metal of a GDS cell, with a point on the inner electrode.
+    pub fn from_read(cell: &ReadCell, inner: Point) -> Self {
+        CageShapes {
             met1: cell.on(Layer::Met1).to_vec(),
             via1: cell.on(Layer::Via1).to_vec(),
             met2: cell.on(Layer::Met2).to_vec(),
             via2: cell.on(Layer::Via2).to_vec(),
             met3: cell.on(Layer::Met3).to_vec(),
-            inner: label.2,
-        })
+            inner,
+        }
     }
 }
 
@@ -492,9 +490,268 @@ fn via_row(
     Ok((positions.len(), worst))
 }
 
-/// The command's whole check on one cell of a GDS file.
-pub fn check_gds(kit: &Kit, path: &std::path::Path, cell: Option<&str>) -> Result<CageReport, String> {
+// ------------------------------------------------------------------------------
+// Floating gates
+// ------------------------------------------------------------------------------
+
+/// A text of a GDS cell: its string, layer and place.
+pub type Text = (String, Layer, Point);
+
+/// Whether a met2 label names a floating gate: FG alone, or FG followed by
+/// capital letters and digits (FGA, FGB).
+pub fn is_fg_name(text: &str) -> bool {
+    text.strip_prefix("FG")
+        .is_some_and(|rest| rest.chars().all(|c| c.is_ascii_uppercase() || c.is_ascii_digit()))
+}
+
+/// A floating gate of a cell: the name of its met2 label and the label's place.
+#[derive(Clone, Debug, PartialEq)]
+pub struct FloatingGate {
+    pub name: String,
+    pub inner: Point,
+}
+
+const NET_LAYERS: [Layer; 5] = [Layer::Poly, Layer::Li1, Layer::Met1, Layer::Met2, Layer::Met3];
+
+/// Each cut with the two layers it joins.
+const CUTS: [(Layer, Layer, Layer); 4] = [
+    (Layer::Licon, Layer::Poly, Layer::Li1),
+    (Layer::Mcon, Layer::Li1, Layer::Met1),
+    (Layer::Via1, Layer::Met1, Layer::Met2),
+    (Layer::Via2, Layer::Met2, Layer::Met3),
+];
+
+/// Nets of a cell from poly to met3, with their gates and diffusion contacts.
+struct Nets {
+    shapes: Vec<(Layer, Rect)>,
+    parent: Vec<usize>,
+    /// Poly over diff, as (shape, middle of the channel).
+    gates: Vec<(usize, Point)>,
+    /// Li1 shapes on a licon that lands on diff or tap.
+    contacts: Vec<usize>,
+}
+
+/// Overlap, or an edge shared over some length. Shapes that meet at a corner
+/// alone are kept apart, so a net is never joined to a terminal it lacks.
+fn joined(a: &Rect, b: &Rect) -> bool {
+    let dx = a.x1.min(b.x1) - a.x0.max(b.x0);
+    let dy = a.y1.min(b.y1) - a.y0.max(b.y0);
+    dx >= 0 && dy >= 0 && (dx > 0 || dy > 0)
+}
+
+impl Nets {
+    fn of(cell: &ReadCell) -> Nets {
+        let shapes: Vec<(Layer, Rect)> = NET_LAYERS
+            .iter()
+            .flat_map(|layer| cell.on(*layer).iter().map(move |rect| (*layer, *rect)))
+            .collect();
+        let mut nets = Nets {
+            parent: (0..shapes.len()).collect(),
+            shapes,
+            gates: Vec::new(),
+            contacts: Vec::new(),
+        };
+
+        // One layer
+        for a in 0..nets.shapes.len() {
+            for b in a + 1..nets.shapes.len() {
+                let ((layer_a, rect_a), (layer_b, rect_b)) = (nets.shapes[a], nets.shapes[b]);
+                if layer_a == layer_b && joined(&rect_a, &rect_b) {
+                    nets.join(a, b);
+                }
+            }
+        }
+
+        // Cuts
+        for (cut, lower, upper) in CUTS {
+            for rect in cell.on(cut) {
+                let ends: Vec<usize> = (0..nets.shapes.len())
+                    .filter(|k| {
+                        let (layer, shape) = nets.shapes[*k];
+                        (layer == lower || layer == upper) && shape.overlaps(rect)
+                    })
+                    .collect();
+                for pair in ends.windows(2) {
+                    nets.join(pair[0], pair[1]);
+                }
+            }
+        }
+
+        // Gates and diffusion contacts
+        let diffusion: Vec<Rect> = cell.on(Layer::Diff).iter().chain(cell.on(Layer::Tap)).copied().collect();
+        for k in 0..nets.shapes.len() {
+            let (layer, shape) = nets.shapes[k];
+            if layer == Layer::Poly {
+                for diff in cell.on(Layer::Diff).iter().filter(|diff| diff.overlaps(&shape)) {
+                    let (x0, y0) = (shape.x0.max(diff.x0), shape.y0.max(diff.y0));
+                    let (x1, y1) = (shape.x1.min(diff.x1), shape.y1.min(diff.y1));
+                    nets.gates.push((k, Rect::new(x0, y0, x1, y1).centre()));
+                }
+            }
+            if layer == Layer::Li1
+                && cell
+                    .on(Layer::Licon)
+                    .iter()
+                    .any(|cut| cut.overlaps(&shape) && diffusion.iter().any(|d| d.overlaps(cut)))
+            {
+                nets.contacts.push(k);
+            }
+        }
+        nets
+    }
+
+    fn root(&self, mut k: usize) -> usize {
+        while self.parent[k] != k {
+            k = self.parent[k];
+        }
+        k
+    }
+
+    fn join(&mut self, a: usize, b: usize) {
+        let (ra, rb) = (self.root(a), self.root(b));
+        if ra != rb {
+            self.parent[ra.max(rb)] = ra.min(rb);
+        }
+    }
+
+    /// The net of the shape under a text.
+    fn at(&self, layer: Layer, point: Point) -> Option<usize> {
+        (0..self.shapes.len())
+            .find(|k| self.shapes[*k].0 == layer && self.shapes[*k].1.contains_point(point))
+            .map(|k| self.root(k))
+    }
+
+    /// Nets whose only device terminals are gates, each with the place of its
+    /// first gate.
+    fn gate_only(&self) -> Vec<(usize, Point)> {
+        let contacted: Vec<usize> = self.contacts.iter().map(|k| self.root(*k)).collect();
+        let mut out: Vec<(usize, Point)> = Vec::new();
+        for (k, at) in &self.gates {
+            let net = self.root(*k);
+            if !contacted.contains(&net) && !out.iter().any(|(seen, _)| *seen == net) {
+                out.push((net, *at));
+            }
+        }
+        out
+    }
+}
+
+/// Every floating gate of a cell, and the faults met in finding them. A met2
+/// label with an FG name marks one. A net whose only device terminals are
+/// gates and which is not a port is one too, and must carry such a label: a
+/// cage whose label is renamed or lost would otherwise go unchecked.
+pub fn floating_gates(cell: &ReadCell, ports: &[Text]) -> (Vec<FloatingGate>, Vec<CageFault>) {
+    let nets = Nets::of(cell);
+    let mut gates: Vec<(FloatingGate, Option<usize>)> = Vec::new();
+    let mut faults = Vec::new();
+    let mut reported: Vec<usize> = Vec::new();
+
+    // Named on met2
+    for (name, layer, at) in &cell.labels {
+        if *layer != Layer::Met2 || !is_fg_name(name) {
+            continue;
+        }
+        let net = nets.at(Layer::Met2, *at);
+        if let Some((gate, other)) = gates.iter().find(|(gate, _)| gate.name == *name) {
+            let repeated = match net {
+                Some(_) => *other == net,
+                None => gate.inner == *at,
+            };
+            if !repeated {
+                faults.push(CageFault::new(&format!("label {} names two electrodes", name), Some(*at)));
+                reported.extend(net);
+            }
+        } else if let Some((gate, _)) = gates.iter().find(|(_, other)| net.is_some() && *other == net) {
+            faults.push(CageFault::new(
+                &format!("labels {} and {} name one electrode", gate.name, name),
+                Some(*at),
+            ));
+        } else {
+            gates.push((
+                FloatingGate {
+                    name: name.clone(),
+                    inner: *at,
+                },
+                net,
+            ));
+        }
+    }
+
+    // Found by their terminals
+    let port_nets: Vec<usize> = ports.iter().filter_map(|(_, layer, at)| nets.at(*layer, *at)).collect();
+    for (net, at) in nets.gate_only() {
+        if port_nets.contains(&net) || reported.contains(&net) || gates.iter().any(|(_, named)| *named == Some(net)) {
+            continue;
+        }
+        let mut names: Vec<&str> = cell
+            .labels
+            .iter()
+            .filter(|(_, layer, place)| nets.at(*layer, *place) == Some(net))
+            .map(|(name, _, _)| name.as_str())
+            .collect();
+        names.sort_unstable();
+        names.dedup();
+        let what = match names.as_slice() {
+            [] => "floating gate with no FG label on met2".to_string(),
+            _ => format!("floating gate with no FG label on met2, labelled {}", names.join(", ")),
+        };
+        faults.push(CageFault::new(&what, Some(at)));
+    }
+
+    if gates.is_empty() && faults.is_empty() {
+        faults.push(CageFault::new("no FG label on met2: no inner electrode to check", None));
+    }
+    let mut gates: Vec<FloatingGate> = gates.into_iter().map(|(gate, _)| gate).collect();
+    gates.sort_by(|a, b| a.name.cmp(&b.name));
+    (gates, faults)
+}
+
+/// Texts on a pin purpose, which mark the ports of a cell.
+fn port_texts(kit: &Kit, path: &Path, cell: &str) -> Result<Vec<Text>, String> {
+    let lib = GdsLibrary::load(path)
+        .map_err(|e| format!("{}: not a readable GDS file ({:?})", path.display(), e))?;
+    let gs = lib
+        .structs
+        .iter()
+        .find(|s| s.name == cell)
+        .ok_or_else(|| format!("{}: no cell named {}", path.display(), cell))?;
+    Ok(gs
+        .elems
+        .iter()
+        .filter_map(|elem| match elem {
+            GdsElement::GdsTextElem(text) => Layer::ALL
+                .iter()
+                .copied()
+                .find(|layer| {
+                    let g = (kit.gds)(*layer);
+                    g.layer == text.layer && g.pin == Some(text.texttype)
+                })
+                .map(|layer| (text.string.clone(), layer, Point::new(text.xy.x as i64, text.xy.y as i64))),
+            _ => None,
+        })
+        .collect())
+}
+
+/// The command's whole check on one cell of a GDS file: the cage of every
+/// floating gate, by name. A failure lists every fault on one line.
+pub fn check_gds(kit: &Kit, path: &Path, cell: Option<&str>) -> Result<Vec<(String, CageReport)>, String> {
     let read = crate::layout::read_gds(kit, path, cell)?;
-    let shapes = CageShapes::from_read(&read, "FG").map_err(|f| format!("{}: {}", read.name, f))?;
-    check_cage(&shapes, &CAGE_RULES).map_err(|f| format!("{}: {}", read.name, f))
+    let ports = port_texts(kit, path, &read.name)?;
+    let (gates, found) = floating_gates(&read, &ports);
+    let mut faults: Vec<String> = found.iter().map(|fault| fault.to_string()).collect();
+
+    // Cages
+    let mut reports = Vec::new();
+    let mut shapes = CageShapes::from_read(&read, Point::new(0, 0));
+    for gate in gates {
+        shapes.inner = gate.inner;
+        match check_cage(&shapes, &CAGE_RULES) {
+            Ok(report) => reports.push((gate.name, report)),
+            Err(fault) => faults.push(format!("{}: {}", gate.name, fault)),
+        }
+    }
+    if !faults.is_empty() {
+        return Err(format!("{}: {}", read.name, faults.join("; ")));
+    }
+    Ok(reports)
 }
