@@ -460,6 +460,80 @@ fn roof_at_margin_passes() {
 }
 
 // ------------------------------------------------------------------------------
+// FG exit
+// ------------------------------------------------------------------------------
+
+/// The floor pieces around the FG exit, as bottom, top, left and right.
+fn floor_pieces(cell: &Cell) -> [Rect; 4] {
+    let cage = outline(cell);
+    let floor: Vec<Rect> = cell.on(Layer::Met1).copied().filter(|rect| cage.contains(rect)).collect();
+    let full = |rect: &&Rect| rect.x0 == cage.x0 && rect.x1 == cage.x1;
+    [
+        *floor.iter().filter(full).find(|rect| rect.y0 == cage.y0).expect("floor below the exit"),
+        *floor.iter().filter(full).find(|rect| rect.y1 == cage.y1).expect("floor above the exit"),
+        *floor.iter().find(|rect| rect.x0 == cage.x0 && rect.x1 < cage.x1).expect("floor left of the exit"),
+        *floor.iter().find(|rect| rect.x1 == cage.x1 && rect.x0 > cage.x0).expect("floor right of the exit"),
+    ]
+}
+
+fn exit_opening(cell: &Cell) -> Rect {
+    let [bottom, top, left, right] = floor_pieces(cell);
+    Rect::new(left.x1, bottom.y1, right.x0, top.y0)
+}
+
+/// The cell with the exit opening grown up and to the right to the given
+/// width and height.
+fn with_exit(width: Nm, height: Nm) -> (Cell, Rect) {
+    let cage = outline(ficc());
+    let pieces = floor_pieces(ficc());
+    let old = exit_opening(ficc());
+    let new = Rect::new(old.x0, old.y0, old.x0 + width, old.y0 + height);
+    assert!(new.contains(&old), "{} does not hold {}", new, old);
+    let mut cell = ficc().clone();
+    cell.shapes.retain(|shape| !(shape.layer == Layer::Met1 && pieces.contains(&shape.rect)));
+    cell.add_all(
+        Layer::Met1,
+        [
+            Rect::new(cage.x0, cage.y0, cage.x1, new.y0),
+            Rect::new(cage.x0, new.y1, cage.x1, cage.y1),
+            Rect::new(cage.x0, new.y0, new.x0, new.y1),
+            Rect::new(new.x1, new.y0, cage.x1, new.y1),
+        ],
+    );
+    (cell, new)
+}
+
+// The bound is written out, 1.200 um, so that a change to the rule shows here.
+#[test]
+fn exit_at_bound_passes() {
+    let old = exit_opening(ficc());
+    let cases = [
+        ("exit_wide", 1200, old.height()),
+        ("exit_tall", old.width(), 1200),
+        ("exit_square", 1200, 1200),
+    ];
+    for (case, width, height) in cases {
+        let (cell, opening) = with_exit(width, height);
+
+        let report = check_cell(case, &cell).passes();
+        assert_eq!(report.exit, opening, "{}", case);
+    }
+}
+
+#[test]
+fn exit_past_bound_fails() {
+    let old = exit_opening(ficc());
+    for (case, width, height) in [("exit_too_wide", 1205, old.height()), ("exit_too_tall", old.width(), 1205)] {
+        let (cell, opening) = with_exit(width, height);
+
+        let reason = check_cell(case, &cell).fails_in("FG: FG exit is", around(opening.centre()));
+        let um = |nm: Nm| nm as f64 / 1000.0;
+        let size = format!("{:.3} x {:.3} um, over the 1.200 um bound", um(width), um(height));
+        assert!(reason.contains(&size), "{}", reason);
+    }
+}
+
+// ------------------------------------------------------------------------------
 // Files that hold no cage
 // ------------------------------------------------------------------------------
 
@@ -628,6 +702,7 @@ fn unlabelled_gate_outside_the_cage_fails() {
     cell.add(Layer::Diff, diff);
     cell.add(Layer::Poly, poly);
 
-    let reason = check_cell("lone_gate", &cell).fails_in("floating gate with no FG label on met2", around(poly.centre()));
+    let fault = "floating gate with no FG label on met2";
+    let reason = check_cell("lone_gate", &cell).fails_in(fault, around(poly.centre()));
     assert!(!reason.contains("FG:"), "{}", reason);
 }
