@@ -45,6 +45,7 @@ own-checks: all
 	python3 scripts/characterise.py --check
 	$(LIBCAGE) cage-check $(NVREG8)/ficc.gds
 	$(LIBCAGE) cage-check $(NVREG8)/ficc_probe.gds
+	$(LIBCAGE) cage-check $(NVREG8)/nvpair.gds
 	$(LIBCAGE) leak-check $(NVREG8)
 	signoff extract $(SIGNOFF) $(EXTRACTED)
 	$(LIBCAGE) compare --pred $(NVREG8)/ficc.pred.spice --extracted build/extracted
