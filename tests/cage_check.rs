@@ -6,7 +6,9 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::OnceLock;
 
-use libcage::ficc::check::{check_gds, CageReport, CAGE_RULES};
+use libcage::cells::pair::nvpair;
+use libcage::device::MosSize;
+use libcage::ficc::check::{check_gds, is_fg_name, CageReport, CAGE_RULES};
 use libcage::ficc::design::{self, FiccDesign};
 use libcage::geom::{bbox, Nm, Point, Rect};
 use libcage::kit::{self, Kit, Layer};
@@ -15,6 +17,8 @@ use libcage::layout::Cell;
 // ------------------------------------------------------------------------------
 // Inputs
 // ------------------------------------------------------------------------------
+
+const THIN: MosSize = MosSize { w: 420, l: 500, fingers: 1 };
 
 fn sky130() -> Kit {
     kit::by_name("sky130A").expect("sky130A kit")
@@ -28,6 +32,30 @@ fn design() -> &'static FiccDesign {
 
 fn ficc() -> &'static Cell {
     &design().element.cell
+}
+
+/// The complementary pair of the 30 fF design.
+fn pair() -> &'static Cell {
+    static PAIR: OnceLock<Cell> = OnceLock::new();
+    PAIR.get_or_init(|| nvpair(&sky130(), &design().ficc, THIN).expect("nvpair").cell)
+}
+
+/// The cage outline of one side of the pair. Element A sits at the origin, as
+/// the lone FiCC does, and element B is moved along x by the FG label offset.
+fn pair_cage(fg: &str) -> Rect {
+    let label = |net: &str| pair().labels.iter().find(|label| label.net == net).expect("FG label").at;
+    outline(ficc()).shift(label(fg).x - label("FGA").x, 0)
+}
+
+/// The pair with one FG label renamed, or dropped when `name` is None.
+fn relabelled(cell: &Cell, fg: &str, name: Option<&str>) -> Cell {
+    let mut out = cell.clone();
+    assert_eq!(out.labels.iter().filter(|label| label.net == fg).count(), 1, "one {} label", fg);
+    match name {
+        Some(name) => out.labels.iter_mut().filter(|label| label.net == fg).for_each(|label| label.net = name.into()),
+        None => out.labels.retain(|label| label.net != fg),
+    }
+    out
 }
 
 /// The cage outline, which the roof fills.
@@ -53,21 +81,41 @@ fn fg_electrode(cell: &Cell) -> Rect {
     bbox(metal.iter().zip(&joined).filter(|(_, on)| **on).map(|(rect, _)| rect)).expect("FG met2")
 }
 
-/// Cuts of one layer on the left wall of the ring, lowest first.
-fn left_wall(cell: &Cell, layer: Layer) -> Vec<Rect> {
-    let wall = outline(cell).x0 + CAGE_RULES.ring_width;
-    let mut cuts: Vec<Rect> = cell.on(layer).copied().filter(|cut| cut.x1 <= wall).collect();
+/// Cuts of one layer on the left wall of a cage's ring, lowest first.
+fn wall_of(cell: &Cell, cage: Rect, layer: Layer) -> Vec<Rect> {
+    let wall = Rect::new(cage.x0, cage.y0, cage.x0 + CAGE_RULES.ring_width, cage.y1);
+    let mut cuts: Vec<Rect> = cell.on(layer).copied().filter(|cut| wall.contains(cut)).collect();
     cuts.sort_by_key(|cut| cut.centre().y);
     cuts
 }
 
-/// Index of the left-wall cut nearest the middle of the wall.
-fn middle(cell: &Cell, layer: Layer) -> usize {
-    let half = outline(cell).centre().y;
-    let cuts = left_wall(cell, layer);
+fn left_wall(cell: &Cell, layer: Layer) -> Vec<Rect> {
+    wall_of(cell, outline(cell), layer)
+}
+
+/// Index of the left-wall cut nearest the middle of a cage's wall.
+fn middle_of(cell: &Cell, cage: Rect, layer: Layer) -> usize {
+    let half = cage.centre().y;
+    let cuts = wall_of(cell, cage, layer);
     (0..cuts.len())
         .min_by_key(|i| (cuts[*i].centre().y - half).abs())
         .expect("left wall cuts")
+}
+
+fn middle(cell: &Cell, layer: Layer) -> usize {
+    middle_of(cell, outline(cell), layer)
+}
+
+/// The cell without the via1 and via2 cuts nearest the middle of a cage's left
+/// wall. Returns the midpoint of the via1 gap left behind and its length.
+fn without_column(cell: &Cell, cage: Rect) -> (Cell, Point, Nm) {
+    let via1 = wall_of(cell, cage, Layer::Via1);
+    let via2 = wall_of(cell, cage, Layer::Via2);
+    let (index1, index2) = (middle_of(cell, cage, Layer::Via1), middle_of(cell, cage, Layer::Via2));
+    let out = replaced(cell, Layer::Via1, via1[index1], &[]);
+    let out = replaced(&out, Layer::Via2, via2[index2], &[]);
+    let (below, above) = (via1[index1 - 1].centre(), via1[index1 + 1].centre());
+    (out, Point::new(below.x, (below.y + above.y) / 2), above.y - below.y)
 }
 
 /// The cell with one shape of a layer replaced by others.
@@ -129,7 +177,7 @@ impl Drop for Scratch {
 
 /// What `check_gds` and the `cage-check` command said of one file.
 struct Outcome {
-    library: Result<CageReport, String>,
+    library: Result<Vec<(String, CageReport)>, String>,
     success: bool,
     stdout: String,
     stderr: String,
@@ -166,13 +214,27 @@ fn place(reason: &str) -> Option<Point> {
 }
 
 impl Outcome {
-    /// Both pass; returns the library's report.
-    fn passes(&self) -> &CageReport {
+    /// Both pass with one line per floating gate, in the order given; returns
+    /// the library's reports.
+    fn passes_as(&self, names: &[&str]) -> Vec<CageReport> {
         assert!(self.success, "libcage cage-check failed: {}", self.stderr);
-        assert!(self.stdout.starts_with("cage closed"), "libcage cage-check said: {}", self.stdout);
-        self.library
+        let reports = self
+            .library
             .as_ref()
-            .unwrap_or_else(|reason| panic!("check_gds failed: {}", reason))
+            .unwrap_or_else(|reason| panic!("check_gds failed: {}", reason));
+        let found: Vec<&str> = reports.iter().map(|(name, _)| name.as_str()).collect();
+        assert_eq!(found, names);
+        let lines: Vec<&str> = self.stdout.lines().collect();
+        assert_eq!(lines.len(), names.len(), "libcage cage-check said: {}", self.stdout);
+        for (line, name) in lines.iter().zip(names) {
+            assert!(line.starts_with(&format!("{}: cage closed", name)), "libcage cage-check said: {}", line);
+        }
+        reports.iter().map(|(_, report)| report.clone()).collect()
+    }
+
+    /// Both pass on a cell with the one floating gate FG.
+    fn passes(&self) -> CageReport {
+        self.passes_as(&["FG"]).remove(0)
     }
 
     /// Both fail with the same one-line reason, which names the fault.
@@ -204,7 +266,7 @@ impl Outcome {
 
 #[test]
 fn clean_ficc_passes() {
-    let report = check_cell("clean", ficc()).passes().clone();
+    let report = check_cell("clean", ficc()).passes();
 
     assert_eq!(report.outline, outline(ficc()));
     assert!(report.via1_gap <= CAGE_RULES.via1_max_gap);
@@ -239,24 +301,17 @@ fn clean_ficc_probe_passes() {
 
 #[test]
 fn via_column_removed_fails() {
-    let via1 = left_wall(ficc(), Layer::Via1);
-    let via2 = left_wall(ficc(), Layer::Via2);
-    let (index1, index2) = (middle(ficc(), Layer::Via1), middle(ficc(), Layer::Via2));
-    let cell = replaced(ficc(), Layer::Via1, via1[index1], &[]);
-    let cell = replaced(&cell, Layer::Via2, via2[index2], &[]);
+    let (cell, midpoint, gap) = without_column(ficc(), outline(ficc()));
 
-    // Gap between the neighbours
-    let (below, above) = (via1[index1 - 1].centre(), via1[index1 + 1].centre());
-    let midpoint = Point::new(below.x, (below.y + above.y) / 2);
-    let reason = check_cell("column_removed", &cell).fails_in("via1 row has a gap", around(midpoint));
-    assert!(reason.contains(&format!("{:.3} um", (above.y - below.y) as f64 / 1000.0)), "{}", reason);
+    let reason = check_cell("column_removed", &cell).fails_in("FG: via1 row has a gap", around(midpoint));
+    assert!(reason.contains(&format!("{:.3} um", gap as f64 / 1000.0)), "{}", reason);
 }
 
 #[test]
 fn via1_gap_at_limit_passes() {
     let (cell, _) = with_gap(ficc(), Layer::Via1, middle(ficc(), Layer::Via1), CAGE_RULES.via1_max_gap);
 
-    let report = check_cell("via1_at_limit", &cell).passes().clone();
+    let report = check_cell("via1_at_limit", &cell).passes();
     assert_eq!(report.via1_gap, CAGE_RULES.via1_max_gap);
 }
 
@@ -272,7 +327,7 @@ fn via1_gap_past_limit_fails() {
 fn via2_gap_at_limit_passes() {
     let (cell, _) = with_gap(ficc(), Layer::Via2, middle(ficc(), Layer::Via2), CAGE_RULES.via2_max_gap);
 
-    let report = check_cell("via2_at_limit", &cell).passes().clone();
+    let report = check_cell("via2_at_limit", &cell).passes();
     assert_eq!(report.via2_gap, CAGE_RULES.via2_max_gap);
 }
 
@@ -349,6 +404,19 @@ fn ring_pieces_touching_pass() {
     check_cell("ring_touching", &cell).passes();
 }
 
+/// Met2 joined to the outer edge of the ring, as the fill between the cages of
+/// a pair, must not widen the cage outline that the via rows are taken on.
+#[test]
+fn ring_joined_from_outside_keeps_its_outline() {
+    let cage = outline(ficc());
+    let mut cell = ficc().clone();
+    cell.add(Layer::Met2, Rect::new(cage.x0 - 2000, cage.y0, cage.x0, cage.y1));
+
+    assert_eq!(check_cell("ring_joined", &cell).passes().outline, cage);
+    let (cell, midpoint, _) = without_column(&cell, cage);
+    check_cell("ring_joined_column", &cell).fails_in("FG: via1 row has a gap", around(midpoint));
+}
+
 #[test]
 fn second_floor_opening_fails() {
     let hole = Rect::new(2000, 5000, 2500, 5500);
@@ -389,6 +457,80 @@ fn roof_at_margin_passes() {
     let cell = roof_from(cover.x0);
 
     check_cell("roof_at_margin", &cell).passes();
+}
+
+// ------------------------------------------------------------------------------
+// FG exit
+// ------------------------------------------------------------------------------
+
+/// The floor pieces around the FG exit, as bottom, top, left and right.
+fn floor_pieces(cell: &Cell) -> [Rect; 4] {
+    let cage = outline(cell);
+    let floor: Vec<Rect> = cell.on(Layer::Met1).copied().filter(|rect| cage.contains(rect)).collect();
+    let full = |rect: &&Rect| rect.x0 == cage.x0 && rect.x1 == cage.x1;
+    [
+        *floor.iter().filter(full).find(|rect| rect.y0 == cage.y0).expect("floor below the exit"),
+        *floor.iter().filter(full).find(|rect| rect.y1 == cage.y1).expect("floor above the exit"),
+        *floor.iter().find(|rect| rect.x0 == cage.x0 && rect.x1 < cage.x1).expect("floor left of the exit"),
+        *floor.iter().find(|rect| rect.x1 == cage.x1 && rect.x0 > cage.x0).expect("floor right of the exit"),
+    ]
+}
+
+fn exit_opening(cell: &Cell) -> Rect {
+    let [bottom, top, left, right] = floor_pieces(cell);
+    Rect::new(left.x1, bottom.y1, right.x0, top.y0)
+}
+
+/// The cell with the exit opening grown up and to the right to the given
+/// width and height.
+fn with_exit(width: Nm, height: Nm) -> (Cell, Rect) {
+    let cage = outline(ficc());
+    let pieces = floor_pieces(ficc());
+    let old = exit_opening(ficc());
+    let new = Rect::new(old.x0, old.y0, old.x0 + width, old.y0 + height);
+    assert!(new.contains(&old), "{} does not hold {}", new, old);
+    let mut cell = ficc().clone();
+    cell.shapes.retain(|shape| !(shape.layer == Layer::Met1 && pieces.contains(&shape.rect)));
+    cell.add_all(
+        Layer::Met1,
+        [
+            Rect::new(cage.x0, cage.y0, cage.x1, new.y0),
+            Rect::new(cage.x0, new.y1, cage.x1, cage.y1),
+            Rect::new(cage.x0, new.y0, new.x0, new.y1),
+            Rect::new(new.x1, new.y0, cage.x1, new.y1),
+        ],
+    );
+    (cell, new)
+}
+
+// The bound is written out, 1.200 um, so that a change to the rule shows here.
+#[test]
+fn exit_at_bound_passes() {
+    let old = exit_opening(ficc());
+    let cases = [
+        ("exit_wide", 1200, old.height()),
+        ("exit_tall", old.width(), 1200),
+        ("exit_square", 1200, 1200),
+    ];
+    for (case, width, height) in cases {
+        let (cell, opening) = with_exit(width, height);
+
+        let report = check_cell(case, &cell).passes();
+        assert_eq!(report.exit, opening, "{}", case);
+    }
+}
+
+#[test]
+fn exit_past_bound_fails() {
+    let old = exit_opening(ficc());
+    for (case, width, height) in [("exit_too_wide", 1205, old.height()), ("exit_too_tall", old.width(), 1205)] {
+        let (cell, opening) = with_exit(width, height);
+
+        let reason = check_cell(case, &cell).fails_in("FG: FG exit is", around(opening.centre()));
+        let um = |nm: Nm| nm as f64 / 1000.0;
+        let size = format!("{:.3} x {:.3} um, over the 1.200 um bound", um(width), um(height));
+        assert!(reason.contains(&size), "{}", reason);
+    }
 }
 
 // ------------------------------------------------------------------------------
@@ -449,4 +591,118 @@ fn missing_fg_label_fails() {
     cell.pins.retain(|pin| pin.net != "FG");
 
     check_cell("no_label", &cell).fails("no FG label on met2");
+}
+
+#[test]
+fn plate_without_label_or_gate_fails() {
+    let mut cell = Cell::new("bare_plate");
+    cell.add(Layer::Met2, Rect::new(0, 0, 2000, 2000));
+
+    check_cell("bare_plate", &cell).fails("bare_plate: no FG label on met2: no inner electrode to check");
+}
+
+// ------------------------------------------------------------------------------
+// Every floating gate of a cell
+// ------------------------------------------------------------------------------
+
+#[test]
+fn fg_names() {
+    for name in ["FG", "FGA", "FGB", "FG0"] {
+        assert!(is_fg_name(name), "{}", name);
+    }
+    for name in ["", "F", "fg", "fgb", "FG_B", "FGb", "XFG", "GB"] {
+        assert!(!is_fg_name(name), "{}", name);
+    }
+}
+
+#[test]
+fn clean_nvpair_passes() {
+    let reports = check_cell("nvpair", pair()).passes_as(&["FGA", "FGB"]);
+
+    assert_eq!(reports[0].outline, pair_cage("FGA"));
+    assert_eq!(reports[1].outline, pair_cage("FGB"));
+}
+
+/// The pair with the middle via column of one cage's left wall removed fails
+/// on that cage alone.
+fn one_cage_opened(fg: &str, other: &str) {
+    let (cell, midpoint, _) = without_column(pair(), pair_cage(fg));
+
+    let reason = check_cell(&format!("nvpair_column_{}", fg), &cell)
+        .fails_in(&format!("nvpair: {}: via1 row has a gap", fg), around(midpoint));
+    assert!(!reason.contains(&format!("{}:", other)), "{}", reason);
+}
+
+#[test]
+fn nvpair_fgb_column_removed_fails() {
+    one_cage_opened("FGB", "FGA");
+}
+
+#[test]
+fn nvpair_fga_column_removed_fails() {
+    one_cage_opened("FGA", "FGB");
+}
+
+#[test]
+fn nvpair_both_columns_removed_names_both() {
+    let (cell, _, _) = without_column(pair(), pair_cage("FGA"));
+    let (cell, _, _) = without_column(&cell, pair_cage("FGB"));
+
+    let reason = check_cell("nvpair_columns", &cell).fails("FGA: via1 row has a gap");
+    assert!(reason.contains("; FGB: via1 row has a gap"), "{}", reason);
+}
+
+#[test]
+fn nvpair_fgb_renamed_fails() {
+    for name in ["fgb", "GB", "FG_B"] {
+        let cell = relabelled(pair(), "FGB", Some(name));
+
+        let fault = format!("floating gate with no FG label on met2, labelled {}", name);
+        check_cell(&format!("nvpair_renamed_{}", name), &cell).fails_in(&fault, pair_cage("FGB"));
+    }
+}
+
+#[test]
+fn nvpair_fgb_label_removed_fails() {
+    let cell = relabelled(pair(), "FGB", None);
+
+    check_cell("nvpair_unlabelled", &cell).fails_in("floating gate with no FG label on met2", pair_cage("FGB"));
+}
+
+#[test]
+fn nvpair_renamed_and_opened_fails() {
+    let (cell, _, _) = without_column(pair(), pair_cage("FGB"));
+    let cell = relabelled(&cell, "FGB", Some("fgb"));
+
+    check_cell("nvpair_renamed_opened", &cell).fails_in("labelled fgb", pair_cage("FGB"));
+}
+
+#[test]
+fn one_name_on_two_electrodes_fails() {
+    let cell = relabelled(pair(), "FGB", Some("FGA"));
+
+    check_cell("nvpair_fga_twice", &cell).fails("label FGA names two electrodes");
+}
+
+#[test]
+fn two_names_on_one_electrode_fail() {
+    let mut cell = ficc().clone();
+    let pin = cell.pins.iter().find(|pin| pin.net == "FG").expect("FG pin").rect;
+    cell.label("FGA", Layer::Met2, pin.centre());
+
+    check_cell("two_names", &cell).fails("labels FG and FGA name one electrode");
+}
+
+#[test]
+fn unlabelled_gate_outside_the_cage_fails() {
+    let cage = outline(ficc());
+    let diff = Rect::new(cage.x1 + 2000, cage.y0, cage.x1 + 3000, cage.y0 + 420);
+    let poly = Rect::new(diff.x0 + 250, diff.y0 - 130, diff.x0 + 750, diff.y1 + 130);
+    let mut cell = ficc().clone();
+    cell.add(Layer::Diff, diff);
+    cell.add(Layer::Poly, poly);
+
+    let fault = "floating gate with no FG label on met2";
+    let reason = check_cell("lone_gate", &cell).fails_in(fault, around(poly.centre()));
+    assert!(!reason.contains("FG:"), "{}", reason);
 }
