@@ -114,7 +114,7 @@ Magic's extraction is 2.5-dimensional, and the met2 ring, floor and roof shield 
 6 Closed cage
 =============
 
-``Cage::close`` is the only way to get the cage type that a ``Ficc`` accepts, and ``libcage cage-check`` runs the same rules on a written GDS. The rules and their bounds are listed below.
+``Cage::close`` is the only way to get the cage type that a ``Ficc`` accepts, and ``libcage cage-check`` runs the same rules on a written GDS, once for each floating gate of the cell. A floating gate is marked by a met2 label named FG, or FG followed by capitals or digits (FGA and FGB in ``nvpair``). The check also traces every net from poly up to met3, and a net whose only terminals are gates and which is no port must carry such a label, so a cage that lost its label is not skipped. Each cage's outline is the hole inside its ring grown by the ring width, so metal that joins two rings from outside does not merge two cages into one. The rules and their bounds are listed below.
 
 .. list-table::
    :header-rows: 1

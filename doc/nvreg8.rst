@@ -148,7 +148,30 @@ The erased cell must conduct at the worst-corner threshold of the FG device and 
      - 0.911
      - model
 
-The program and erase thresholds of the stated charge model are shown below at each corner. A cell is programmed when its gate-to-channel voltage reaches 0.9 x alpha x 5.0 V, and erased when its source stands 0.9 x VDD above its FG. The window is open at every corner.
+The program and erase thresholds of the stated charge model are shown below at each corner. A cell is programmed when its gate-to-channel voltage reaches 0.9 x alpha x 5.0 V, and erased when its source stands 0.9 x VDD above its FG. A program field between the unwritten cell's level and the program threshold is a failed store.
+
+The window holds for every input that ``libcage size`` accepts, and ``size`` refuses a request whose window is shut at any corner. The four conditions reduce to bounds on the inputs, because the stated model depends on alpha, VDD and dVth alone and not on process or temperature. The corners therefore differ only in their VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Holds when
+     - Accepted inputs
+   * - A programmed cell is written again: alpha (5.0 V - dVth) >= 0.9 alpha x 5.0 V
+     - dVth <= 0.5 V
+     - dVth below 0.5 V (0.5 V itself is refused, since the cell would sit exactly on the threshold)
+   * - The unwritten cell stays below the threshold: alpha x 5.0 V - VDD < 0.9 alpha x 5.0 V
+     - VDD > 0.5 alpha
+     - VDD at least 0.95 x 1.62 V = 1.54 V, alpha at most 0.97
+   * - The erased cell reaches the erase threshold: VDD >= 0.9 VDD
+     - always
+     - every VDD
+   * - A kept cell stays below the erase threshold: alpha dVth < 0.9 VDD
+     - dVth < 0.9 VDD / alpha
+     - alpha dVth at most 0.49 V against 1.38 V
+
+The unit tests ``window_open_for_every_accepted_request`` and ``classifier_just_inside_and_just_past_each_threshold`` in ``src/size`` size 27 requests at the ends and the middle of the accepted ranges (dVth 0.06, 0.1 and 0.499 V, VDD 1.62, 1.8 and 1.98 V, CG read level 1.31, 1.4 and 3.0 V) and classify a field just inside and just past each threshold at every corner.
 
 .. list-table::
    :header-rows: 1
