@@ -4,7 +4,8 @@
 # ------------------------------------------------------------------------------
 #
 # With --check the table is not written; the run fails instead where a fresh
-# fact differs from the committed one by more than 0.5 %.
+# fact differs from the committed one by more than 0.5 %. A run that does not
+# finish within RUN_TIMEOUT_S is killed and fails the characterisation.
 
 import argparse
 import collections
@@ -26,7 +27,9 @@ BUILD = ROOT / "build" / "characterise"
 TABLE = ROOT / "src" / "size" / "sky130a_devices.tsv"
 LIBRARY = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 
+NGSPICE = "ngspice"
 WORKERS = 4
+RUN_TIMEOUT_S = 600
 TABLE_TOLERANCE = 0.005
 SIZE_TOLERANCE_UM = 1e-4
 SAMPLES = 100
@@ -268,12 +271,13 @@ def execute(run, library):
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         with open(folder / "ngspice.log", "w") as log:
             result = subprocess.run(
-                ["ngspice", "-b", run.deck],
+                [NGSPICE, "-b", run.deck],
                 cwd=folder,
                 stdin=subprocess.DEVNULL,
                 stdout=log,
                 stderr=subprocess.STDOUT,
                 env=environment,
+                timeout=RUN_TIMEOUT_S,
             )
         text = (folder / "ngspice.log").read_text(errors="replace")
         return run, parse_log(text, result.returncode, run), None
@@ -283,15 +287,21 @@ def execute(run, library):
         return run, None, f"{refusal} (see {BUILD.relative_to(ROOT) / run.name / 'ngspice.log'})"
     except RunError as error:
         return run, None, f"{error} (see {BUILD.relative_to(ROOT) / run.name / 'ngspice.log'})"
+    except subprocess.TimeoutExpired:
+        return run, None, f"ngspice did not finish within {RUN_TIMEOUT_S} s, killed"
     except OSError as error:
         return run, None, f"cannot run ngspice: {error}"
 
 
 def ngspice_version():
     try:
-        result = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        result = subprocess.run(
+            [NGSPICE, "--version"], capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=RUN_TIMEOUT_S
+        )
     except OSError as error:
         raise RunError(f"cannot run ngspice: {error}") from None
+    except subprocess.TimeoutExpired:
+        raise RunError(f"ngspice --version did not finish within {RUN_TIMEOUT_S} s") from None
     match = re.search(r"(ngspice-\S+)", result.stdout)
     if result.returncode != 0 or not match:
         raise RunError("ngspice --version names no version")

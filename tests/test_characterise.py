@@ -7,10 +7,13 @@
 # python3 -m unittest discover -s tests -p 'test_characterise.py'.
 
 import importlib.util
+import os
 import statistics
 import tempfile
+import time
 import unittest
 from pathlib import Path
+from unittest import mock
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("characterise", ROOT / "scripts" / "characterise.py")
@@ -183,6 +186,13 @@ class Table(unittest.TestCase):
         self.assertEqual(len(characterise.compare(past, committed)), 1)
         self.assertEqual(characterise.compare(within, committed), [])
 
+    def test_value_just_past_tolerance_low_side_fails(self):
+        committed = table([("vth", "nfet_g5v0d10v5", "1.00", "0.80", "ss_cold", "100.0", "V")])
+        past = table([("vth", "nfet_g5v0d10v5", "1.00", "0.80", "ss_cold", "99.49", "V")])
+        within = table([("vth", "nfet_g5v0d10v5", "1.00", "0.80", "ss_cold", "100.49", "V")])
+        self.assertEqual(len(characterise.compare(past, committed)), 1)
+        self.assertEqual(characterise.compare(within, committed), [])
+
     def test_row_or_unit_change_fails(self):
         committed = table([("ioff", "pfet_01v8", "0.42", "0.15", "ff_hot", "3400.5", "pA")])
         missing = table([])
@@ -208,6 +218,36 @@ class Table(unittest.TestCase):
         self.assertEqual(characterise.significant(43943.07), "43943")
         self.assertEqual(characterise.significant(2.499098), "2.4991")
         self.assertEqual(characterise.significant(0.789864), "0.78986")
+
+
+class Hang(unittest.TestCase):
+    """A stand-in ngspice that sleeps, against a one-second limit."""
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+        sleeper = Path(self.folder.name) / "ngspice"
+        sleeper.write_text("#!/bin/sh\nexec sleep 30\n")
+        sleeper.chmod(0o755)
+        for name, value in (("NGSPICE", str(sleeper)), ("RUN_TIMEOUT_S", 1), ("BUILD", Path(self.folder.name) / "build")):
+            patcher = mock.patch.object(characterise, name, value)
+            patcher.start()
+            self.addCleanup(patcher.stop)
+        # BUILD is named relative to ROOT in the reasons
+        patcher = mock.patch.object(characterise, "ROOT", Path(self.folder.name))
+        patcher.start()
+        self.addCleanup(patcher.stop)
+
+    def test_hung_run_fails(self):
+        start = time.monotonic()
+        run, facts, reason = characterise.execute(run_named("vth_tt"), Path(os.devnull))
+        self.assertLess(time.monotonic() - start, 10)
+        self.assertIsNone(facts)
+        self.assertIn("did not finish within 1 s", reason)
+
+    def test_hung_version_fails(self):
+        with self.assertRaisesRegex(characterise.RunError, "did not finish"):
+            characterise.ngspice_version()
 
 
 if __name__ == "__main__":
