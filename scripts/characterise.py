@@ -56,8 +56,18 @@ VTH_SIZES = (
     ("pfet_01v8", 1.0, 0.5),
 )
 
-CGG_QUANTITIES = ("cgg_vgs0.0", "cgg_vgs0.5", "cgg_vgs1.0", "cgg_vgs1.3", "cgg_per_area")
+CGG_QUANTITIES = (
+    "cgg_vgs0.0",
+    "cgg_vgs0.5",
+    "cgg_vgs1.0",
+    "cgg_vgs1.3",
+    "cgg_vgs2.0",
+    "cgg_vgs3.0",
+    "cgg_per_area",
+)
 CGG_SIZE = ("nfet_g5v0d10v5", 1.0, 0.8)
+
+ION_SIZE = ("nfet_g5v0d10v5", 1.0, 0.8)
 
 MISMATCH_SIZES = (
     ("nfet_g5v0d10v5", 1.0, 0.8),
@@ -72,15 +82,14 @@ IOFF_SIZES = {
     "nfet_g5v0d10v5": ((0.42, 1.0, 2.0), (0.5, 0.8, 1.0)),
 }
 IOFF_CORNER = "ff_hot"
+IOFF_QUANTITIES = ("ioff_vds1.70", "ioff_vds1.89", "ioff_vds2.08")
 
 UNITS = {
     "vth": "V",
-    "cgg_vgs0.0": "fF",
-    "cgg_vgs0.5": "fF",
-    "cgg_vgs1.0": "fF",
-    "cgg_vgs1.3": "fF",
+    **{quantity: "fF" for quantity in CGG_QUANTITIES if quantity.startswith("cgg_vgs")},
     "cgg_per_area": "fF/um2",
-    "ioff": "pA",
+    "ion": "uA",
+    **{quantity: "pA" for quantity in IOFF_QUANTITIES},
     "sigma_vth": "mV",
     "avt": "mV um",
 }
@@ -142,6 +151,10 @@ def plan():
     expected = tuple((quantity, device, w, l, 1) for quantity in CGG_QUANTITIES)
     runs.append(Run("cgg_tt", "cgg.sp", "tt", 27, "tt", expected))
 
+    device, w, l = ION_SIZE
+    for corner, (section, temperature) in CORNERS.items():
+        runs.append(Run(f"ion_{corner}", "ion.sp", section, temperature, corner, (("ion", device, w, l, 1),)))
+
     for device, w, l in MISMATCH_SIZES:
         expected = (("vth_sample", device, w, l, SAMPLES),)
         runs.append(Run(f"mismatch_{device}", f"mismatch_{device}.sp", "tt_mm", 27, "tt", expected))
@@ -157,7 +170,7 @@ def plan():
                         section,
                         temperature,
                         IOFF_CORNER,
-                        (("ioff", device, w, l, 1),),
+                        tuple((quantity, device, w, l, 1) for quantity in IOFF_QUANTITIES),
                         size=(w, l),
                         refusable=True,
                     )
@@ -319,7 +332,8 @@ def reduce(results):
     for run, facts in results:
         if facts is None:
             quantity, device, w, l, _ = run.expected[0]
-            refused.append((quantity, device, w, l))
+            family = quantity.partition("_vds")[0]
+            refused.append((family, device, w, l))
             continue
         samples = collections.defaultdict(list)
         for fact in facts:
@@ -365,15 +379,20 @@ def header(version, refused):
         "# vth: constant current, |Vgs| at which |Id| = 100 nA x W/L, |Vds| = 0.1 V,",
         "#   source and body at 0; 1 mV DC sweep, linear interpolation; |Vth| for PMOS.",
         "# cgg_vgsX: Cgg = -Im(Ig) / (2 pi f Vac), AC at 1 MHz, Vgs = X, Vds = Vbs = 0,",
-        "#   overlap included.",
+        "#   overlap included; X up to 3.0 V covers an FG swing of 0.97 x 3.0 V.",
         "# cgg_per_area: cgg_vgs1.3 over the drawn area W L.",
-        "# ioff: |Id| at Vgs = 0, |Vds| = 1.89 V, body at source, section ff, 85 C;",
-        "#   channel, GIDL and zero-area junction current of the drain terminal.",
+        "# ion: Id at Vgs = 1.1 V, Vds = 0.3 V, source and body at 0: the FG of a",
+        "#   +0.1 V cell at the lowest CG read level (0.91 x 1.2 V) against the",
+        "#   0.3 V bitline of libcage pair-check.",
+        "# ioff_vdsX: |Id| at Vgs = 0, |Vds| = X V, body at source, section ff, 85 C;",
+        "#   channel, GIDL and zero-area junction current of the drain terminal. The",
+        "#   three levels of a size come from one ngspice start and cover 1.05 x VDD",
+        "#   for VDD 1.62 to 1.98 V.",
         f"# sigma_vth: sample standard deviation (n - 1) of vth over {SAMPLES} instances in",
         "#   section tt_mm (MC_MM_SWITCH = 1, MC_PR_SWITCH = 0: device mismatch only),",
         "#   27 C; the kit draws one mismatch sample per instance, fixed seed per deck.",
         "# avt: Pelgrom constant sigma_vth x sqrt(W L).",
-        "# pfet_01v8_hvt ioff starts at L 0.35 um, the minimum L of the device.",
+        "# pfet_01v8_hvt ioff_vdsX starts at L 0.35 um, the minimum L of the device.",
         f"# Refused by the models (no bin), so left out: {skipped}.",
     ]
 

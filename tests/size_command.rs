@@ -89,3 +89,63 @@ fn garbled_input() {
     assert_eq!(std::fs::read_to_string(&file).unwrap(), "a file, not a folder");
     std::fs::remove_file(&file).ok();
 }
+
+/// design.toml and the printed report of a good request with one value changed.
+fn sized_with(key: &str, value: &str, name: &str) -> (String, toml::Value) {
+    let dir = scratch(name);
+    let mut args = with(key, value);
+    args.extend(["--out".to_string(), dir.to_str().unwrap().to_string()]);
+    let all: Vec<&str> = args.iter().map(|s| s.as_str()).collect();
+    let (ok, stdout, stderr) = size(&all);
+    assert!(ok, "{}", stderr);
+    let design: toml::Value = std::fs::read_to_string(dir.join("design.toml")).unwrap().parse().unwrap();
+    std::fs::remove_dir_all(&dir).ok();
+    (stdout, design)
+}
+
+#[test]
+fn leakage_at_the_supply_of_its_corner() {
+    for (vdd, heading, level) in [("1.98", "ff, 85 C, 2.079 V", 2.079), ("1.62", "ff, 85 C, 1.701 V", 1.701), ("1.8", "ff, 85 C, 1.890 V", 1.89)] {
+        let (stdout, design) = sized_with("--vdd", vdd, &format!("size_leak_{}", vdd));
+        assert!(stdout.contains(&format!("Idle leakage at {}", heading)), "{}", stdout);
+        let written = design["leakage"]["vdd"].as_float().unwrap();
+        assert!((written - level).abs() < 1e-9, "{} for --vdd {}", written, vdd);
+    }
+    // The off currents follow the supply: more at 1.98 V than at 1.62 V
+    let fg = |design: &toml::Value| design["leakage"]["device"][0]["ioff_pa"].as_float().unwrap();
+    let (_, high) = sized_with("--vdd", "1.98", "size_leak_high");
+    let (_, low) = sized_with("--vdd", "1.62", "size_leak_low");
+    assert!(fg(&high) > fg(&low));
+}
+
+#[test]
+fn gate_capacitance_over_the_whole_swing() {
+    // Mean of the committed C(V) over 0 to alpha x 3.0 V, by trapezoids
+    let table = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/src/size/sky130a_devices.tsv")).unwrap();
+    let mut points: Vec<(f64, f64)> = table
+        .lines()
+        .filter_map(|line| {
+            let cells: Vec<&str> = line.split('\t').collect();
+            let level = cells.first()?.strip_prefix("cgg_vgs")?.parse().ok()?;
+            Some((level, cells.get(5)?.parse().ok()?))
+        })
+        .collect();
+    points.sort_by(|a, b| a.0.total_cmp(&b.0));
+
+    let (stdout, design) = sized_with("--vcg-read", "3.0", "size_cgg");
+    let alpha = design["coupling"]["alpha"].as_float().unwrap();
+    let swing = alpha * 3.0;
+    assert!(stdout.contains(&format!("mean over 0 to {:.2} V", swing)), "{}", stdout);
+    assert!(points.last().unwrap().0 >= swing, "gate capacitance ends at {} V, the swing is {} V", points.last().unwrap().0, swing);
+    let mut area = 0.0;
+    for pair in points.windows(2) {
+        let ((x0, c0), (x1, c1)) = (pair[0], pair[1]);
+        if x0 >= swing {
+            break;
+        }
+        let end = x1.min(swing);
+        area += 0.5 * (c0 + c0 + (c1 - c0) * (end - x0) / (x1 - x0)) * (end - x0);
+    }
+    let c_gate = design["coupling"]["c_gate_ff"].as_float().unwrap();
+    assert!((c_gate - area / swing).abs() < 1e-4, "{} against {}", c_gate, area / swing);
+}

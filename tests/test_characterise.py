@@ -67,6 +67,19 @@ Error: incomplete or empty netlist
 no simulations run!
 """
 
+# Captured from build/characterise/ioff_pfet_01v8_w0.42_l0.50/ngspice.log
+IOFF_LOG = """
+Circuit: ioff : off current of the thin-oxide pmos
+
+No. of Data Rows : 1
+fact ioff_vds1.70 pfet_01v8 0.42 0.5 1.91771
+No. of Data Rows : 1
+fact ioff_vds1.89 pfet_01v8 0.42 0.5 2.4991
+No. of Data Rows : 1
+fact ioff_vds2.08 pfet_01v8 0.42 0.5 3.71708
+Note: Simulation executed from .control section
+"""
+
 MEAS_FAILURE = " meas dc vth_nmos_b when current_nmos_b=200e-9 failed!"
 MEAS_ERROR = "Error: measure  vth_nmos_b  when(WHEN) : out of interval"
 GOOD_LINE = "fact vth nfet_01v8 1 0.5 0.592205"
@@ -144,6 +157,23 @@ class ParseLog(unittest.TestCase):
         run = run_named("ioff_nfet_g5v0d10v5_w1.00_l0.50")
         with self.assertRaises(characterise.Refused):
             characterise.parse_log(REFUSAL_LOG, 1, run)
+
+    def test_every_drain_level_of_a_size(self):
+        run = run_named("ioff_pfet_01v8_w0.42_l0.50")
+        facts = characterise.parse_log(IOFF_LOG, 0, run)
+        self.assertEqual([f.quantity for f in facts], list(characterise.IOFF_QUANTITIES))
+        dropped = IOFF_LOG.replace("fact ioff_vds2.08 pfet_01v8 0.42 0.5 3.71708\n", "")
+        with self.assertRaisesRegex(characterise.RunError, "0 values of ioff_vds2.08"):
+            characterise.parse_log(dropped, 0, run)
+
+    def test_read_current_at_every_corner(self):
+        corners = [r.corner for r in characterise.plan() if r.deck == "ion.sp"]
+        self.assertEqual(corners, list(characterise.CORNERS))
+        run = run_named("ion_ss_cold")
+        facts = characterise.parse_log("fact ion nfet_g5v0d10v5 1 0.8 2.48543\n", 0, run)
+        self.assertEqual((facts[0].quantity, facts[0].value), ("ion", 2.48543))
+        with self.assertRaisesRegex(characterise.RunError, "not positive"):
+            characterise.parse_log("fact ion nfet_g5v0d10v5 1 0.8 -2.48543\n", 0, run)
 
     def test_sample_count_is_exact(self):
         run = run_named("mismatch_nfet_g5v0d10v5")

@@ -141,7 +141,7 @@ fn report(s: &Sizing, f: &FiccDesign, alpha_predicted: f64) -> String {
         .unwrap();
     }
     writeln!(out).unwrap();
-    writeln!(out, "Idle leakage at ff, 85 C, 1.89 V, devices off in idle").unwrap();
+    writeln!(out, "Idle leakage at ff, 85 C, {:.3} V, devices off in idle", s.leak_vdd).unwrap();
     writeln!(out, "  {:<16} {:<16} {:>6} {:>6} {:>6} {:>10} {:>9}", "role", "device", "W um", "L um", "count", "each pA", "sum nA").unwrap();
     for l in &s.leakers {
         writeln!(
@@ -206,6 +206,7 @@ fn design_toml(s: &Sizing, f: &FiccDesign, alpha_predicted: f64) -> String {
         writeln!(t).unwrap();
     }
     writeln!(t, "[leakage]").unwrap();
+    writeln!(t, "vdd      = {:.4}", s.leak_vdd).unwrap();
     writeln!(t, "total_na = {:.4}", leakage_na(&s.leakers)).unwrap();
     for l in &s.leakers {
         writeln!(t, "[[leakage.device]]").unwrap();

@@ -6,6 +6,10 @@
 pub const SKY130A: &str = include_str!("sky130a_devices.tsv");
 pub const SOURCE: &str = "src/size/sky130a_devices.tsv (scripts/characterise.py on the sky130A models)";
 
+/// Corner and quantity prefix of the off currents, one row per drain level.
+pub const IOFF_CORNER: &str = "ff_hot";
+pub const IOFF_PREFIX: &str = "ioff_vds";
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct Fact {
     pub quantity: String,
@@ -99,6 +103,65 @@ impl Facts {
         }
         out
     }
+
+    /// The (W, L) sizes at which the off current of a device was characterised.
+    pub fn ioff_sizes(&self, device: &str) -> Vec<(f64, f64)> {
+        let mut out: Vec<(f64, f64)> = Vec::new();
+        for r in self.rows.iter().filter(|r| r.quantity.starts_with(IOFF_PREFIX) && r.device == device) {
+            if !out.iter().any(|(w, l)| same(*w, r.w_um) && same(*l, r.l_um)) {
+                out.push((r.w_um, r.l_um));
+            }
+        }
+        out
+    }
+
+    /// Off current in pA at drain level `vds`, log-linear in Vds between the
+    /// characterised levels of the size. A level outside them is refused.
+    pub fn ioff(&self, device: &str, w: f64, l: f64, vds: f64) -> Result<f64, String> {
+        let mut levels: Vec<(f64, f64)> = Vec::new();
+        for r in self.rows.iter().filter(|r| {
+            r.device == device && same(r.w_um, w) && same(r.l_um, l) && r.corner == IOFF_CORNER
+        }) {
+            let Some(level) = r.quantity.strip_prefix(IOFF_PREFIX) else { continue };
+            let level: f64 = level
+                .parse()
+                .map_err(|_| format!("device table: '{}' names no drain level", r.quantity))?;
+            if !(r.value > 0.0) {
+                return Err(format!("device table: {} of {} is {} pA, not positive", r.quantity, device, r.value));
+            }
+            levels.push((level, r.value));
+        }
+        levels.sort_by(|a, b| a.0.total_cmp(&b.0));
+        let missing = || {
+            format!(
+                "device table has no off current of {} at W {} um, L {} um, {:.3} V",
+                device, w, l, vds
+            )
+        };
+        if levels.len() < 2 {
+            return Err(missing());
+        }
+        let span = levels
+            .windows(2)
+            .find(|pair| vds >= pair[0].0 && vds <= pair[1].0)
+            .ok_or_else(|| {
+                format!(
+                    "{} (characterised from {} to {} V)",
+                    missing(),
+                    levels[0].0,
+                    levels[levels.len() - 1].0
+                )
+            })?;
+        let ((v0, i0), (v1, i1)) = (span[0], span[1]);
+        if vds == v0 {
+            return Ok(i0);
+        }
+        if vds == v1 {
+            return Ok(i1);
+        }
+        let t = (vds - v0) / (v1 - v0);
+        Ok((i0.ln() + t * (i1.ln() - i0.ln())).exp())
+    }
 }
 
 #[cfg(test)]
@@ -124,6 +187,49 @@ vth\tnfet_g5v0d10v5\t1.0\t0.8\tss_cold\t0.91\tV\n";
         assert!(Facts::parse("vth\tnfet\t1.0\t0.8\ttt\n").is_err());
         assert!(Facts::parse("# only comments\n").is_err());
         assert!(Facts::parse("vth\tnfet\t1.0\t0.8\ttt\tNaN\tV\n").is_err());
+    }
+
+    const LEVELS: &str = "ioff_vds1.70\tpfet_01v8\t0.42\t0.50\tff_hot\t2.0\tpA\n\
+ioff_vds1.89\tpfet_01v8\t0.42\t0.50\tff_hot\t2.5\tpA\n\
+ioff_vds2.08\tpfet_01v8\t0.42\t0.50\tff_hot\t4.0\tpA\n";
+
+    #[test]
+    fn off_current_between_levels() {
+        let f = Facts::parse(LEVELS).unwrap();
+        assert_eq!(f.ioff("pfet_01v8", 0.42, 0.5, 1.89).unwrap(), 2.5);
+        assert_eq!(f.ioff("pfet_01v8", 0.42, 0.5, 1.70).unwrap(), 2.0);
+        assert_eq!(f.ioff("pfet_01v8", 0.42, 0.5, 2.08).unwrap(), 4.0);
+        // Halfway in Vds is the geometric mean
+        let mid = f.ioff("pfet_01v8", 0.42, 0.5, (1.89 + 2.08) / 2.0).unwrap();
+        assert!((mid - (2.5f64 * 4.0).sqrt()).abs() < 1e-9, "{}", mid);
+        assert_eq!(f.ioff_sizes("pfet_01v8"), vec![(0.42, 0.5)]);
+    }
+
+    #[test]
+    fn off_current_outside_the_levels_is_refused() {
+        let f = Facts::parse(LEVELS).unwrap();
+        assert!(f.ioff("pfet_01v8", 0.42, 0.5, 1.70 - 1e-6).is_err());
+        assert!(f.ioff("pfet_01v8", 0.42, 0.5, 2.08 + 1e-6).is_err());
+        assert!(f.ioff("pfet_01v8", 0.42, 1.0, 1.89).is_err());
+        assert!(f.ioff("nfet_01v8", 0.42, 0.5, 1.89).is_err());
+        let one = Facts::parse(&LEVELS.lines().nth(1).unwrap().to_string()).unwrap();
+        assert!(one.ioff("pfet_01v8", 0.42, 0.5, 1.89).is_err());
+        let negative = Facts::parse(&LEVELS.replace("\t2.0\t", "\t-2.0\t")).unwrap();
+        assert!(negative.ioff("pfet_01v8", 0.42, 0.5, 1.89).is_err());
+    }
+
+    #[test]
+    fn committed_off_currents_cover_every_supply() {
+        let f = Facts::sky130a().unwrap();
+        for device in ["nfet_01v8", "pfet_01v8", "pfet_01v8_hvt", "nfet_g5v0d10v5"] {
+            let sizes = f.ioff_sizes(device);
+            assert!(!sizes.is_empty(), "{}", device);
+            for (w, l) in sizes {
+                for vdd in [crate::size::VDD_RANGE.0, 1.8, crate::size::VDD_RANGE.1] {
+                    assert!(f.ioff(device, w, l, 1.05 * vdd).is_ok(), "{} W {} L {} at {}", device, w, l, vdd);
+                }
+            }
+        }
     }
 
     #[test]

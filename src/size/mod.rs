@@ -27,6 +27,9 @@ pub const CORNERS: [Corner; 7] = [
 
 pub const FG_DEVICE: &str = "nfet_g5v0d10v5";
 
+/// The idle leakage is summed at this corner, at its own supply.
+pub const LEAK_CORNER: &str = "ff_hot";
+
 /// One value used by the sizing, with where it came from.
 #[derive(Clone, Debug)]
 pub struct Assumption {
@@ -98,18 +101,22 @@ pub fn alpha_of(c_ficc_ff: f64, c_gate_ff: f64, c_par_ff: f64) -> f64 {
     c_ficc_ff / (c_ficc_ff + c_gate_ff + c_par_ff)
 }
 
-/// Mean of a tabulated C(V) from 0 to v, trapezoids, held flat past the last point.
+/// Mean of a tabulated C(V) from 0 to v, trapezoids. The table must start at
+/// 0 V and reach v; nothing is held flat past its ends.
 pub fn mean_over(points: &[(f64, f64)], v: f64) -> Result<f64, String> {
-    if points.len() < 2 || v <= 0.0 {
+    if points.len() < 2 || !(v > 0.0) {
         return Err("gate capacitance needs two bias points and a positive swing".into());
     }
     let mut pts = points.to_vec();
-    pts.sort_by(|a, b| a.0.partial_cmp(&b.0).unwrap());
-    let mut area = 0.0;
-    let mut x = pts[0].0.max(0.0);
-    if x > 0.0 {
-        area += pts[0].1 * x.min(v);
+    pts.sort_by(|a, b| a.0.total_cmp(&b.0));
+    let (first, last) = (pts[0].0, pts[pts.len() - 1].0);
+    if first != 0.0 || v > last {
+        return Err(format!(
+            "an FG swing of 0 to {:.3} V is outside the characterised gate capacitance, {} to {} V",
+            v, first, last
+        ));
     }
+    let mut area = 0.0;
     for pair in pts.windows(2) {
         let (x0, c0) = pair[0];
         let (x1, c1) = pair[1];
@@ -119,10 +126,6 @@ pub fn mean_over(points: &[(f64, f64)], v: f64) -> Result<f64, String> {
         let x_end = x1.min(v);
         let c_end = c0 + (c1 - c0) * (x_end - x0) / (x1 - x0);
         area += 0.5 * (c0 + c_end) * (x_end - x0);
-        x = x_end;
-    }
-    if v > x {
-        area += pts[pts.len() - 1].1 * (v - x);
     }
     Ok(area / v)
 }
@@ -191,24 +194,24 @@ pub fn leakage_na(list: &[Leaker]) -> f64 {
 }
 
 /// Shortest characterised L at the given W whose summed leakage keeps within
-/// the budget, for every role of one device type at once.
-pub fn shortest_l(facts: &Facts, device: &str, w: f64, per_device_budget_pa: f64) -> Result<(f64, f64), String> {
+/// the budget at drain level `vds`, for every role of one device type at once.
+pub fn shortest_l(facts: &Facts, device: &str, w: f64, per_device_budget_pa: f64, vds: f64) -> Result<(f64, f64), String> {
     let mut ls: Vec<f64> = facts
-        .sizes("ioff", device)
+        .ioff_sizes(device)
         .into_iter()
         .filter(|(wi, _)| (wi - w).abs() < 1e-6)
         .map(|(_, l)| l)
         .collect();
-    ls.sort_by(|a, b| a.partial_cmp(b).unwrap());
+    ls.sort_by(|a, b| a.total_cmp(b));
     for l in &ls {
-        let i = facts.get("ioff", device, w, *l, "ff_hot")?;
+        let i = facts.ioff(device, w, *l, vds)?;
         if i <= per_device_budget_pa {
             return Ok((*l, i));
         }
     }
     Err(format!(
-        "no characterised L of {} at W {} um leaks under {:.1} pA at ff_hot",
-        device, w, per_device_budget_pa
+        "no characterised L of {} at W {} um leaks under {:.1} pA at {}, {:.3} V",
+        device, w, per_device_budget_pa, LEAK_CORNER, vds
     ))
 }
 
@@ -233,6 +236,8 @@ pub const C_PAR_FF: f64 = 0.5;
 pub const THIN_W: f64 = 0.42;
 pub const IDLE_TARGET_NA: f64 = 25.0;
 pub const PMOS_OFF_L: f64 = 0.5;
+/// Supply range of a request, where the 1.8 V devices are characterised.
+pub const VDD_RANGE: (f64, f64) = (1.62, 1.98);
 
 #[derive(Clone, Debug)]
 pub struct Sizing {
@@ -251,6 +256,8 @@ pub struct Sizing {
     pub c_gate_ff: f64,
     pub c_ficc_target_ff: f64,
     pub windows: Vec<Window>,
+    /// Supply of the leakage corner, at which every off current is taken.
+    pub leak_vdd: f64,
     pub leakers: Vec<Leaker>,
     pub assumptions: Vec<Assumption>,
 }
@@ -312,7 +319,7 @@ pub fn size(facts: &Facts, request: &Request) -> Result<Sizing, String> {
     let avt = avt_rows.first().map(|r| r.1).ok_or("device table has no Avt of the FG device")?;
     assume(&mut a, "Matching constant Avt of the FG device", format!("{:.2} mV um", avt), src);
     let area_min = fg_area_min(avt, sigma_cells * 1e3, alpha);
-    let mut sizes = facts.sizes("ioff", FG_DEVICE);
+    let mut sizes = facts.ioff_sizes(FG_DEVICE);
     sizes.retain(|(w, l)| w * l >= area_min - 1e-9);
     sizes.sort_by(|x, y| (x.0 * x.1).partial_cmp(&(y.0 * y.1)).unwrap().then(y.1.partial_cmp(&x.1).unwrap()));
     let (fg_w, fg_l) = *sizes
@@ -352,17 +359,22 @@ pub fn size(facts: &Facts, request: &Request) -> Result<Sizing, String> {
         .collect();
 
     // Idle leakage
+    let leak_corner = CORNERS
+        .iter()
+        .find(|c| c.name == LEAK_CORNER)
+        .ok_or("no leakage corner among the corners")?;
+    let leak_vdd = request.vdd * leak_corner.vdd_scale;
     let budget_pa = IDLE_TARGET_NA * 1e3 / (request.bits as f64 * 12.0);
     assume(&mut a, "Idle current target", format!("{:.0} nA", IDLE_TARGET_NA), "half the 50 nA limit");
     // The pair draws every thin device at one length, so the longest of the
     // NMOS and PMOS choices, and at least 0.5 um for the PMOS, sets it.
-    let (ln, _) = shortest_l(facts, "nfet_01v8", THIN_W, budget_pa)?;
-    let (lp, _) = shortest_l(facts, "pfet_01v8", THIN_W, budget_pa)?;
+    let (ln, _) = shortest_l(facts, "nfet_01v8", THIN_W, budget_pa, leak_vdd)?;
+    let (lp, _) = shortest_l(facts, "pfet_01v8", THIN_W, budget_pa, leak_vdd)?;
     let thin_l = ln.max(lp).max(PMOS_OFF_L);
     let (ln, lp) = (thin_l, thin_l);
-    let in_ = facts.get("ioff", "nfet_01v8", THIN_W, ln, "ff_hot")?;
-    let ip = facts.get("ioff", "pfet_01v8", THIN_W, lp, "ff_hot")?;
-    let ifg = facts.get("ioff", FG_DEVICE, fg_w, fg_l, "ff_hot")?;
+    let in_ = facts.ioff("nfet_01v8", THIN_W, ln, leak_vdd)?;
+    let ip = facts.ioff("pfet_01v8", THIN_W, lp, leak_vdd)?;
+    let ifg = facts.ioff(FG_DEVICE, fg_w, fg_l, leak_vdd)?;
     let bits = request.bits;
     let leakers = vec![
         Leaker { role: "FG transistor", device: FG_DEVICE, w: fg_w, l: fg_l, count: 2 * bits, ioff_pa: ifg },
@@ -372,7 +384,12 @@ pub fn size(facts: &Facts, request: &Request) -> Result<Sizing, String> {
         Leaker { role: "source gate, p", device: "pfet_01v8", w: THIN_W, l: lp, count: 2 * bits, ioff_pa: ip },
         Leaker { role: "read gate", device: "nfet_01v8", w: THIN_W, l: ln, count: 2 * bits, ioff_pa: in_ },
     ];
-    assume(&mut a, "Off current of each device, ff, 85 C, 1.89 V", "per W and L, see the leakage table".into(), src);
+    assume(
+        &mut a,
+        &format!("Off current of each device, ff, 85 C, {:.3} V", leak_vdd),
+        "per W and L, see the leakage table".into(),
+        "src/size/sky130a_devices.tsv, log-linear in Vds between its drain levels",
+    );
     assume(&mut a, "Off PMOS length", format!("at least {} um", PMOS_OFF_L), "every PMOS off in idle is hvt or at least 0.5 um long");
     assume(&mut a, "Thin device W and L in the pair", format!("{} and {} um", THIN_W, thin_l), "one length for every thin device, the longest chosen");
 
@@ -392,6 +409,7 @@ pub fn size(facts: &Facts, request: &Request) -> Result<Sizing, String> {
         c_gate_ff: c_gate,
         c_ficc_target_ff: c_target,
         windows,
+        leak_vdd,
         leakers,
         assumptions: a,
     })
@@ -440,10 +458,35 @@ mod tests {
 
     #[test]
     fn mean_of_a_ramp() {
-        let pts = [(0.0, 1.0), (1.0, 3.0)];
+        let pts = [(0.0, 1.0), (1.0, 3.0), (2.0, 3.0)];
         assert!((mean_over(&pts, 1.0).unwrap() - 2.0).abs() < 1e-12);
         assert!((mean_over(&pts, 2.0).unwrap() - 2.5).abs() < 1e-12);
+        assert!((mean_over(&pts, 0.5).unwrap() - 1.5).abs() < 1e-12);
         assert!(mean_over(&pts[..1], 1.0).is_err());
+        assert!(mean_over(&pts, 0.0).is_err());
+        assert!(mean_over(&pts, f64::NAN).is_err());
+    }
+
+    #[test]
+    fn mean_refuses_a_swing_past_the_table() {
+        let pts = [(0.0, 1.0), (1.0, 3.0), (1.3, 3.0)];
+        assert!(mean_over(&pts, 1.3).is_ok());
+        assert!(mean_over(&pts, 1.3 + 1e-9).is_err());
+        assert!(mean_over(&pts, 2.7).is_err());
+        let late = [(0.5, 2.0), (1.3, 3.0)];
+        assert!(mean_over(&late, 1.0).is_err());
+    }
+
+    #[test]
+    fn committed_gate_capacitance_covers_every_swing() {
+        let facts = Facts::sky130a().unwrap();
+        let cgg: Vec<(f64, f64)> = facts
+            .rows
+            .iter()
+            .filter(|r| r.device == FG_DEVICE)
+            .filter_map(|r| r.quantity.strip_prefix("cgg_vgs").and_then(|v| v.parse().ok()).map(|v| (v, r.value)))
+            .collect();
+        assert!(mean_over(&cgg, 3.0).is_ok());
     }
 
     #[test]
@@ -461,14 +504,19 @@ mod tests {
 
     #[test]
     fn shortest_length_under_the_budget() {
-        let table = "ioff\tnfet_01v8\t0.42\t0.5\tff_hot\t6.5\tpA\n\
-ioff\tnfet_01v8\t0.42\t0.15\tff_hot\t14.2\tpA\n\
-ioff\tnfet_01v8\t0.42\t1.0\tff_hot\t9.0\tpA\n";
+        let table = "ioff_vds1.70\tnfet_01v8\t0.42\t0.5\tff_hot\t6.0\tpA\n\
+ioff_vds1.89\tnfet_01v8\t0.42\t0.5\tff_hot\t6.5\tpA\n\
+ioff_vds1.70\tnfet_01v8\t0.42\t0.15\tff_hot\t13.0\tpA\n\
+ioff_vds1.89\tnfet_01v8\t0.42\t0.15\tff_hot\t14.2\tpA\n\
+ioff_vds1.70\tnfet_01v8\t0.42\t1.0\tff_hot\t8.0\tpA\n\
+ioff_vds1.89\tnfet_01v8\t0.42\t1.0\tff_hot\t9.0\tpA\n";
         let facts = Facts::parse(table).unwrap();
-        assert_eq!(shortest_l(&facts, "nfet_01v8", 0.42, 14.2).unwrap(), (0.15, 14.2));
-        assert_eq!(shortest_l(&facts, "nfet_01v8", 0.42, 14.19).unwrap(), (0.5, 6.5));
-        assert!(shortest_l(&facts, "nfet_01v8", 0.42, 6.49).is_err());
-        assert!(shortest_l(&facts, "nfet_01v8", 1.0, 100.0).is_err());
+        assert_eq!(shortest_l(&facts, "nfet_01v8", 0.42, 14.2, 1.89).unwrap(), (0.15, 14.2));
+        assert_eq!(shortest_l(&facts, "nfet_01v8", 0.42, 14.19, 1.89).unwrap(), (0.5, 6.5));
+        assert_eq!(shortest_l(&facts, "nfet_01v8", 0.42, 13.0, 1.70).unwrap(), (0.15, 13.0));
+        assert!(shortest_l(&facts, "nfet_01v8", 0.42, 6.49, 1.89).is_err());
+        assert!(shortest_l(&facts, "nfet_01v8", 1.0, 100.0, 1.89).is_err());
+        assert!(shortest_l(&facts, "nfet_01v8", 0.42, 100.0, 1.95).is_err());
     }
 
     #[test]
