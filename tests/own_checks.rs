@@ -4,7 +4,9 @@
 
 mod common;
 
-use common::libcage;
+use std::path::Path;
+
+use common::{libcage, libcage_with, stand_in_ngspice};
 
 fn scratch(name: &str) -> std::path::PathBuf {
     let dir = common::scratch(&format!("own_{}", name));
@@ -47,5 +49,106 @@ fn garbled_design() {
 fn unknown_view() {
     let dir = scratch("view");
     fails(&["emit", "--views", "spice,oas", dir.to_str().unwrap()], "unknown view");
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+// ------------------------------------------------------------------------------
+// Own checks against a stand-in ngspice
+// ------------------------------------------------------------------------------
+
+/// A design written by libcage size at the given supply.
+fn sized(dir: &Path, vdd: &str) {
+    let out = dir.join("design");
+    let (ok, _, stderr) = libcage(&[
+        "size", "--bits", "8", "--dvth", "0.1", "--vdd", vdd, "--vcg-read", "1.4", "--out", out.to_str().unwrap(),
+    ]);
+    assert!(ok, "{}", stderr);
+}
+
+/// design.toml with the off current of every leakage row of `device` doubled,
+/// and the total raised to match.
+fn double_ioff(text: &str, device: &str) -> String {
+    let mut out = Vec::new();
+    let mut current = String::new();
+    let mut added_na = 0.0;
+    for line in text.lines() {
+        if let Some(name) = line.strip_prefix("device  = ") {
+            current = name.trim_matches('"').to_string();
+        }
+        match line.strip_prefix("ioff_pa = ") {
+            Some(value) if current == format!("sky130_fd_pr__{}", device) => {
+                let value = value.parse::<f64>().unwrap();
+                added_na += 16.0 * value * 1e-3;
+                out.push(format!("ioff_pa = {:.4}", 2.0 * value));
+            }
+            _ => out.push(line.to_string()),
+        }
+    }
+    let text = out.join("\n") + "\n";
+    let at = text.find("total_na = ").unwrap();
+    let end = at + text[at..].find('\n').unwrap();
+    let total: f64 = text[at + "total_na = ".len()..end].parse().unwrap();
+    format!("{}total_na = {:.4}{}", &text[..at], total + added_na, &text[end..])
+}
+
+/// A stand-in that checks the supply of the leakage deck and prints the
+/// currents that ngspice gave for the nvreg8 devices at 1.89 V.
+const LEAKAGE_AT_1V89: &str = "grep -q '^Vdd vdd 0 1.8900$' \"$2\" || exit 1\n\
+echo 'ioff0 = 2.06806E-11'\necho 'ioff1 = 6.66237E-12'\necho 'ioff2 = 2.60357E-12'\n\
+echo 'ioff3 = 6.66237E-12'\necho 'ioff4 = 2.60357E-12'\necho 'ioff5 = 6.66237E-12'\n";
+
+#[test]
+fn leak_check_refuses_one_class_doubled() {
+    let dir = scratch("leak_doubled");
+    sized(&dir, "1.8");
+    let bin = stand_in_ngspice(&dir, LEAKAGE_AT_1V89);
+    let design = dir.join("design");
+    let d = design.to_str().unwrap();
+    let (ok, stdout, stderr) = libcage_with(&["leak-check", d], &bin, &dir);
+    assert!(ok, "{}", stderr);
+    assert!(stdout.contains("1.890 V"), "{}", stdout);
+
+    let text = std::fs::read_to_string(design.join("design.toml")).unwrap();
+    for (device, other) in [("nfet_01v8", "pfet_01v8"), ("pfet_01v8", "nfet_01v8")] {
+        std::fs::write(design.join("design.toml"), double_ioff(&text, device)).unwrap();
+        let (ok, _, stderr) = libcage_with(&["leak-check", d], &bin, &dir);
+        assert!(!ok, "{} doubled passed", device);
+        assert!(stderr.contains(device) && !stderr.contains(other), "{}", stderr);
+    }
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+#[test]
+fn leak_check_refuses_a_negative_count() {
+    let dir = scratch("leak_count");
+    sized(&dir, "1.8");
+    let bin = stand_in_ngspice(&dir, LEAKAGE_AT_1V89);
+    let design = dir.join("design");
+    let text = std::fs::read_to_string(design.join("design.toml")).unwrap();
+    let first = text.find("count   = 16").unwrap();
+    for bad in ["count   = -16", "count   = 16.0", "count   = \"16\""] {
+        let garbled = format!("{}{}{}", &text[..first], bad, &text[first + "count   = 16".len()..]);
+        std::fs::write(design.join("design.toml"), garbled).unwrap();
+        let (ok, _, stderr) = libcage_with(&["leak-check", design.to_str().unwrap()], &bin, &dir);
+        assert!(!ok, "{} passed", bad);
+        assert!(stderr.contains("is not a whole number of at least 1"), "{}", stderr);
+    }
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+#[test]
+fn leak_check_biases_at_the_design_supply() {
+    let dir = scratch("leak_supply");
+    sized(&dir, "1.98");
+    let bin = stand_in_ngspice(
+        &dir,
+        "grep -q '^Vdd vdd 0 2.0790$' \"$2\" || exit 1\n\
+echo 'ioff0 = 2.13290E-11'\necho 'ioff1 = 7.00200E-12'\necho 'ioff2 = 4.00100E-12'\n\
+echo 'ioff3 = 7.00200E-12'\necho 'ioff4 = 4.00100E-12'\necho 'ioff5 = 7.00200E-12'\n",
+    );
+    let design = dir.join("design");
+    let (ok, stdout, stderr) = libcage_with(&["leak-check", design.to_str().unwrap()], &bin, &dir);
+    assert!(ok, "{}", stderr);
+    assert!(stdout.contains("2.079 V"), "{}", stdout);
     std::fs::remove_dir_all(&dir).ok();
 }

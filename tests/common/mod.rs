@@ -2,7 +2,7 @@
 // common/mod.rs : helpers shared by the command tests
 // ------------------------------------------------------------------------------
 
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::Command;
 
 /// A fresh path under the temporary folder, not yet created.
@@ -33,4 +33,34 @@ pub fn refused_without_writing(args: &[&str], word: &str, out: &PathBuf) {
     assert_eq!(stderr.lines().count(), 1, "reason on one line: {}", stderr);
     assert!(stderr.contains(word), "'{}' not in: {}", word, stderr);
     assert!(!out.exists(), "{:?} wrote {}", args, out.display());
+}
+
+/// A folder `bin` under `dir` that holds a stand-in `ngspice` with `script`
+/// as its body, to be put ahead on the PATH of a run.
+#[allow(dead_code)]
+pub fn stand_in_ngspice(dir: &Path, script: &str) -> PathBuf {
+    use std::os::unix::fs::PermissionsExt;
+    let bin = dir.join("bin");
+    std::fs::create_dir_all(&bin).unwrap();
+    let program = bin.join("ngspice");
+    std::fs::write(&program, format!("#!/bin/sh\n{}", script)).unwrap();
+    std::fs::set_permissions(&program, std::fs::Permissions::from_mode(0o755)).unwrap();
+    bin
+}
+
+/// Runs the tool from `cwd` with `bin` ahead on the PATH.
+#[allow(dead_code)]
+pub fn libcage_with(args: &[&str], bin: &Path, cwd: &Path) -> (bool, String, String) {
+    let path = format!("{}:{}", bin.display(), std::env::var("PATH").unwrap_or_default());
+    let out = Command::new(env!("CARGO_BIN_EXE_libcage"))
+        .args(args)
+        .env("PATH", path)
+        .current_dir(cwd)
+        .output()
+        .expect("libcage runs");
+    (
+        out.status.success(),
+        String::from_utf8_lossy(&out.stdout).to_string(),
+        String::from_utf8_lossy(&out.stderr).to_string(),
+    )
 }
