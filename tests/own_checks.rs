@@ -152,3 +152,68 @@ echo 'ioff3 = 7.00200E-12'\necho 'ioff4 = 4.00100E-12'\necho 'ioff5 = 7.00200E-1
     assert!(stdout.contains("2.079 V"), "{}", stdout);
     std::fs::remove_dir_all(&dir).ok();
 }
+
+/// What the pair bench prints at tt for the nvreg8 pair, with the read
+/// currents of the bitline sources as given.
+fn pair_output(currents: [&str; 4]) -> String {
+    format!(
+        "echo 'alpha_a = 0.9196'\necho 'alpha_b = 0.9196'\n\
+echo 'i_a_1 = {}'\necho 'i_b_1 = {}'\necho 'i_a_2 = {}'\necho 'i_b_2 = {}'\n\
+echo 'erase_a = 1.863'\necho 'erase_b = 1.863'\necho 'vdd_now = 1.8'\n",
+        currents[0], currents[1], currents[2], currents[3]
+    )
+}
+
+/// A stand-in that runs only where the bench files were copied beside the deck.
+fn pair_stand_in(dir: &Path, currents: [&str; 4]) -> std::path::PathBuf {
+    let script = format!(
+        "for f in charge_model.inc charge_alpha.ctl charge_start.ctl; do [ -f \"$f\" ] || exit 1; done\n\
+grep -q '^pair check' \"$2\" || exit 1\n{}",
+        pair_output(currents)
+    );
+    stand_in_ngspice(dir, &script)
+}
+
+#[test]
+fn pair_check_finds_its_benches_from_any_folder() {
+    let dir = scratch("pair_benches");
+    sized(&dir, "1.8");
+    std::fs::write(dir.join("nvpair.spice"), ".subckt nvpair\n.ends\n").unwrap();
+    let bin = pair_stand_in(&dir, ["-8.245e-06", "-6.502e-06", "-6.502e-06", "-8.245e-06"]);
+    let (ok, stdout, stderr) = libcage_with(&["pair-check", "design", "nvpair.spice"], &bin, &dir);
+    assert!(ok, "{}", stderr);
+    assert!(stdout.contains("least uA"), "{}", stdout);
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+#[test]
+fn pair_check_refuses_a_reversed_read() {
+    let dir = scratch("pair_reversed");
+    sized(&dir, "1.8");
+    std::fs::write(dir.join("nvpair.spice"), ".subckt nvpair\n.ends\n").unwrap();
+    let bin = pair_stand_in(&dir, ["1.28e-06", "3.65e-07", "3.65e-07", "1.28e-06"]);
+    let (ok, _, stderr) = libcage_with(&["pair-check", "design", "nvpair.spice"], &bin, &dir);
+    assert!(!ok);
+    assert!(stderr.contains("not from the bitline into the cell"), "{}", stderr);
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+#[test]
+fn pair_check_refuses_nan_before_simulating() {
+    let dir = scratch("pair_nan");
+    sized(&dir, "1.8");
+    let design = dir.join("design");
+    let text = std::fs::read_to_string(design.join("design.toml")).unwrap();
+    let at = text.find("alpha_predicted = ").unwrap();
+    let end = at + text[at..].find('\n').unwrap();
+    std::fs::write(design.join("design.toml"), format!("{}alpha_predicted = nan{}", &text[..at], &text[end..])).unwrap();
+    std::fs::write(dir.join("nvpair.spice"), ".subckt nvpair\n.ends\n").unwrap();
+    let bin = stand_in_ngspice(&dir, "touch \"$(dirname \"$0\")/called\"\n");
+    let (ok, _, stderr) = libcage_with(&["pair-check", "design", "nvpair.spice"], &bin, &dir);
+    assert!(!ok);
+    assert_eq!(stderr.lines().count(), 1, "{}", stderr);
+    assert!(stderr.contains("alpha_predicted"), "{}", stderr);
+    assert!(!bin.join("called").exists(), "ngspice ran");
+    assert!(!design.join("pair").exists(), "pair/ written");
+    std::fs::remove_dir_all(&dir).ok();
+}

@@ -27,7 +27,7 @@ The commands below exit non-zero with a one-line reason on bad input and then wr
 | `libcage cage-check FILE.gds [CELL]` | Checks that the cage around the FG electrode of a written cell is closed, and gives the place of the first fault in um |
 | `libcage compare --pred FILE --extracted DIR` | Compares the extracted C(FG,CG) and C(FG,AGG) with the predictions, within 0.7 to 1.4 |
 | `libcage leak-check DIR` | Compares the off current of each device in `design.toml`, and their sum, with an ngspice operating point of the same devices at ff, 85 °C and the supply that `size` wrote |
-| `libcage pair-check DIR EXTRACTED.spice` | Measures alpha, the read currents in both data orders and the erase field of the extracted `nvpair` at tt, ss_cold and ff_hot |
+| `libcage pair-check DIR EXTRACTED.spice` | Measures alpha, the read currents in both data orders and the erase field of the extracted `nvpair` at tt, ss_cold and ff_hot, and checks that every read current flows from the bitline into the cell and reaches half the characterised read current of the FG device |
 
 `python3 scripts/characterise.py` writes the device table `src/size/sky130a_devices.tsv` anew from the kit's models, and `--check` proves the committed one current.
 
