@@ -7,10 +7,13 @@
 # python3 -m unittest discover -s tests -p 'test_characterise.py'.
 
 import importlib.util
+import os
 import statistics
 import tempfile
+import time
 import unittest
 from pathlib import Path
+from unittest import mock
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("characterise", ROOT / "scripts" / "characterise.py")
@@ -62,6 +65,19 @@ could not find a valid modelname
 Error: incomplete or empty netlist
        or no ".plot", ".print", or ".fourier" lines in batch mode;
 no simulations run!
+"""
+
+# Captured from build/characterise/ioff_pfet_01v8_w0.42_l0.50/ngspice.log
+IOFF_LOG = """
+Circuit: ioff : off current of the thin-oxide pmos
+
+No. of Data Rows : 1
+fact ioff_vds1.70 pfet_01v8 0.42 0.5 1.91771
+No. of Data Rows : 1
+fact ioff_vds1.89 pfet_01v8 0.42 0.5 2.4991
+No. of Data Rows : 1
+fact ioff_vds2.08 pfet_01v8 0.42 0.5 3.71708
+Note: Simulation executed from .control section
 """
 
 MEAS_FAILURE = " meas dc vth_nmos_b when current_nmos_b=200e-9 failed!"
@@ -142,6 +158,23 @@ class ParseLog(unittest.TestCase):
         with self.assertRaises(characterise.Refused):
             characterise.parse_log(REFUSAL_LOG, 1, run)
 
+    def test_every_drain_level_of_a_size(self):
+        run = run_named("ioff_pfet_01v8_w0.42_l0.50")
+        facts = characterise.parse_log(IOFF_LOG, 0, run)
+        self.assertEqual([f.quantity for f in facts], list(characterise.IOFF_QUANTITIES))
+        dropped = IOFF_LOG.replace("fact ioff_vds2.08 pfet_01v8 0.42 0.5 3.71708\n", "")
+        with self.assertRaisesRegex(characterise.RunError, "0 values of ioff_vds2.08"):
+            characterise.parse_log(dropped, 0, run)
+
+    def test_read_current_at_every_corner(self):
+        corners = [r.corner for r in characterise.plan() if r.deck == "ion.sp"]
+        self.assertEqual(corners, list(characterise.CORNERS))
+        run = run_named("ion_ss_cold")
+        facts = characterise.parse_log("fact ion nfet_g5v0d10v5 1 0.8 2.48543\n", 0, run)
+        self.assertEqual((facts[0].quantity, facts[0].value), ("ion", 2.48543))
+        with self.assertRaisesRegex(characterise.RunError, "not positive"):
+            characterise.parse_log("fact ion nfet_g5v0d10v5 1 0.8 -2.48543\n", 0, run)
+
     def test_sample_count_is_exact(self):
         run = run_named("mismatch_nfet_g5v0d10v5")
         self.assertEqual(len(characterise.parse_log(sample_log(characterise.SAMPLES), 0, run)), characterise.SAMPLES)
@@ -183,6 +216,13 @@ class Table(unittest.TestCase):
         self.assertEqual(len(characterise.compare(past, committed)), 1)
         self.assertEqual(characterise.compare(within, committed), [])
 
+    def test_value_just_past_tolerance_low_side_fails(self):
+        committed = table([("vth", "nfet_g5v0d10v5", "1.00", "0.80", "ss_cold", "100.0", "V")])
+        past = table([("vth", "nfet_g5v0d10v5", "1.00", "0.80", "ss_cold", "99.49", "V")])
+        within = table([("vth", "nfet_g5v0d10v5", "1.00", "0.80", "ss_cold", "100.49", "V")])
+        self.assertEqual(len(characterise.compare(past, committed)), 1)
+        self.assertEqual(characterise.compare(within, committed), [])
+
     def test_row_or_unit_change_fails(self):
         committed = table([("ioff", "pfet_01v8", "0.42", "0.15", "ff_hot", "3400.5", "pA")])
         missing = table([])
@@ -208,6 +248,36 @@ class Table(unittest.TestCase):
         self.assertEqual(characterise.significant(43943.07), "43943")
         self.assertEqual(characterise.significant(2.499098), "2.4991")
         self.assertEqual(characterise.significant(0.789864), "0.78986")
+
+
+class Hang(unittest.TestCase):
+    """A stand-in ngspice that sleeps, against a one-second limit."""
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+        sleeper = Path(self.folder.name) / "ngspice"
+        sleeper.write_text("#!/bin/sh\nexec sleep 30\n")
+        sleeper.chmod(0o755)
+        for name, value in (("NGSPICE", str(sleeper)), ("RUN_TIMEOUT_S", 1), ("BUILD", Path(self.folder.name) / "build")):
+            patcher = mock.patch.object(characterise, name, value)
+            patcher.start()
+            self.addCleanup(patcher.stop)
+        # BUILD is named relative to ROOT in the reasons
+        patcher = mock.patch.object(characterise, "ROOT", Path(self.folder.name))
+        patcher.start()
+        self.addCleanup(patcher.stop)
+
+    def test_hung_run_fails(self):
+        start = time.monotonic()
+        run, facts, reason = characterise.execute(run_named("vth_tt"), Path(os.devnull))
+        self.assertLess(time.monotonic() - start, 10)
+        self.assertIsNone(facts)
+        self.assertIn("did not finish within 1 s", reason)
+
+    def test_hung_version_fails(self):
+        with self.assertRaisesRegex(characterise.RunError, "did not finish"):
+            characterise.ngspice_version()
 
 
 if __name__ == "__main__":
