@@ -20,12 +20,12 @@ The table below holds each finding of the design review of the register plan, wi
      - Store classification with a fixed 4.5 V "written" threshold: a written cell reaches only alpha x 5.0 V (4.40 V at alpha 0.88), so every bit is misread.
      - high
      - Program and erase thresholds derived from the alpha measured in the same run.
-     - ``libcage size`` prints both thresholds at every corner and shows the window open (doc/nvreg8.rst, section 4), with unit tests just inside and just past each threshold in ``src/size``. Not built yet: pattern row.
+     - ``libcage size`` prints both thresholds at every corner and refuses a request whose window is shut (doc/nvreg8.rst, section 4). The unit tests ``window_open_for_every_accepted_request`` and ``classifier_just_inside_and_just_past_each_threshold`` in ``src/size`` classify fields just inside and just past the program, unwritten and erase levels at 27 accepted requests. Not built yet: pattern row.
    * - 2
      - Thin-oxide overstress in store: an NMOS-only write gate lets the FG channel boost the drain and source nodes to 2.0 to 4.0 V.
      - high
      - Transmission-gate write and source gates, WE asserted before CG rises and released after it falls.
-     - The transmission gates are drawn and signed off (``dev_tgate_a``, ``dev_tgate_b``) and used in ``nvpair``. Not built yet: store_stress row (pattern.v_thin_max).
+     - ``nvpair`` draws its write and source gates as transmission gates of nfet_01v8 and pfet_01v8 at W 0.42 um, L 0.5 um. The test cell ``dev_tgate_c`` holds that gate at the pair's own sizes, and ``dev_nfet_01v8_c``, ``dev_pfet_01v8_c`` and ``dev_nfet_g5v0d10v5_c`` the pair's single devices, each passing DRC, LVS and LEF in ``signoff run``. ``dev_tgate_a`` and ``dev_tgate_b`` are drawn at L 0.15 um and are not the pair's sizes. Not built yet: store_stress row (pattern.v_thin_max).
    * - 3
      - SAE from an inverter chain tuned at tt fires late at sf_cold, with 8 mV of bitline differential left.
      - high
@@ -60,7 +60,7 @@ The table below holds each finding of the design review of the register plan, wi
      - Idle leakage scaled by width is far off, and four minimum-length 2 um drivers alone exceed 50 nA.
      - medium
      - Leakage summed per device at its own W and L; every PMOS off in idle is hvt or at least 0.5 um long.
-     - ``libcage size`` sums the characterised off current of each device at its own W and L, and ``libcage leak-check`` compares the sum with an ngspice operating point of the same devices (1.091 against 1.094 nA). Not built yet: idle_current row of the whole register.
+     - ``libcage size`` sums the characterised off current of each device at its own W and L at the ff corners' supply, and ``libcage leak-check`` compares each device class and the sum with an ngspice operating point of the same devices (0.725 against 0.734 nA for the bit cells, ``make test`` on this tree). Not built yet: idle_current row of the whole register.
    * - 10
      - CI time: about 220 ngspice starts exceed 60 minutes on 2 cores.
      - medium
@@ -75,7 +75,7 @@ The table below holds each finding of the design review of the register plan, wi
      - The data polarity was not fixed, so an inversion would be caught by the pattern row only.
      - low
      - D = 1 programs cell B, RBL discharges faster, and Q = 1.
-     - ``libcage pair-check`` starts the pair at (0 V, +0.1 V) and (+0.1 V, 0 V) and checks that the +0.1 V cell carries less current at tt, ss_cold and ff_hot. Not built yet: the D = 1 to cell B polarity through the write path, and the restore and pattern rows in both orders.
+     - ``libcage pair-check`` starts the pair at (0 V, +0.1 V) and (+0.1 V, 0 V) and checks, at tt, ss_cold and ff_hot, that every read flows from the bitline into the cell, reaches half the characterised current of the FG device at that corner, and that the +0.1 V cell carries less. Not built yet: the D = 1 to cell B polarity through the write path, and the restore and pattern rows in both orders.
    * - 13
      - One via column removed from the cage: Magic's 2.5-D extraction keeps C(FG,AGG) at zero, because the met2 ring faces the aggressor and the floor and roof cover the gap.
      - medium

@@ -209,4 +209,35 @@ The unit tests ``window_open_for_every_accepted_request`` and ``classifier_just_
      - 1.890
      - 0.091
 
-The idle leakage of the bit cells' devices, each summed at its own W and L at ff, 85 °C, 1.89 V, is 1.09 nA for eight bits, and an ngspice operating point of the same devices gives 1.094 nA (``libcage leak-check``). Every PMOS that is off in idle is 0.5 um long. The sense amplifier, precharge, restore latch and control block are not sized yet.
+The idle leakage is summed from the characterised off current of each device at its own W and L, at ff, 85 °C and the ff corners' supply (1.05 x VDD, 1.89 V here). The off current is characterised at 1.70, 1.89 and 2.08 V and interpolated log-linearly in between, so every accepted VDD is covered. ``libcage leak-check`` compares each device class with an ngspice operating point of that device at the same supply, within 0.7 to 1.4, and the sum likewise. The figures below come from ``libcage size`` and ``libcage leak-check build/nvreg8`` in ``make test`` on this tree. Every PMOS that is off in idle is 0.5 um long.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W, L (um)
+     - Count
+     - Table (pA each)
+     - ngspice (pA each)
+   * - FG transistor, nfet_g5v0d10v5
+     - 1.0, 0.8
+     - 16
+     - 20.73
+     - 20.68
+   * - Write, source and read gates, nfet_01v8
+     - 0.42, 0.5
+     - 48
+     - 6.53
+     - 6.66
+   * - Write and source gates, pfet_01v8
+     - 0.42, 0.5
+     - 32
+     - 2.50
+     - 2.60
+   * - Sum over eight bits
+     -
+     -
+     - 0.725 nA
+     - 0.734 nA
+
+The sense amplifier, precharge, restore latch and control block are not sized yet, so the sum holds the bit cells alone.
