@@ -4,3 +4,4 @@
 
 pub mod devices;
 pub mod pair;
+pub mod slice;

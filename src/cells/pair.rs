@@ -254,7 +254,7 @@ fn row(kit: &Kit, thin: MosSize, side: &Side, routing: &Routing) -> Result<Row, 
 // Cell
 // ------------------------------------------------------------------------------
 
-fn schematic(thin: MosSize) -> Subckt {
+pub fn schematic(thin: MosSize) -> Subckt {
     let mut sc = Subckt::new("nvpair", &PORTS);
     for side in &SIDES {
         let devices = [

@@ -6,7 +6,7 @@ use std::path::Path;
 
 use super::cap;
 use super::flags;
-use crate::cells::{devices, pair};
+use crate::cells::{devices, pair, slice};
 use crate::device::MosSize;
 use crate::geom::um;
 use crate::ficc::GENERATOR;
@@ -98,6 +98,16 @@ pub fn run(args: &[String]) -> Result<String, String> {
     for (cell, spice) in &cells {
         write(&kit, dir, cell, spice, &views)?;
         written.push(cell.name.clone());
+    }
+    if views.contains(&"spice") {
+        // The periphery and the slice are not drawn yet; their schematics are written alone.
+        let thin = MosSize { w: um(crate::size::THIN_W), l: um(design.thin_l_um), fingers: 1 };
+        let sizes = slice::SenseSizes::default();
+        for sc in [slice::sense_schematic(&sizes), slice::slice_schematic(thin, &sizes)] {
+            std::fs::write(dir.join(format!("{}.spice", sc.name)), sc.to_spice(GENERATOR))
+                .map_err(|e| format!("cannot write {}.spice: {}", sc.name, e))?;
+            written.push(sc.name.clone());
+        }
     }
     cap::write_predictions(&ficc, dir)?;
     Ok(format!("wrote {} into {}\n", written.join(", "), dir.display()))

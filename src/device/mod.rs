@@ -98,7 +98,7 @@ pub struct MosLayout {
 }
 
 /// Sizes of a drawn MOSFET.
-#[derive(Clone, Copy, Debug)]
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct MosSize {
     pub w: Nm,
     pub l: Nm,
