@@ -40,11 +40,12 @@ fn pair() -> &'static Cell {
     PAIR.get_or_init(|| nvpair(&sky130(), &design().ficc, THIN).expect("nvpair").cell)
 }
 
-/// The cage outline of one side of the pair. Element A sits at the origin, as
-/// the lone FiCC does, and element B is moved along x by the FG label offset.
+/// The cage outline of one side of the pair: the lone FiCC's, moved by the
+/// offset of that side's FG label from the FiCC's FG pin.
 fn pair_cage(fg: &str) -> Rect {
-    let label = |net: &str| pair().labels.iter().find(|label| label.net == net).expect("FG label").at;
-    outline(ficc()).shift(label(fg).x - label("FGA").x, 0)
+    let label = pair().labels.iter().find(|label| label.net == fg).expect("FG label").at;
+    let pin = ficc().pins.iter().find(|pin| pin.net == "FG").expect("FG pin").rect.centre();
+    outline(ficc()).shift(label.x - pin.x, label.y - pin.y)
 }
 
 /// The pair with one FG label renamed, or dropped when `name` is None.
