@@ -11,7 +11,7 @@ use lef21::{
 };
 
 use super::Cell;
-use crate::geom::{bbox, Nm, Rect};
+use crate::geom::{Nm, Rect};
 use crate::kit::Layer;
 
 const METALS: [Layer; 4] = [Layer::Li1, Layer::Met1, Layer::Met2, Layer::Met3];
@@ -34,8 +34,9 @@ fn layer_name(layer: Layer) -> &'static str {
     }
 }
 
-/// A block abstract: the cell's extent, every port's pin shapes, and one
-/// obstruction over each metal layer's drawn extent.
+/// A block abstract: the cell's extent, every port's pin shapes, and an
+/// obstruction over the whole extent on li1 to met3. Nothing may be routed
+/// over a cage or an FG exit, and the whole extent covers both in every cell.
 pub fn abstract_of(cell: &Cell) -> Result<LefMacro, String> {
     let extent = cell.extent().ok_or_else(|| format!("{}: an empty cell has no abstract", cell.name))?;
     let mut m = LefMacro::new(cell.name.clone());
@@ -63,12 +64,10 @@ pub fn abstract_of(cell: &Cell) -> Result<LefMacro, String> {
     }
 
     for layer in METALS {
-        if let Some(b) = bbox(cell.on(layer)) {
-            let mut g = LefLayerGeometries::default();
-            g.layer_name = layer_name(layer).to_string();
-            g.geometries.push(rect(&b));
-            m.obs.push(g);
-        }
+        let mut g = LefLayerGeometries::default();
+        g.layer_name = layer_name(layer).to_string();
+        g.geometries.push(rect(&extent));
+        m.obs.push(g);
     }
     Ok(m)
 }
@@ -91,7 +90,12 @@ mod tests {
         c.pin("A", Layer::Met1, Rect::new(0, 0, 200, 200));
         let m = abstract_of(&c).unwrap();
         assert_eq!(m.pins.len(), 1);
-        assert_eq!(m.obs.len(), 2);
+        assert_eq!(m.obs.len(), 4);
+        let whole = rect(&Rect::new(-500, 0, 1000, 1000));
+        for (g, layer) in m.obs.iter().zip(["li1", "met1", "met2", "met3"]) {
+            assert_eq!(g.layer_name, layer);
+            assert_eq!(g.geometries, vec![whole.clone()]);
+        }
         assert_eq!(m.size, Some((LefDecimal::new(1500, 3), LefDecimal::new(1000, 3))));
         assert_eq!(m.origin, Some(LefPoint::new(LefDecimal::new(500, 3), LefDecimal::new(0, 3))));
         let mut lib = LefLibrary::new();
