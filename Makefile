@@ -49,6 +49,7 @@ own-checks: all
 	$(LIBCAGE) leak-check $(NVREG8)
 	signoff extract $(SIGNOFF) $(EXTRACTED)
 	$(LIBCAGE) compare --pred $(NVREG8)/ficc.pred.spice --extracted build/extracted
+	$(LIBCAGE) compare --pairs build/extracted/nvpair.spice
 	$(LIBCAGE) pair-check $(NVREG8) build/extracted/nvpair.spice
 
 signoff: all

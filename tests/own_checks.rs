@@ -29,6 +29,7 @@ fn missing_design() {
     fails(&["emit", "--views", "spice", d], "design.toml");
     fails(&["pair-check", d, &format!("{}/nvpair.spice", d)], "nvpair.spice");
     fails(&["compare", "--pred", &format!("{}/ficc.pred.spice", d), "--extracted", d], "ficc.pred.spice");
+    fails(&["compare", "--pairs", &format!("{}/nvpair.spice", d)], "nvpair.spice");
     std::fs::remove_dir_all(&dir).ok();
 }
 
@@ -42,6 +43,9 @@ fn garbled_design() {
     std::fs::write(dir.join("design.toml"), "[coupling]\nalpha = 0.9\n").unwrap();
     std::fs::write(dir.join("nvpair.spice"), ".subckt nvpair\n.ends\n").unwrap();
     fails(&["pair-check", d, &format!("{}/nvpair.spice", d)], "alpha_predicted");
+    fails(&["compare", "--pairs", &format!("{}/nvpair.spice", d)], "no capacitance on RBL");
+    std::fs::write(dir.join("nvpair.spice"), ".subckt nvpair RBL RBL_B\nC0 RBL RBL_B\n.ends\n").unwrap();
+    fails(&["compare", "--pairs", &format!("{}/nvpair.spice", d)], "capacitor line with 3 fields");
     std::fs::remove_dir_all(&dir).ok();
 }
 

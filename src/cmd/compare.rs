@@ -18,10 +18,22 @@ const ROWS: [(&str, &str, &str, &str); 3] = [
     ("comb_probe", "FG", "AGG", "c_pred_agg_comb"),
 ];
 
+/// Nets of the pair that must carry equal capacitance, side A first.
+pub const PAIRS: [(&str, &str); 3] = [("RBL", "RBL_B"), ("DA", "DB"), ("SA", "SB")];
+
+/// Largest difference of the two nets of a pair, over the smaller of them.
+pub const PAIR_TOLERANCE: f64 = 0.02;
+
 pub fn run(args: &[String]) -> Result<String, String> {
-    let (opts, words) = flags(args, &["pred", "extracted"])?;
+    let (opts, words) = flags(args, &["pred", "extracted", "pairs"])?;
     if let Some(w) = words.first() {
         return Err(format!("unexpected argument '{}'", w));
+    }
+    if let Some(netlist) = opts.get("pairs") {
+        if opts.len() > 1 {
+            return Err("--pairs takes no other option".into());
+        }
+        return pairs(Path::new(netlist));
     }
     let pred = opts.get("pred").ok_or("--pred FILE is required")?;
     let extracted = opts.get("extracted").ok_or("--extracted DIR is required")?;
@@ -139,6 +151,59 @@ pub fn between(caps: &[(String, String, f64)], a: &str, b: &str) -> f64 {
         .sum()
 }
 
+/// Total capacitance of a net: every capacitor that names it, to any net.
+/// None where no capacitor names it.
+pub fn total(caps: &[(String, String, f64)], net: &str) -> Option<f64> {
+    let on: Vec<f64> = caps.iter().filter(|(a, b, _)| a == net || b == net).map(|(_, _, v)| *v).collect();
+    if on.is_empty() {
+        None
+    } else {
+        Some(on.iter().sum())
+    }
+}
+
+/// How much two capacitances differ, over the smaller of them, or why the
+/// pair fails.
+pub fn judge_pair(a: f64, b: f64) -> Result<f64, String> {
+    if !(a > 0.0 && b > 0.0 && a.is_finite() && b.is_finite()) {
+        return Err(format!("{:.4} fF and {:.4} fF can not be compared", a * 1e15, b * 1e15));
+    }
+    let difference = (a - b).abs() / a.min(b);
+    // A difference that reached the limit through unit scaling still counts as on it.
+    if difference > PAIR_TOLERANCE * (1.0 + 1e-9) {
+        return Err(format!("differ by {:.2} %, more than {} %", difference * 100.0, PAIR_TOLERANCE * 100.0));
+    }
+    Ok(difference)
+}
+
+/// Checks that each pair of nets of an extracted nvpair carries the same
+/// capacitance within the tolerance, and prints both.
+pub fn pairs(path: &Path) -> Result<String, String> {
+    let caps = read_caps(path)?;
+    let mut out = String::new();
+    let mut failed = Vec::new();
+    writeln!(out, "{:<10} {:>12} {:>12} {:>9}", "nets", "side A", "side B", "differ").unwrap();
+    for (a, b) in PAIRS {
+        let missing = |net: &str| format!("{}: no capacitance on {}", path.display(), net);
+        let ca = total(&caps, a).ok_or_else(|| missing(a))?;
+        let cb = total(&caps, b).ok_or_else(|| missing(b))?;
+        let judged = judge_pair(ca, cb);
+        let shown = match &judged {
+            Ok(d) => format!("{:.2} %", d * 100.0),
+            Err(_) => "-".to_string(),
+        };
+        writeln!(out, "{:<10} {:>9.3} fF {:>9.3} fF {:>9}", format!("{}/{}", a, b), ca * 1e15, cb * 1e15, shown).unwrap();
+        if let Err(e) = judged {
+            failed.push(format!("{} {:.3} fF and {} {:.3} fF {}", a, ca * 1e15, b, cb * 1e15, e));
+        }
+    }
+    if !failed.is_empty() {
+        return Err(failed.join("; "));
+    }
+    writeln!(out, "each pair lies within {} % of its smaller net", PAIR_TOLERANCE * 100.0).unwrap();
+    Ok(out)
+}
+
 /// A SPICE number with an optional scale suffix (f, p, n, u, m, k).
 pub fn parse_spice_number(text: &str) -> Option<f64> {
     if let Ok(v) = text.parse::<f64>() {
@@ -196,6 +261,65 @@ mod tests {
         ];
         assert!((between(&caps, "FG", "AGG") - 3e-15).abs() < 1e-27);
         assert!((between(&caps, "AGG", "FG") - 3e-15).abs() < 1e-27);
+    }
+
+    fn netlist(name: &str, body: &str) -> std::path::PathBuf {
+        let dir = std::env::temp_dir().join(format!("libcage_pairs_{}_{}", name, std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let path = dir.join("nvpair.spice");
+        std::fs::write(&path, format!(".subckt nvpair RBL RBL_B DA DB SA SB\n{}.ends\n", body)).unwrap();
+        path
+    }
+
+    /// Capacitors of the three pairs to VSS, side B's given apart.
+    fn pair_caps(rbl_b: &str) -> String {
+        format!(
+            "C0 RBL VSS 1f\nC1 RBL_B VSS {}\nC2 DA VSS 3f\nC3 DB VSS 3f\nC4 SA CG 2f\nC5 SB CG 2f\n",
+            rbl_b
+        )
+    }
+
+    #[test]
+    fn pair_limit_in_both_orders() {
+        assert!(judge_pair(1e-15, 1.0195e-15).is_ok());
+        assert!(judge_pair(1.0195e-15, 1e-15).is_ok());
+        assert!(judge_pair(1e-15, 1.02e-15).is_ok());
+        assert!(judge_pair(1e-15, 1.0205e-15).is_err());
+        assert!(judge_pair(1.0205e-15, 1e-15).is_err());
+        assert!(judge_pair(0.0, 0.0).is_err());
+        assert!(judge_pair(f64::NAN, 1e-15).is_err());
+    }
+
+    #[test]
+    fn pairs_of_a_netlist() {
+        let good = netlist("good", &pair_caps("1.01f"));
+        let text = pairs(&good).unwrap();
+        assert!(text.contains("RBL/RBL_B"), "{}", text);
+        assert!(text.contains("1.00 %"), "{}", text);
+
+        let wide = netlist("wide", &pair_caps("1.0205f"));
+        let reason = pairs(&wide).unwrap_err();
+        assert!(reason.contains("RBL 1.000 fF and RBL_B 1.021 fF differ by 2.05 %"), "{}", reason);
+        let narrow = netlist("narrow", &pair_caps("0.9795f"));
+        assert!(pairs(&narrow).unwrap_err().contains("more than 2 %"));
+        for path in [good, wide, narrow] {
+            std::fs::remove_dir_all(path.parent().unwrap()).ok();
+        }
+    }
+
+    #[test]
+    fn pairs_refuse_missing_and_garbled() {
+        let missing = netlist("missing", &pair_caps("1f").replace("C3 DB VSS 3f\n", ""));
+        assert!(pairs(&missing).unwrap_err().contains("no capacitance on DB"));
+        let garbled = netlist("garbled", &format!("{}C6 SA SB\n", pair_caps("1f")));
+        assert!(pairs(&garbled).unwrap_err().contains("capacitor line with 3 fields"));
+        let value = netlist("value", &pair_caps("1q"));
+        assert!(pairs(&value).unwrap_err().contains("'1q' is not a value"));
+        let absent = missing.parent().unwrap().join("absent.spice");
+        assert!(pairs(&absent).is_err());
+        for path in [missing, garbled, value] {
+            std::fs::remove_dir_all(path.parent().unwrap()).ok();
+        }
     }
 
     #[test]
