@@ -113,15 +113,21 @@ pub fn run(args: &[String]) -> Result<String, String> {
     Ok(format!("wrote {} into {}\n", written.join(", "), dir.display()))
 }
 
-/// The pair and the device test cells of a design, with their schematics.
+/// The pair, two pairs abutted, and the device test cells of a design, with
+/// their schematics.
 pub fn build(kit: &Kit, design: &Design, ficc: &cap::CapResult) -> Result<Vec<(Cell, String)>, String> {
     let thin = MosSize {
         w: um(crate::size::THIN_W),
         l: um(design.thin_l_um),
         fingers: 1,
     };
-    let pair = pair::nvpair(kit, &ficc.design.ficc, thin)?;
-    let mut out = vec![(pair.cell, pair.schematic.to_spice(GENERATOR))];
+    let pair = pair::layout(kit, &ficc.design.ficc, thin)?;
+    let abutted = pair::array(&pair, 2);
+    let mut out = Vec::new();
+    for built in [pair.built, abutted] {
+        let spice = built.schematic.to_spice(GENERATOR);
+        out.push((built.cell, spice));
+    }
     for t in devices::test_cells(kit, thin, crate::ficc::FG_SIZE)? {
         let spice = t.schematic.to_spice(GENERATOR);
         out.push((t.cell, spice));
