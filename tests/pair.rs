@@ -363,7 +363,7 @@ fn two_pairs_abut() {
     assert_eq!(x2.cell.extent().unwrap(), Rect::new(0, floor().bottom, 2 * pitch, floor().top));
     assert_eq!(x2.schematic.devices.len(), 24);
     assert_eq!(x2.schematic.ports.len(), PORTS.len() + 8);
-    for net in ["RBL_1", "RBL_B_1", "D_1", "D_B_1", "DA_1", "DB_1", "SA_1", "SB_1"] {
+    for net in ["RBL1", "RBL_B1", "D1", "D_B1", "DA1", "DB1", "SA1", "SB1"] {
         assert!(x2.schematic.ports.iter().any(|p| p == net), "{}", net);
         assert_eq!(x2.cell.pins.iter().filter(|p| p.net == net).count(), 1, "{}", net);
     }
@@ -371,9 +371,9 @@ fn two_pairs_abut() {
         assert_eq!(x2.cell.pins.iter().filter(|p| p.net == net).count(), 1, "{}", net);
     }
     let labels: Vec<&str> = x2.cell.labels.iter().map(|l| l.net.as_str()).collect();
-    assert_eq!(labels, ["FGA", "FGB", "FGA_1", "FGB_1"]);
+    assert_eq!(labels, ["FGA", "FGB", "FGA1", "FGB1"]);
     let spice = x2.schematic.to_spice(GENERATOR);
-    assert!(spice.contains("XMRA_1 RBL_1 RE DA_1 VSS"), "{}", spice);
+    assert!(spice.contains("XMRA1 RBL1 RE DA1 VSS"), "{}", spice);
 
     // The first copy's side B meets the second copy's side A only through buses.
     let kit = sky130a();

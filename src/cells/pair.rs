@@ -642,17 +642,18 @@ pub fn nvpair(kit: &Kit, ficc: &Ficc, thin: MosSize) -> Result<Built, String> {
 // Abutted copies
 // ------------------------------------------------------------------------------
 
-/// A per-bit net of copy `k` of an array: the first copy keeps its names.
+/// A per-bit net of copy `k` of an array: the first copy keeps its names and
+/// the others end in their index, which keeps FGA1 an FG name for cage-check.
 pub fn copy_net(net: &str, k: usize) -> String {
     if k == 0 || SHARED.contains(&net) {
         net.to_string()
     } else {
-        format!("{}_{}", net, k)
+        format!("{}{}", net, k)
     }
 }
 
 /// `copies` pairs abutted at their pitch as one flat cell, the shared nets
-/// joined and the per-bit nets of each further copy suffixed with its index.
+/// joined and the per-bit nets of each further copy named by `copy_net`.
 pub fn array(pair: &Pair, copies: usize) -> Built {
     let name = format!("nvpair_x{}", copies);
     let mut ports: Vec<String> = PORTS.iter().map(|p| p.to_string()).collect();
@@ -702,7 +703,8 @@ mod tests {
         assert_eq!(mirror_net("RBL_B"), "RBL");
         assert_eq!(mirror_net("FGB"), "FGA");
         assert_eq!(mirror_net("WE"), "WE");
-        assert_eq!(copy_net("DA", 1), "DA_1");
+        assert_eq!(copy_net("DA", 1), "DA1");
+        assert_eq!(copy_net("FGB", 1), "FGB1");
         assert_eq!(copy_net("VSS", 1), "VSS");
         assert_eq!(copy_net("D", 0), "D");
     }
