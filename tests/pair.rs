@@ -329,13 +329,17 @@ fn bitlines_and_data_cross_the_bottom_edge() {
         assert!(run.width() < 300 && run.height() > 1000, "{} run {}", net, run);
     }
     assert_eq!(f.crossing("DA"), None);
-    let reaching: Vec<&Rect> = cell
+
+    // Nothing else comes within half its layer's space of the bottom edge.
+    let kit = sky130a();
+    let near: Vec<String> = cell
         .shapes
         .iter()
-        .filter(|s| s.rect.y0 <= f.bottom)
-        .map(|s| &s.rect)
+        .filter(|s| s.rect.y0 < f.bottom + half_space(&kit, s.layer))
+        .map(|s| format!("{} {}", s.layer, s.rect))
         .collect();
-    assert_eq!(reaching.len(), 4, "{:?}", reaching);
+    assert_eq!(near.len(), 4, "{:?}", near);
+    assert!(near.iter().all(|s| s.starts_with("met2")), "{:?}", near);
 }
 
 #[test]

@@ -398,7 +398,9 @@ pub fn layout(kit: &Kit, ficc: &Ficc, thin: MosSize) -> Result<Pair, String> {
     let row_depth = tap_top + rules.hvi_diff_enclosure.value - hvi_bottom;
     let well_bottom = lowest(&probe_p.cell, Layer::Nwell).ok_or("a pfet has an n-well")?;
     let roof_clear = rules.met3_wide_space.value + routing.track / 2;
-    let ladder = roof_clear + (LEVELS.len() as Nm - 1) * routing.pitch + routing.track / 2 + rules.met3_space.value / 2;
+    // Half the wide-metal space at the bottom edge, for the periphery's wide
+    // metal below.
+    let ladder = roof_clear + (LEVELS.len() as Nm - 1) * routing.pitch + routing.track / 2 + rules.met3_wide_space.value / 2;
     let well_room = NWELL_SPACE.value / 2 - well_bottom + row_depth;
     let cage_y = snap_up(bottom + ladder.max(well_room));
     let row_y = cage_y - row_depth;
@@ -550,7 +552,7 @@ pub fn layout(kit: &Kit, ficc: &Ficc, thin: MosSize) -> Result<Pair, String> {
 
     // Per-bit tracks of side A, short of the centre line and the edge
     let half_track = routing.track / 2;
-    let margin = rules.met3_space.value / 2;
+    let margin = rules.met3_wide_space.value / 2;
     for net in LEVELS.iter().filter(|n| !SHARED.contains(n)) {
         let y = level_y(net).expect("a level");
         let columns: Vec<Nm> = stubs.iter().filter(|s| s.net == *net && s.via2).map(|s| s.at.x).collect();
@@ -559,7 +561,7 @@ pub fn layout(kit: &Kit, ficc: &Ficc, thin: MosSize) -> Result<Pair, String> {
         };
         let track = Rect::new(x0 - half_track, y - half_track, x1 + half_track, y + half_track);
         if track.x0 < margin || track.x1 > centre - margin {
-            return Err(format!("the {} track reaches within half the met3 space of an edge", net));
+            return Err(format!("the {} track reaches within half the wide met3 space of an edge", net));
         }
         half.add(Layer::Met3, track);
         if PORTS.contains(net) && !CROSSING.contains(net) {
