@@ -69,7 +69,7 @@ const ROW: [Slot; 5] = [
 ];
 
 /// Met3 levels under the cages from the top. SA, DA and D are per-bit
-/// tracks that stop short of the centre line; the others run edge to edge.
+/// tracks that stop short of the centre line, and the others run edge to edge.
 /// The order keeps every terminal's via1 clear of its track's via2.
 const LEVELS: [&str; 9] = ["SG", "SA", "DA", "RE", "WE", "SG_B", "WE_B", "SL", "D"];
 
@@ -359,7 +359,7 @@ fn mirrored(cell: &Cell, pitch: Nm) -> Cell {
 /// between them and at both edges. Under them lies one row of thin devices
 /// per side: the NMOS flipped, their taps under the FG taps on the VSS rail,
 /// the PMOS of both sides in one n-well at the centre over the VDD rail.
-/// Every terminal reaches its met3 track on a vertical met2 stub; shared
+/// Every terminal reaches its met3 track on a vertical met2 stub. Shared
 /// tracks and both rails run edge to edge, per-bit tracks stop short of the
 /// centre line, and RBL and D run on down to the bottom edge.
 pub fn layout(kit: &Kit, ficc: &Ficc, thin: MosSize) -> Result<Pair, String> {
