@@ -25,7 +25,7 @@ The table below holds each finding of the design review of the register plan, wi
      - Thin-oxide overstress in store: an NMOS-only write gate lets the FG channel boost the drain and source nodes to 2.0 to 4.0 V.
      - high
      - Transmission-gate write and source gates, WE asserted before CG rises and released after it falls.
-     - ``nvpair`` draws its write and source gates as transmission gates of nfet_01v8 and pfet_01v8 at W 0.42 um, L 0.5 um. The test cell ``dev_tgate_c`` holds that gate at the pair's own sizes, and ``dev_nfet_01v8_c``, ``dev_pfet_01v8_c`` and ``dev_nfet_g5v0d10v5_c`` the pair's single devices, each passing DRC, LVS and LEF in ``signoff run``. ``dev_tgate_a`` and ``dev_tgate_b`` are drawn at L 0.15 um and are not the pair's sizes. Not built yet: store_stress row (pattern.v_thin_max).
+     - ``nvpair`` draws each write and source gate as an nfet_01v8 and a pfet_01v8 at W 0.42 um, L 0.5 um, placed apart in its device row and joined in the wiring. The test cells ``dev_nfet_01v8_c``, ``dev_pfet_01v8_c`` and ``dev_nfet_g5v0d10v5_c`` hold the pair's devices at its own sizes, and ``dev_tgate_c`` the two thin devices joined as one gate, each passing DRC, LVS and LEF in ``signoff run``. ``dev_tgate_a`` and ``dev_tgate_b`` are drawn at L 0.15 um and are not the pair's sizes. Not built yet: store_stress row (pattern.v_thin_max).
    * - 3
      - SAE from an inverter chain tuned at tt fires late at sf_cold, with 8 mV of bitline differential left.
      - high
