@@ -19,6 +19,7 @@ import statistics
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,25 +27,19 @@ BENCHES = ROOT / "benches" / "characterise"
 BUILD = ROOT / "build" / "characterise"
 TABLE = ROOT / "src" / "size" / "sky130a_devices.tsv"
 LIBRARY = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
+LIMITS = ROOT / "signoff" / "nvreg8.limits.toml"
 
 NGSPICE = "ngspice"
-WORKERS = 4
+WORKERS_VARIABLE = "CHARACTERISE_WORKERS"
+WORKERS = 2
 RUN_TIMEOUT_S = 600
 TABLE_TOLERANCE = 0.005
 SIZE_TOLERANCE_UM = 1e-4
 SAMPLES = 100
 SIGNIFICANT_DIGITS = 5
 
-# Table corner: model section, temperature in C
-CORNERS = {
-    "tt": ("tt", 27),
-    "ss_cold": ("ss", -40),
-    "ss_hot": ("ss", 85),
-    "ff_hot": ("ff", 85),
-    "ff_cold": ("ff", -40),
-    "sf_cold": ("sf", -40),
-    "fs_hot": ("fs", 85),
-}
+# Model sections that a corner of the specification may name
+SECTIONS = ("tt", "ss", "ff", "sf", "fs")
 
 VTH_SIZES = (
     ("nfet_g5v0d10v5", 1.0, 0.8),
@@ -69,9 +64,22 @@ CGG_SIZE = ("nfet_g5v0d10v5", 1.0, 0.8)
 
 ION_SIZE = ("nfet_g5v0d10v5", 1.0, 0.8)
 
+# Read stack of one cell: read gate, FG device, source transmission gate. Its
+# rows carry the FG device's size under the name read_stack.
+STACK = ("read_stack", 1.0, 0.8)
+READ_FG = tuple(round(0.7 + 0.025 * k, 3) for k in range(33))
+READ_BL = tuple(round(0.2 + 0.1 * k, 2) for k in range(18))
+INVERTER = ("inverter", 0.42, 0.15)
+
+# Mismatch of the read stack: FG sweep of the deck and the levels tabulated
+STACK_SAMPLES = 400
+STACK_SWEEP = tuple(round(1.14 + 0.01 * k, 2) for k in range(33))
+STACK_LEVELS = tuple(round(1.15 + 0.05 * k, 2) for k in range(7))
+
+SENSE_WIDTHS = (0.42, 0.55, 1.0, 2.0)
 MISMATCH_SIZES = (
-    ("nfet_g5v0d10v5", 1.0, 0.8),
-    ("nfet_01v8", 1.0, 0.5),
+    (("nfet_g5v0d10v5", 1.0, 0.8),),
+    tuple(("nfet_01v8", w, 0.5) for w in SENSE_WIDTHS),
 )
 
 THIN_WIDTHS = (0.42, 0.55, 1.0, 2.0)
@@ -80,6 +88,11 @@ IOFF_SIZES = {
     "pfet_01v8": (THIN_WIDTHS, (0.15, 0.18, 0.5, 1.0)),
     "pfet_01v8_hvt": (THIN_WIDTHS, (0.35, 0.5, 1.0)),
     "nfet_g5v0d10v5": ((0.42, 1.0, 2.0), (0.5, 0.8, 1.0)),
+}
+# Periphery sizes off the grid above: the latch's cross-coupled pair, the precharge
+IOFF_EXTRA = {
+    "nfet_01v8": ((0.84, 0.15),),
+    "pfet_01v8": ((0.84, 0.5),),
 }
 IOFF_CORNER = "ff_hot"
 IOFF_QUANTITIES = ("ioff_vds1.70", "ioff_vds1.89", "ioff_vds2.08")
@@ -92,6 +105,14 @@ UNITS = {
     **{quantity: "pA" for quantity in IOFF_QUANTITIES},
     "sigma_vth": "mV",
     "avt": "mV um",
+    "tpd_inv": "ps",
+    "stack_samples": "count",
+}
+PREFIX_UNITS = {
+    "iread_": "uA",
+    "stack_current_": "uA",
+    "stack_sigma_": "%",
+    "stack_gm_": "uA/V",
 }
 
 COLUMNS = ("quantity", "device", "w_um", "l_um", "corner", "value", "unit")
@@ -110,6 +131,8 @@ TROUBLE = re.compile(
 )
 REFUSAL = "could not find a valid modelname"
 FACT_LINE = re.compile(r"^fact\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+# A sweep line carries every point of one vector, in sweep order
+SWEEP_LINE = re.compile(r"^sweep\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)((?:\s+\S+)+)\s*$")
 
 
 class RunError(Exception):
@@ -122,6 +145,7 @@ class Refused(RunError):
 
 Fact = collections.namedtuple("Fact", "quantity device w_um l_um value")
 Row = collections.namedtuple("Row", COLUMNS)
+Corner = collections.namedtuple("Corner", "section temperature supply")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -130,51 +154,120 @@ class Run:
     deck: str
     section: str
     temperature: int
+    supply: float
     corner: str
     expected: tuple
     size: tuple = None
     refusable: bool = False
 
 
+def unit(quantity):
+    if quantity in UNITS:
+        return UNITS[quantity]
+    for prefix, name in PREFIX_UNITS.items():
+        if quantity.startswith(prefix):
+            return name
+    raise RunError(f"no unit for {quantity}")
+
+
+def read_quantity(fg, bl):
+    return f"iread_fg{fg:.3f}_bl{bl:.2f}"
+
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+def read_corners(path):
+    """{name: Corner} of the specification, in its order, or RunError with the reason."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RunError(f"cannot read the corners: {error}") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise RunError(f"{path.name}: {error}") from None
+    entries = data.get("corner")
+    if not isinstance(entries, list) or not entries:
+        raise RunError(f"{path.name}: no [[corner]] entries")
+
+    corners = {}
+    for number_of_entry, entry in enumerate(entries, 1):
+        what = f"{path.name}: corner {number_of_entry}"
+        if not isinstance(entry, dict):
+            raise RunError(f"{what} is not a table")
+        name = entry.get("name")
+        if not isinstance(name, str) or not re.fullmatch(r"[a-z][a-z0-9_]*", name):
+            raise RunError(f"{what}: name {name!r} is not a corner name")
+        if name in corners:
+            raise RunError(f"{what}: second corner named {name}")
+        section = entry.get("process")
+        if section not in SECTIONS:
+            raise RunError(f"{what} ({name}): process {section!r} is none of {', '.join(SECTIONS)}")
+        temperature = entry.get("temp")
+        if isinstance(temperature, bool) or not isinstance(temperature, (int, float)) or not -60 <= temperature <= 150:
+            raise RunError(f"{what} ({name}): temp {temperature!r} is not a temperature in C")
+        supply = entry.get("vdd")
+        if isinstance(supply, bool) or not isinstance(supply, (int, float)) or not 1.0 <= supply <= 2.5:
+            raise RunError(f"{what} ({name}): vdd {supply!r} is not a supply in V")
+        corners[name] = Corner(section, temperature, float(supply))
+    for needed in ("tt", IOFF_CORNER):
+        if needed not in corners:
+            raise RunError(f"{path.name}: no corner named {needed}")
+    return corners
+
+
 # ------------------------------------------------------------------------------
 # Plan
 # ------------------------------------------------------------------------------
 
-def plan():
+def plan(corners):
+    """Every run, the mismatch runs first: they take the longest."""
     runs = []
+    typical = corners["tt"]
 
-    for corner, (section, temperature) in CORNERS.items():
+    for sizes in MISMATCH_SIZES:
+        device = sizes[0][0]
+        expected = tuple(("vth_sample", device, w, l, SAMPLES) for device, w, l in sizes)
+        runs.append(
+            Run(f"mismatch_{device}", f"mismatch_{device}.sp", "tt_mm", typical.temperature, typical.supply, "tt", expected)
+        )
+    expected = (("stack_fg", *STACK, 1), ("stack_current", *STACK, STACK_SAMPLES))
+    runs.insert(
+        0, Run("mismatch_read_stack", "mismatch_read_stack.sp", "tt_mm", typical.temperature, typical.supply, "tt", expected)
+    )
+
+    for corner, (section, temperature, supply) in corners.items():
         expected = tuple(("vth", device, w, l, 1) for device, w, l in VTH_SIZES)
-        runs.append(Run(f"vth_{corner}", "vth.sp", section, temperature, corner, expected))
+        runs.append(Run(f"vth_{corner}", "vth.sp", section, temperature, supply, corner, expected))
 
     device, w, l = CGG_SIZE
     expected = tuple((quantity, device, w, l, 1) for quantity in CGG_QUANTITIES)
-    runs.append(Run("cgg_tt", "cgg.sp", "tt", 27, "tt", expected))
+    runs.append(Run("cgg_tt", "cgg.sp", typical.section, typical.temperature, typical.supply, "tt", expected))
 
-    device, w, l = ION_SIZE
-    for corner, (section, temperature) in CORNERS.items():
-        runs.append(Run(f"ion_{corner}", "ion.sp", section, temperature, corner, (("ion", device, w, l, 1),)))
+    read = tuple((read_quantity(fg, bl), *STACK, 1) for bl in READ_BL for fg in READ_FG)
+    for corner, (section, temperature, supply) in corners.items():
+        expected = (("ion", *ION_SIZE, 1), ("tpd_inv", *INVERTER, 1)) + read
+        runs.append(Run(f"read_path_{corner}", "read_path.sp", section, temperature, supply, corner, expected))
 
-    for device, w, l in MISMATCH_SIZES:
-        expected = (("vth_sample", device, w, l, SAMPLES),)
-        runs.append(Run(f"mismatch_{device}", f"mismatch_{device}.sp", "tt_mm", 27, "tt", expected))
-
-    section, temperature = CORNERS[IOFF_CORNER]
+    section, temperature, supply = corners[IOFF_CORNER]
     for device, (widths, lengths) in IOFF_SIZES.items():
-        for w in widths:
-            for l in lengths:
-                runs.append(
-                    Run(
-                        f"ioff_{device}_w{w:.2f}_l{l:.2f}",
-                        f"ioff_{device}.sp",
-                        section,
-                        temperature,
-                        IOFF_CORNER,
-                        tuple((quantity, device, w, l, 1) for quantity in IOFF_QUANTITIES),
-                        size=(w, l),
-                        refusable=True,
-                    )
+        sizes = [(w, l) for w in widths for l in lengths] + list(IOFF_EXTRA.get(device, ()))
+        for w, l in sizes:
+            runs.append(
+                Run(
+                    f"ioff_{device}_w{w:.2f}_l{l:.2f}",
+                    f"ioff_{device}.sp",
+                    section,
+                    temperature,
+                    supply,
+                    IOFF_CORNER,
+                    tuple((quantity, device, w, l, 1) for quantity in IOFF_QUANTITIES),
+                    size=(w, l),
+                    refusable=True,
                 )
+            )
     return runs
 
 
@@ -209,41 +302,42 @@ def parse_log(text, returncode, run):
             if not match:
                 raise RunError(f"garbled fact line: {line}")
             quantity, device, w, l, value = match.groups()
-            facts.append(
-                Fact(
-                    quantity,
-                    device,
-                    number(w, "W", line),
-                    number(l, "L", line),
-                    number(value, "value", line),
-                )
-            )
+            value = number(value, "value", line)
+        elif line.startswith("sweep"):
+            match = SWEEP_LINE.match(line)
+            if not match:
+                raise RunError(f"garbled sweep line: {line}")
+            quantity, device, w, l, values = match.groups()
+            value = tuple(number(v, "value", line) for v in values.split())
         elif TROUBLE.search(line):
             raise RunError(f"ngspice: {line}")
+        else:
+            continue
+        facts.append(Fact(quantity, device, number(w, "W", line), number(l, "L", line), value))
 
     for fact in facts:
-        if fact.value <= 0:
-            raise RunError(f"{fact.quantity} of {fact.device} is {fact.value}, not positive")
+        least = min(fact.value) if isinstance(fact.value, tuple) else fact.value
+        if least <= 0:
+            raise RunError(f"{fact.quantity} of {fact.device} is {least}, not positive")
 
-    remaining = list(facts)
+    # Facts by name, each expected name and size taken exactly its count of times
+    remaining = collections.defaultdict(list)
+    for fact in facts:
+        remaining[(fact.quantity, fact.device)].append(fact)
     matched = []
     for quantity, device, w, l, count in run.expected:
+        candidates = remaining[(quantity, device)]
         found = [
-            f
-            for f in remaining
-            if f.quantity == quantity
-            and f.device == device
-            and abs(f.w_um - w) <= SIZE_TOLERANCE_UM
-            and abs(f.l_um - l) <= SIZE_TOLERANCE_UM
+            f for f in candidates if abs(f.w_um - w) <= SIZE_TOLERANCE_UM and abs(f.l_um - l) <= SIZE_TOLERANCE_UM
         ]
         if len(found) != count:
             raise RunError(f"{len(found)} values of {quantity} of {device} at W {w} L {l}, expected {count}")
-        for fact in found:
-            remaining.remove(fact)
-            matched.append(fact._replace(w_um=w, l_um=l))
-    if remaining:
-        fact = remaining[0]
-        raise RunError(f"unexpected {fact.quantity} of {fact.device} at W {fact.w_um} L {fact.l_um}")
+        remaining[(quantity, device)] = [f for f in candidates if f not in found]
+        matched.extend(fact._replace(w_um=w, l_um=l) for fact in found)
+    for left in remaining.values():
+        if left:
+            fact = left[0]
+            raise RunError(f"unexpected {fact.quantity} of {fact.device} at W {fact.w_um} L {fact.l_um}")
     return matched
 
 
@@ -264,9 +358,10 @@ def prepare(run, library):
     shutil.copyfile(BENCHES / run.deck, folder / run.deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "corner.spice").write_text(
-        "* corner.spice : model section and temperature of one run\n"
+        "* corner.spice : model section, temperature and supply of one run\n"
         f".lib {library} {run.section}\n"
         f".temp {run.temperature}\n"
+        f".param supply = {run.supply:.4f}\n"
     )
     if run.size:
         device = run.expected[0][1]
@@ -325,7 +420,33 @@ def ngspice_version():
 # Table
 # ------------------------------------------------------------------------------
 
-def reduce(results):
+def stack_rows(sweeps, levels_swept, corner):
+    """Mean current, relative sigma and transconductance of the read stack at each of STACK_LEVELS."""
+    stack, w, l = STACK
+    rows = [Row("stack_samples", stack, w, l, corner, float(len(sweeps)), UNITS["stack_samples"])]
+    if len(sweeps) != STACK_SAMPLES:
+        raise RunError(f"{len(sweeps)} sweeps of the read stack, expected {STACK_SAMPLES}")
+    if any(len(sweep) != len(levels_swept) for sweep in sweeps):
+        raise RunError(f"a sweep of the read stack does not hold the {len(levels_swept)} FG levels")
+    if any(abs(a - b) > 1e-6 for a, b in zip(levels_swept, STACK_SWEEP)) or len(levels_swept) != len(STACK_SWEEP):
+        raise RunError("the FG sweep of the read stack is not the one the table expects")
+    for level in STACK_LEVELS:
+        at = next((k for k, v in enumerate(levels_swept) if abs(v - level) < 1e-6), None)
+        if at is None or at == 0 or at == len(levels_swept) - 1:
+            raise RunError(f"FG level {level} V is not inside the sweep of the read stack")
+        currents = [sweep[at] for sweep in sweeps]
+        mean = statistics.fmean(currents)
+        sigma = statistics.stdev(currents)
+        below = statistics.fmean(sweep[at - 1] for sweep in sweeps)
+        above = statistics.fmean(sweep[at + 1] for sweep in sweeps)
+        gm = (above - below) / (levels_swept[at + 1] - levels_swept[at - 1])
+        rows.append(Row(f"stack_current_fg{level:.2f}", stack, w, l, corner, mean, unit("stack_current_")))
+        rows.append(Row(f"stack_sigma_fg{level:.2f}", stack, w, l, corner, 100 * sigma / mean, unit("stack_sigma_")))
+        rows.append(Row(f"stack_gm_fg{level:.2f}", stack, w, l, corner, gm, unit("stack_gm_")))
+    return rows
+
+
+def reduce(results, corners):
     """Table rows and refused sizes from (run, facts) pairs; facts None if refused."""
     rows = []
     refused = []
@@ -336,19 +457,29 @@ def reduce(results):
             refused.append((family, device, w, l))
             continue
         samples = collections.defaultdict(list)
+        sweeps = []
+        levels_swept = None
         for fact in facts:
             if fact.quantity == "vth_sample":
                 samples[(fact.device, fact.w_um, fact.l_um)].append(fact.value)
-                continue
-            unit = UNITS[fact.quantity]
-            rows.append(Row(fact.quantity, fact.device, fact.w_um, fact.l_um, run.corner, fact.value, unit))
+            elif fact.quantity == "stack_current":
+                sweeps.append(fact.value)
+            elif fact.quantity == "stack_fg":
+                levels_swept = fact.value
+            else:
+                rows.append(Row(fact.quantity, fact.device, fact.w_um, fact.l_um, run.corner, fact.value, unit(fact.quantity)))
         for (device, w, l), values in samples.items():
             if len(values) != SAMPLES:
                 raise RunError(f"{len(values)} samples of {device}, expected {SAMPLES}")
             sigma = statistics.stdev(values) * 1e3
             rows.append(Row("sigma_vth", device, w, l, run.corner, sigma, UNITS["sigma_vth"]))
             rows.append(Row("avt", device, w, l, run.corner, sigma * math.sqrt(w * l), UNITS["avt"]))
-    rows.sort(key=lambda r: (r.quantity, r.device, r.w_um, r.l_um, list(CORNERS).index(r.corner)))
+        if sweeps or levels_swept:
+            if not levels_swept:
+                raise RunError("the read stack sweeps came without their FG levels")
+            rows.extend(stack_rows(sweeps, levels_swept, run.corner))
+    order = list(corners)
+    rows.sort(key=lambda r: (r.quantity, r.device, r.w_um, r.l_um, order.index(r.corner)))
     refused.sort()
     return rows, refused
 
@@ -359,9 +490,10 @@ def significant(value):
     return f"{value:.{max(digits, 0)}f}"
 
 
-def header(version, refused):
-    corners = [f"{name} = {section} {temperature} C" for name, (section, temperature) in CORNERS.items()]
+def header(version, refused, corners):
+    listed = [f"{name} = {c.section} {c.temperature:g} C {c.supply:.2f} V" for name, c in corners.items()]
     skipped = "; ".join(f"{q} {d} W {w:.2f} L {l:.2f}" for q, d, w, l in refused) or "none"
+    sampling = 100 / math.sqrt(2 * (STACK_SAMPLES - 1))
     return [
         "# sky130a_devices.tsv : device facts from the sky130A models",
         "#",
@@ -370,8 +502,10 @@ def header(version, refused):
         f"# Simulator: {version}, one process per run, one thread, ngbehavior hsa.",
         "# Models: $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, sections",
         "#   tt ss ff sf fs, and tt_mm for mismatch.",
-        f"# Corners: {', '.join(corners[:4])},",
-        f"#   {', '.join(corners[4:])}.",
+        "# Corners, from signoff/nvreg8.limits.toml (section, temperature, supply):",
+        f"#   {', '.join(listed[:3])},",
+        f"#   {', '.join(listed[3:5])},",
+        f"#   {', '.join(listed[5:])}.",
         "#   In these model files section sf shifts the NMOS fast and the PMOS slow,",
         "#   and fs the reverse; the corner names follow the sections.",
         "# Devices: kit subcircuits sky130_fd_pr__<device>, nf = 1, ad = as = pd = ps = 0",
@@ -384,21 +518,37 @@ def header(version, refused):
         "# ion: Id at Vgs = 1.1 V, Vds = 0.3 V, source and body at 0: the FG of a",
         "#   +0.1 V cell at the lowest CG read level (0.91 x 1.2 V) against the",
         "#   0.3 V bitline of libcage pair-check.",
+        "# read_stack: one cell of nvpair at its drawn sizes, bitline to SL = 0: read",
+        "#   gate nfet_01v8 0.42/0.5 with its gate at the corner's supply, FG device",
+        "#   nfet_g5v0d10v5 1.0/0.8 with its gate on a source V_FG, source gate of",
+        "#   nfet_01v8 and pfet_01v8 0.42/0.5, both on; bodies at 0, n-well at supply.",
+        "# iread_fgX_blY: current into the bitline at V_FG = X, V_BL = Y, from one",
+        "#   nested DC sweep per corner; X from 0.7 to 1.5 V covers 0.90 to 0.97 x",
+        "#   (1.3 V - 0.5 V) to 0.97 x 1.5 V, Y from 0.2 V to above every corner's VDD.",
+        "# tpd_inv: inverter of nfet_01v8 0.42/0.15 and pfet_01v8 0.42/0.5, the logic",
+        "#   sizes of nvsense, driving two of its kind; mean of the falling and rising",
+        "#   delay from input to output at VDD / 2, 20 ps input edges. W and L of the NMOS.",
         "# ioff_vdsX: |Id| at Vgs = 0, |Vds| = X V, body at source, section ff, 85 C;",
         "#   channel, GIDL and zero-area junction current of the drain terminal. The",
         "#   three levels of a size come from one ngspice start and cover 1.05 x VDD",
         "#   for VDD 1.62 to 1.98 V.",
         f"# sigma_vth: sample standard deviation (n - 1) of vth over {SAMPLES} instances in",
         "#   section tt_mm (MC_MM_SWITCH = 1, MC_PR_SWITCH = 0: device mismatch only),",
-        "#   27 C; the kit draws one mismatch sample per instance, fixed seed per deck.",
+        "#   tt temperature; one mismatch sample per instance, fixed seed per deck.",
         "# avt: Pelgrom constant sigma_vth x sqrt(W L).",
+        f"# stack_*_fgX: {STACK_SAMPLES} instances of the read stack in section tt_mm at the tt",
+        "#   temperature and supply, bitline at VDD - 0.25 V (halfway to the SAE point",
+        "#   0.5 V down), one DC sweep of V_FG in 10 mV steps. stack_current: mean",
+        "#   current; stack_sigma: sample standard deviation (n - 1) over the mean;",
+        "#   stack_gm: dI/dV_FG of the mean current, central difference over +/- 10 mV.",
+        f"#   Sampling error of a sigma from {STACK_SAMPLES} samples, 1 / sqrt(2 (n - 1)): {sampling:.1f} %.",
         "# pfet_01v8_hvt ioff_vdsX starts at L 0.35 um, the minimum L of the device.",
         f"# Refused by the models (no bin), so left out: {skipped}.",
     ]
 
 
-def render(rows, refused, version):
-    lines = header(version, refused)
+def render(rows, refused, version, corners):
+    lines = header(version, refused, corners)
     lines.append("\t".join(COLUMNS))
     for r in rows:
         cells = (r.quantity, r.device, f"{r.w_um:.2f}", f"{r.l_um:.2f}", r.corner, significant(r.value), r.unit)
@@ -458,6 +608,15 @@ def write_table(path, text):
 # Main
 # ------------------------------------------------------------------------------
 
+def worker_count(text):
+    """Parallel ngspice runs: WORKERS, or the whole number the environment gives."""
+    if text is None:
+        return WORKERS
+    if not re.fullmatch(r"[1-9][0-9]*", text.strip()):
+        raise RunError(f"{WORKERS_VARIABLE} '{text}' is not a whole number of at least 1")
+    return int(text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Device facts of sky130A from ngspice, into src/size/sky130a_devices.tsv.")
     parser.add_argument("--check", action="store_true", help="re-run, compare with the committed table, write nothing")
@@ -465,6 +624,8 @@ def main(argv=None):
     start = time.monotonic()
 
     try:
+        workers = worker_count(os.environ.get(WORKERS_VARIABLE))
+        corners = read_corners(LIMITS)
         library = library_path()
         version = ngspice_version()
     except RunError as error:
@@ -474,16 +635,16 @@ def main(argv=None):
 
     if BUILD.exists():
         shutil.rmtree(BUILD)
-    runs = plan()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    runs = plan(corners)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         outcomes = list(pool.map(lambda run: execute(run, library), runs))
 
     failures = [f"{run.name}: {reason}" for run, _, reason in outcomes if reason]
     if failures:
         sys.exit("characterise: " + "\ncharacterise: ".join(failures))
     try:
-        rows, refused = reduce([(run, facts) for run, facts, _ in outcomes])
-        text = render(rows, refused, version)
+        rows, refused = reduce([(run, facts) for run, facts, _ in outcomes], corners)
+        text = render(rows, refused, version, corners)
     except RunError as error:
         sys.exit(f"characterise: {error}")
     seconds = time.monotonic() - start
@@ -497,14 +658,14 @@ def main(argv=None):
             sys.exit("characterise: table not current:\n  " + "\n  ".join(differences))
         print(
             f"characterise: {TABLE.relative_to(ROOT)} current, {len(rows)} rows within {TABLE_TOLERANCE:.1%},"
-            f" {len(runs)} runs in {seconds:.0f} s"
+            f" {len(runs)} runs in {seconds:.0f} s on {workers} workers"
         )
         return
 
     write_table(TABLE, text)
     print(
         f"characterise: wrote {TABLE.relative_to(ROOT)}, {len(rows)} rows, {len(refused)} sizes refused,"
-        f" {len(runs)} runs in {seconds:.0f} s"
+        f" {len(runs)} runs in {seconds:.0f} s on {workers} workers"
     )
 
 

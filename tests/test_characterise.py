@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("characterise", ROOT / "scripts" / "characterise.py")
 characterise = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(characterise)
+CORNERS = characterise.read_corners(characterise.LIMITS)
 
 # Captured from build/characterise/vth_tt/ngspice.log
 VTH_LOG = """
@@ -86,7 +87,36 @@ GOOD_LINE = "fact vth nfet_01v8 1 0.5 0.592205"
 
 
 def run_named(name):
-    return next(r for r in characterise.plan() if r.name == name)
+    return next(r for r in characterise.plan(CORNERS) if r.name == name)
+
+
+def read_path_log(run, skip=None):
+    """A read_path log holding every fact that the run expects, but the one named `skip`."""
+    lines = ["No. of Data Rows : 594"]
+    for quantity, device, w, l, _ in run.expected:
+        if quantity != skip:
+            lines.append(f"fact {quantity} {device} {w:g} {l:g} {1.5 if quantity == 'ion' else 2.25}")
+    return "\n".join(lines) + "\n"
+
+
+def stack_log(count, levels=None):
+    """A stack mismatch log: the FG sweep and `count` instances, each 30 uA/V about 10 uA at 1.3 V, +/- 2 %."""
+    levels = characterise.STACK_SWEEP if levels is None else levels
+    lines = ["sweep stack_fg read_stack 1 0.8 " + " ".join(f"{v:g}" for v in levels)]
+    for k in range(count):
+        spread = 1.02 if k % 2 else 0.98
+        lines.append("sweep stack_current read_stack 1 0.8 " + " ".join(f"{(10 + 30 * (v - 1.3)) * spread:.9g}" for v in levels))
+    return "\n".join(lines) + "\n"
+
+
+LIMITS_TEXT = characterise.LIMITS.read_text()
+
+
+def corners_of(text):
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "limits.toml"
+        path.write_text(text)
+        return characterise.read_corners(path)
 
 
 def sample_log(count, w="1", l="0.8"):
@@ -166,14 +196,44 @@ class ParseLog(unittest.TestCase):
         with self.assertRaisesRegex(characterise.RunError, "0 values of ioff_vds2.08"):
             characterise.parse_log(dropped, 0, run)
 
-    def test_read_current_at_every_corner(self):
-        corners = [r.corner for r in characterise.plan() if r.deck == "ion.sp"]
-        self.assertEqual(corners, list(characterise.CORNERS))
-        run = run_named("ion_ss_cold")
-        facts = characterise.parse_log("fact ion nfet_g5v0d10v5 1 0.8 2.48543\n", 0, run)
-        self.assertEqual((facts[0].quantity, facts[0].value), ("ion", 2.48543))
+    def test_read_path_at_every_corner(self):
+        corners = [r.corner for r in characterise.plan(CORNERS) if r.deck == "read_path.sp"]
+        self.assertEqual(corners, list(CORNERS))
+        run = run_named("read_path_ss_cold")
+        self.assertEqual(len(run.expected), 2 + 33 * 18)
+        facts = characterise.parse_log(read_path_log(run), 0, run)
+        ion = next(f for f in facts if f.quantity == "ion")
+        self.assertEqual((ion.device, ion.value), ("nfet_g5v0d10v5", 1.5))
+        self.assertIn(("iread_fg0.700_bl0.20", "read_stack"), [(f.quantity, f.device) for f in facts])
+        self.assertIn(("iread_fg1.500_bl1.90", "read_stack"), [(f.quantity, f.device) for f in facts])
         with self.assertRaisesRegex(characterise.RunError, "not positive"):
-            characterise.parse_log("fact ion nfet_g5v0d10v5 1 0.8 -2.48543\n", 0, run)
+            characterise.parse_log(read_path_log(run).replace(" 1.5\n", " -1.5\n"), 0, run)
+
+    def test_every_read_point_is_needed(self):
+        run = run_named("read_path_tt")
+        for skip in ("iread_fg1.225_bl0.90", "tpd_inv", "ion"):
+            with self.subTest(skip=skip), self.assertRaisesRegex(characterise.RunError, f"0 values of {skip}"):
+                characterise.parse_log(read_path_log(run, skip), 0, run)
+        skew = read_path_log(run) + "error: sweep point 17 is not V_FG 1.125, V_BL 0.20\n"
+        with self.assertRaisesRegex(characterise.RunError, "sweep point 17"):
+            characterise.parse_log(skew, 0, run)
+
+    def test_stack_sweeps_counted(self):
+        run = run_named("mismatch_read_stack")
+        facts = characterise.parse_log(stack_log(characterise.STACK_SAMPLES), 0, run)
+        self.assertEqual(len(facts), characterise.STACK_SAMPLES + 1)
+        for count in (characterise.STACK_SAMPLES - 1, characterise.STACK_SAMPLES + 1):
+            with self.subTest(count=count), self.assertRaises(characterise.RunError):
+                characterise.parse_log(stack_log(count), 0, run)
+
+    def test_garbled_sweep_fails(self):
+        run = run_named("mismatch_read_stack")
+        good = stack_log(characterise.STACK_SAMPLES)
+        for garble in ("sweep stack_current read_stack 1 0.8", "sweep stack_current read_stack 1 0.8 10.0 ten 11.0"):
+            with self.subTest(garble=garble), self.assertRaises(characterise.RunError):
+                characterise.parse_log(good + garble + "\n", 0, run)
+        with self.assertRaisesRegex(characterise.RunError, "not positive"):
+            characterise.parse_log(good.replace(" 10.2 ", " -10.2 ", 1), 0, run)
 
     def test_sample_count_is_exact(self):
         run = run_named("mismatch_nfet_g5v0d10v5")
@@ -190,7 +250,7 @@ class Table(unittest.TestCase):
         refused_run = run_named("ioff_pfet_01v8_hvt_w0.42_l0.35")
         samples = characterise.parse_log(sample_log(characterise.SAMPLES), 0, mismatch_run)
         rows, refused = characterise.reduce(
-            [(vth_run, characterise.parse_log(VTH_LOG, 0, vth_run)), (mismatch_run, samples), (refused_run, None)]
+            [(vth_run, characterise.parse_log(VTH_LOG, 0, vth_run)), (mismatch_run, samples), (refused_run, None)], CORNERS
         )
         self.assertEqual(rows, sorted(rows, key=lambda r: (r.quantity, r.device, r.w_um, r.l_um)))
         sigma = statistics.stdev(f.value for f in samples) * 1e3
@@ -199,13 +259,16 @@ class Table(unittest.TestCase):
         self.assertEqual(avt.unit, "mV um")
         self.assertEqual(refused, [("ioff", "pfet_01v8_hvt", 0.42, 0.35)])
 
-        text = characterise.render(rows, refused, "ngspice-45")
+        text = characterise.render(rows, refused, "ngspice-45", CORNERS)
         lines = text.splitlines()
         body = lines.index("\t".join(characterise.COLUMNS))
         self.assertTrue(all(line.startswith("#") for line in lines[:body]))
         self.assertIn("do not edit", text)
         self.assertIn("ngspice-45", text)
         self.assertIn("ioff pfet_01v8_hvt W 0.42 L 0.35", text)
+        self.assertIn("from signoff/nvreg8.limits.toml", text)
+        self.assertIn("sf_cold = sf -40 C 1.71 V", text)
+        self.assertIn("Sampling error of a sigma from 400 samples, 1 / sqrt(2 (n - 1)): 3.5 %", text)
         self.assertTrue(all(len(line.split("\t")) == 7 for line in lines[body + 1:]))
         self.assertEqual(characterise.compare(text, text), [])
 
@@ -244,10 +307,99 @@ class Table(unittest.TestCase):
             self.assertEqual(path.read_text(), "# one\nrow\n")
             self.assertEqual([p.name for p in Path(folder).iterdir()], ["table.tsv"])
 
+    def test_stack_statistics_by_hand(self):
+        run = run_named("mismatch_read_stack")
+        facts = characterise.parse_log(stack_log(characterise.STACK_SAMPLES), 0, run)
+        rows, _ = characterise.reduce([(run, facts)], CORNERS)
+        value = {r.quantity: r.value for r in rows}
+        self.assertEqual(value["stack_samples"], 400)
+        # Half the samples at 0.98 and half at 1.02 of 10 uA: mean 10 uA,
+        # sigma 0.2 uA x sqrt(400 / 399), 2.0025 % of the mean; slope 30 uA/V
+        self.assertAlmostEqual(value["stack_current_fg1.30"], 10.0, places=6)
+        self.assertAlmostEqual(value["stack_sigma_fg1.30"], 2.0 * (400 / 399) ** 0.5, places=6)
+        self.assertAlmostEqual(value["stack_gm_fg1.30"], 30.0, places=4)
+        self.assertAlmostEqual(value["stack_current_fg1.45"], 14.5, places=6)
+        self.assertEqual(len(rows), 1 + 3 * len(characterise.STACK_LEVELS))
+
+    def test_stack_sweep_must_hold_the_levels(self):
+        sweeps = [(1.0,) * len(characterise.STACK_SWEEP)] * characterise.STACK_SAMPLES
+        with self.assertRaisesRegex(characterise.RunError, "does not hold the 32"):
+            characterise.stack_rows(sweeps, characterise.STACK_SWEEP[:-1], "tt")
+        shifted = tuple(v + 0.002 for v in characterise.STACK_SWEEP)
+        with self.assertRaisesRegex(characterise.RunError, "not the one"):
+            characterise.stack_rows(sweeps, shifted, "tt")
+        with self.assertRaisesRegex(characterise.RunError, "does not hold"):
+            characterise.stack_rows(sweeps[:-1] + [(1.0,)], characterise.STACK_SWEEP, "tt")
+        with self.assertRaisesRegex(characterise.RunError, "399 sweeps"):
+            characterise.stack_rows(sweeps[:-1], characterise.STACK_SWEEP, "tt")
+
+    def test_unit_of_every_quantity(self):
+        self.assertEqual(characterise.unit("iread_fg1.200_bl0.50"), "uA")
+        self.assertEqual(characterise.unit("stack_sigma_fg1.30"), "%")
+        self.assertEqual(characterise.unit("tpd_inv"), "ps")
+        with self.assertRaises(characterise.RunError):
+            characterise.unit("banana")
+
     def test_significant_digits(self):
         self.assertEqual(characterise.significant(43943.07), "43943")
         self.assertEqual(characterise.significant(2.499098), "2.4991")
         self.assertEqual(characterise.significant(0.789864), "0.78986")
+
+
+class Corners(unittest.TestCase):
+    def test_specification_corners_in_order(self):
+        self.assertEqual(list(CORNERS), ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold", "sf_cold", "fs_hot"])
+        self.assertEqual(CORNERS["sf_cold"], characterise.Corner("sf", -40, 1.71))
+        self.assertEqual(CORNERS["ff_hot"].supply, 1.89)
+        runs = characterise.plan(CORNERS)
+        self.assertEqual(run_named("read_path_ss_hot").supply, 1.71)
+        self.assertTrue(all(r.supply == 1.89 for r in runs if r.deck.startswith("ioff")))
+
+    def test_missing_file_fails(self):
+        with self.assertRaisesRegex(characterise.RunError, "cannot read the corners"):
+            characterise.read_corners(Path(tempfile.gettempdir()) / "no_such_limits.toml")
+
+    def test_garbled_file_fails(self):
+        for text in ("[[corner]\nname = 'tt'\n", "kind = 'analog'\n", "[[corner]]\nname = 'tt'\nprocess = 'tt'\n"):
+            with self.subTest(text=text), self.assertRaises(characterise.RunError):
+                corners_of(text)
+
+    def test_values_just_past_their_limits(self):
+        good = 'name    = "ff_hot"\nprocess = "ff"\nvdd     = 1.89\ntemp    = 85'
+        for old, new, passes in (
+            ("vdd     = 1.89", "vdd     = 2.5", True),
+            ("vdd     = 1.89", "vdd     = 2.51", False),
+            ("vdd     = 1.89", "vdd     = 0.99", False),
+            ("vdd     = 1.89", 'vdd     = "1.89"', False),
+            ("temp    = 85", "temp    = 150", True),
+            ("temp    = 85", "temp    = 151", False),
+            ("temp    = 85", "temp    = -61", False),
+            ('process = "ff"', 'process = "nokit"', False),
+            ('name    = "ff_hot"', 'name    = "tt"', False),
+            ('name    = "ff_hot"', 'name    = "ff hot"', False),
+        ):
+            self.assertIn(good, LIMITS_TEXT)
+            text = LIMITS_TEXT.replace(good, good.replace(old, new))
+            with self.subTest(line=new):
+                if passes:
+                    self.assertEqual(len(corners_of(text)), 7)
+                else:
+                    with self.assertRaises(characterise.RunError):
+                        corners_of(text)
+
+    def test_needed_corner_missing_fails(self):
+        start = LIMITS_TEXT.index('name    = "ff_hot"')
+        text = LIMITS_TEXT[:start] + 'name    = "ff_warm"' + LIMITS_TEXT[start + len('name    = "ff_hot"'):]
+        with self.assertRaisesRegex(characterise.RunError, "no corner named ff_hot"):
+            corners_of(text)
+
+    def test_worker_count(self):
+        self.assertEqual(characterise.worker_count(None), characterise.WORKERS)
+        self.assertEqual(characterise.worker_count("1"), 1)
+        self.assertEqual(characterise.worker_count("2"), 2)
+        for bad in ("0", "-1", "two", "", "1.5"):
+            with self.subTest(bad=bad), self.assertRaises(characterise.RunError):
+                characterise.worker_count(bad)
 
 
 class Hang(unittest.TestCase):
