@@ -10,6 +10,7 @@ use crate::ficc::design::{self, FiccDesign};
 use crate::ficc::GENERATOR;
 use crate::kit;
 use crate::size::facts::Facts;
+use crate::size::spec::{self, Spec};
 use crate::size::{self, alpha_of, leakage_na, Request, Sizing, C_PAR_FF};
 
 pub struct SizeResult {
@@ -55,13 +56,14 @@ pub fn run(args: &[String]) -> Result<String, String> {
         return Err(format!("--out {} is not a folder", out.display()));
     }
     let facts = Facts::sky130a()?;
-    let result = build(&kit, &facts, &request)?;
+    let spec = Spec::read(&spec::limits_path())?;
+    let result = build(&kit, &facts, &spec, &request)?;
     write(&out, &result)?;
     Ok(result.text)
 }
 
-pub fn build(kit: &kit::Kit, facts: &Facts, request: &Request) -> Result<SizeResult, String> {
-    let sizing = size::size(facts, request)?;
+pub fn build(kit: &kit::Kit, facts: &Facts, spec: &Spec, request: &Request) -> Result<SizeResult, String> {
+    let sizing = size::size(facts, spec, request)?;
     if (sizing.fg_w - 1.0).abs() > 1e-6 || (sizing.fg_l - 0.8).abs() > 1e-6 {
         return Err(format!(
             "the FG device sizes to W {} um, L {} um, but the FiCC cells draw W 1 um, L 0.8 um",

@@ -3,27 +3,10 @@
 // ------------------------------------------------------------------------------
 
 pub mod facts;
+pub mod spec;
 
 use facts::Facts;
-
-/// A corner of the specification: supply as a share of nominal, temperature.
-#[derive(Clone, Copy, Debug)]
-pub struct Corner {
-    pub name: &'static str,
-    pub vdd_scale: f64,
-    pub temp: i32,
-}
-
-/// The corners of the nvreg8 specification, at nominal 1.8 V +/- 5 %.
-pub const CORNERS: [Corner; 7] = [
-    Corner { name: "tt", vdd_scale: 1.00, temp: 27 },
-    Corner { name: "ss_cold", vdd_scale: 0.95, temp: -40 },
-    Corner { name: "ss_hot", vdd_scale: 0.95, temp: 85 },
-    Corner { name: "ff_hot", vdd_scale: 1.05, temp: 85 },
-    Corner { name: "ff_cold", vdd_scale: 1.05, temp: -40 },
-    Corner { name: "sf_cold", vdd_scale: 0.95, temp: -40 },
-    Corner { name: "fs_hot", vdd_scale: 1.05, temp: 85 },
-];
+use spec::Spec;
 
 pub const FG_DEVICE: &str = "nfet_g5v0d10v5";
 
@@ -151,7 +134,7 @@ pub fn mean_over(points: &[(f64, f64)], v: f64) -> Result<f64, String> {
 /// Thresholds of the stated charge model at one corner, in V.
 #[derive(Clone, Debug)]
 pub struct Window {
-    pub corner: &'static str,
+    pub corner: String,
     pub vdd: f64,
     /// Program: a cell at or above this gate-to-channel voltage becomes +dVth.
     pub program_threshold: f64,
@@ -211,10 +194,10 @@ impl Window {
 /// Program at CG = vstore with one channel at 0 V and the other at VDD; erase
 /// with CG and FG near 0 V and the source at VDD; a kept cell in erase sees its
 /// source at 0 V and its FG as low as -alpha dVth.
-pub fn window(corner: &'static str, vdd: f64, alpha: f64, vstore: f64, dvth: f64) -> Window {
+pub fn window(corner: &str, vdd: f64, alpha: f64, vstore: f64, dvth: f64) -> Window {
     let fg_programmed = -alpha * dvth;
     Window {
-        corner,
+        corner: corner.to_string(),
         vdd,
         program_threshold: 0.9 * alpha * vstore,
         written_field: alpha * vstore + fg_programmed.min(0.0),
@@ -391,7 +374,7 @@ impl Request {
     }
 }
 
-pub fn size(facts: &Facts, request: &Request) -> Result<Sizing, String> {
+pub fn size(facts: &Facts, spec: &Spec, request: &Request) -> Result<Sizing, String> {
     request.check()?;
     let mut a = Vec::new();
     let src = facts::SOURCE;
@@ -447,20 +430,24 @@ pub fn size(facts: &Facts, request: &Request) -> Result<Sizing, String> {
 
     // Program and erase thresholds
     assume(&mut a, "Store CG level", format!("{:.1} V", VSTORE), "stated assumption of the charge model");
-    let windows: Vec<Window> = CORNERS
+    let nominal = spec.nominal_vdd();
+    assume(
+        &mut a,
+        "Corners, supply over the tt supply",
+        format!("{} corners, tt {:.2} V", spec.corners.len(), nominal),
+        spec::LIMITS,
+    );
+    let windows: Vec<Window> = spec
+        .corners
         .iter()
-        .map(|c| window(c.name, request.vdd * c.vdd_scale, alpha, VSTORE, request.dvth))
+        .map(|c| window(&c.name, request.vdd * c.vdd / nominal, alpha, VSTORE, request.dvth))
         .collect();
     if let Some(shut) = windows.iter().find(|w| !w.open()) {
         return Err(format!("the program and erase window is shut at {}: {:?}", shut.corner, shut));
     }
 
     // Idle leakage
-    let leak_corner = CORNERS
-        .iter()
-        .find(|c| c.name == LEAK_CORNER)
-        .ok_or("no leakage corner among the corners")?;
-    let leak_vdd = request.vdd * leak_corner.vdd_scale;
+    let leak_vdd = request.vdd * spec.corner(LEAK_CORNER)?.vdd / nominal;
     let budget_pa = IDLE_TARGET_NA * 1e3 / (request.bits as f64 * 12.0);
     assume(&mut a, "Idle current target", format!("{:.0} nA", IDLE_TARGET_NA), "half the 50 nA limit");
     // The pair draws every thin device at one length, so the longest of the
@@ -629,9 +616,10 @@ mod tests {
     #[test]
     fn window_open_for_every_accepted_request() {
         let facts = Facts::sky130a().unwrap();
+        let spec = Spec::read(&spec::limits_path()).unwrap();
         for r in accepted_requests() {
-            let s = size(&facts, &r).unwrap();
-            assert_eq!(s.windows.len(), CORNERS.len());
+            let s = size(&facts, &spec, &r).unwrap();
+            assert_eq!(s.windows.len(), spec.corners.len());
             for w in &s.windows {
                 assert!(w.open(), "{:?} {:?}", r, w);
             }
@@ -641,9 +629,10 @@ mod tests {
     #[test]
     fn classifier_just_inside_and_just_past_each_threshold() {
         let facts = Facts::sky130a().unwrap();
+        let spec = Spec::read(&spec::limits_path()).unwrap();
         let step = 1e-6;
         for r in accepted_requests() {
-            let s = size(&facts, &r).unwrap();
+            let s = size(&facts, &spec, &r).unwrap();
             for w in &s.windows {
                 use CellState::*;
                 assert_eq!(w.classify_program(w.program_threshold).unwrap(), Programmed);
@@ -677,6 +666,7 @@ mod tests {
     #[test]
     fn every_accepted_request_lies_in_the_emit_ranges() {
         let facts = Facts::sky130a().unwrap();
+        let spec = Spec::read(&spec::limits_path()).unwrap();
         let (least, largest) = ficc_target_range(&facts, 0.8).unwrap();
         let lengths = thin_lengths(&facts);
         assert!(!lengths.is_empty());
@@ -684,7 +674,7 @@ mod tests {
         // The FiCC cells draw the FG device at W 1 um, L 0.8 um alone.
         let mut drawn = 0;
         for r in accepted_requests() {
-            let s = size(&facts, &r).unwrap();
+            let s = size(&facts, &spec, &r).unwrap();
             if (s.fg_w * s.fg_l - 0.8).abs() > 1e-9 {
                 continue;
             }
