@@ -46,6 +46,36 @@ fn writes_design_toml() {
     std::fs::remove_dir_all(&dir).ok();
 }
 
+#[test]
+fn read_path_printed_and_written() {
+    let (stdout, design) = sized_with("--bits", "8", "size_read");
+    for heading in ["Read currents at each corner", "SAE window after PRE_B rises", "Sense pair, nfet_01v8", "Read-path sigma", "Predicted restore delay at tt"] {
+        assert!(stdout.contains(heading), "{} missing", heading);
+    }
+    assert!(stdout.contains("estimate until the slice is drawn"));
+    assert!(stdout.contains("Least current ratio"));
+
+    // Every corner of the specification at every CG level
+    let windows = design["read"]["window"].as_array().unwrap();
+    assert_eq!(windows.len(), 7 * 3);
+    for corner in ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold", "sf_cold", "fs_hot"] {
+        for vcg in [1.3, 1.4, 1.5] {
+            let found = windows.iter().any(|w| w["corner"].as_str() == Some(corner) && (w["vcg"].as_float().unwrap() - vcg).abs() < 1e-9);
+            assert!(found, "{} {}", corner, vcg);
+        }
+    }
+    let least = windows.iter().map(|w| w["ratio"].as_float().unwrap()).fold(f64::INFINITY, f64::min);
+    assert!((design["read"]["least_ratio"].as_float().unwrap() - least).abs() < 1e-4);
+
+    let sigma = design["offset"]["sigma_mv"].as_float().unwrap();
+    let cells = design["offset"]["cells_mv"].as_float().unwrap();
+    let sense = design["offset"]["sense_mv"].as_float().unwrap();
+    assert!((sigma - cells.hypot(sense)).abs() < 2e-3);
+    assert!(design["sense"]["input_w_um"].as_float().is_some());
+    assert!(design["delay"]["t_restore_ns"].as_float().unwrap() > design["delay"]["t_bitline_ns"].as_float().unwrap());
+    assert_eq!(design["bitline"]["source"].as_str(), Some("estimate until the slice is drawn"));
+}
+
 /// Runs size with one value changed and returns its output, which must pass.
 fn accepted(key: &str, value: &str) -> String {
     let dir = scratch(&format!("size_ok_{}_{}", key.trim_start_matches('-'), value.replace('.', "_")));

@@ -10,11 +10,13 @@ use crate::ficc::design::{self, FiccDesign};
 use crate::ficc::GENERATOR;
 use crate::kit;
 use crate::size::facts::Facts;
+use crate::size::read::{self, Edge, ReadPath};
 use crate::size::spec::{self, Spec};
 use crate::size::{self, alpha_of, leakage_na, Request, Sizing, C_PAR_FF};
 
 pub struct SizeResult {
     pub sizing: Sizing,
+    pub read: ReadPath,
     pub ficc: FiccDesign,
     pub alpha_predicted: f64,
     pub text: String,
@@ -70,13 +72,15 @@ pub fn build(kit: &kit::Kit, facts: &Facts, spec: &Spec, request: &Request) -> R
             sizing.fg_w, sizing.fg_l
         ));
     }
+    let read = read::read_path(facts, spec, &sizing, read::C_BL_ESTIMATE_FF, read::C_BL_SOURCE)?;
     let ficc = design::for_target(kit, sizing.c_ficc_target_ff)?;
     let c_pred = ficc.element.c_fg_cg.total();
     let alpha_predicted = alpha_of(c_pred, sizing.c_gate_ff, C_PAR_FF);
-    let text = report(&sizing, &ficc, alpha_predicted);
-    let toml = design_toml(&sizing, &ficc, alpha_predicted);
+    let text = report(&sizing, &read, &ficc, alpha_predicted);
+    let toml = design_toml(&sizing, &read, &ficc, alpha_predicted);
     Ok(SizeResult {
         sizing,
+        read,
         ficc,
         alpha_predicted,
         text,
@@ -84,7 +88,7 @@ pub fn build(kit: &kit::Kit, facts: &Facts, spec: &Spec, request: &Request) -> R
     })
 }
 
-fn report(s: &Sizing, f: &FiccDesign, alpha_predicted: f64) -> String {
+fn report(s: &Sizing, rp: &ReadPath, f: &FiccDesign, alpha_predicted: f64) -> String {
     let mut out = String::new();
     let r = &s.request;
     writeln!(
@@ -95,7 +99,7 @@ fn report(s: &Sizing, f: &FiccDesign, alpha_predicted: f64) -> String {
     .unwrap();
     writeln!(out).unwrap();
     writeln!(out, "Assumptions").unwrap();
-    for a in &s.assumptions {
+    for a in s.assumptions.iter().chain(&rp.assumptions) {
         writeln!(out, "  {:<46} {:<28} {}", a.name, a.value, a.source).unwrap();
     }
     writeln!(out).unwrap();
@@ -143,6 +147,8 @@ fn report(s: &Sizing, f: &FiccDesign, alpha_predicted: f64) -> String {
         .unwrap();
     }
     writeln!(out).unwrap();
+    read_report(&mut out, s, rp);
+    writeln!(out).unwrap();
     writeln!(out, "Idle leakage at ff, 85 C, {:.3} V, devices off in idle", s.leak_vdd).unwrap();
     writeln!(out, "  {:<16} {:<16} {:>6} {:>6} {:>6} {:>10} {:>9}", "role", "device", "W um", "L um", "count", "each pA", "sum nA").unwrap();
     for l in &s.leakers {
@@ -168,7 +174,166 @@ fn report(s: &Sizing, f: &FiccDesign, alpha_predicted: f64) -> String {
     out
 }
 
-fn design_toml(s: &Sizing, f: &FiccDesign, alpha_predicted: f64) -> String {
+fn read_report(out: &mut String, s: &Sizing, rp: &ReadPath) {
+    writeln!(
+        out,
+        "Read currents at each corner's own supply, bitline precharged, alpha {:.2}, dVth {:.3} V ({})",
+        s.alpha,
+        s.request.dvth,
+        crate::size::facts::SOURCE
+    )
+    .unwrap();
+    writeln!(
+        out,
+        "  {:<8} {:>5} {:>5} {:>10} {:>10} {:>10} {:>10} {:>7}",
+        "corner", "VDD", "CG", "FG erased", "FG +dVth", "erased uA", "+dVth uA", "ratio"
+    )
+    .unwrap();
+    for p in &rp.points {
+        writeln!(
+            out,
+            "  {:<8} {:>5.2} {:>5.2} {:>10.3} {:>10.3} {:>10.3} {:>10.3} {:>7.3}",
+            p.corner,
+            p.vdd,
+            p.vcg,
+            s.alpha * p.vcg,
+            s.alpha * (p.vcg - s.request.dvth),
+            p.erased_ua,
+            p.programmed_ua,
+            p.ratio()
+        )
+        .unwrap();
+    }
+    let (corner, vcg, ratio) = &rp.least_ratio;
+    writeln!(out, "  Least current ratio {:.3} at {}, CG {:.2} V", ratio, corner, vcg).unwrap();
+
+    writeln!(out).unwrap();
+    writeln!(
+        out,
+        "SAE window after PRE_B rises, C_BL {:.2} fF ({}), margin {:.0} mV, SAE point the fast bitline {:.1} V down",
+        rp.c_bl_ff,
+        rp.c_bl_source,
+        rp.margin_mv,
+        read::SAE_DROP_V
+    )
+    .unwrap();
+    writeln!(
+        out,
+        "  {:<8} {:>5} {:>10} {:>9} {:>9} {:>13} {:>8} {:>8} {:>7}",
+        "corner", "CG", "headroom V", "start ns", "end ns", "end by", "SAE ns", "SAE mV", "inside"
+    )
+    .unwrap();
+    for p in &rp.points {
+        let w = &p.window;
+        writeln!(
+            out,
+            "  {:<8} {:>5.2} {:>10.3} {:>9} {:>9.3} {:>13} {:>8.3} {:>8.1} {:>7}",
+            p.corner,
+            p.vcg,
+            p.headroom,
+            w.start_ns.map(|t| format!("{:.3}", t)).unwrap_or_else(|| "shut".into()),
+            w.end_ns,
+            match w.end_by {
+                Edge::Differential => "differential",
+                Edge::Headroom => "headroom",
+            },
+            w.sae_ns,
+            w.sae_mv,
+            if w.holds_sae() { "yes" } else { "NO" }
+        )
+        .unwrap();
+    }
+    if let Some((late, early)) = read::common_window(&rp.points) {
+        writeln!(
+            out,
+            "  Over every corner and CG level: {:.3} to {:.3} ns (opens last at {}, CG {:.2} V; closes first at {}, CG {:.2} V)",
+            late.window.start_ns.unwrap_or(f64::NAN),
+            early.window.end_ns,
+            late.corner,
+            late.vcg,
+            early.corner,
+            early.vcg
+        )
+        .unwrap();
+    }
+
+    writeln!(out).unwrap();
+    writeln!(
+        out,
+        "Sense pair, {} at L {} um, bitline gain {:.3} at tt (d differential / d dVth at the SAE point)",
+        read::SENSE_DEVICE,
+        rp.sense_l,
+        rp.gain
+    )
+    .unwrap();
+    writeln!(out, "  {:>6} {:>12} {:>14} {:>8}", "W um", "sigma_vth mV", "CG-referred mV", "chosen").unwrap();
+    for (w, sigma) in &rp.sense_options {
+        writeln!(
+            out,
+            "  {:>6.2} {:>12.2} {:>14.2} {:>8}",
+            w,
+            sigma,
+            read::sense_sigma_mv(*sigma, rp.gain),
+            if (w - rp.sense_w).abs() < 1e-9 { "yes" } else { "" }
+        )
+        .unwrap();
+    }
+    writeln!(out, "  Share of the sense amplifier {:.1} mV; the latch devices are not counted.", s.sigma_sense_mv).unwrap();
+
+    writeln!(out).unwrap();
+    writeln!(out, "Read-path sigma, CG-referred (mV)").unwrap();
+    let rows: Vec<(String, String)> = vec![
+        (
+            format!("Cells, read stack at V_FG {:.3} V, one cell at FG", rp.read_fg),
+            format!("{:.2}", rp.cell_fg_mv),
+        ),
+        (
+            "Cells, pair at CG (sqrt 2 / alpha)".into(),
+            format!(
+                "{:.2} (share {:.1}, {:.0} samples, sampling error {:.1} %, 2-sigma bound {:.2})",
+                rp.cells_mv,
+                s.sigma_cells_mv,
+                rp.stack_samples,
+                100.0 * rp.sampling_error,
+                rp.cells_mv * (1.0 + 2.0 * rp.sampling_error)
+            ),
+        ),
+        (
+            "Cells, FG device Vth alone (Pelgrom)".into(),
+            format!("{:.2} (for comparison)", rp.pelgrom_mv),
+        ),
+        (
+            format!("Sense pair, W {:.2} um (sqrt 2 sigma_vth / gain)", rp.sense_w),
+            format!("{:.2} (share {:.1})", rp.sense_mv, s.sigma_sense_mv),
+        ),
+        ("Predicted offset sigma".into(), format!("{:.2} (budget {:.1})", rp.offset_mv, s.sigma_total_mv)),
+    ];
+    for (k, v) in rows {
+        writeln!(out, "  {:<54} {}", k, v).unwrap();
+    }
+
+    writeln!(out).unwrap();
+    writeln!(out, "Predicted restore delay at tt").unwrap();
+    let rows: Vec<(&str, String)> = vec![
+        ("Bitline to the SAE point, CG at the tt level", format!("{:.3} ns", rp.t_sae_ns)),
+        ("CAP after SAE", format!("{:.3} ns", read::CAP_DELAY_NS)),
+        (
+            "Sense amplifier and restore latch",
+            format!("{:.0} x {:.1} ps = {:.3} ns", read::LATCH_STAGES, rp.tpd_inv_ps, read::LATCH_STAGES * rp.tpd_inv_ps * 1e-3),
+        ),
+        ("Restore delay, PRE_B release to Q", format!("{:.3} ns", rp.delay_ns)),
+    ];
+    for (k, v) in rows {
+        writeln!(out, "  {:<54} {}", k, v).unwrap();
+    }
+    writeln!(
+        out,
+        "  The inverter delay is characterised at the logic sizes of nvsense, fanout 2. The control sequence from RE to the release of PRE_B is not counted."
+    )
+    .unwrap();
+}
+
+fn design_toml(s: &Sizing, rp: &ReadPath, f: &FiccDesign, alpha_predicted: f64) -> String {
     let mut t = String::new();
     writeln!(t, "# design.toml : generated by {} size, do not edit", GENERATOR).unwrap();
     writeln!(t).unwrap();
@@ -207,6 +372,47 @@ fn design_toml(s: &Sizing, f: &FiccDesign, alpha_predicted: f64) -> String {
         writeln!(t, "open              = {}", w.open()).unwrap();
         writeln!(t).unwrap();
     }
+    writeln!(t, "[bitline]").unwrap();
+    writeln!(t, "c_ff   = {:.4}", rp.c_bl_ff).unwrap();
+    writeln!(t, "source = \"{}\"", rp.c_bl_source).unwrap();
+    writeln!(t).unwrap();
+    let (corner, vcg, ratio) = &rp.least_ratio;
+    writeln!(t, "[read]").unwrap();
+    writeln!(t, "margin_mv          = {:.1}", rp.margin_mv).unwrap();
+    writeln!(t, "sae_drop_v         = {:.3}", read::SAE_DROP_V).unwrap();
+    writeln!(t, "least_ratio        = {:.4}", ratio).unwrap();
+    writeln!(t, "least_ratio_corner = \"{}\"", corner).unwrap();
+    writeln!(t, "least_ratio_vcg    = {:.3}", vcg).unwrap();
+    for p in &rp.points {
+        writeln!(t).unwrap();
+        writeln!(t, "[[read.window]]").unwrap();
+        writeln!(t, "corner   = \"{}\"", p.corner).unwrap();
+        writeln!(t, "vcg      = {:.3}", p.vcg).unwrap();
+        writeln!(t, "ratio    = {:.4}", p.ratio()).unwrap();
+        writeln!(t, "start_ns = {:.4}", p.window.start_ns.unwrap_or(f64::NAN)).unwrap();
+        writeln!(t, "end_ns   = {:.4}", p.window.end_ns).unwrap();
+        writeln!(t, "sae_ns   = {:.4}", p.window.sae_ns).unwrap();
+        writeln!(t, "sae_mv   = {:.2}", p.window.sae_mv).unwrap();
+    }
+    writeln!(t).unwrap();
+    writeln!(t, "[sense]").unwrap();
+    writeln!(t, "device       = \"sky130_fd_pr__{}\"", read::SENSE_DEVICE).unwrap();
+    writeln!(t, "input_w_um   = {}", rp.sense_w).unwrap();
+    writeln!(t, "input_l_um   = {}", rp.sense_l).unwrap();
+    writeln!(t, "sigma_vth_mv = {:.3}", rp.sense_vth_sigma_mv).unwrap();
+    writeln!(t, "gain         = {:.4}", rp.gain).unwrap();
+    writeln!(t, "sigma_mv     = {:.3}", rp.sense_mv).unwrap();
+    writeln!(t).unwrap();
+    writeln!(t, "[offset]").unwrap();
+    writeln!(t, "sigma_mv = {:.3}", rp.offset_mv).unwrap();
+    writeln!(t, "cells_mv = {:.3}", rp.cells_mv).unwrap();
+    writeln!(t, "sense_mv = {:.3}", rp.sense_mv).unwrap();
+    writeln!(t).unwrap();
+    writeln!(t, "[delay]").unwrap();
+    writeln!(t, "t_restore_ns = {:.4}", rp.delay_ns).unwrap();
+    writeln!(t, "t_bitline_ns = {:.4}", rp.t_sae_ns).unwrap();
+    writeln!(t, "tpd_inv_ps   = {:.2}", rp.tpd_inv_ps).unwrap();
+    writeln!(t).unwrap();
     writeln!(t, "[leakage]").unwrap();
     writeln!(t, "vdd      = {:.4}", s.leak_vdd).unwrap();
     writeln!(t, "total_na = {:.4}", leakage_na(&s.leakers)).unwrap();

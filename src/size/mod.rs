@@ -3,6 +3,7 @@
 // ------------------------------------------------------------------------------
 
 pub mod facts;
+pub mod read;
 pub mod spec;
 
 use facts::Facts;
