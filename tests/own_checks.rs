@@ -70,15 +70,19 @@ fn sized(dir: &Path, vdd: &str) {
 fn double_ioff(text: &str, device: &str) -> String {
     let mut out = Vec::new();
     let mut current = String::new();
+    let mut count = 0.0;
     let mut added_na = 0.0;
     for line in text.lines() {
         if let Some(name) = line.strip_prefix("device  = ") {
             current = name.trim_matches('"').to_string();
         }
+        if let Some(value) = line.strip_prefix("count   = ") {
+            count = value.parse::<f64>().unwrap();
+        }
         match line.strip_prefix("ioff_pa = ") {
             Some(value) if current == format!("sky130_fd_pr__{}", device) => {
                 let value = value.parse::<f64>().unwrap();
-                added_na += 16.0 * value * 1e-3;
+                added_na += count * value * 1e-3;
                 out.push(format!("ioff_pa = {:.4}", 2.0 * value));
             }
             _ => out.push(line.to_string()),
@@ -92,10 +96,14 @@ fn double_ioff(text: &str, device: &str) -> String {
 }
 
 /// A stand-in that checks the supply of the leakage deck and prints the
-/// currents that ngspice gave for the nvreg8 devices at 1.89 V.
+/// currents that ngspice gave for the nvreg8 devices at 1.89 V, the pair's
+/// first and the periphery's after them.
 const LEAKAGE_AT_1V89: &str = "grep -q '^Vdd vdd 0 1.8900$' \"$2\" || exit 1\n\
 echo 'ioff0 = 2.06806E-11'\necho 'ioff1 = 6.66237E-12'\necho 'ioff2 = 2.60357E-12'\n\
-echo 'ioff3 = 6.66237E-12'\necho 'ioff4 = 2.60357E-12'\necho 'ioff5 = 6.66237E-12'\n";
+echo 'ioff3 = 6.66237E-12'\necho 'ioff4 = 2.60357E-12'\necho 'ioff5 = 6.66237E-12'\n\
+echo 'ioff6 = 2.69163E-12'\necho 'ioff7 = 5.03974E-12'\necho 'ioff8 = 4.4112E-11'\n\
+echo 'ioff9 = 3.33257E-11'\necho 'ioff10 = 2.69163E-12'\necho 'ioff11 = 2.60357E-12'\n\
+echo 'ioff12 = 1.41525E-11'\necho 'ioff13 = 2.60357E-12'\n";
 
 #[test]
 fn leak_check_refuses_one_class_doubled() {
@@ -144,7 +152,10 @@ fn leak_check_biases_at_the_design_supply() {
         &dir,
         "grep -q '^Vdd vdd 0 2.0790$' \"$2\" || exit 1\n\
 echo 'ioff0 = 2.13290E-11'\necho 'ioff1 = 7.00200E-12'\necho 'ioff2 = 4.00100E-12'\n\
-echo 'ioff3 = 7.00200E-12'\necho 'ioff4 = 4.00100E-12'\necho 'ioff5 = 7.00200E-12'\n",
+echo 'ioff3 = 7.00200E-12'\necho 'ioff4 = 4.00100E-12'\necho 'ioff5 = 7.00200E-12'\n\
+echo 'ioff6 = 4.33769E-12'\necho 'ioff7 = 5.30812E-12'\necho 'ioff8 = 5.10768E-11'\n\
+echo 'ioff9 = 3.84058E-11'\necho 'ioff10 = 4.33769E-12'\necho 'ioff11 = 4.00136E-12'\n\
+echo 'ioff12 = 1.62981E-11'\necho 'ioff13 = 4.00136E-12'\n",
     );
     let design = dir.join("design");
     let (ok, stdout, stderr) = libcage_with(&["leak-check", design.to_str().unwrap()], &bin, &dir);

@@ -76,6 +76,21 @@ fn read_path_printed_and_written() {
     assert_eq!(design["bitline"]["source"].as_str(), Some("estimate until the slice is drawn"));
 }
 
+#[test]
+fn periphery_in_the_idle_sum() {
+    let (stdout, design) = sized_with("--bits", "8", "size_periphery");
+    let devices = design["leakage"]["device"].as_array().unwrap();
+    let roles: Vec<&str> = devices.iter().map(|d| d["role"].as_str().unwrap()).collect();
+    for role in ["precharge", "sense input", "sense tail", "sense cross, n", "sense cross, p", "sense reset", "logic, n", "logic, p"] {
+        assert!(roles.contains(&role), "{} missing", role);
+    }
+    let periphery: i64 = devices.iter().skip(6).map(|d| d["count"].as_integer().unwrap()).sum();
+    assert_eq!(periphery, 8 * 34);
+    let sum: f64 = devices.iter().map(|d| d["count"].as_integer().unwrap() as f64 * d["ioff_pa"].as_float().unwrap() * 1e-3).sum();
+    assert!((design["leakage"]["total_na"].as_float().unwrap() - sum).abs() < 1e-3);
+    assert!(stdout.contains("a bound"));
+}
+
 /// Runs size with one value changed and returns its output, which must pass.
 fn accepted(key: &str, value: &str) -> String {
     let dir = scratch(&format!("size_ok_{}_{}", key.trim_start_matches('-'), value.replace('.', "_")));

@@ -12,7 +12,7 @@ use crate::kit;
 use crate::size::facts::Facts;
 use crate::size::read::{self, Edge, ReadPath};
 use crate::size::spec::{self, Spec};
-use crate::size::{self, alpha_of, leakage_na, Request, Sizing, C_PAR_FF};
+use crate::size::{self, alpha_of, leakage_na, Request, Sizing, C_PAR_FF, IDLE_TARGET_NA};
 
 pub struct SizeResult {
     pub sizing: Sizing,
@@ -65,7 +65,7 @@ pub fn run(args: &[String]) -> Result<String, String> {
 }
 
 pub fn build(kit: &kit::Kit, facts: &Facts, spec: &Spec, request: &Request) -> Result<SizeResult, String> {
-    let sizing = size::size(facts, spec, request)?;
+    let mut sizing = size::size(facts, spec, request)?;
     if (sizing.fg_w - 1.0).abs() > 1e-6 || (sizing.fg_l - 0.8).abs() > 1e-6 {
         return Err(format!(
             "the FG device sizes to W {} um, L {} um, but the FiCC cells draw W 1 um, L 0.8 um",
@@ -73,6 +73,9 @@ pub fn build(kit: &kit::Kit, facts: &Facts, spec: &Spec, request: &Request) -> R
         ));
     }
     let read = read::read_path(facts, spec, &sizing, read::C_BL_ESTIMATE_FF, read::C_BL_SOURCE)?;
+    let sense = read::sense_sizes(read.sense_w, read.sense_l);
+    let periphery = size::periphery_leakers(facts, &sense, request.bits, sizing.leak_vdd)?;
+    sizing.leakers.extend(periphery);
     let ficc = design::for_target(kit, sizing.c_ficc_target_ff)?;
     let c_pred = ficc.element.c_fg_cg.total();
     let alpha_predicted = alpha_of(c_pred, sizing.c_gate_ff, C_PAR_FF);
@@ -166,9 +169,10 @@ fn report(s: &Sizing, rp: &ReadPath, f: &FiccDesign, alpha_predicted: f64) -> St
         .unwrap();
     }
     writeln!(out, "  {:<16} {:>56.3}", "total", leakage_na(&s.leakers)).unwrap();
+    writeln!(out, "  {:<16} {:>56.3}", "target", IDLE_TARGET_NA).unwrap();
     writeln!(
         out,
-        "  The sense amplifier, precharge, restore latch and control block are not sized yet, so the sum holds the bit cells alone."
+        "  The periphery rows count every nvsense device as off with the full supply across it, a bound. The control block is not sized yet."
     )
     .unwrap();
     out

@@ -6,6 +6,8 @@ pub mod facts;
 pub mod read;
 pub mod spec;
 
+use crate::cells::slice::{sense_schematic, SenseSizes};
+use crate::circuit::{Device, MosModel};
 use facts::Facts;
 use spec::Spec;
 
@@ -228,6 +230,49 @@ impl Leaker {
 
 pub fn leakage_na(list: &[Leaker]) -> f64 {
     list.iter().map(|l| l.total_na()).sum()
+}
+
+/// Role of a periphery device in the idle sum, from its name in nvsense.
+pub fn periphery_role(name: &str, model: MosModel) -> Option<&'static str> {
+    let pmos = matches!(model, MosModel::Pfet1v8 | MosModel::Pfet1v8Hvt);
+    Some(match (name.get(..2)?, pmos) {
+        ("MP", true) => "precharge",
+        ("MI", false) => "sense input",
+        ("MT", false) => "sense tail",
+        ("MX", false) => "sense cross, n",
+        ("ML", true) => "sense cross, p",
+        ("MR", true) => "sense reset",
+        (first, false) if first.starts_with(['I', 'G']) => "logic, n",
+        (first, true) if first.starts_with(['I', 'G']) => "logic, p",
+        _ => return None,
+    })
+}
+
+fn device_name(model: MosModel) -> &'static str {
+    match model {
+        MosModel::Nfet5v => "nfet_g5v0d10v5",
+        MosModel::Nfet1v8 => "nfet_01v8",
+        MosModel::Pfet1v8 => "pfet_01v8",
+        MosModel::Pfet1v8Hvt => "pfet_01v8_hvt",
+    }
+}
+
+/// Every periphery device of nvsense, counted off with the full supply `vdd`
+/// across it, since each is off in some idle state. This bounds the periphery's
+/// share of the idle current. One row per role and size.
+pub fn periphery_leakers(facts: &Facts, sizes: &SenseSizes, bits: usize, vdd: f64) -> Result<Vec<Leaker>, String> {
+    let mut out: Vec<Leaker> = Vec::new();
+    for Device::Mos(m) in &sense_schematic(sizes).devices {
+        let role = periphery_role(&m.name, m.model).ok_or_else(|| format!("nvsense device {} has no leakage role", m.name))?;
+        let device = device_name(m.model);
+        let (w, l) = (m.w as f64 / 1e3, m.l as f64 / 1e3);
+        let count = m.fingers as usize * bits;
+        match out.iter_mut().find(|x| x.role == role && x.device == device && x.w == w && x.l == l) {
+            Some(row) => row.count += count,
+            None => out.push(Leaker { role, device, w, l, count, ioff_pa: facts.ioff(device, w, l, vdd)? }),
+        }
+    }
+    Ok(out)
 }
 
 /// Shortest characterised L at the given W whose summed leakage keeps within
@@ -703,6 +748,44 @@ ioff_vds1.89\tnfet_01v8\t0.42\t1.0\tff_hot\t9.0\tpA\n";
         assert!(shortest_l(&facts, "nfet_01v8", 0.42, 6.49, 1.89).is_err());
         assert!(shortest_l(&facts, "nfet_01v8", 1.0, 100.0, 1.89).is_err());
         assert!(shortest_l(&facts, "nfet_01v8", 0.42, 100.0, 1.95).is_err());
+    }
+
+    #[test]
+    fn every_periphery_device_counted_at_its_size() {
+        let facts = Facts::sky130a().unwrap();
+        let sizes = read::sense_sizes(0.55, 0.5);
+        let rows = periphery_leakers(&facts, &sizes, 8, 1.89).unwrap();
+        let per_bit = sense_schematic(&sizes).devices.len();
+        assert_eq!(per_bit, 34);
+        assert_eq!(rows.iter().map(|r| r.count).sum::<usize>(), 8 * per_bit);
+        let row = |role: &str| rows.iter().find(|r| r.role == role).unwrap_or_else(|| panic!("{} missing", role));
+        assert_eq!((row("precharge").count, row("precharge").w, row("precharge").l), (24, 0.84, 0.5));
+        assert_eq!((row("sense input").w, row("sense input").l, row("sense input").count), (0.55, 0.5, 16));
+        assert_eq!((row("sense tail").w, row("sense tail").l), (1.0, 0.15));
+        assert_eq!(row("logic, n").count, 8 * 10);
+        assert_eq!(row("logic, p").count, 8 * 10);
+        for r in &rows {
+            assert_eq!(r.ioff_pa, facts.ioff(r.device, r.w, r.l, 1.89).unwrap());
+        }
+    }
+
+    #[test]
+    fn periphery_size_without_an_off_current_fails() {
+        let facts = Facts::sky130a().unwrap();
+        let wide_tail = SenseSizes { tail: crate::device::MosSize { w: 3000, l: 150, fingers: 1 }, ..SenseSizes::default() };
+        assert!(periphery_leakers(&facts, &wide_tail, 8, 1.89).unwrap_err().contains("W 3 um"));
+        assert!(periphery_leakers(&facts, &SenseSizes::default(), 8, 2.5).is_err());
+    }
+
+    #[test]
+    fn periphery_roles() {
+        assert_eq!(periphery_role("MPE", MosModel::Pfet1v8), Some("precharge"));
+        assert_eq!(periphery_role("MIB", MosModel::Nfet1v8), Some("sense input"));
+        assert_eq!(periphery_role("GQPB", MosModel::Pfet1v8), Some("logic, p"));
+        assert_eq!(periphery_role("IDN", MosModel::Nfet1v8), Some("logic, n"));
+        assert_eq!(periphery_role("MPA", MosModel::Nfet1v8), None);
+        assert_eq!(periphery_role("XQ", MosModel::Nfet1v8), None);
+        assert_eq!(periphery_role("M", MosModel::Nfet1v8), None);
     }
 
     #[test]
