@@ -92,3 +92,27 @@ fn read_gate_length_huge_and_negative() {
         std::fs::remove_dir_all(&dir).ok();
     }
 }
+
+#[test]
+fn sense_pair_written_at_its_sized_width() {
+    let dir = sized("sense_width");
+    let design: toml::Value = std::fs::read_to_string(dir.join("design.toml")).unwrap().parse().unwrap();
+    let w = design["sense"]["input_w_um"].as_float().unwrap();
+    let (ok, _, stderr) = libcage(&["emit", "--views", "spice", dir.to_str().unwrap()]);
+    assert!(ok, "{}", stderr);
+    for cell in ["nvsense", "nvslice"] {
+        let spice = std::fs::read_to_string(dir.join(format!("{}.spice", cell))).unwrap();
+        for device in ["XMIA SX RBL ST", "XMIB SY RBL_B ST"] {
+            let line = format!("{} VSS sky130_fd_pr__nfet_01v8 w={} l=0.5", device, w);
+            assert!(spice.contains(&line), "{} not in {}", line, cell);
+        }
+    }
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+#[test]
+fn sense_pair_off_the_characterised_sizes() {
+    refused("sense_w", "input_w_um", "input_w_um   = 0.56", "sense input");
+    refused("sense_l", "input_l_um", "input_l_um   = 0.15", "sense input");
+    refused("sense_w_text", "input_w_um", "input_w_um   = \"wide\"", "sense.input_w_um");
+}

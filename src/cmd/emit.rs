@@ -12,7 +12,7 @@ use crate::geom::um;
 use crate::ficc::GENERATOR;
 use crate::kit::{self, Kit};
 use crate::layout::Cell;
-use crate::size::{self, facts::Facts};
+use crate::size::{self, facts::Facts, read};
 
 /// W L of the FG device that the FiCC cells draw.
 const FG_AREA_UM2: f64 = 1.0 * 0.8;
@@ -24,6 +24,18 @@ pub const VIEWS: [&str; 3] = ["spice", "gds", "lef"];
 pub struct Design {
     pub c_target_ff: f64,
     pub thin_l_um: f64,
+    /// W and L of the sense amplifier's input pair.
+    pub sense_w_um: f64,
+    pub sense_l_um: f64,
+}
+
+/// A number of design.toml, written as a float or a whole number.
+fn number(value: &toml::Value, table: &str, key: &str) -> Result<f64, String> {
+    value
+        .get(table)
+        .and_then(|t| t.get(key))
+        .and_then(|v| v.as_float().or_else(|| v.as_integer().map(|i| i as f64)))
+        .ok_or_else(|| format!("design.toml: no {}.{}", table, key))
 }
 
 pub fn read_design(text: &str) -> Result<Design, String> {
@@ -44,7 +56,12 @@ pub fn read_design(text: &str) -> Result<Design, String> {
         .and_then(|d| d.get("l_um"))
         .and_then(|v| v.as_float())
         .ok_or("design.toml: no read gate in leakage.device")?;
-    let design = Design { c_target_ff, thin_l_um };
+    let design = Design {
+        c_target_ff,
+        thin_l_um,
+        sense_w_um: number(&value, "sense", "input_w_um")?,
+        sense_l_um: number(&value, "sense", "input_l_um")?,
+    };
     design.check(&Facts::sky130a()?)?;
     Ok(design)
 }
@@ -66,6 +83,23 @@ impl Design {
                 "design.toml: read gate l_um {} is none of the lengths that libcage size can choose ({} um)",
                 self.thin_l_um,
                 list.join(", ")
+            ));
+        }
+        let widths: Vec<f64> = facts
+            .sizes("sigma_vth", read::SENSE_DEVICE)
+            .into_iter()
+            .filter(|(_, l)| (l - read::SENSE_L).abs() < 1e-9)
+            .map(|(w, _)| w)
+            .collect();
+        let chosen = |w: f64| widths.iter().any(|x| (x - w).abs() < 1e-9);
+        if (self.sense_l_um - read::SENSE_L).abs() > 1e-9 || !chosen(self.sense_w_um) {
+            let list: Vec<String> = widths.iter().map(|w| w.to_string()).collect();
+            return Err(format!(
+                "design.toml: sense input W {} um, L {} um is not a size that libcage size can choose (W {} um at L {} um)",
+                self.sense_w_um,
+                self.sense_l_um,
+                list.join(", "),
+                read::SENSE_L
             ));
         }
         Ok(())
@@ -102,7 +136,7 @@ pub fn run(args: &[String]) -> Result<String, String> {
     if views.contains(&"spice") {
         // The periphery and the slice are not drawn yet; their schematics are written alone.
         let thin = MosSize { w: um(crate::size::THIN_W), l: um(design.thin_l_um), fingers: 1 };
-        let sizes = slice::SenseSizes::default();
+        let sizes = read::sense_sizes(design.sense_w_um, design.sense_l_um);
         for sc in [slice::sense_schematic(&sizes), slice::slice_schematic(thin, &sizes)] {
             std::fs::write(dir.join(format!("{}.spice", sc.name)), sc.to_spice(GENERATOR))
                 .map_err(|e| format!("cannot write {}.spice: {}", sc.name, e))?;
@@ -149,20 +183,56 @@ pub fn write(kit: &Kit, dir: &Path, cell: &Cell, spice: &str, views: &[&str]) ->
 mod tests {
     use super::*;
 
+    const SENSE: &str = "[sense]\ninput_w_um = 0.55\ninput_l_um = 0.5\n";
+
     #[test]
     fn design_values() {
-        let text = "[ficc]\nc_target_ff = 25.0\n[leakage]\ntotal_na = 1.0\n[[leakage.device]]\nrole = \"read gate\"\nl_um = 0.5\n";
-        let d = read_design(text).unwrap();
-        assert_eq!(d, Design { c_target_ff: 25.0, thin_l_um: 0.5 });
+        let text = format!(
+            "[ficc]\nc_target_ff = 25.0\n{}[leakage]\ntotal_na = 1.0\n[[leakage.device]]\nrole = \"read gate\"\nl_um = 0.5\n",
+            SENSE
+        );
+        let d = read_design(&text).unwrap();
+        assert_eq!(d, Design { c_target_ff: 25.0, thin_l_um: 0.5, sense_w_um: 0.55, sense_l_um: 0.5 });
         assert!(read_design("[ficc]\n").is_err());
         assert!(read_design(&text.replace("read gate", "other")).is_err());
+        assert!(read_design(&text.replace("input_w_um", "width")).is_err());
+        assert!(read_design(&text.replace("[sense]", "[sensing]")).is_err());
+        assert!(read_design(&text.replace("input_l_um = 0.5", "input_l_um = \"0.5\"")).is_err());
         assert!(read_design("garbage [").is_err());
+    }
+
+    #[test]
+    fn sense_pair_just_inside_and_just_past() {
+        let text = |w: &str, l: &str| {
+            format!(
+                "[ficc]\nc_target_ff = 26.55\n[sense]\ninput_w_um = {}\ninput_l_um = {}\n[leakage]\n[[leakage.device]]\nrole = \"read gate\"\nl_um = 0.5\n",
+                w, l
+            )
+        };
+        for (w, l) in [("0.42", "0.5"), ("0.55", "0.5"), ("1.0", "0.5"), ("2", "0.5")] {
+            let d = read_design(&text(w, l)).unwrap();
+            assert_eq!(d.sense_w_um, w.parse::<f64>().unwrap());
+        }
+        for (w, l) in [("0.56", "0.5"), ("0.54", "0.5"), ("0.55", "0.51"), ("0.55", "0.15"), ("nan", "0.5"), ("-0.55", "0.5"), ("0.55", "inf")] {
+            assert!(read_design(&text(w, l)).is_err(), "{} {}", w, l);
+        }
+    }
+
+    #[test]
+    fn sensed_width_reaches_the_schematic() {
+        let sizes = read::sense_sizes(0.55, 0.5);
+        let spice = slice::sense_schematic(&sizes).to_spice("test");
+        assert!(spice.contains("XMIA SX RBL ST VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.5"), "{}", spice);
+        assert!(spice.contains("XMIB SY RBL_B ST VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.5"), "{}", spice);
     }
 
     #[test]
     fn values_out_of_range() {
         let text = |c: &str, l: &str| {
-            format!("[ficc]\nc_target_ff = {}\n[leakage]\n[[leakage.device]]\nrole = \"read gate\"\nl_um = {}\n", c, l)
+            format!(
+                "[ficc]\nc_target_ff = {}\n{}[leakage]\n[[leakage.device]]\nrole = \"read gate\"\nl_um = {}\n",
+                c, SENSE, l
+            )
         };
         assert!(read_design(&text("26.55", "0.5")).is_ok());
         assert!(read_design(&text("26.55", "1.0")).is_ok());
@@ -172,7 +242,7 @@ mod tests {
         let facts = Facts::sky130a().unwrap();
         let (least, largest) = size::ficc_target_range(&facts, FG_AREA_UM2).unwrap();
         for (c, ok) in [(least, true), (least * 0.999, false), (largest, true), (largest * 1.001, false)] {
-            let d = Design { c_target_ff: c, thin_l_um: 0.5 };
+            let d = Design { c_target_ff: c, thin_l_um: 0.5, sense_w_um: 0.55, sense_l_um: 0.5 };
             assert_eq!(d.check(&facts).is_ok(), ok, "{}", c);
         }
     }
