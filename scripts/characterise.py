@@ -6,6 +6,8 @@
 # With --check the table is not written; the run fails instead where a fresh
 # fact differs from the committed one by more than 0.5 %. A run that does not
 # finish within RUN_TIMEOUT_S is killed and fails the characterisation.
+# CHARACTERISE_WORKERS sets how many ngspice runs go at once, 2 when unset,
+# one per core of the CI machine.
 
 import argparse
 import collections
