@@ -3,27 +3,13 @@
 // ------------------------------------------------------------------------------
 
 pub mod facts;
+pub mod read;
+pub mod spec;
 
+use crate::cells::slice::{sense_schematic, SenseSizes};
+use crate::circuit::{Device, MosModel};
 use facts::Facts;
-
-/// A corner of the specification: supply as a share of nominal, temperature.
-#[derive(Clone, Copy, Debug)]
-pub struct Corner {
-    pub name: &'static str,
-    pub vdd_scale: f64,
-    pub temp: i32,
-}
-
-/// The corners of the nvreg8 specification, at nominal 1.8 V +/- 5 %.
-pub const CORNERS: [Corner; 7] = [
-    Corner { name: "tt", vdd_scale: 1.00, temp: 27 },
-    Corner { name: "ss_cold", vdd_scale: 0.95, temp: -40 },
-    Corner { name: "ss_hot", vdd_scale: 0.95, temp: 85 },
-    Corner { name: "ff_hot", vdd_scale: 1.05, temp: 85 },
-    Corner { name: "ff_cold", vdd_scale: 1.05, temp: -40 },
-    Corner { name: "sf_cold", vdd_scale: 0.95, temp: -40 },
-    Corner { name: "fs_hot", vdd_scale: 1.05, temp: 85 },
-];
+use spec::Spec;
 
 pub const FG_DEVICE: &str = "nfet_g5v0d10v5";
 
@@ -151,7 +137,7 @@ pub fn mean_over(points: &[(f64, f64)], v: f64) -> Result<f64, String> {
 /// Thresholds of the stated charge model at one corner, in V.
 #[derive(Clone, Debug)]
 pub struct Window {
-    pub corner: &'static str,
+    pub corner: String,
     pub vdd: f64,
     /// Program: a cell at or above this gate-to-channel voltage becomes +dVth.
     pub program_threshold: f64,
@@ -211,10 +197,10 @@ impl Window {
 /// Program at CG = vstore with one channel at 0 V and the other at VDD; erase
 /// with CG and FG near 0 V and the source at VDD; a kept cell in erase sees its
 /// source at 0 V and its FG as low as -alpha dVth.
-pub fn window(corner: &'static str, vdd: f64, alpha: f64, vstore: f64, dvth: f64) -> Window {
+pub fn window(corner: &str, vdd: f64, alpha: f64, vstore: f64, dvth: f64) -> Window {
     let fg_programmed = -alpha * dvth;
     Window {
-        corner,
+        corner: corner.to_string(),
         vdd,
         program_threshold: 0.9 * alpha * vstore,
         written_field: alpha * vstore + fg_programmed.min(0.0),
@@ -244,6 +230,49 @@ impl Leaker {
 
 pub fn leakage_na(list: &[Leaker]) -> f64 {
     list.iter().map(|l| l.total_na()).sum()
+}
+
+/// Role of a periphery device in the idle sum, from its name in nvsense.
+pub fn periphery_role(name: &str, model: MosModel) -> Option<&'static str> {
+    let pmos = matches!(model, MosModel::Pfet1v8 | MosModel::Pfet1v8Hvt);
+    Some(match (name.get(..2)?, pmos) {
+        ("MP", true) => "precharge",
+        ("MI", false) => "sense input",
+        ("MT", false) => "sense tail",
+        ("MX", false) => "sense cross, n",
+        ("ML", true) => "sense cross, p",
+        ("MR", true) => "sense reset",
+        (first, false) if first.starts_with(['I', 'G']) => "logic, n",
+        (first, true) if first.starts_with(['I', 'G']) => "logic, p",
+        _ => return None,
+    })
+}
+
+fn device_name(model: MosModel) -> &'static str {
+    match model {
+        MosModel::Nfet5v => "nfet_g5v0d10v5",
+        MosModel::Nfet1v8 => "nfet_01v8",
+        MosModel::Pfet1v8 => "pfet_01v8",
+        MosModel::Pfet1v8Hvt => "pfet_01v8_hvt",
+    }
+}
+
+/// Every periphery device of nvsense, counted off with the full supply `vdd`
+/// across it, since each is off in some idle state. This bounds the periphery's
+/// share of the idle current. One row per role and size.
+pub fn periphery_leakers(facts: &Facts, sizes: &SenseSizes, bits: usize, vdd: f64) -> Result<Vec<Leaker>, String> {
+    let mut out: Vec<Leaker> = Vec::new();
+    for Device::Mos(m) in &sense_schematic(sizes).devices {
+        let role = periphery_role(&m.name, m.model).ok_or_else(|| format!("nvsense device {} has no leakage role", m.name))?;
+        let device = device_name(m.model);
+        let (w, l) = (m.w as f64 / 1e3, m.l as f64 / 1e3);
+        let count = m.fingers as usize * bits;
+        match out.iter_mut().find(|x| x.role == role && x.device == device && x.w == w && x.l == l) {
+            Some(row) => row.count += count,
+            None => out.push(Leaker { role, device, w, l, count, ioff_pa: facts.ioff(device, w, l, vdd)? }),
+        }
+    }
+    Ok(out)
 }
 
 /// Shortest characterised L at the given W whose summed leakage keeps within
@@ -391,7 +420,7 @@ impl Request {
     }
 }
 
-pub fn size(facts: &Facts, request: &Request) -> Result<Sizing, String> {
+pub fn size(facts: &Facts, spec: &Spec, request: &Request) -> Result<Sizing, String> {
     request.check()?;
     let mut a = Vec::new();
     let src = facts::SOURCE;
@@ -447,20 +476,24 @@ pub fn size(facts: &Facts, request: &Request) -> Result<Sizing, String> {
 
     // Program and erase thresholds
     assume(&mut a, "Store CG level", format!("{:.1} V", VSTORE), "stated assumption of the charge model");
-    let windows: Vec<Window> = CORNERS
+    let nominal = spec.nominal_vdd();
+    assume(
+        &mut a,
+        "Corners, supply over the tt supply",
+        format!("{} corners, tt {:.2} V", spec.corners.len(), nominal),
+        spec::LIMITS,
+    );
+    let windows: Vec<Window> = spec
+        .corners
         .iter()
-        .map(|c| window(c.name, request.vdd * c.vdd_scale, alpha, VSTORE, request.dvth))
+        .map(|c| window(&c.name, request.vdd * c.vdd / nominal, alpha, VSTORE, request.dvth))
         .collect();
     if let Some(shut) = windows.iter().find(|w| !w.open()) {
         return Err(format!("the program and erase window is shut at {}: {:?}", shut.corner, shut));
     }
 
     // Idle leakage
-    let leak_corner = CORNERS
-        .iter()
-        .find(|c| c.name == LEAK_CORNER)
-        .ok_or("no leakage corner among the corners")?;
-    let leak_vdd = request.vdd * leak_corner.vdd_scale;
+    let leak_vdd = request.vdd * spec.corner(LEAK_CORNER)?.vdd / nominal;
     let budget_pa = IDLE_TARGET_NA * 1e3 / (request.bits as f64 * 12.0);
     assume(&mut a, "Idle current target", format!("{:.0} nA", IDLE_TARGET_NA), "half the 50 nA limit");
     // The pair draws every thin device at one length, so the longest of the
@@ -629,9 +662,10 @@ mod tests {
     #[test]
     fn window_open_for_every_accepted_request() {
         let facts = Facts::sky130a().unwrap();
+        let spec = Spec::read(&spec::limits_path()).unwrap();
         for r in accepted_requests() {
-            let s = size(&facts, &r).unwrap();
-            assert_eq!(s.windows.len(), CORNERS.len());
+            let s = size(&facts, &spec, &r).unwrap();
+            assert_eq!(s.windows.len(), spec.corners.len());
             for w in &s.windows {
                 assert!(w.open(), "{:?} {:?}", r, w);
             }
@@ -641,9 +675,10 @@ mod tests {
     #[test]
     fn classifier_just_inside_and_just_past_each_threshold() {
         let facts = Facts::sky130a().unwrap();
+        let spec = Spec::read(&spec::limits_path()).unwrap();
         let step = 1e-6;
         for r in accepted_requests() {
-            let s = size(&facts, &r).unwrap();
+            let s = size(&facts, &spec, &r).unwrap();
             for w in &s.windows {
                 use CellState::*;
                 assert_eq!(w.classify_program(w.program_threshold).unwrap(), Programmed);
@@ -677,6 +712,7 @@ mod tests {
     #[test]
     fn every_accepted_request_lies_in_the_emit_ranges() {
         let facts = Facts::sky130a().unwrap();
+        let spec = Spec::read(&spec::limits_path()).unwrap();
         let (least, largest) = ficc_target_range(&facts, 0.8).unwrap();
         let lengths = thin_lengths(&facts);
         assert!(!lengths.is_empty());
@@ -684,7 +720,7 @@ mod tests {
         // The FiCC cells draw the FG device at W 1 um, L 0.8 um alone.
         let mut drawn = 0;
         for r in accepted_requests() {
-            let s = size(&facts, &r).unwrap();
+            let s = size(&facts, &spec, &r).unwrap();
             if (s.fg_w * s.fg_l - 0.8).abs() > 1e-9 {
                 continue;
             }
@@ -712,6 +748,44 @@ ioff_vds1.89\tnfet_01v8\t0.42\t1.0\tff_hot\t9.0\tpA\n";
         assert!(shortest_l(&facts, "nfet_01v8", 0.42, 6.49, 1.89).is_err());
         assert!(shortest_l(&facts, "nfet_01v8", 1.0, 100.0, 1.89).is_err());
         assert!(shortest_l(&facts, "nfet_01v8", 0.42, 100.0, 1.95).is_err());
+    }
+
+    #[test]
+    fn every_periphery_device_counted_at_its_size() {
+        let facts = Facts::sky130a().unwrap();
+        let sizes = read::sense_sizes(0.55, 0.5);
+        let rows = periphery_leakers(&facts, &sizes, 8, 1.89).unwrap();
+        let per_bit = sense_schematic(&sizes).devices.len();
+        assert_eq!(per_bit, 34);
+        assert_eq!(rows.iter().map(|r| r.count).sum::<usize>(), 8 * per_bit);
+        let row = |role: &str| rows.iter().find(|r| r.role == role).unwrap_or_else(|| panic!("{} missing", role));
+        assert_eq!((row("precharge").count, row("precharge").w, row("precharge").l), (24, 0.84, 0.5));
+        assert_eq!((row("sense input").w, row("sense input").l, row("sense input").count), (0.55, 0.5, 16));
+        assert_eq!((row("sense tail").w, row("sense tail").l), (1.0, 0.15));
+        assert_eq!(row("logic, n").count, 8 * 10);
+        assert_eq!(row("logic, p").count, 8 * 10);
+        for r in &rows {
+            assert_eq!(r.ioff_pa, facts.ioff(r.device, r.w, r.l, 1.89).unwrap());
+        }
+    }
+
+    #[test]
+    fn periphery_size_without_an_off_current_fails() {
+        let facts = Facts::sky130a().unwrap();
+        let wide_tail = SenseSizes { tail: crate::device::MosSize { w: 3000, l: 150, fingers: 1 }, ..SenseSizes::default() };
+        assert!(periphery_leakers(&facts, &wide_tail, 8, 1.89).unwrap_err().contains("W 3 um"));
+        assert!(periphery_leakers(&facts, &SenseSizes::default(), 8, 2.5).is_err());
+    }
+
+    #[test]
+    fn periphery_roles() {
+        assert_eq!(periphery_role("MPE", MosModel::Pfet1v8), Some("precharge"));
+        assert_eq!(periphery_role("MIB", MosModel::Nfet1v8), Some("sense input"));
+        assert_eq!(periphery_role("GQPB", MosModel::Pfet1v8), Some("logic, p"));
+        assert_eq!(periphery_role("IDN", MosModel::Nfet1v8), Some("logic, n"));
+        assert_eq!(periphery_role("MPA", MosModel::Nfet1v8), None);
+        assert_eq!(periphery_role("XQ", MosModel::Nfet1v8), None);
+        assert_eq!(periphery_role("M", MosModel::Nfet1v8), None);
     }
 
     #[test]
