@@ -114,8 +114,13 @@ mod tests {
         let dir = std::env::temp_dir().join(format!("libcage_ngspice_{}_{}", name, std::process::id()));
         std::fs::remove_dir_all(&dir).ok();
         std::fs::create_dir_all(&dir).unwrap();
+        // The script is copied in by a child process so that no write handle to it
+        // is ever open here: a run spawned by another test thread in that moment
+        // would inherit it, and executing the script then fails with "text file busy".
+        let text = dir.join("ngspice.txt");
         let program = dir.join("ngspice");
-        std::fs::write(&program, script).unwrap();
+        std::fs::write(&text, script).unwrap();
+        assert!(std::process::Command::new("cp").arg(&text).arg(&program).status().unwrap().success());
         std::fs::set_permissions(&program, std::fs::Permissions::from_mode(0o755)).unwrap();
         std::fs::write(dir.join("run.sp"), "title\n.end\n").unwrap();
         dir

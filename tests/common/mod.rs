@@ -42,8 +42,12 @@ pub fn stand_in_ngspice(dir: &Path, script: &str) -> PathBuf {
     use std::os::unix::fs::PermissionsExt;
     let bin = dir.join("bin");
     std::fs::create_dir_all(&bin).unwrap();
+    // Copied in by a child process, so that no write handle to the script is
+    // open here while another test thread spawns a run ("text file busy").
+    let text = bin.join("ngspice.txt");
     let program = bin.join("ngspice");
-    std::fs::write(&program, format!("#!/bin/sh\n{}", script)).unwrap();
+    std::fs::write(&text, format!("#!/bin/sh\n{}", script)).unwrap();
+    assert!(Command::new("cp").arg(&text).arg(&program).status().unwrap().success());
     std::fs::set_permissions(&program, std::fs::Permissions::from_mode(0o755)).unwrap();
     bin
 }
