@@ -189,6 +189,10 @@ fn design_toml(s: &Sizing, f: &FiccDesign, alpha_predicted: f64) -> String {
     writeln!(t, "l_um     = {}", s.fg_l).unwrap();
     writeln!(t, "sigma_mv = {:.3}", s.pair_sigma_mv).unwrap();
     writeln!(t).unwrap();
+    writeln!(t, "[offset]").unwrap();
+    writeln!(t, "# the FG pair alone, until the whole read path is sized").unwrap();
+    writeln!(t, "sigma_placeholder_mv = {:.3}", s.pair_sigma_mv).unwrap();
+    writeln!(t).unwrap();
     let o = f.ficc.size.outline();
     writeln!(t, "[ficc]").unwrap();
     writeln!(t, "c_target_ff    = {:.4}", s.c_ficc_target_ff).unwrap();
