@@ -1,0 +1,48 @@
+* ------------------------------------------------------------------------------
+* slice_drive.inc : nvslice under test and its restore sequence
+* ------------------------------------------------------------------------------
+*
+* Every source starts at 0 V, as the charge model needs. A bench moves SAE
+* and CAP with alterparam t_sae, and fires SAE when the faster bitline has
+* fallen sae_fall below VDD.
+*
+* sae_fall is 0.1 V, not the 0.5 V of the schematic study. The input pair's
+* gates are the bitlines, which SAE kicks down and which keep falling, so the
+* latch must settle while they stand well above threshold. At 0.5 V a stored
+* 0 reads as 1 at the high CG levels (slice_restore.sp).
+
+.param t_cg     = 1.2n
+.param t_pre    = 1.7n
+.param t_sae    = 100n
+.param t_edge   = 50p
+.param sae_late = 0.5n
+.param cap_len  = 0.5n
+.param sae_fall = 0.1
+
+Xdut d q we we_b sg sg_b re sl cg pre_b sae cap set vdd 0 nvslice
+
+* Supplies and pair controls
+Vvdd vdd  0 pwl(0 0 0.2n {vdd})
+Vd   d    0 0
+Vwe  we   0 0
+Vweb we_b 0 pwl(0 0 0.2n {vdd})
+Vsg  sg   0 pwl(0 0 0.2n {vdd})
+Vsgb sg_b 0 0
+Vre  re   0 pwl(0 0 0.2n {vdd})
+Vsl  sl   0 0
+
+* Restore sequence
+Vset set   0 pwl(0 0 0.3n 0 {0.3n + t_edge} {vdd} 0.9n {vdd} {0.9n + t_edge} 0)
+Vcg  cg    0 pwl(0 0 {t_cg} 0 {t_cg + 0.1n} {vcg})
+Vpre pre_b 0 pwl(0 0 {t_pre} 0 {t_pre + t_edge} {vdd})
+Vsae sae   0 pwl(0 0 {t_sae} 0 {t_sae + t_edge} {vdd})
+Vcap cap   0 pwl(0 0 {t_sae + sae_late} 0 {t_sae + sae_late + t_edge} {vdd}
++                {t_sae + sae_late + cap_len} {vdd} {t_sae + sae_late + cap_len + t_edge} 0)
+
+* SAE fall level in V and step times in s, for the control sections
+Vfall fall 0 {sae_fall}
+Rfall fall 0 1
+Vtcg  tcg  0 {t_cg}
+Rtcg  tcg  0 1
+Vtpre tpre 0 {t_pre}
+Rtpre tpre 0 1
