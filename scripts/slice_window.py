@@ -1,0 +1,223 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# slice_window.py : SAE window table of the slice restore bench
+# ------------------------------------------------------------------------------
+"""Runs benches/slice_restore.sp at every corner and CG level and writes its
+window table as an RST list-table.
+
+    python3 scripts/slice_window.py                 runs signoff sim, then writes
+    python3 scripts/slice_window.py --logs DIR      reads DIR/CORNER_vcg_V/run.log
+
+The table goes to build/slice_window/window.rst (--table to move it)."""
+
+import argparse
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/nvreg8.toml"
+LIMITS = ROOT / "signoff" / "nvreg8.limits.toml"
+BENCH = "slice_restore"
+OUT = Path("build") / "slice_window"
+CG_LEVELS = ("1.3", "1.4", "1.5")
+ORDERS = ((1, "1"), (2, "0"))
+TIMEOUT_S = 3600
+
+# Printed by the bench for every order, besides open_N
+ALWAYS = ("t_fall_ns", "t_sae_ns", "diff_sae_mv", "q")
+WINDOW = ("t_open_ns", "t_close_ns")
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+LINE = re.compile(rf"^([a-z][a-z0-9_]*)\s*=\s*({NUMBER})\s*$")
+TROUBLE = re.compile(r"error|fatal|aborted|failed|doesn't converge|timestep too small", re.IGNORECASE)
+
+
+class TableError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Points
+# ------------------------------------------------------------------------------
+
+def corners(limits=LIMITS):
+    try:
+        data = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{limits}: {error}")
+    names = [c.get("name") for c in data.get("corner", [])]
+    if not names or not all(isinstance(n, str) for n in names):
+        raise TableError(f"{limits}: no corners")
+    return names
+
+
+def points(corner_names):
+    return [(corner, vcg) for corner in corner_names for vcg in CG_LEVELS]
+
+
+# ------------------------------------------------------------------------------
+# Log
+# ------------------------------------------------------------------------------
+
+def parse_log(text, where):
+    """Figures of one run log, by name; the last of a repeated name holds."""
+    figures = {}
+    for line in text.splitlines():
+        match = LINE.match(line.strip())
+        if not match and TROUBLE.search(line):
+            raise TableError(f"{where}: {line.strip()}")
+        if match:
+            value = float(match.group(2))
+            if not math.isfinite(value):
+                raise TableError(f"{where}: {line.strip()}")
+            figures[match.group(1)] = value
+    if "errors" not in figures:
+        raise TableError(f"{where}: no 'errors' line, the run did not finish")
+    return figures
+
+
+def order_row(figures, order, where):
+    def need(name):
+        key = f"{name}_{order}"
+        if key not in figures:
+            raise TableError(f"{where}: no '{key}' line")
+        return figures[key]
+
+    opens = need("open")
+    if opens not in (0.0, 1.0):
+        raise TableError(f"{where}: open_{order} is {opens}, not 0 or 1")
+    row = {name: need(name) for name in ALWAYS}
+    if opens:
+        row.update({name: need(name) for name in WINDOW})
+        if not 0 <= row["t_open_ns"] <= row["t_close_ns"]:
+            raise TableError(f"{where}: window of order {order} runs from {row['t_open_ns']} to {row['t_close_ns']} ns")
+    else:
+        stray = [f"{name}_{order}" for name in WINDOW if f"{name}_{order}" in figures]
+        if stray:
+            raise TableError(f"{where}: {', '.join(stray)} printed for a closed window")
+        row.update({name: None for name in WINDOW})
+    return row
+
+
+def read_point(log, corner, vcg):
+    where = f"{corner} CG {vcg} V ({log})"
+    try:
+        text = Path(log).read_text(errors="replace")
+    except OSError as error:
+        raise TableError(f"{where}: {error}")
+    figures = parse_log(text, where)
+    for name in ("alpha_a", "alpha_b", "vdd_now"):
+        if name not in figures:
+            raise TableError(f"{where}: no '{name}' line")
+    rows = [order_row(figures, order, where) for order, _ in ORDERS]
+    level = figures["vdd_now"] / 2
+    for row, (_, bit) in zip(rows, ORDERS):
+        row["bit"] = bit
+        row["read"] = "1" if row["q"] > level else "0"
+    wrong = sum(row["read"] != row["bit"] for row in rows)
+    if wrong != figures["errors"]:
+        raise TableError(f"{where}: errors = {figures['errors']:g} but {wrong} orders read wrong")
+    return rows
+
+
+# ------------------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------------------
+
+def cell(value, digits):
+    return "closed" if value is None else f"{value:.{digits}f}"
+
+
+def table(results, run):
+    """RST list-table of (corner, vcg, rows) in order; run names what made it."""
+    lines = [
+        f".. Generated by scripts/slice_window.py from {run}; do not edit.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Corner",
+        "     - CG (V)",
+        "     - Stored",
+        "     - Window opens (ns)",
+        "     - Window closes (ns)",
+        "     - Fast bitline 0.5 V down (ns)",
+        "     - SAE (ns)",
+        "     - Differential at SAE (mV)",
+        "     - Restored",
+    ]
+    for corner, vcg, rows in results:
+        for row in rows:
+            restored = row["read"] if row["read"] == row["bit"] else f"{row['read']} (wrong)"
+            lines += [
+                f"   * - {corner}",
+                f"     - {vcg}",
+                f"     - {row['bit']}",
+                f"     - {cell(row['t_open_ns'], 2)}",
+                f"     - {cell(row['t_close_ns'], 2)}",
+                f"     - {cell(row['t_fall_ns'], 2)}",
+                f"     - {cell(row['t_sae_ns'], 2)}",
+                f"     - {cell(row['diff_sae_mv'], 0)}",
+                f"     - {restored}",
+            ]
+    return "\n".join(lines) + "\n"
+
+
+def commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise TableError(f"git: {error}")
+    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+def simulate(out):
+    command = ["signoff", "sim", "-j", "2", "--out", str(out), CONFIG, BENCH, "--at", "vcg=" + ",".join(CG_LEVELS)]
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT_S)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise TableError(f"{' '.join(command)}: {error}")
+    if result.returncode != 0:
+        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
+        raise TableError(f"{' '.join(command)} exited with {result.returncode}: {' / '.join(tail)}")
+    return ROOT / out / "spec" / BENCH, " ".join(command)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="SAE window table of the slice restore bench")
+    parser.add_argument("--logs", help="read CORNER_vcg_V/run.log here instead of running signoff sim")
+    parser.add_argument("--table", default=str(OUT / "window.rst"))
+    args = parser.parse_args(argv)
+    try:
+        if args.logs:
+            folder, run = Path(args.logs), f"the run logs in {args.logs}"
+        else:
+            folder, run = simulate(OUT)
+        run = f"{run}, commit {commit()}"
+        results = []
+        for corner, vcg in points(corners()):
+            rows = read_point(folder / f"{corner}_vcg_{vcg}" / "run.log", corner, vcg)
+            results.append((corner, vcg, rows))
+        text = table(results, run)
+        path = Path(args.table)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    except TableError as error:
+        print(f"slice_window: {error}", file=sys.stderr)
+        return 1
+    wrong = sum(row["read"] != row["bit"] for _, _, rows in results for row in rows)
+    print(f"wrote {path}: {len(results)} points, {wrong} wrong restores")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
