@@ -2,13 +2,7 @@
 # ------------------------------------------------------------------------------
 # slice_window.py : SAE window table of the slice restore bench
 # ------------------------------------------------------------------------------
-"""Runs benches/slice_restore.sp at every corner and CG level and writes its
-window table as an RST list-table.
 
-    python3 scripts/slice_window.py                 runs signoff sim, then writes
-    python3 scripts/slice_window.py --logs DIR      reads DIR/CORNER_vcg_V/run.log
-
-The table goes to build/slice_window/window.rst (--table to move it)."""
 
 import argparse
 import math
