@@ -3,7 +3,6 @@
 # slice_window.py : SAE window table of the slice restore bench
 # ------------------------------------------------------------------------------
 
-
 import argparse
 import math
 import re
