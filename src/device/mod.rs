@@ -129,7 +129,7 @@ impl MosSize {
 }
 
 /// Source and drain length beside a gate: contact to gate, contact, diffusion enclosure.
-fn sd_length(rules: &Rules) -> Nm {
+pub fn sd_length(rules: &Rules) -> Nm {
     (rules.licon_diff_enclosure_end.value + rules.licon_size.value + rules.licon_diff_enclosure_end.value)
         .max(290)
 }
@@ -178,11 +178,23 @@ fn gate_contact_lift(rules: &Rules, flavour: &Flavour, gate_pad: Rect, strip: Re
 /// alternate source and drain from the left. Gate heads, npc and gate pads of
 /// fingers closer than their spacing rules are drawn as one bar.
 pub fn mosfet(kit: &Kit, model: MosModel, size: MosSize) -> Result<MosLayout, String> {
+    mosfet_with_sd(kit, model, size, sd_length(kit.rules))
+}
+
+/// Draws a transistor as `mosfet` does, with every source and drain `sd`
+/// long, so that gates of different lengths can share one gate pitch.
+pub fn mosfet_with_sd(kit: &Kit, model: MosModel, size: MosSize, sd: Nm) -> Result<MosLayout, String> {
     let rules = kit.rules;
     size.check(model, rules)?;
+    if sd < sd_length(rules) || sd % 10 != 0 {
+        return Err(format!(
+            "source and drain length {} nm is under {} nm or off the 10 nm grid",
+            sd,
+            sd_length(rules)
+        ));
+    }
     let flavour = flavour(model, rules);
     let mut cell = Cell::new(short_name(model));
-    let sd = sd_length(rules);
     let lic = rules.licon_size.value;
     let w = size.w;
     let l = size.l;
@@ -398,5 +410,20 @@ mod tests {
         assert_eq!(m.drains.len(), 1);
         assert_eq!(m.gate_pads.len(), 2);
         assert!(m.cell.off_grid().is_none());
+    }
+
+    #[test]
+    fn long_sources_part_short_gates() {
+        let kit = kit::by_name("sky130A").unwrap();
+        let size = MosSize { w: 420, l: 150, fingers: 2 };
+        let joined = mosfet(&kit, MosModel::Nfet1v8, size).unwrap();
+        let apart = mosfet_with_sd(&kit, MosModel::Nfet1v8, size, 640).unwrap();
+        let pads = |m: &MosLayout| m.cell.on(Layer::Li1).filter(|r| r.y0 > m.diff.y1).count();
+        assert_eq!(pads(&joined), 1);
+        assert_eq!(pads(&apart), 2);
+        assert_eq!(apart.diff.width(), 3 * 640 + 2 * 150);
+        assert_eq!(apart.sources[1].centre().x - apart.sources[0].centre().x, 2 * (640 + 150));
+        assert!(mosfet_with_sd(&kit, MosModel::Nfet1v8, size, 280).is_err());
+        assert!(mosfet_with_sd(&kit, MosModel::Nfet1v8, size, 645).is_err());
     }
 }
