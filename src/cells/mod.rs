@@ -4,4 +4,5 @@
 
 pub mod devices;
 pub mod pair;
+pub mod sense;
 pub mod slice;
