@@ -6,7 +6,7 @@ use std::path::Path;
 
 use super::cap;
 use super::flags;
-use crate::cells::{devices, pair, slice};
+use crate::cells::{devices, pair, sense, slice};
 use crate::device::MosSize;
 use crate::geom::um;
 use crate::ficc::GENERATOR;
@@ -16,6 +16,9 @@ use crate::size::{self, facts::Facts};
 
 /// W L of the FG device that the FiCC cells draw.
 const FG_AREA_UM2: f64 = 1.0 * 0.8;
+
+/// Bit pitch and crossing offsets that nvsense is drawn to, those of the pair.
+pub const CROSSING: sense::Crossing = sense::Crossing { pitch: 15_840, bitline: 1_000, data: 3_000 };
 
 pub const VIEWS: [&str; 3] = ["spice", "gds", "lef"];
 
@@ -100,20 +103,18 @@ pub fn run(args: &[String]) -> Result<String, String> {
         written.push(cell.name.clone());
     }
     if views.contains(&"spice") {
-        // The periphery and the slice are not drawn yet; their schematics are written alone.
+        // The slice is not drawn yet; its schematic is written alone.
         let thin = MosSize { w: um(crate::size::THIN_W), l: um(design.thin_l_um), fingers: 1 };
-        let sizes = slice::SenseSizes::default();
-        for sc in [slice::sense_schematic(&sizes), slice::slice_schematic(thin, &sizes)] {
-            std::fs::write(dir.join(format!("{}.spice", sc.name)), sc.to_spice(GENERATOR))
-                .map_err(|e| format!("cannot write {}.spice: {}", sc.name, e))?;
-            written.push(sc.name.clone());
-        }
+        let sc = slice::slice_schematic(thin, &slice::SenseSizes::default());
+        std::fs::write(dir.join(format!("{}.spice", sc.name)), sc.to_spice(GENERATOR))
+            .map_err(|e| format!("cannot write {}.spice: {}", sc.name, e))?;
+        written.push(sc.name.clone());
     }
     cap::write_predictions(&ficc, dir)?;
     Ok(format!("wrote {} into {}\n", written.join(", "), dir.display()))
 }
 
-/// The pair and the device test cells of a design, with their schematics.
+/// The pair, the periphery and the device test cells of a design, with their schematics.
 pub fn build(kit: &Kit, design: &Design, ficc: &cap::CapResult) -> Result<Vec<(Cell, String)>, String> {
     let thin = MosSize {
         w: um(crate::size::THIN_W),
@@ -122,6 +123,11 @@ pub fn build(kit: &Kit, design: &Design, ficc: &cap::CapResult) -> Result<Vec<(C
     };
     let pair = pair::nvpair(kit, &ficc.design.ficc, thin)?;
     let mut out = vec![(pair.cell, pair.schematic.to_spice(GENERATOR))];
+    let periphery = sense::nvsense(kit, &slice::SenseSizes::default(), &CROSSING)?;
+    let two = sense::nvsense_x2(&periphery, &CROSSING);
+    for built in [periphery, two] {
+        out.push((built.cell, built.schematic.to_spice(GENERATOR)));
+    }
     for t in devices::test_cells(kit, thin, crate::ficc::FG_SIZE)? {
         let spice = t.schematic.to_spice(GENERATOR);
         out.push((t.cell, spice));
