@@ -118,13 +118,15 @@ struct Metrics {
     via2: Nm,
     via2_cover: (Nm, Nm),
     stub: Nm,
+    /// met2 space.
+    space: Nm,
     track: Nm,
     level_pitch: Nm,
     /// A level's centre to the nearest met2 of a row.
     clear: Nm,
     /// Stubs of two nets closer than this cross each other's via2.
     apart: Nm,
-    /// A via1 centre to a passing stub's edge, less the stub.
+    /// A via's centre to the edge of another net's stub that passes it.
     keep: Nm,
     tap: Nm,
     tap_gap: Nm,
@@ -149,7 +151,7 @@ impl Metrics {
         let via2_cover = cover(r.via2_size.value, r.met2_via2_enclosure.value, r.met2_via2_enclosure_end.value);
         let stub = r.met2_width.value;
         let space = r.met2_space.value;
-        let keep = space + via1_cover.0 / 2;
+        let keep = space + via1_cover.0.max(via2_cover.0) / 2;
         let step = snap_up(((sd_length(r) + l_max + 1) / 2).max(stub / 2 + keep));
         let track = (r.via2_size.value + 2 * r.met3_via2_enclosure.value).max(r.met3_width.value);
         let tap = r.licon_size.value + 2 * r.licon_tap_enclosure_end.value;
@@ -163,6 +165,7 @@ impl Metrics {
             via2: r.via2_size.value,
             via2_cover,
             stub,
+            space,
             track,
             level_pitch: track + r.met3_space.value,
             clear: space + via2_cover.1 / 2,
@@ -496,6 +499,11 @@ impl Floor<'_> {
         self.crossing.centre() + slot * self.m.step
     }
 
+    /// D at side -1, D_B at side 1.
+    fn x_data(&self, side: Nm) -> Nm {
+        self.crossing.centre() + side * self.crossing.data
+    }
+
     /// Least slots between the last column of one strip and the first of the next.
     fn gap(&self, a: &Strip, b: &Strip) -> Nm {
         let need = self.m.diff_space + self.m.sd(a.l) / 2 + self.m.sd(b.l) / 2;
@@ -517,8 +525,8 @@ impl Floor<'_> {
     }
 
     /// Every place of a row that is its own mirror image: the middle strip
-    /// centred, each strip of side A at up to four slots past the least gap
-    /// from its inner neighbour, side B mirrored. Most compact first.
+    /// centred, each strip of side A either way round and at up to six slots
+    /// past the least gap from its inner neighbour, side B mirrored.
     fn mirrored_options(&self, row: &str, strips: &[Strip], blocks: &[Block]) -> Result<Vec<Vec<Placed>>, String> {
         if strips.len() % 2 == 0 {
             return Err(format!("{} row has no middle strip", row));
@@ -528,18 +536,26 @@ impl Floor<'_> {
         if !self.inside(&strips[middle], centre_first) {
             return Err(format!("{} row: the middle strip is wider than the pitch of {:.2} um", row, to_um(self.crossing.pitch)));
         }
-        let mut options: Vec<Vec<Nm>> = vec![vec![centre_first]];
+        if self.blocked(blocks, &strips[middle], centre_first) {
+            return Err(format!("{} row: a via of the middle strip meets a line that crosses the row", row));
+        }
+        // Side A from the middle outward: (first slot, reversed)
+        let mut options: Vec<Vec<(Nm, bool)>> = vec![vec![(centre_first, false)]];
         for i in (0..middle).rev() {
-            let s = &strips[i];
             let mut next = Vec::new();
             for option in &options {
-                let last = option[option.len() - 1] - self.gap(s, &strips[i + 1]);
-                for d in 0..4 {
-                    let f = last - d - s.slots();
-                    if !self.blocked(blocks, s, f) && self.inside(s, f) {
-                        let mut o = option.clone();
-                        o.push(f);
-                        next.push(o);
+                let inner = &strips[i + 1];
+                let inner_first = option[option.len() - 1].0;
+                for turned in [false, true] {
+                    let s = if turned { reversed(&strips[i]) } else { strips[i].clone() };
+                    let last = inner_first - self.gap(&s, inner);
+                    for d in 0..6 {
+                        let f = last - d - s.slots();
+                        if !self.blocked(blocks, &s, f) && self.inside(&s, f) {
+                            let mut o = option.clone();
+                            o.push((f, turned));
+                            next.push(o);
+                        }
                     }
                 }
             }
@@ -547,27 +563,35 @@ impl Floor<'_> {
                 return Err(format!(
                     "{} row: no place for the strip of {} within a pitch of {:.2} um",
                     row,
-                    s.gates[0].2,
+                    strips[i].gates[0].2,
                     to_um(self.crossing.pitch)
                 ));
             }
             options = next;
         }
-        options.sort_by_key(|o| std::cmp::Reverse((o[o.len() - 1], o.clone())));
-        Ok(options
+        let placed: Vec<Vec<Placed>> = options
             .into_iter()
             .map(|outward| {
-                let mut first = vec![0; strips.len()];
-                for (j, f) in outward.iter().enumerate() {
-                    first[middle - j] = *f;
+                let mut place = vec![(0, false); strips.len()];
+                for (j, p) in outward.iter().enumerate() {
+                    place[middle - j] = *p;
                 }
                 for i in middle + 1..strips.len() {
                     let mirror = 2 * middle - i;
-                    first[i] = -(first[mirror] + strips[mirror].slots());
+                    place[i] = (-(place[mirror].0 + strips[mirror].slots()), place[mirror].1);
                 }
-                strips.iter().cloned().zip(first).map(|(strip, first)| Placed { strip, first }).collect()
+                strips
+                    .iter()
+                    .zip(place)
+                    .map(|(s, (first, turned))| Placed { strip: if turned { reversed(s) } else { s.clone() }, first })
+                    .collect::<Vec<Placed>>()
             })
-            .collect())
+            .filter_map(|placed| self.settle_links(placed, blocks))
+            .collect();
+        if placed.is_empty() {
+            return Err(format!("{} row: no place keeps its met1 bars and li1 links clear of other columns", row));
+        }
+        Ok(placed)
     }
 
     /// Places of the latch, nfet and pfet strips gate over gate: every order
@@ -583,11 +607,6 @@ impl Floor<'_> {
             self.x(f) - self.m.sd(s.l) / 2 >= edge
         };
         let free = |a: &Strip, b: &Strip, f: Nm| !self.blocked(blocks, a, f) && !self.blocked(blocks, b, f);
-        let reversed = |s: &Strip| Strip {
-            cols: s.cols.iter().rev().copied().collect(),
-            gates: s.gates.iter().rev().copied().collect(),
-            ..s.clone()
-        };
         let mut out = Vec::new();
         for order in permutations(n.len()) {
             for flips in 0..(1usize << n.len()) {
@@ -633,6 +652,42 @@ impl Floor<'_> {
         Ok(out)
     }
 
+    /// A row with its met1 bars and li1 links clear of the columns of other
+    /// nets between their ends: a link that would cross one becomes a via,
+    /// if the via's place is free. None where a bar crosses one.
+    fn settle_links(&self, mut placed: Vec<Placed>, blocks: &[Block]) -> Option<Vec<Placed>> {
+        let cols: Vec<(usize, usize, Nm, &str, Hook)> = placed
+            .iter()
+            .enumerate()
+            .flat_map(|(s, p)| {
+                p.strip.cols.iter().enumerate().map(move |(i, c)| (s, i, self.x(p.first + 2 * i as Nm), c.0, c.1))
+            })
+            .collect();
+        let between = |net: &str, lo: Nm, hi: Nm, hooks: &[Hook]| {
+            cols.iter().any(|&(_, _, x, n, h)| n != net && x > lo && x < hi && hooks.contains(&h))
+        };
+        let all = [Hook::Via, Hook::Supply, Hook::Bar, Hook::Link, Hook::Bare];
+        for &(s, i, x, net, hook) in &cols {
+            match hook {
+                Hook::Bar => {
+                    let ends = cols.iter().filter(|c| c.3 == net && c.4 == Hook::Bar).map(|c| c.2);
+                    let (lo, hi) = (ends.clone().min().unwrap(), ends.max().unwrap());
+                    if between(net, lo, hi, &[Hook::Via, Hook::Bar]) {
+                        return None;
+                    }
+                }
+                Hook::Link => {
+                    let target = cols.iter().filter(|c| c.3 == net && c.4 == Hook::Via && c.0 != s).min_by_key(|c| (c.2 - x).abs());
+                    if !matches!(target, Some(t) if !between(net, x.min(t.2), x.max(t.2), &all)) {
+                        placed[s].strip.cols[i].1 = Hook::Via;
+                    }
+                }
+                _ => {}
+            }
+        }
+        placed.iter().all(|p| !self.blocked(blocks, &p.strip, p.first)).then_some(placed)
+    }
+
     /// Stubs that a row's vias send into a channel, the buses' apart.
     fn terms(&self, placed: &[Placed], top: bool, skip: &[&str]) -> Vec<Term> {
         placed
@@ -641,6 +696,15 @@ impl Floor<'_> {
             .filter(|(_, net)| !skip.contains(net))
             .map(|(k, net)| Term { net, x: self.x(k), top })
             .collect()
+    }
+}
+
+/// A strip the other way round.
+fn reversed(s: &Strip) -> Strip {
+    Strip {
+        cols: s.cols.iter().rev().copied().collect(),
+        gates: s.gates.iter().rev().copied().collect(),
+        ..s.clone()
     }
 }
 
@@ -836,18 +900,35 @@ struct Term {
 /// Tracks at numbered levels from the upper side: every net whose stubs
 /// enter at more than one x gets one, a mirror pair shares one, and where a
 /// stub from above meets one from below the upper net's level is higher.
+/// Levels of a channel, counted from the upper side, and the tracks' length.
+#[derive(Clone, Debug)]
+struct Routing {
+    levels: BTreeMap<&'static str, usize>,
+    count: usize,
+    length: Nm,
+}
+
 fn route(
     m: &Metrics,
     channel: &str,
     terms: &[Term],
+    ends: &[(&'static str, Nm)],
     walls: &[(&'static str, Nm)],
     pairs: &[(&str, &str)],
-) -> Result<(BTreeMap<&'static str, usize>, usize), String> {
+) -> Result<Routing, String> {
     let mut xs: BTreeMap<&'static str, BTreeSet<Nm>> = BTreeMap::new();
     for t in terms {
         xs.entry(t.net).or_default().insert(t.x);
     }
+    for &(net, x) in ends {
+        xs.entry(net).or_default().insert(x);
+    }
     let routed: Vec<&'static str> = xs.iter().filter(|(_, v)| v.len() > 1).map(|(n, _)| *n).collect();
+    for (i, a) in terms.iter().enumerate() {
+        if let Some(b) = terms[i + 1..].iter().find(|b| b.top == a.top && b.net != a.net && (b.x - a.x).abs() < m.apart) {
+            return Err(format!("{}: the stubs of {} and {} enter side by side at {:.3} um", channel, a.net, b.net, to_um(a.x)));
+        }
+    }
 
     // Nothing beside a wall or a straight stub
     let mut standing: Vec<(&str, Nm)> = walls.to_vec();
@@ -936,18 +1017,54 @@ fn route(
         level += 1;
     }
     let levels = routed.iter().map(|n| (*n, level_of[group_of[n]].unwrap())).collect();
-    Ok((levels, level))
+    let length = routed.iter().map(|n| xs[n].iter().last().unwrap() - xs[n].iter().next().unwrap()).sum();
+    Ok(Routing { levels, count: level, length })
 }
 
-/// Length of every track of a routed channel.
-fn wiring(terms: &[Term], levels: &BTreeMap<&str, usize>) -> Nm {
-    levels
-        .keys()
-        .map(|net| {
-            let xs = terms.iter().filter(|t| t.net == *net).map(|t| t.x);
-            xs.clone().max().unwrap_or(0) - xs.min().unwrap_or(0)
+/// Halves of the latch nodes: each side of the centre line is routed as its
+/// own net, and the halves on one level are mirror images.
+const HALVES: [(&str, &str, &str); 2] = [("OUTA", "OUTA<", "OUTA>"), ("OUTB", "OUTB<", "OUTB>")];
+
+fn whole(net: &'static str) -> &'static str {
+    net.trim_end_matches(['<', '>'])
+}
+
+/// The sense channel, and the two offsets from the centre line where the
+/// latch nodes change level.
+#[derive(Clone, Debug)]
+struct SenseRouting {
+    routing: Routing,
+    near: Nm,
+    far: Nm,
+}
+
+/// Routes the sense channel with OUTA and OUTB split at the centre line. The
+/// half of OUTA left of the centre shares a level with the half of OUTB
+/// right of it, and the other halves share a second level, so that every
+/// track is the mirror of another; the two nets cross over at the centre.
+fn route_sense(m: &Metrics, centre: Nm, terms: &[Term], walls: &[(&'static str, Nm)]) -> Result<SenseRouting, String> {
+    let xs: Vec<Nm> = terms.iter().map(|t| t.x).chain(walls.iter().map(|w| w.1)).collect();
+    let clear = |s: &Nm| xs.iter().all(|&x| (x - (centre - s)).abs() >= m.apart && (x - (centre + s)).abs() >= m.apart);
+    let lowest = snap_up((m.level_pitch + 1) / 2);
+    let covers = (m.via1_cover.0 + m.via2_cover.0) / 2 + m.space;
+    let near = (lowest..centre).step_by(5).find(clear).ok_or("sense channel: no room for the latch nodes to cross")?;
+    let far = (near + covers..centre).step_by(5).find(clear).ok_or("sense channel: no room for the latch nodes to cross")?;
+    let split: Vec<Term> = terms
+        .iter()
+        .map(|t| match HALVES.iter().find(|h| h.0 == t.net) {
+            Some(h) => Term { net: if t.x < centre { h.1 } else { h.2 }, ..*t },
+            None => *t,
         })
-        .sum()
+        .collect();
+    let ends: Vec<(&str, Nm)> = HALVES.iter().flat_map(|h| [(h.1, centre - far), (h.2, centre + far)]).collect();
+    let mut pairs: Vec<(&str, &str)> = NETS_MIRRORED.iter().filter(|p| p.0 != "OUTA").copied().collect();
+    pairs.extend([("OUTA<", "OUTB>"), ("OUTB<", "OUTA>")]);
+    let routing = route(m, "sense channel", &split, &ends, walls, &pairs)?;
+    let level = |net: &str| routing.levels.get(net).copied();
+    if level("OUTA<").is_none() || level("OUTA<") != level("OUTB>") || level("OUTB<") != level("OUTA>") || level("OUTA<") == level("OUTA>") {
+        return Err("sense channel: the latch nodes' halves don't pair up on two levels".into());
+    }
+    Ok(SenseRouting { routing, near, far })
 }
 
 // ------------------------------------------------------------------------------
@@ -970,10 +1087,17 @@ fn check_wires(kit: &Kit, wires: &[Wire]) -> Result<(), String> {
         (Layer::Met3, rules.met3_space.value),
     ] {
         let on: Vec<&Wire> = wires.iter().filter(|w| w.layer == layer).collect();
+        // The space between two shapes of one net, where no third shape fills it.
+        let open = |a: &Wire, b: &Wire| {
+            let (x0, x1) = (a.rect.x1.min(b.rect.x1), a.rect.x0.max(b.rect.x0));
+            let (y0, y1) = (a.rect.y1.min(b.rect.y1), a.rect.y0.max(b.rect.y0));
+            let between = Rect::new(x0.min(x1), y0.min(y1), x0.max(x1), y0.max(y1));
+            !on.iter().any(|w| w.net == a.net && w.rect.contains(&between))
+        };
         for (i, a) in on.iter().enumerate() {
             for b in &on[i + 1..] {
                 let d = apart(&a.rect, &b.rect);
-                if d < space && (a.net != b.net || d > 0) {
+                if d < space && (a.net != b.net || (d > 0 && open(a, b))) {
                     return Err(format!("{} of {} at {} comes within {} nm of {} at {}", layer, a.net, a.rect, d, b.net, b.rect));
                 }
             }
@@ -1036,79 +1160,154 @@ pub fn nvsense(kit: &Kit, sizes: &SenseSizes, crossing: &Crossing) -> Result<Sen
         Block { net: "VDD", x: pitch - strap, half: m.via1_cover.0 / 2 },
     ];
 
-    // Buses: PRE_B over the upper sense row, SAE over the lower, CAP and SET over the latch pfets
-    let bus_host: [(&str, usize); 4] = [("PRE_B", 0), ("SAE", 1), ("CAP", 3), ("SET", 3)];
-    let buses: Vec<&str> = bus_host.iter().map(|b| b.0).collect();
-    let is_bus = |net: &str| buses.contains(&net);
-    let pairs: Vec<(&str, &str)> = NETS_MIRRORED.iter().filter(|p| p.0 != "OUTA").copied().collect();
-
-    // Sense amplifier rows: the upper one as narrow as it goes, the lower one
-    // where its channel needs the fewest levels
-    let upper = floor.mirrored_options("upper sense", &strips(&devices[0]), &walls)?.remove(0);
-    let sae: Vec<Nm> = floor.terms(&upper, true, &[]).iter().filter(|t| t.net == "SAE").map(|t| t.x).collect();
-    let mut lower_blocks = walls.to_vec();
-    lower_blocks.extend(sae.iter().map(|&x| Block { net: "SAE", x, half: m.stub / 2 }));
-    let mut walls1: Vec<(&str, Nm)> = sae.iter().map(|&x| ("SAE", x)).collect();
-    walls1.extend([("D", x_d), ("D_B", x_db)]);
-    let upper_terms = floor.terms(&upper, true, &buses);
-    let mut best = None;
+    let plans = plans(&floor, &devices, &walls)?;
     let mut refusal = String::new();
-    for option in floor.mirrored_options("lower sense", &strips(&devices[1]), &lower_blocks)? {
-        let mut terms = upper_terms.clone();
-        terms.extend(floor.terms(&option, false, &buses));
-        match route(&m, "sense channel", &terms, &walls1, &pairs) {
-            Ok(routed) => {
-                let key = (routed.1, wiring(&terms, &routed.0));
-                if best.as_ref().is_none_or(|b: &((usize, Nm), _, _)| key < b.0) {
-                    best = Some((key, option, routed));
-                }
-            }
+    for plan in &plans {
+        match draw(kit, &floor, sizes, plan, strap) {
+            Ok(sense) => return Ok(sense),
             Err(e) => refusal = e,
         }
     }
-    let (_, lower, (levels1, count1)) = best.ok_or(refusal.clone())?;
+    Err(refusal)
+}
 
-    // Latch rows, clear of the nets that come down through them
-    let latch_nets: BTreeSet<&str> = devices[2..].iter().flatten().flat_map(|d| [d.left.0, d.gate.0, d.right.0]).collect();
-    let mut feeds: Vec<(&'static str, Nm)> = Vec::new();
-    for net in ["ZERO"] {
-        if latch_nets.contains(net) {
-            let x = floor
-                .terms(&lower, false, &[])
-                .iter()
-                .find(|t| t.net == net)
-                .map(|t| t.x)
-                .ok_or_else(|| format!("{} has no via in the lower sense row", net))?;
-            feeds.push((net, x));
+/// Buses over the rows: PRE_B over the upper sense row, SAE over the lower,
+/// CAP and SET over the latch pfets.
+const BUSES: [(&str, usize); 4] = [("PRE_B", 0), ("SAE", 1), ("CAP", 3), ("SET", 3)];
+
+fn is_bus(net: &str) -> bool {
+    BUSES.iter().any(|b| b.0 == net)
+}
+
+/// Plans tried in turn until one draws clean.
+const PLANS: usize = 24;
+
+/// The four rows in place, both channels routed, and the nets that come down
+/// from the sense rows into the latch channel.
+#[derive(Clone, Debug)]
+struct Plan {
+    rows: [Vec<Placed>; 4],
+    sense: SenseRouting,
+    latch: Routing,
+    feeds: Vec<(&'static str, Nm)>,
+}
+
+/// Places of the rows whose channels need the fewest levels, then the
+/// shortest tracks, best first.
+fn plans(floor: &Floor, devices: &[Vec<Dev>; 4], walls: &[Block]) -> Result<Vec<Plan>, String> {
+    let m = &floor.m;
+    let c = floor.crossing.centre();
+    let (x_d, x_db) = (floor.x_data(-1), floor.x_data(1));
+    let buses: Vec<&str> = BUSES.iter().map(|b| b.0).collect();
+
+    // Sense amplifier rows
+    let lower_strips = strips(&devices[1]);
+    let mut sense_options = Vec::new();
+    let mut refusal = "no place of the rows can be routed".to_string();
+    for upper in floor.mirrored_options("upper sense", &strips(&devices[0]), walls)? {
+        let sae: Vec<Nm> = floor.terms(&upper, true, &[]).iter().filter(|t| t.net == "SAE").map(|t| t.x).collect();
+        let mut lower_blocks = walls.to_vec();
+        lower_blocks.extend(sae.iter().map(|&x| Block { net: "SAE", x, half: m.stub / 2 }));
+        let mut walls1: Vec<(&str, Nm)> = sae.iter().map(|&x| ("SAE", x)).collect();
+        walls1.extend([("D", x_d), ("D_B", x_db)]);
+        let lower_options = match floor.mirrored_options("lower sense", &lower_strips, &lower_blocks) {
+            Ok(options) => options,
+            Err(e) => {
+                refusal = e;
+                continue;
+            }
+        };
+        let upper_terms = floor.terms(&upper, true, &buses);
+        for lower in lower_options {
+            let mut terms = upper_terms.clone();
+            terms.extend(floor.terms(&lower, false, &buses));
+            match route_sense(m, c, &terms, &walls1) {
+                Ok(r) => sense_options.push(((r.routing.count, r.routing.length), upper.clone(), lower, r)),
+                Err(e) => refusal = e,
+            }
         }
     }
-    let mut latch_blocks = walls.to_vec();
-    latch_blocks.extend(feeds.iter().map(|&(net, x)| Block { net, x, half: m.stub / 2 }));
+    sense_options.sort_by_key(|o| o.0);
+
+    // Latch rows, clear of the nets that come down through them, for each
+    // set of such nets once
+    let latch_nets: BTreeSet<&str> = devices[2..].iter().flatten().flat_map(|d| [d.left.0, d.gate.0, d.right.0]).collect();
     let n_strips = strips(&devices[2]);
     let p_strips = cut_like(strips(&devices[3]), &n_strips)?;
-    let mut best = None;
-    for option in floor.pair_options(&n_strips, &p_strips, &latch_blocks)? {
-        let (pn, pp): (Vec<Placed>, Vec<Placed>) = option.into_iter().unzip();
-        let mut terms = floor.terms(&pn, true, &buses);
-        terms.extend(floor.terms(&pp, false, &buses));
-        terms.extend(feeds.iter().map(|&(net, x)| Term { net, x, top: true }));
-        terms.extend([Term { net: "D", x: x_d, top: true }, Term { net: "D", x: x_d, top: false }, Term { net: "D_B", x: x_db, top: true }]);
-        let walls2: Vec<(&str, Nm)> = floor.terms(&pn, true, &[]).iter().filter(|t| is_bus(t.net)).map(|t| (t.net, t.x)).collect();
-        match route(&m, "latch channel", &terms, &walls2, &[]) {
-            Ok(routed) => {
-                let key = (routed.1, wiring(&terms, &routed.0));
-                if best.as_ref().is_none_or(|b: &((usize, Nm), _, _, _)| key < b.0) {
-                    best = Some((key, pn, pp, routed));
+    let mut latches: BTreeMap<Vec<(&str, Nm)>, Vec<((usize, Nm), Vec<Placed>, Vec<Placed>, Routing)>> = BTreeMap::new();
+    let mut out = Vec::new();
+    for (_, upper, lower, sense) in sense_options {
+        let feeds: Vec<(&'static str, Nm)> = floor
+            .terms(&lower, false, &[])
+            .into_iter()
+            .filter(|t| latch_nets.contains(t.net) && !is_bus(t.net))
+            .map(|t| (t.net, t.x))
+            .take(1)
+            .collect();
+        if !latches.contains_key(&feeds) {
+            let mut blocks = walls.to_vec();
+            blocks.extend(feeds.iter().map(|&(net, x)| Block { net, x, half: m.stub / 2 }));
+            let mut found = Vec::new();
+            match floor.pair_options(&n_strips, &p_strips, &blocks) {
+                Ok(options) => {
+                    for option in options {
+                        let (pn, pp): (Vec<Placed>, Vec<Placed>) = option.into_iter().unzip();
+                        let mut terms = floor.terms(&pn, true, &buses);
+                        terms.extend(floor.terms(&pp, false, &buses));
+                        terms.extend(feeds.iter().map(|&(net, x)| Term { net, x, top: true }));
+                        terms.extend([
+                            Term { net: "D", x: x_d, top: true },
+                            Term { net: "D", x: x_d, top: false },
+                            Term { net: "D_B", x: x_db, top: true },
+                        ]);
+                        let walls2: Vec<(&str, Nm)> =
+                            floor.terms(&pn, true, &[]).iter().filter(|t| is_bus(t.net)).map(|t| (t.net, t.x)).collect();
+                        match route(m, "latch channel", &terms, &[], &walls2, &[]) {
+                            Ok(r) => found.push(((r.count, r.length), pn, pp, r)),
+                            Err(e) => refusal = e,
+                        }
+                    }
                 }
+                Err(e) => refusal = e,
             }
-            Err(e) => refusal = e,
+            found.sort_by_key(|f| f.0);
+            found.truncate(2);
+            latches.insert(feeds.clone(), found);
+        }
+        for (_, pn, pp, latch) in &latches[&feeds] {
+            out.push(Plan {
+                rows: [upper.clone(), lower.clone(), pn.clone(), pp.clone()],
+                sense: sense.clone(),
+                latch: latch.clone(),
+                feeds: feeds.clone(),
+            });
+            if out.len() == PLANS {
+                return Ok(out);
+            }
         }
     }
-    let (_, latch_n, latch_p, (levels2, count2)) = best.ok_or(refusal)?;
-    let upper = draw_row(kit, &floor, &upper)?;
-    let lower = draw_row(kit, &floor, &lower)?;
-    let latch_n = draw_row(kit, &floor, &latch_n)?;
-    let latch_p = draw_row(kit, &floor, &latch_p)?;
+    if out.is_empty() {
+        return Err(refusal);
+    }
+    Ok(out)
+}
+
+/// Draws a plan and checks it.
+fn draw(kit: &Kit, floor: &Floor, sizes: &SenseSizes, plan: &Plan, strap: Nm) -> Result<Sense, String> {
+    let m = floor.m;
+    let crossing = floor.crossing;
+    let pitch = crossing.pitch;
+    let c = crossing.centre();
+    let (x_d, x_db) = (floor.x_data(-1), floor.x_data(1));
+    let bus_host = BUSES;
+    let feeds = &plan.feeds;
+    let sense_routing = &plan.sense;
+    let (levels1, count1) = (&plan.sense.routing.levels, plan.sense.routing.count);
+    let (levels2, count2) = (&plan.latch.levels, plan.latch.count);
+    let upper = draw_row(kit, floor, &plan.rows[0])?;
+    let lower = draw_row(kit, floor, &plan.rows[1])?;
+    let latch_n = draw_row(kit, floor, &plan.rows[2])?;
+    let latch_p = draw_row(kit, floor, &plan.rows[3])?;
 
     // Heights from the bottom edge
     let edge_tap = m.nwell_keep + NWELL_NTAP_ENCLOSURE.value;
@@ -1168,45 +1367,85 @@ pub fn nvsense(kit: &Kit, sizes: &SenseSizes, crossing: &Crossing) -> Result<Sen
         let nets: BTreeSet<&str> = terms.iter().map(|t| t.0).collect();
         for net in nets {
             let own: Vec<&(&str, Nm, Nm)> = terms.iter().filter(|t| t.0 == net).collect();
+            let wire = whole(net);
             match levels.get(net) {
                 Some(&level) => {
                     let y = level_y(low, count, level);
                     for t in &own {
-                        stubs.push((net, t.1, t.2, y));
-                        lands.push((net, t.1, y));
+                        if t.2 != y {
+                            stubs.push((wire, t.1, t.2, y));
+                        }
+                        lands.push((wire, t.1, y));
                     }
                     let lo = own.iter().map(|t| t.1).min().unwrap();
                     let hi = own.iter().map(|t| t.1).max().unwrap();
-                    tracks.push((net, lo, hi, y));
+                    tracks.push((wire, lo, hi, y));
                 }
                 None => {
                     let lo = own.iter().map(|t| t.2).min().unwrap();
                     let hi = own.iter().map(|t| t.2).max().unwrap();
-                    stubs.push((net, own[0].1, lo, hi));
+                    stubs.push((wire, own[0].1, lo, hi));
                 }
             }
         }
     };
     let not_bus = |v: &&(&str, Nm, Nm)| !is_bus(v.0);
-    let mut sense_terms: Vec<(&'static str, Nm, Nm)> = vias_of(0).iter().filter(not_bus).copied().collect();
-    sense_terms.extend(vias_of(1).iter().filter(not_bus).copied());
-    channel(&sense_terms, &levels1, low1, count1);
+    let half = |&(net, x, y): &(&'static str, Nm, Nm)| match HALVES.iter().find(|h| h.0 == net) {
+        Some(h) => (if x < c { h.1 } else { h.2 }, x, y),
+        None => (net, x, y),
+    };
+    let mut sense_terms: Vec<(&'static str, Nm, Nm)> = vias_of(0).iter().filter(not_bus).map(half).collect();
+    sense_terms.extend(vias_of(1).iter().filter(not_bus).map(half));
+
+    // Latch nodes cross over at the centre on met1. Where their levels are
+    // two or more apart, each net leaves its level on one side of the centre
+    // and reaches the other on the other side, met1 half a level inside;
+    // else each crosses at the level its left half leaves from, the via1
+    // stacked under that half's last via2.
+    let (near, far) = (sense_routing.near, sense_routing.far);
+    let (upper_half, lower_half) = if levels1["OUTA<"] < levels1["OUTB<"] { (HALVES[0], HALVES[1]) } else { (HALVES[1], HALVES[0]) };
+    let (y_up, y_down) = (level_y(low1, count1, levels1[upper_half.1]), level_y(low1, count1, levels1[lower_half.1]));
+    sense_terms.extend([
+        (upper_half.1, c - near, y_up),
+        (upper_half.2, c + far, y_down),
+        (lower_half.1, c - far, y_down),
+        (lower_half.2, c + near, y_up),
+    ]);
+    let inset = if y_up - y_down >= 2 * pitch_l { snap_up(pitch_l / 2) } else { 0 };
+    let mut crossover = Vec::new();
+    for (net, from, to, start, y, end) in [
+        (upper_half.0, c - near, c + far, y_up, y_up - inset, y_down),
+        (lower_half.0, c - far, c + near, y_down, y_down + inset, y_up),
+    ] {
+        for x in [from, to] {
+            canvas.cell.add(Layer::Via1, Rect::centred(x, y, m.via1, m.via1));
+            canvas.wire(Layer::Met2, net, Rect::centred(x, y, m.via1_cover.0, m.via1_cover.1));
+        }
+        let (half_w, half_h) = (m.via1_cover.0 / 2, m.via1_cover.1 / 2);
+        canvas.wire(Layer::Met1, net, Rect::new(from - half_w, y - half_h, to + half_w, y + half_h));
+        if start != y {
+            crossover.push((net, from, start, y));
+        }
+        crossover.push((net, to, y, end));
+    }
+    channel(&sense_terms, levels1, low1, count1);
     let mut latch_terms: Vec<(&'static str, Nm, Nm)> = vias_of(2).iter().filter(not_bus).copied().collect();
     latch_terms.extend(vias_of(3).iter().filter(not_bus).copied());
-    for &(net, x) in &feeds {
+    for &(net, x) in feeds {
         let from = vias_of(1).iter().find(|v| v.0 == net && v.1 == x).map(|v| v.2).expect("feed via");
         latch_terms.push((net, x, from));
     }
     latch_terms.extend([("D", x_d, height), ("D", x_d, 0), ("D_B", x_db, height)]);
-    channel(&latch_terms, &levels2, low2, count2);
+    channel(&latch_terms, levels2, low2, count2);
+    stubs.extend(crossover);
 
     // Buses over the rows
-    let mut buses: BTreeMap<&str, Nm> = BTreeMap::new();
+    let mut bus_ys: BTreeMap<&str, Nm> = BTreeMap::new();
     for &(net, host) in &bus_host {
         let (row, flip, y0) = rows[host];
-        let taken = buses.values().filter(|&&y| (y - cell_y(flip, y0, row.back - m.clear)).abs() < pitch_l).count() as Nm;
+        let taken = bus_ys.values().filter(|&&y| (y - cell_y(flip, y0, row.back - m.clear)).abs() < pitch_l).count() as Nm;
         let y = cell_y(flip, y0, row.back - m.clear - taken * pitch_l);
-        buses.insert(net, y);
+        bus_ys.insert(net, y);
         for index in 0..4 {
             for v in vias_of(index).iter().filter(|v| v.0 == net) {
                 stubs.push((net, v.1, v.2, y));
@@ -1267,7 +1506,7 @@ pub fn nvsense(kit: &Kit, sizes: &SenseSizes, crossing: &Crossing) -> Result<Sen
         canvas.wire(Layer::Met3, net, Rect::new(x0, y - m.track / 2, x1, y + m.track / 2));
     }
     let mut bus_rects = BTreeMap::new();
-    for (&net, &y) in &buses {
+    for (&net, &y) in &bus_ys {
         let bus = Rect::new(0, y - m.track / 2, pitch, y + m.track / 2);
         canvas.wire(Layer::Met3, net, bus);
         x_exempt.push((Layer::Met3, bus));
