@@ -75,6 +75,8 @@ pub struct Sense {
     pub height: Nm,
     /// Gate poly over the channel of every drawn finger, by schematic name.
     pub gates: Vec<(String, Rect)>,
+    /// The drawn metal with its net.
+    pub wires: Vec<(Layer, String, Rect)>,
 }
 
 /// Half the space of a layer, which every shape but the buses keeps from the
@@ -1488,7 +1490,9 @@ fn draw(kit: &Kit, floor: &Floor, sizes: &SenseSizes, plan: &Plan, strap: Nm) ->
                 cluster.push(x);
                 continue;
             }
-            canvas.via2(&m, net, cluster[0], y);
+            // Nearest the centre line, so that mirrored nets land alike
+            let at = *cluster.iter().min_by_key(|&&x| ((x - c).abs(), x)).unwrap();
+            canvas.via2(&m, net, at, y);
             if cluster.len() > 1 {
                 let (half_w, half_h) = (m.via2_cover.0 / 2, m.via2_cover.1 / 2);
                 canvas.wire(Layer::Met2, net, Rect::new(cluster[0] - half_w, y - half_h, cluster[cluster.len() - 1] + half_w, y + half_h));
@@ -1579,7 +1583,22 @@ fn draw(kit: &Kit, floor: &Floor, sizes: &SenseSizes, plan: &Plan, strap: Nm) ->
         schematic: super::slice::sense_schematic(sizes),
         height,
         gates,
+        wires: canvas.wires.into_iter().map(|w| (w.layer, w.net, w.rect)).collect(),
     })
+}
+
+/// The least pitch, in steps of 10 nm down from `from`, at which the cell
+/// still draws for the given crossing offsets.
+pub fn least_pitch(kit: &Kit, sizes: &SenseSizes, bitline: Nm, data: Nm, from: Nm) -> Result<Nm, String> {
+    let fits = |pitch: Nm| nvsense(kit, sizes, &Crossing { pitch, bitline, data }).is_ok();
+    if !fits(from) {
+        return nvsense(kit, sizes, &Crossing { pitch: from, bitline, data }).map(|_| from);
+    }
+    let mut pitch = from;
+    while pitch > 10 && fits(pitch - 10) {
+        pitch -= 10;
+    }
+    Ok(pitch)
 }
 
 // ------------------------------------------------------------------------------
@@ -1602,6 +1621,7 @@ pub fn nvsense_x2(sense: &Sense, crossing: &Crossing) -> Sense {
     let mut ports: Vec<String> = Vec::new();
     let mut devices = Vec::new();
     let mut gates = Vec::new();
+    let mut wires = Vec::new();
     for bit in 0..2 {
         let dx = bit as Nm * crossing.pitch;
         for s in &sense.cell.shapes {
@@ -1628,9 +1648,145 @@ pub fn nvsense_x2(sense: &Sense, crossing: &Crossing) -> Sense {
             devices.push(Device::Mos(m));
         }
         gates.extend(sense.gates.iter().map(|(n, r)| (bit_net(n, bit), r.shift(dx, 0))));
+        wires.extend(sense.wires.iter().map(|(l, n, r)| (*l, bit_net(n, bit), r.shift(dx, 0))));
     }
     let refs: Vec<&str> = ports.iter().map(|p| p.as_str()).collect();
     let mut schematic = Subckt::new("nvsense_x2", &refs);
     schematic.devices = devices;
-    Sense { cell, schematic, height: sense.height, gates }
+    Sense { cell, schematic, height: sense.height, gates, wires }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::kit;
+
+    fn metrics() -> Metrics {
+        Metrics::of(&kit::by_name("sky130A").unwrap(), 500)
+    }
+
+    fn term(net: &'static str, x: Nm, top: bool) -> Term {
+        Term { net, x, top }
+    }
+
+    #[test]
+    fn pitch_of_the_default_devices() {
+        let m = metrics();
+        assert_eq!(m.step, 395);
+        assert_eq!(m.sd(150), 640);
+        assert_eq!(m.sd(500), 290);
+        assert_eq!(m.apart, 350);
+        assert_eq!(m.level_pitch, 630);
+    }
+
+    #[test]
+    fn strips_join_where_a_column_and_a_size_are_shared() {
+        use Hook::*;
+        let size = MosSize { w: 420, l: 150, fingers: 1 };
+        let wide = MosSize { w: 840, ..size };
+        let a = dev("A", N, size, ("X", Via), ("G", Via), ("VSS", Supply));
+        let b = dev("B", N, size, ("VSS", Supply), ("H", Via), ("Y", Via));
+        assert_eq!(strips(&[a, b]).len(), 1);
+        assert_eq!(strips(&[a, b])[0].cols.len(), 3);
+        assert_eq!(strips(&[a, Dev { size: wide, ..b }]).len(), 2);
+        assert_eq!(strips(&[b, a]).len(), 2);
+        let two = dev("T", N, MosSize { fingers: 2, ..size }, ("VSS", Supply), ("G", Via), ("Z", Bar));
+        let cols: Vec<&str> = strips(&[two])[0].cols.iter().map(|c| c.0).collect();
+        assert_eq!(cols, ["VSS", "Z", "VSS"]);
+        assert_eq!(mirrored(&[a])[0].left.0, "VSS");
+        assert_eq!(partner("OUTA"), "OUTB");
+        assert_eq!(partner("MIB"), "MIA");
+        assert_eq!(partner("CAP"), "CAP");
+    }
+
+    #[test]
+    fn rows_cut_alike_or_refused() {
+        let s = SenseSizes::default();
+        let n = strips(&latch_n(&s));
+        let p = cut_like(strips(&latch_p(&s)), &n).unwrap();
+        let counts = |v: &[Strip]| v.iter().map(|s| s.gates.len()).collect::<Vec<_>>();
+        assert_eq!(counts(&p), counts(&n));
+        assert_eq!(counts(&n), [4, 1, 3]);
+        let short = &n[..2];
+        assert!(cut_like(strips(&latch_p(&s)), short).is_err());
+        let long: Vec<Strip> = n.iter().chain(&n[..1]).cloned().collect();
+        assert!(cut_like(strips(&latch_p(&s)), &long).is_err());
+        assert_eq!(permutations(3).len(), 6);
+        assert_eq!(permutations(3).iter().collect::<BTreeSet<_>>().len(), 6);
+    }
+
+    #[test]
+    fn the_upper_stub_takes_the_higher_track() {
+        let m = metrics();
+        let ab = [term("A", 0, true), term("B", 0, false), term("A", 2000, false), term("B", 3000, true)];
+        let r = route(&m, "t", &ab, &[], &[], &[]).unwrap();
+        assert!(r.levels["A"] < r.levels["B"]);
+        assert_eq!(r.count, 2);
+        let ba = [term("B", 0, true), term("A", 0, false), term("A", 2000, false), term("B", 3000, true)];
+        let r = route(&m, "t", &ba, &[], &[], &[]).unwrap();
+        assert!(r.levels["B"] < r.levels["A"]);
+
+        // Stubs that meet in both orders need no order once they are apart
+        let crossed = |d: Nm| [term("A", 0, true), term("B", d, false), term("B", 2000, true), term("A", 2000 + d, false)];
+        assert!(route(&m, "t", &crossed(350), &[], &[], &[]).is_ok());
+        assert!(route(&m, "t", &crossed(345), &[], &[], &[]).is_err());
+    }
+
+    #[test]
+    fn a_cycle_of_tracks_is_refused() {
+        let m = metrics();
+        let terms = [term("A", 0, true), term("B", 0, false), term("B", 2000, true), term("A", 2000, false)];
+        let err = route(&m, "t", &terms, &[], &[], &[]).unwrap_err();
+        assert!(err.contains("no order"), "{}", err);
+    }
+
+    #[test]
+    fn mirror_pairs_share_a_level_only_when_apart() {
+        let m = metrics();
+        let apart = [term("P", 0, true), term("P", 1000, false), term("Q", 3000, true), term("Q", 4000, false)];
+        let r = route(&m, "t", &apart, &[], &[], &[("P", "Q")]).unwrap();
+        assert_eq!(r.levels["P"], r.levels["Q"]);
+        let overlap = [term("P", 0, true), term("P", 3000, false), term("Q", 1000, true), term("Q", 4000, false)];
+        let r = route(&m, "t", &overlap, &[], &[], &[("P", "Q")]).unwrap();
+        assert_ne!(r.levels["P"], r.levels["Q"]);
+    }
+
+    #[test]
+    fn no_stub_beside_a_wall() {
+        let m = metrics();
+        let at = |x: Nm| [term("A", x, true), term("A", x + 2000, false)];
+        assert!(route(&m, "t", &at(350), &[], &[("W", 0)], &[]).is_ok());
+        assert!(route(&m, "t", &at(345), &[], &[("W", 0)], &[]).is_err());
+        assert!(route(&m, "t", &at(-345), &[], &[("W", 0)], &[]).is_err());
+        let side_by_side = [term("A", 0, true), term("B", 300, true), term("A", 2000, false), term("B", 4000, false)];
+        assert!(route(&m, "t", &side_by_side, &[], &[], &[]).is_err());
+    }
+
+    #[test]
+    fn wire_spacing_by_net() {
+        let kit = kit::by_name("sky130A").unwrap();
+        let wire = |net: &str, x0: Nm| Wire { layer: Layer::Met2, net: net.into(), rect: Rect::new(x0, 0, x0 + 140, 1000) };
+        assert!(check_wires(&kit, &[wire("A", 0), wire("B", 280)]).is_ok());
+        assert!(check_wires(&kit, &[wire("A", 0), wire("B", 275)]).is_err());
+        assert!(check_wires(&kit, &[wire("B", 275), wire("A", 0)]).is_err());
+        assert!(check_wires(&kit, &[wire("A", 0), wire("A", 140)]).is_ok());
+        assert!(check_wires(&kit, &[wire("A", 0), wire("A", 200)]).is_err());
+        let bridge = Wire { layer: Layer::Met2, net: "A".into(), rect: Rect::new(0, 0, 340, 1000) };
+        assert!(check_wires(&kit, &[wire("A", 0), wire("A", 200), bridge]).is_ok());
+        let other_layer = Wire { layer: Layer::Met3, ..wire("B", 150) };
+        assert!(check_wires(&kit, &[wire("A", 0), other_layer]).is_ok());
+    }
+
+    #[test]
+    fn the_tail_is_split_about_the_centre() {
+        let mut s = SenseSizes::default();
+        let tail = |s: &SenseSizes| lower_sense(s).unwrap().into_iter().find(|d| d.name == "MT").unwrap().size;
+        assert_eq!(tail(&s), MosSize { w: 500, l: 150, fingers: 2 });
+        s.tail = MosSize { w: 1200, l: 150, fingers: 4 };
+        assert_eq!(tail(&s), s.tail);
+        s.tail = MosSize { w: 1010, l: 150, fingers: 1 };
+        assert!(lower_sense(&s).is_err());
+        s.tail = MosSize { w: 1000, l: 150, fingers: 3 };
+        assert!(lower_sense(&s).is_err());
+    }
 }
