@@ -1131,11 +1131,13 @@ fn draw_tap(kit: &Kit, m: &Metrics, canvas: &mut Canvas, pitch: Nm, ntap: bool, 
 ///
 /// Four rows of strips, pfets over nfets over nfets over pfets, face two
 /// channels of met3 tracks: the sense amplifier's and the latch's. Every
-/// terminal rises on a met2 stub to its net's track, and the buses PRE_B,
+/// terminal reaches its net's track on a met2 stub, and the buses PRE_B,
 /// SAE, CAP and SET run on met3 over the rows from edge to edge, VDD and VSS
 /// on the met1 rails of the taps. D crosses the cell on met2 at P/2 - b, D_B
 /// leaves the data inverter up to the top edge at P/2 + b, and RBL and RBL_B
-/// reach the top edge at P/2 -+ a.
+/// reach the top edge at P/2 -+ a. The rows take the places, among those
+/// that the pitch and these lines leave, where the channels need the fewest
+/// tracks.
 pub fn nvsense(kit: &Kit, sizes: &SenseSizes, crossing: &Crossing) -> Result<Sense, String> {
     let Crossing { pitch, bitline, data } = *crossing;
     if pitch <= 0 || pitch % 10 != 0 {
@@ -1301,9 +1303,7 @@ fn draw(kit: &Kit, floor: &Floor, sizes: &SenseSizes, plan: &Plan, strap: Nm) ->
     let pitch = crossing.pitch;
     let c = crossing.centre();
     let (x_d, x_db) = (floor.x_data(-1), floor.x_data(1));
-    let bus_host = BUSES;
     let feeds = &plan.feeds;
-    let sense_routing = &plan.sense;
     let (levels1, count1) = (&plan.sense.routing.levels, plan.sense.routing.count);
     let (levels2, count2) = (&plan.latch.levels, plan.latch.count);
     let upper = draw_row(kit, floor, &plan.rows[0])?;
@@ -1404,7 +1404,7 @@ fn draw(kit: &Kit, floor: &Floor, sizes: &SenseSizes, plan: &Plan, strap: Nm) ->
     // and reaches the other on the other side, met1 half a level inside;
     // else each crosses at the level its left half leaves from, the via1
     // stacked under that half's last via2.
-    let (near, far) = (sense_routing.near, sense_routing.far);
+    let (near, far) = (plan.sense.near, plan.sense.far);
     let (upper_half, lower_half) = if levels1["OUTA<"] < levels1["OUTB<"] { (HALVES[0], HALVES[1]) } else { (HALVES[1], HALVES[0]) };
     let (y_up, y_down) = (level_y(low1, count1, levels1[upper_half.1]), level_y(low1, count1, levels1[lower_half.1]));
     sense_terms.extend([
@@ -1443,7 +1443,7 @@ fn draw(kit: &Kit, floor: &Floor, sizes: &SenseSizes, plan: &Plan, strap: Nm) ->
 
     // Buses over the rows
     let mut bus_ys: BTreeMap<&str, Nm> = BTreeMap::new();
-    for &(net, host) in &bus_host {
+    for &(net, host) in &BUSES {
         let (row, flip, y0) = rows[host];
         let taken = bus_ys.values().filter(|&&y| (y - cell_y(flip, y0, row.back - m.clear)).abs() < pitch_l).count() as Nm;
         let y = cell_y(flip, y0, row.back - m.clear - taken * pitch_l);

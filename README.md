@@ -22,7 +22,7 @@ The commands below exit non-zero with a one-line reason on bad input and then wr
 | Command | Result |
 |---|---|
 | `libcage size --bits 8 --dvth 0.1 --vdd 1.8 --vcg-read 1.4 --out build/nvreg8` | Sizes the FG device, CG coupling ratio alpha and FiCC, prints every assumption with its source, the program and erase thresholds at each corner and the idle leakage, and writes `design.toml` |
-| `libcage emit --views spice,gds,lef build/nvreg8` | Writes the cells of a sized design: `ficc`, `ficc_probe`, `comb_probe`, `nvpair` and the device test cells |
+| `libcage emit --views spice,gds,lef build/nvreg8` | Writes the cells of a sized design: `ficc`, `ficc_probe`, `comb_probe`, `nvpair`, the periphery `nvsense` and two abutted copies of it (`nvsense_x2`), and the device test cells |
 | `libcage cap --target 30f --kit sky130A [--out DIR]` | Chooses the FiCC geometry for a target, prints the geometry per layer and the predicted C(FG,CG) and C(FG,AGG) for the caged cell and an uncaged comb of equal C, and writes the three FiCC cells |
 | `libcage cage-check FILE.gds [CELL]` | Checks that the cage around every floating gate of a written cell is closed, one line per gate, and gives the place of each fault in um. A floating gate is a met2 label named FG or FG followed by capitals or digits (FGA, FGB), and a gate net with no other terminal and no port must carry one |
 | `libcage compare --pred FILE --extracted DIR` | Compares the extracted C(FG,CG) and C(FG,AGG) with the predictions, within 0.7 to 1.4 |
