@@ -30,6 +30,8 @@ pub struct SenseSizes {
     pub reset: MosSize,
     /// Bitline precharge and equaliser.
     pub precharge: MosSize,
+    /// Gate capacitor on each bitline, drain, source and body at VSS.
+    pub bitline_cap: MosSize,
     pub logic_n: MosSize,
     pub logic_p: MosSize,
 }
@@ -43,6 +45,7 @@ impl Default for SenseSizes {
             cross_p: size(840, 500),
             reset: size(420, 500),
             precharge: size(840, 500),
+            bitline_cap: MosSize { w: 2000, l: 1000, fingers: 2 },
             logic_n: size(420, 150),
             logic_p: size(420, 500),
         }
@@ -87,6 +90,12 @@ pub fn sense_devices(sc: &mut Subckt, s: &SenseSizes) {
     pmos(sc, "MPA", s.precharge, "RBL", "PRE_B", "VDD");
     pmos(sc, "MPB", s.precharge, "RBL_B", "PRE_B", "VDD");
     pmos(sc, "MPE", s.precharge, "RBL", "PRE_B", "RBL_B");
+
+    // Bitline capacitors. The drawn bitline alone is a few fF, on which the
+    // PRE_B edge and the latch's kick at SAE move both bitlines by tenths of a
+    // volt; the gate capacitors make those small and widen the read window.
+    nmos(sc, "MCA", s.bitline_cap, "VSS", "RBL", "VSS");
+    nmos(sc, "MCB", s.bitline_cap, "VSS", "RBL_B", "VSS");
 
     // Sense amplifier
     nmos(sc, "MIA", s.input, "SX", "RBL", "ST");
@@ -143,7 +152,7 @@ mod tests {
         let thin = size(420, 500);
         let sc = slice_schematic(thin, &SenseSizes::default());
         assert_eq!(count(&sc, MosModel::Nfet5v), 2);
-        assert_eq!(sc.devices.len(), 12 + 34);
+        assert_eq!(sc.devices.len(), 12 + 36);
         let spice = sc.to_spice("test");
         assert!(spice.contains(".subckt nvslice D Q WE WE_B SG SG_B RE SL CG PRE_B SAE CAP SET VDD VSS"));
         assert!(spice.contains("XMFA DA FGA SA VSS sky130_fd_pr__nfet_g5v0d10v5"));
@@ -171,7 +180,7 @@ mod tests {
                 .unwrap_or_else(|| panic!("{} missing", name))
                 .clone()
         };
-        for (a, b) in [("MIA", "MIB"), ("MXA", "MXB"), ("MLA", "MLB"), ("MRA", "MRB"), ("MRX", "MRY"), ("MPA", "MPB")] {
+        for (a, b) in [("MCA", "MCB"), ("MIA", "MIB"), ("MXA", "MXB"), ("MLA", "MLB"), ("MRA", "MRB"), ("MRX", "MRY"), ("MPA", "MPB")] {
             let (ma, mb) = (find(a), find(b));
             assert_eq!((ma.w, ma.l, ma.fingers), (mb.w, mb.l, mb.fingers), "{} {}", a, b);
         }

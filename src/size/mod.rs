@@ -263,6 +263,10 @@ fn device_name(model: MosModel) -> &'static str {
 pub fn periphery_leakers(facts: &Facts, sizes: &SenseSizes, bits: usize, vdd: f64) -> Result<Vec<Leaker>, String> {
     let mut out: Vec<Leaker> = Vec::new();
     for Device::Mos(m) in &sense_schematic(sizes).devices {
+        // A gate capacitor has its drain on its source, so no channel current.
+        if m.drain == m.source {
+            continue;
+        }
         let role = periphery_role(&m.name, m.model).ok_or_else(|| format!("nvsense device {} has no leakage role", m.name))?;
         let device = device_name(m.model);
         let (w, l) = (m.w as f64 / 1e3, m.l as f64 / 1e3);
@@ -755,7 +759,8 @@ ioff_vds1.89\tnfet_01v8\t0.42\t1.0\tff_hot\t9.0\tpA\n";
         let facts = Facts::sky130a().unwrap();
         let sizes = read::sense_sizes(0.55, 0.5);
         let rows = periphery_leakers(&facts, &sizes, 8, 1.89).unwrap();
-        let per_bit = sense_schematic(&sizes).devices.len();
+        // Every device but the two bitline gate capacitors
+        let per_bit = sense_schematic(&sizes).devices.len() - 2;
         assert_eq!(per_bit, 34);
         assert_eq!(rows.iter().map(|r| r.count).sum::<usize>(), 8 * per_bit);
         let row = |role: &str| rows.iter().find(|r| r.role == role).unwrap_or_else(|| panic!("{} missing", role));
