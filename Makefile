@@ -47,6 +47,7 @@ own-checks: all
 	$(LIBCAGE) cage-check $(NVREG8)/ficc_probe.gds
 	$(LIBCAGE) cage-check $(NVREG8)/nvpair.gds
 	$(LIBCAGE) cage-check $(NVREG8)/nvpair_x2.gds
+	python3 scripts/antenna.py $(NVREG8)/nvpair.gds
 	$(LIBCAGE) leak-check $(NVREG8)
 	signoff extract $(SIGNOFF) $(EXTRACTED)
 	$(LIBCAGE) compare --pred $(NVREG8)/ficc.pred.spice --extracted build/extracted
