@@ -6,6 +6,8 @@ offset: CG-referred offset of the nvslice read path, one mismatch sample
 * Cell A stays at 0 V and the CG-referred shift of cell B is searched from
 * -120 to +120 mV in 8 halvings, a resolution of 0.94 mV. Each step restores
 * the slice once and reads Q: B shifted up reads 1, B shifted down reads 0.
+* Q is read after the bitlines are precharged once more, and a step in which
+* the settled Q after CAP changes there leaves the offset unprinted.
 * The offset is the midpoint of the last interval, in mV. The search takes Q
 * to change once over the range.
 *
@@ -50,14 +52,20 @@ if t_fall_b < t_fall_a
   let t_sae_now = t_fall_b
 end
 let t_sae_ns = (t_sae_now - $t_pre) * 1e9
-let t_read_now = t_sae_now + 1.4e-9
-let t_stop_now = t_sae_now + 1.5e-9
+let t_idle_now = t_sae_now + @vtend[dc]
+let t_hold_now = t_idle_now + 1e-9
+let t_stop_now = t_hold_now + 0.1e-9
+let q_low = vdd_now * 0.1
 let q_level = vdd_now / 2
+let q_high = vdd_now * 0.9
 echo "t_sae_ns = $&t_sae_ns"
 let sigma_now = @vsigma[dc]
 set sigma_mv = $&sigma_now
+set q_low = $&q_low
 set q_level = $&q_level
-set t_read = $&t_read_now
+set q_high = $&q_high
+set t_read = $&t_idle_now
+set t_hold = $&t_hold_now
 set t_stop = $&t_stop_now
 alterparam t_sae = $&t_sae_now
 
@@ -72,13 +80,13 @@ set high = 0.12
 set low_seen = 0
 set high_seen = 0
 set dvth_a = 0
+set changes = 0
 repeat 8
   let middle = ($low + $high) / 2
   set dvth_b = $&middle
   .include $ROOT/benches/charge_start.ctl
-  tran 5p $t_stop 0 5p uic
-  meas tran q_read find v(q) at=$t_read
-  if q_read > $q_level
+  .include $ROOT/benches/slice_read.ctl
+  if $reads_one
     set high = $dvth_b
     set high_seen = 1
   else
@@ -92,9 +100,8 @@ let unread_low = $low_seen eq 0
 if unread_low
   set dvth_b = $low
   .include $ROOT/benches/charge_start.ctl
-  tran 5p $t_stop 0 5p uic
-  meas tran q_low find v(q) at=$t_read
-  if q_low > $q_level
+  .include $ROOT/benches/slice_read.ctl
+  if $reads_one
     set low_seen = 0
   else
     set low_seen = 1
@@ -104,9 +111,8 @@ let unread_high = $high_seen eq 0
 if unread_high
   set dvth_b = $high
   .include $ROOT/benches/charge_start.ctl
-  tran 5p $t_stop 0 5p uic
-  meas tran q_high find v(q) at=$t_read
-  if q_high > $q_level
+  .include $ROOT/benches/slice_read.ctl
+  if $reads_one
     set high_seen = 1
   else
     set high_seen = 0
@@ -117,15 +123,22 @@ end
 * Offset
 * ------------------------------------------------------------------------------
 
-* An offset outside the range is left unprinted, so the sample fails.
+* An offset outside the range, or found while Q changed in a second
+* precharge, is left unprinted, so the sample fails.
 let bracketed = $low_seen * $high_seen
-if bracketed
+let held = $changes eq 0
+let found = bracketed and held
+if found
   let offset = ($low + $high) / 2 * 1e3
   let norm = offset / $sigma_mv
   echo "offset = $&offset"
   echo "norm = $&norm"
 else
-  echo "offset outside $low to $high V: Q is the same at both ends"
+  if held
+    echo "offset outside $low to $high V: Q is the same at both ends"
+  else
+    echo "Q changed in the second precharge in $changes steps"
+  end
 end
 echo "sigma_mv = $sigma_mv"
 .endc

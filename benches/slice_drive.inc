@@ -2,14 +2,14 @@
 * slice_drive.inc : nvslice under test and its restore sequence
 * ------------------------------------------------------------------------------
 *
-* Every source starts at 0 V, as the charge model needs. A bench moves SAE
-* and CAP with alterparam t_sae, and fires SAE when the faster bitline has
-* fallen sae_fall below VDD.
+* Every source starts at 0 V, as the charge model needs. A bench moves SAE,
+* RE, CAP and the second precharge with alterparam t_sae, and fires SAE when
+* the faster bitline has fallen sae_fall below VDD.
 *
-* sae_fall is 0.1 V, not the 0.5 V of the schematic study. The input pair's
-* gates are the bitlines, which SAE kicks down and which keep falling, so the
-* latch must settle while they stand well above threshold. At 0.5 V a stored
-* 0 reads as 1 at the high CG levels (slice_restore.sp).
+* SAE fires at a 0.6 V fall. The differential grows with the fall, and at
+* 0.6 V the bitlines, which are the gates of the sense pair, still stand well
+* above its threshold, so the latch keeps its headroom. RE falls with SAE, so
+* the bitlines hold while the latch decides.
 
 .param t_cg     = 1.2n
 .param t_pre    = 1.7n
@@ -17,7 +17,12 @@
 .param t_edge   = 50p
 .param sae_late = 0.5n
 .param cap_len  = 0.5n
-.param sae_fall = 0.1
+.param pre_late = 0.2n
+.param sae_fall = 0.6
+
+* CAP falls, then the bitlines are precharged again and the latch is reset
+.param t_cap    = {t_sae + sae_late}
+.param t_idle   = {t_cap + cap_len + t_edge + pre_late}
 
 Xdut d q we we_b sg sg_b re sl cg pre_b sae cap set vdd 0 nvslice
 
@@ -28,16 +33,15 @@ Vwe  we   0 0
 Vweb we_b 0 pwl(0 0 0.2n {vdd})
 Vsg  sg   0 pwl(0 0 0.2n {vdd})
 Vsgb sg_b 0 0
-Vre  re   0 pwl(0 0 0.2n {vdd})
+Vre  re   0 pwl(0 0 0.2n {vdd} {t_sae} {vdd} {t_sae + t_edge} 0)
 Vsl  sl   0 0
 
 * Restore sequence
 Vset set   0 pwl(0 0 0.3n 0 {0.3n + t_edge} {vdd} 0.9n {vdd} {0.9n + t_edge} 0)
 Vcg  cg    0 pwl(0 0 {t_cg} 0 {t_cg + 0.1n} {vcg})
-Vpre pre_b 0 pwl(0 0 {t_pre} 0 {t_pre + t_edge} {vdd})
-Vsae sae   0 pwl(0 0 {t_sae} 0 {t_sae + t_edge} {vdd})
-Vcap cap   0 pwl(0 0 {t_sae + sae_late} 0 {t_sae + sae_late + t_edge} {vdd}
-+                {t_sae + sae_late + cap_len} {vdd} {t_sae + sae_late + cap_len + t_edge} 0)
+Vpre pre_b 0 pwl(0 0 {t_pre} 0 {t_pre + t_edge} {vdd} {t_idle} {vdd} {t_idle + t_edge} 0)
+Vsae sae   0 pwl(0 0 {t_sae} 0 {t_sae + t_edge} {vdd} {t_idle} {vdd} {t_idle + t_edge} 0)
+Vcap cap   0 pwl(0 0 {t_cap} 0 {t_cap + t_edge} {vdd} {t_cap + cap_len} {vdd} {t_cap + cap_len + t_edge} 0)
 
 * SAE fall level in V and step times in s, for the control sections
 Vfall fall 0 {sae_fall}
@@ -46,3 +50,7 @@ Vtcg  tcg  0 {t_cg}
 Rtcg  tcg  0 1
 Vtpre tpre 0 {t_pre}
 Rtpre tpre 0 1
+Vtcap tcap 0 {sae_late}
+Rtcap tcap 0 1
+Vtend tend 0 {sae_late + cap_len + t_edge + pre_late}
+Rtend tend 0 1
