@@ -5,8 +5,8 @@ slice slope: bitline differential slope of nvslice against read currents and bit
 *
 * Cell A is erased (0 V) and cell B programmed (+0.1 V). Xdut reads freely
 * with SAE low, and the slope of RBL_B - RBL is taken while RBL falls from
-* 0.1 to 0.4 V below VDD. Xforce holds the same charges with its bitlines on
-* sources. At 0.25 V below VDD they give the two read currents, and a 0.3 V
+* 0.2 to 0.5 V below VDD. Xforce holds the same charges with its bitlines on
+* sources. At 0.35 V below VDD they give the two read currents, and a 0.3 V
 * ramp of one bitline, the other held, gives that bitline's C. The predicted
 * slope is I_erased / C_RBL - I_programmed / C_RBL_B, which is
 * (I_erased - I_programmed) / C for equal bitlines.
@@ -54,9 +54,9 @@ set t_first = $&t_first
 tran 5p $t_first 0 5p uic
 .include $ROOT/benches/charge_alpha.ctl
 meas tran vdd_now find v(vdd) at=$t_cg1
-let level_1 = vdd_now - 0.1
-let level_2 = vdd_now - 0.4
-let level_mid = vdd_now - 0.25
+let level_1 = vdd_now - 0.2
+let level_2 = vdd_now - 0.5
+let level_mid = vdd_now - 0.35
 let level_hi = level_mid + 0.15
 let level_lo = level_mid - 0.15
 set level_1 = $&level_1
