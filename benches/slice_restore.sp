@@ -5,12 +5,14 @@ slice restore: differential at SAE, restored Q and read window of nvslice
 *
 * Order 1 stores 1 (cell B at +0.1 V, RBL falls first) and order 2 stores 0
 * (cell A at +0.1 V, RBL_B falls first). Each order is read twice. The first
-* read keeps SAE low and gives the window, the span after PRE_B rises in
-* which the correct-sign bitline differential is at least 50 mV, and the time
-* at which the faster bitline has fallen 0.5 V below VDD. The second read
-* fires SAE when the faster bitline has fallen sae_fall and gives the
-* differential at SAE and the restored Q. Times are printed in ns after
-* PRE_B starts to rise.
+* read keeps SAE low and RE on, and gives the window, the span after PRE_B
+* rises in which the correct-sign bitline differential is at least 50 mV,
+* the highest bitline voltage after PRE_B rises, and the time at which the
+* faster bitline has fallen sae_fall below VDD. The second read fires SAE
+* then and gives the differential at SAE, the largest drop of a bitline from
+* SAE to CAP, the time from SAE to the latch's decision, Q after CAP and Q
+* after the second precharge. Other times are printed in ns after PRE_B
+* starts to rise.
 
 .include $ROOT/benches/charge_model.inc
 .include $ROOT/benches/slice_drive.inc
@@ -34,12 +36,18 @@ set t_first = $&t_first
 tran 5p $t_first 0 5p uic
 .include $ROOT/benches/charge_alpha.ctl
 meas tran vdd_now find v(vdd) at=$t_cg1
-let window_level = vdd_now - 0.5
 let sae_level = vdd_now - @vfall[dc]
+let q_low = vdd_now * 0.1
 let q_level = vdd_now / 2
-set window_level = $&window_level
+let q_high = vdd_now * 0.9
+let t_cap_now = @vtcap[dc]
+let t_end_now = @vtend[dc]
 set sae_level = $&sae_level
+set q_low = $&q_low
 set q_level = $&q_level
+set q_high = $&q_high
+set t_cap = $&t_cap_now
+set t_end = $&t_end_now
 set errors = 0
 
 * ------------------------------------------------------------------------------
@@ -90,14 +98,10 @@ foreach order $orders
   else
     echo "open_$order = 0"
   end
-  meas tran t_fall_fast when v(xdut.$fast)=$window_level fall=1 from=$t_pre
-  meas tran t_fall_slow when v(xdut.$slow)=$window_level fall=1 from=$t_pre
-  let t_fall_now = t_fall_fast
-  if t_fall_slow lt t_fall_fast
-    let t_fall_now = t_fall_slow
-  end
-  let t_fall_ns = (t_fall_now - $t_pre) * 1e9
-  echo "t_fall_ns_$order = $&t_fall_ns"
+  meas tran top_fast max v(xdut.$fast) from=$t_pre to=$t_window
+  meas tran top_slow max v(xdut.$slow) from=$t_pre to=$t_window
+  let v_pre_peak = max(top_fast, top_slow)
+  echo "v_pre_peak_$order = $&v_pre_peak"
   meas tran t_sae_fast when v(xdut.$fast)=$sae_level fall=1 from=$t_pre
   meas tran t_sae_slow when v(xdut.$slow)=$sae_level fall=1 from=$t_pre
   let t_sae_now = t_sae_fast
@@ -106,24 +110,51 @@ foreach order $orders
   end
   let t_sae_ns = (t_sae_now - $t_pre) * 1e9
   echo "t_sae_ns_$order = $&t_sae_ns"
+  let t_cap_rise = t_sae_now + $t_cap
+  let t_read_now = t_sae_now + $t_end
+  let t_hold_now = t_read_now + 1e-9
+  let t_stop_now = t_hold_now + 0.1e-9
   set t_sae = $&t_sae_now
-  let t_read_now = t_sae_now + 1.4e-9
-  let t_stop_now = t_sae_now + 1.5e-9
+  set t_cap_rise = $&t_cap_rise
   set t_read = $&t_read_now
+  set t_hold = $&t_hold_now
   set t_stop = $&t_stop_now
 
   * Read with SAE
   alterparam t_sae = $t_sae
   .include $ROOT/benches/charge_start.ctl
-  tran 5p $t_stop 0 5p uic
+  set changes = 0
+  .include $ROOT/benches/slice_read.ctl
   let diff = v(xdut.$slow) - v(xdut.$fast)
   meas tran diff_sae find diff at=$t_sae
-  meas tran q_end find v(q) at=$t_read
+  meas tran fast_sae find v(xdut.$fast) at=$t_sae
+  meas tran slow_sae find v(xdut.$slow) at=$t_sae
+  meas tran fast_low min v(xdut.$fast) from=$t_sae to=$t_cap_rise
+  meas tran slow_low min v(xdut.$slow) from=$t_sae to=$t_cap_rise
+  let kick = max(fast_sae - fast_low, slow_sae - slow_low)
   let diff_sae_mv = diff_sae * 1e3
+  let kick_sae_mv = kick * 1e3
   echo "diff_sae_mv_$order = $&diff_sae_mv"
-  echo "q_$order = $&q_end"
-  let reads_one = q_end gt $q_level
-  let wrong = reads_one ne $expect
+  echo "kick_sae_mv_$order = $&kick_sae_mv"
+
+  * Latch decision: the outputs of the sense amplifier half a VDD apart
+  let split = abs(v(xdut.outa) - v(xdut.outb))
+  let split_top = vecmax(split)
+  let decides = split_top ge $q_level
+  if decides
+    meas tran t_split when split=$q_level rise=1 from=$t_sae
+    let t_decide_ns = (t_split - $t_sae) * 1e9
+    echo "decided_$order = 1"
+    echo "t_decide_ns_$order = $&t_decide_ns"
+  else
+    echo "decided_$order = 0"
+  end
+  echo "q_$order = $&q_read"
+  echo "q_hold_$order = $&q_hold"
+
+  * Q must settle to the stored bit after CAP and keep it
+  let settled = (q_read lt $q_low) or (q_read gt $q_high)
+  let wrong = (not settled) or (was_one ne $expect) or (one_now ne $expect)
   let errors_now = $errors + wrong
   set errors = $&errors_now
 end

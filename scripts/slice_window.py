@@ -20,9 +20,12 @@ CG_LEVELS = ("1.3", "1.4", "1.5")
 ORDERS = ((1, "1"), (2, "0"))
 TIMEOUT_S = 3600
 
-# Printed by the bench for every order, besides open_N
-ALWAYS = ("t_fall_ns", "t_sae_ns", "diff_sae_mv", "q")
-WINDOW = ("t_open_ns", "t_close_ns")
+# Printed by the bench for every order; a flag set to 1 brings its figures
+ALWAYS = ("v_pre_peak", "t_sae_ns", "diff_sae_mv", "kick_sae_mv", "q", "q_hold")
+FLAGGED = {"open": ("t_open_ns", "t_close_ns"), "decided": ("t_decide_ns",)}
+
+# Q after CAP counts as settled outside this span of VDD
+SETTLED = (0.1, 0.9)
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LINE = re.compile(rf"^([a-z][a-z0-9_]*)\s*=\s*({NUMBER})\s*$")
@@ -80,19 +83,22 @@ def order_row(figures, order, where):
             raise TableError(f"{where}: no '{key}' line")
         return figures[key]
 
-    opens = need("open")
-    if opens not in (0.0, 1.0):
-        raise TableError(f"{where}: open_{order} is {opens}, not 0 or 1")
     row = {name: need(name) for name in ALWAYS}
-    if opens:
-        row.update({name: need(name) for name in WINDOW})
-        if not 0 <= row["t_open_ns"] <= row["t_close_ns"]:
-            raise TableError(f"{where}: window of order {order} runs from {row['t_open_ns']} to {row['t_close_ns']} ns")
-    else:
-        stray = [f"{name}_{order}" for name in WINDOW if f"{name}_{order}" in figures]
-        if stray:
-            raise TableError(f"{where}: {', '.join(stray)} printed for a closed window")
-        row.update({name: None for name in WINDOW})
+    for flag, names in FLAGGED.items():
+        value = need(flag)
+        if value not in (0.0, 1.0):
+            raise TableError(f"{where}: {flag}_{order} is {value}, not 0 or 1")
+        if value:
+            row.update({name: need(name) for name in names})
+        else:
+            stray = [f"{name}_{order}" for name in names if f"{name}_{order}" in figures]
+            if stray:
+                raise TableError(f"{where}: {', '.join(stray)} printed with {flag}_{order} = 0")
+            row.update({name: None for name in names})
+    if row["t_open_ns"] is not None and not 0 <= row["t_open_ns"] <= row["t_close_ns"]:
+        raise TableError(f"{where}: window of order {order} runs from {row['t_open_ns']} to {row['t_close_ns']} ns")
+    if row["t_decide_ns"] is not None and not row["t_decide_ns"] > 0:
+        raise TableError(f"{where}: latch of order {order} decides {row['t_decide_ns']} ns after SAE")
     return row
 
 
@@ -107,11 +113,16 @@ def read_point(log, corner, vcg):
         if name not in figures:
             raise TableError(f"{where}: no '{name}' line")
     rows = [order_row(figures, order, where) for order, _ in ORDERS]
-    level = figures["vdd_now"] / 2
+    vdd = figures["vdd_now"]
+    if not vdd > 0:
+        raise TableError(f"{where}: vdd_now is {vdd}")
+    low, high = (share * vdd for share in SETTLED)
     for row, (_, bit) in zip(rows, ORDERS):
         row["bit"] = bit
-        row["read"] = "1" if row["q"] > level else "0"
-    wrong = sum(row["read"] != row["bit"] for row in rows)
+        row["read"] = "1" if row["q"] > high else "0" if row["q"] < low else None
+        row["held"] = "1" if row["q_hold"] > vdd / 2 else "0"
+        row["wrong"] = not row["read"] == row["held"] == bit
+    wrong = sum(row["wrong"] for row in rows)
     if wrong != figures["errors"]:
         raise TableError(f"{where}: errors = {figures['errors']:g} but {wrong} orders read wrong")
     return rows
@@ -121,8 +132,15 @@ def read_point(log, corner, vcg):
 # Table
 # ------------------------------------------------------------------------------
 
-def cell(value, digits):
-    return "closed" if value is None else f"{value:.{digits}f}"
+def cell(value, digits, missing="closed"):
+    return missing if value is None else f"{value:.{digits}f}"
+
+
+def restored(row):
+    if not row["wrong"]:
+        return row["read"]
+    read = "unsettled" if row["read"] is None else row["read"]
+    return f"{read}, held {row['held']} (wrong)"
 
 
 def table(results, run):
@@ -138,24 +156,27 @@ def table(results, run):
         "     - Stored",
         "     - Window opens (ns)",
         "     - Window closes (ns)",
-        "     - Fast bitline 0.5 V down (ns)",
+        "     - Bitline peak after PRE_B (V)",
         "     - SAE (ns)",
         "     - Differential at SAE (mV)",
+        "     - Bitline drop after SAE (mV)",
+        "     - Latch decides after SAE (ns)",
         "     - Restored",
     ]
     for corner, vcg, rows in results:
         for row in rows:
-            restored = row["read"] if row["read"] == row["bit"] else f"{row['read']} (wrong)"
             lines += [
                 f"   * - {corner}",
                 f"     - {vcg}",
                 f"     - {row['bit']}",
                 f"     - {cell(row['t_open_ns'], 2)}",
                 f"     - {cell(row['t_close_ns'], 2)}",
-                f"     - {cell(row['t_fall_ns'], 2)}",
+                f"     - {cell(row['v_pre_peak'], 3)}",
                 f"     - {cell(row['t_sae_ns'], 2)}",
                 f"     - {cell(row['diff_sae_mv'], 0)}",
-                f"     - {restored}",
+                f"     - {cell(row['kick_sae_mv'], 0)}",
+                f"     - {cell(row['t_decide_ns'], 2, 'never')}",
+                f"     - {restored(row)}",
             ]
     return "\n".join(lines) + "\n"
 
@@ -173,8 +194,17 @@ def commit():
 # Run
 # ------------------------------------------------------------------------------
 
-def simulate(out):
-    command = ["signoff", "sim", "-j", "2", "--out", str(out), CONFIG, BENCH, "--at", "vcg=" + ",".join(CG_LEVELS)]
+def netlists(output, where):
+    """What signoff sim simulated, from its closing line."""
+    for line in reversed(output.splitlines()):
+        match = re.match(r"^Not a sign-off\. ([^;]+);", line.strip())
+        if match:
+            return match.group(1).rstrip(".")
+    raise TableError(f"{where}: no closing line that names the netlists")
+
+
+def simulate(out, config=CONFIG):
+    command = ["signoff", "sim", "-j", "2", "--out", str(out), config, BENCH, "--at", "vcg=" + ",".join(CG_LEVELS)]
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT_S)
     except (OSError, subprocess.TimeoutExpired) as error:
@@ -182,19 +212,21 @@ def simulate(out):
     if result.returncode != 0:
         tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
         raise TableError(f"{' '.join(command)} exited with {result.returncode}: {' / '.join(tail)}")
-    return ROOT / out / "spec" / BENCH, " ".join(command)
+    kind = netlists(result.stdout, " ".join(command))
+    return ROOT / out / "spec" / BENCH, f"{' '.join(command)} ({kind})"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="SAE window table of the slice restore bench")
     parser.add_argument("--logs", help="read CORNER_vcg_V/run.log here instead of running signoff sim")
     parser.add_argument("--table", default=str(OUT / "window.rst"))
+    parser.add_argument("--config", default=CONFIG, help="sign-off configuration that holds the bench")
     args = parser.parse_args(argv)
     try:
         if args.logs:
             folder, run = Path(args.logs), f"the run logs in {args.logs}"
         else:
-            folder, run = simulate(OUT)
+            folder, run = simulate(OUT, args.config)
         run = f"{run}, commit {commit()}"
         results = []
         for corner, vcg in points(corners()):
@@ -207,7 +239,7 @@ def main(argv=None):
     except TableError as error:
         print(f"slice_window: {error}", file=sys.stderr)
         return 1
-    wrong = sum(row["read"] != row["bit"] for _, _, rows in results for row in rows)
+    wrong = sum(row["wrong"] for _, _, rows in results for row in rows)
     print(f"wrote {path}: {len(results)} points, {wrong} wrong restores")
     return 0
 
