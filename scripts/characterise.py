@@ -79,6 +79,16 @@ STACK_SWEEP = tuple(round(1.14 + 0.01 * k, 2) for k in range(33))
 STACK_LEVELS = tuple(round(1.15 + 0.05 * k, 2) for k in range(7))
 
 SENSE_WIDTHS = (0.42, 0.55, 1.0, 2.0)
+
+# Devices on one bitline in the read state, each group at its drawn size, and
+# the bitline levels under the supply at which their capacitance is taken
+BITLINE_DROPS = tuple(round(0.1 * k, 2) for k in range(16))
+BITLINE_DEVICES = (
+    ("bitline_read", 0.42, 0.5),
+    ("bitline_precharge", 0.84, 0.5),
+    ("bitline_capacitor", 4.0, 1.0),
+    *(("bitline_sense", w, 0.5) for w in SENSE_WIDTHS),
+)
 MISMATCH_SIZES = (
     (("nfet_g5v0d10v5", 1.0, 0.8),),
     tuple(("nfet_01v8", w, 0.5) for w in SENSE_WIDTHS),
@@ -115,6 +125,7 @@ PREFIX_UNITS = {
     "stack_current_": "uA",
     "stack_sigma_": "%",
     "stack_gm_": "uA/V",
+    "cbl_": "fF",
 }
 
 COLUMNS = ("quantity", "device", "w_um", "l_um", "corner", "value", "unit")
@@ -174,6 +185,10 @@ def unit(quantity):
 
 def read_quantity(fg, bl):
     return f"iread_fg{fg:.3f}_bl{bl:.2f}"
+
+
+def bitline_quantity(drop):
+    return f"cbl_drop{drop:.2f}"
 
 
 # ------------------------------------------------------------------------------
@@ -252,6 +267,10 @@ def plan(corners):
     for corner, (section, temperature, supply) in corners.items():
         expected = (("ion", *ION_SIZE, 1), ("tpd_inv", *INVERTER, 1)) + read
         runs.append(Run(f"read_path_{corner}", "read_path.sp", section, temperature, supply, corner, expected))
+
+    bitline = tuple((bitline_quantity(drop), *device, 1) for drop in BITLINE_DROPS for device in BITLINE_DEVICES)
+    for corner, (section, temperature, supply) in corners.items():
+        runs.append(Run(f"bitline_cap_{corner}", "bitline_cap.sp", section, temperature, supply, corner, bitline))
 
     section, temperature, supply = corners[IOFF_CORNER]
     for device, (widths, lengths) in IOFF_SIZES.items():
@@ -530,6 +549,20 @@ def header(version, refused, corners):
         "# tpd_inv: inverter of nfet_01v8 0.42/0.15 and pfet_01v8 0.42/0.5, the logic",
         "#   sizes of nvsense, driving two of its kind; mean of the falling and rising",
         "#   delay from input to output at VDD / 2, 20 ps input edges. W and L of the NMOS.",
+        "# cbl_dropX: capacitance at RBL of the devices that nvslice hangs on it, in the",
+        "#   read state, with RBL at X V under the corner's supply and RBL_B, the far",
+        "#   side of the equaliser and of the sense pair, at the same level as an AC",
+        "#   ground; Im(I) / (2 pi f Vac) at 1 MHz, one AC point per level, levels from",
+        "#   one ngspice start per corner. Every single-finger drain and source is a",
+        "#   contacted end 0.29 um long (ad = 0.29 W, pd = 2 (W + 0.29)).",
+        "#   bitline_read: read gate nfet_01v8 0.42/0.5, gate at the supply, on the",
+        "#   read stack of read_stack at V_FG = 1.25 V with the write transmission",
+        "#   gate off and D at 0. bitline_precharge: precharge pfet_01v8 0.84/0.5 and",
+        "#   the equaliser of the same size, both off (PRE_B at the supply).",
+        "#   bitline_capacitor: gate capacitor nfet_01v8, two fingers of 2/1 um (W is",
+        "#   the sum), gate on RBL, the rest at 0. bitline_sense: sense input",
+        "#   nfet_01v8 at W/0.5, drain at the supply (reset), source on the tail, which",
+        "#   holds its twin with its gate on RBL_B and the tail nfet_01v8 1.0/0.15, off.",
         "# ioff_vdsX: |Id| at Vgs = 0, |Vds| = X V, body at source, section ff, 85 C;",
         "#   channel, GIDL and zero-area junction current of the drain terminal. The",
         "#   three levels of a size come from one ngspice start and cover 1.05 x VDD",
@@ -539,8 +572,8 @@ def header(version, refused, corners):
         "#   tt temperature; one mismatch sample per instance, fixed seed per deck.",
         "# avt: Pelgrom constant sigma_vth x sqrt(W L).",
         f"# stack_*_fgX: {STACK_SAMPLES} instances of the read stack in section tt_mm at the tt",
-        "#   temperature and supply, bitline at VDD - 0.25 V (halfway to the SAE point",
-        "#   0.5 V down), one DC sweep of V_FG in 10 mV steps. stack_current: mean",
+        "#   temperature and supply, bitline at VDD - 0.3 V (halfway to the SAE point",
+        "#   0.6 V down), one DC sweep of V_FG in 10 mV steps. stack_current: mean",
         "#   current; stack_sigma: sample standard deviation (n - 1) over the mean;",
         "#   stack_gm: dI/dV_FG of the mean current, central difference over +/- 10 mV.",
         f"#   Sampling error of a sigma from {STACK_SAMPLES} samples, 1 / sqrt(2 (n - 1)): {sampling:.1f} %.",

@@ -99,6 +99,15 @@ def read_path_log(run, skip=None):
     return "\n".join(lines) + "\n"
 
 
+def bitline_log(run, skip=None):
+    """A bitline_cap log holding every fact that the run expects, but the (quantity, device, W) named `skip`."""
+    lines = ["No. of Data Rows : 1"]
+    for quantity, device, w, l, _ in run.expected:
+        if (quantity, device, w) != skip:
+            lines.append(f"fact {quantity} {device} {w:g} {l:g} {32.5 if device == 'bitline_capacitor' else 0.75}")
+    return "\n".join(lines) + "\n"
+
+
 def stack_log(count, levels=None):
     """A stack mismatch log: the FG sweep and `count` instances, each 30 uA/V about 10 uA at 1.3 V, +/- 2 %."""
     levels = characterise.STACK_SWEEP if levels is None else levels
@@ -217,6 +226,31 @@ class ParseLog(unittest.TestCase):
         skew = read_path_log(run) + "error: sweep point 17 is not V_FG 1.125, V_BL 0.20\n"
         with self.assertRaisesRegex(characterise.RunError, "sweep point 17"):
             characterise.parse_log(skew, 0, run)
+
+    def test_bitline_cap_at_every_corner(self):
+        corners = [r.corner for r in characterise.plan(CORNERS) if r.deck == "bitline_cap.sp"]
+        self.assertEqual(corners, list(CORNERS))
+        run = run_named("bitline_cap_ff_hot")
+        self.assertEqual(len(run.expected), 16 * (3 + len(characterise.SENSE_WIDTHS)))
+        facts = characterise.parse_log(bitline_log(run), 0, run)
+        self.assertIn(("cbl_drop0.00", "bitline_capacitor", 4.0, 1.0), [(f.quantity, f.device, f.w_um, f.l_um) for f in facts])
+        self.assertIn(("cbl_drop1.50", "bitline_sense", 0.55, 0.5), [(f.quantity, f.device, f.w_um, f.l_um) for f in facts])
+        rows, _ = characterise.reduce([(run, facts)], CORNERS)
+        self.assertEqual({r.unit for r in rows}, {"fF"})
+        self.assertEqual({r.corner for r in rows}, {"ff_hot"})
+
+    def test_every_bitline_level_is_needed(self):
+        run = run_named("bitline_cap_tt")
+        for skip in (("cbl_drop1.50", "bitline_sense", 2.0), ("cbl_drop0.00", "bitline_read", 0.42)):
+            with self.subTest(skip=skip), self.assertRaisesRegex(characterise.RunError, f"0 values of {skip[0]} of {skip[1]}"):
+                characterise.parse_log(bitline_log(run, skip), 0, run)
+        with self.assertRaisesRegex(characterise.RunError, "not positive"):
+            characterise.parse_log(bitline_log(run).replace(" 32.5\n", " -32.5\n", 1), 0, run)
+        with self.assertRaisesRegex(characterise.RunError, "garbled"):
+            characterise.parse_log(bitline_log(run).replace(" 32.5\n", " 32.5 fF\n", 1), 0, run)
+        level = bitline_log(run) + "error: the bitline at drop 0.30 does not sit at its level\n"
+        with self.assertRaisesRegex(characterise.RunError, "drop 0.30"):
+            characterise.parse_log(level, 0, run)
 
     def test_stack_sweeps_counted(self):
         run = run_named("mismatch_read_stack")
@@ -337,6 +371,7 @@ class Table(unittest.TestCase):
         self.assertEqual(characterise.unit("iread_fg1.200_bl0.50"), "uA")
         self.assertEqual(characterise.unit("stack_sigma_fg1.30"), "%")
         self.assertEqual(characterise.unit("tpd_inv"), "ps")
+        self.assertEqual(characterise.unit("cbl_drop0.60"), "fF")
         with self.assertRaises(characterise.RunError):
             characterise.unit("banana")
 

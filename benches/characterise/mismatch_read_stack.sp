@@ -7,7 +7,7 @@ mismatch : current spread of the read stack at the read bias
 * section tt_mm (MC_MM_SWITCH = 1, MC_PR_SWITCH = 0) at the tt temperature and
 * supply: device mismatch only. Each instance is the read stack of read_path.sp,
 * read gate, FG device and source transmission gate, with its own bitline
-* source at VDD - 0.25 V; all FG gates share one source. The kit draws the
+* source at VDD - 0.3 V; all FG gates share one source. The kit draws the
 * mismatch of every device of an instance once, so the 400 instances are 400
 * samples of the whole stack. .option seed fixes the draw. One DC sweep of
 * V_FG from 1.14 to 1.46 V in 10 mV, and each instance prints its current at
@@ -18,7 +18,7 @@ mismatch : current spread of the read stack at the read bias
 
 * One sample, twenty samples
 .subckt stack fg vdd
-Vbl bitline 0 {supply - 0.25}
+Vbl bitline 0 {supply - 0.3}
 Xread bitline vdd drain 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
 Xfg drain fg source 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8 nf=1
 Xsource_n 0 vdd source 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1

@@ -906,16 +906,16 @@ iread_fg1.200_bl1.50\tread_stack\t1.00\t0.80\ttt\t24.0\tuA\n";
 
     #[test]
     fn offset_sigma_by_hand_from_the_matching_constants() {
-        // At V_FG 1.25 V the committed stack rows give I = 9.4040 uA, sigma 3.1358 %
-        // and dI/dV_FG = 32.816 uA/V: one cell 0.031358 x 9.4040 / 32.816 V = 8.9862 mV
-        // at its FG. Pair at CG with alpha 0.91: sqrt 2 x 8.9862 / 0.91 = 13.965 mV.
+        // At V_FG 1.25 V the committed stack rows give I = 9.4030 uA, sigma 3.1355 %
+        // and dI/dV_FG = 32.809 uA/V: one cell 0.031355 x 9.4030 / 32.809 V = 8.9863 mV
+        // at its FG. Pair at CG with alpha 0.91: sqrt 2 x 8.9863 / 0.91 = 13.965 mV.
         // Sense pair nfet_01v8 0.55/0.5, sigma_vth 12.474 mV, bitline gain 1.5:
         // sqrt 2 x 12.474 / 1.5 = 11.761 mV. Whole read path:
         // sqrt(13.965^2 + 11.761^2) = 18.258 mV.
         let (facts, _, _) = committed();
         let stack = StackMismatch::from_facts(&facts).unwrap();
         let cell = stack.sigma_fg_mv(1.25).unwrap();
-        assert!((cell - 8.9862).abs() < 1e-3, "{}", cell);
+        assert!((cell - 8.9863).abs() < 1e-3, "{}", cell);
         let cells = cells_sigma_mv(cell, 0.91);
         assert!((cells - 13.965).abs() < 1e-3, "{}", cells);
         let sigma_vth = facts.get("sigma_vth", "nfet_01v8", 0.55, 0.5, "tt").unwrap();
