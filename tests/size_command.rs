@@ -49,7 +49,14 @@ fn writes_design_toml() {
 #[test]
 fn read_path_printed_and_written() {
     let (stdout, design) = sized_with("--bits", "8", "size_read");
-    for heading in ["Read currents at each corner", "SAE window after PRE_B rises", "Sense pair, nfet_01v8", "Read-path sigma", "Predicted restore delay at tt"] {
+    for heading in [
+        "Read currents at each corner",
+        "Bitline capacitance in fF",
+        "SAE window after PRE_B rises",
+        "Sense pair, nfet_01v8",
+        "Read-path sigma",
+        "Predicted restore delay at tt",
+    ] {
         assert!(stdout.contains(heading), "{} missing", heading);
     }
     assert!(stdout.contains("estimate until the slice is drawn"));
@@ -73,7 +80,19 @@ fn read_path_printed_and_written() {
     assert!((sigma - cells.hypot(sense)).abs() < 2e-3);
     assert!(design["sense"]["input_w_um"].as_float().is_some());
     assert!(design["delay"]["t_restore_ns"].as_float().unwrap() > design["delay"]["t_bitline_ns"].as_float().unwrap());
-    assert_eq!(design["bitline"]["source"].as_str(), Some("estimate until the slice is drawn"));
+    assert_eq!(design["bitline"]["wire_source"].as_str(), Some("estimate until the slice is drawn"));
+
+    // Bitline capacitance at every corner: devices and wiring, at VDD and at the SAE point
+    let wire = design["bitline"]["wire_ff"].as_float().unwrap();
+    assert!((wire - 3.0).abs() < 1e-9);
+    let corners = design["bitline"]["corner"].as_array().unwrap();
+    assert_eq!(corners.len(), 7);
+    for c in corners {
+        let (device_vdd, device_sae) = (c["device_ff_vdd"].as_float().unwrap(), c["device_ff_sae"].as_float().unwrap());
+        assert!((c["c_ff_vdd"].as_float().unwrap() - device_vdd - wire).abs() < 2e-4);
+        assert!((c["c_ff_sae"].as_float().unwrap() - device_sae - wire).abs() < 2e-4);
+        assert!(device_vdd > 0.0 && device_sae > 0.0);
+    }
 }
 
 #[test]

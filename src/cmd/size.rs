@@ -72,7 +72,7 @@ pub fn build(kit: &kit::Kit, facts: &Facts, spec: &Spec, request: &Request) -> R
             sizing.fg_w, sizing.fg_l
         ));
     }
-    let read = read::read_path(facts, spec, &sizing, read::C_BL_ESTIMATE_FF, read::C_BL_SOURCE)?;
+    let read = read::read_path(facts, spec, &sizing, read::WIRE_ESTIMATE_FF, read::WIRE_SOURCE)?;
     let sense = read::sense_sizes(read.sense_w, read.sense_l);
     let periphery = size::periphery_leakers(facts, &sense, request.bits, sizing.leak_vdd)?;
     sizing.leakers.extend(periphery);
@@ -214,9 +214,46 @@ fn read_report(out: &mut String, s: &Sizing, rp: &ReadPath) {
     writeln!(out).unwrap();
     writeln!(
         out,
-        "SAE window after PRE_B rises, C_BL {:.2} fF ({}), margin {:.0} mV, SAE point the fast bitline {:.1} V down",
-        rp.c_bl_ff,
-        rp.c_bl_source,
+        "Bitline capacitance in fF, sense pair W {:.2} um; devices from {}, wiring {:.2} fF ({})",
+        rp.sense_w,
+        crate::size::facts::SOURCE,
+        rp.wire_ff,
+        rp.wire_source
+    )
+    .unwrap();
+    writeln!(
+        out,
+        "  {:<8} {:>5} {:>6} {:>9} {:>9} {:>6} {:>8} {:>7} {:>8} {:>8} {:>8}",
+        "corner", "VDD", "read", "precharge", "capacitor", "sense", "devices", "wiring", "C_BL", "devices", "C_BL"
+    )
+    .unwrap();
+    writeln!(out, "  {:<8} {:>5} {:>57} {:>17}", "", "", "at VDD", format!("{:.1} V down", read::SAE_DROP_V)).unwrap();
+    for b in &rp.bitline {
+        write!(out, "  {:<8} {:>5.2}", b.corner, b.vdd).unwrap();
+        for (c, width) in b.groups_vdd.iter().zip([6, 9, 9, 6]) {
+            write!(out, " {:>width$.2}", c, width = width).unwrap();
+        }
+        writeln!(
+            out,
+            " {:>8.2} {:>7.2} {:>8.2} {:>8.2} {:>8.2}",
+            b.device_vdd,
+            rp.wire_ff,
+            b.device_vdd + rp.wire_ff,
+            b.device_sae,
+            b.device_sae + rp.wire_ff
+        )
+        .unwrap();
+    }
+    writeln!(
+        out,
+        "  read: the read gate on its stack; precharge: precharge and equaliser, off; capacitor: the gate capacitor; sense: the sense input."
+    )
+    .unwrap();
+
+    writeln!(out).unwrap();
+    writeln!(
+        out,
+        "SAE window after PRE_B rises, margin {:.0} mV, SAE point the fast bitline {:.1} V down",
         rp.margin_mv,
         read::SAE_DROP_V
     )
@@ -270,19 +307,25 @@ fn read_report(out: &mut String, s: &Sizing, rp: &ReadPath) {
         rp.gain
     )
     .unwrap();
-    writeln!(out, "  {:>6} {:>12} {:>14} {:>8}", "W um", "sigma_vth mV", "CG-referred mV", "chosen").unwrap();
-    for (w, sigma) in &rp.sense_options {
+    writeln!(out, "  {:>6} {:>12} {:>6} {:>14} {:>8}", "W um", "sigma_vth mV", "gain", "CG-referred mV", "chosen").unwrap();
+    for o in &rp.sense_options {
         writeln!(
             out,
-            "  {:>6.2} {:>12.2} {:>14.2} {:>8}",
-            w,
-            sigma,
-            read::sense_sigma_mv(*sigma, rp.gain),
-            if (w - rp.sense_w).abs() < 1e-9 { "yes" } else { "" }
+            "  {:>6.2} {:>12.2} {:>6.3} {:>14.2} {:>8}",
+            o.w,
+            o.sigma_vth_mv,
+            o.gain,
+            o.referred_mv(),
+            if (o.w - rp.sense_w).abs() < 1e-9 { "yes" } else { "" }
         )
         .unwrap();
     }
-    writeln!(out, "  Share of the sense amplifier {:.1} mV; the latch devices are not counted.", s.sigma_sense_mv).unwrap();
+    writeln!(
+        out,
+        "  Each gain is taken with that width's input gate on the bitlines. Share of the sense amplifier {:.1} mV; the latch devices are not counted.",
+        s.sigma_sense_mv
+    )
+    .unwrap();
 
     writeln!(out).unwrap();
     writeln!(out, "Read-path sigma, CG-referred (mV)").unwrap();
@@ -377,8 +420,20 @@ fn design_toml(s: &Sizing, rp: &ReadPath, f: &FiccDesign, alpha_predicted: f64) 
         writeln!(t).unwrap();
     }
     writeln!(t, "[bitline]").unwrap();
-    writeln!(t, "c_ff   = {:.4}", rp.c_bl_ff).unwrap();
-    writeln!(t, "source = \"{}\"", rp.c_bl_source).unwrap();
+    writeln!(t, "wire_ff       = {:.4}", rp.wire_ff).unwrap();
+    writeln!(t, "wire_source   = \"{}\"", rp.wire_source).unwrap();
+    writeln!(t, "device_source = \"{}\"", crate::size::facts::SOURCE).unwrap();
+    writeln!(t, "sense_w_um    = {}", rp.sense_w).unwrap();
+    for b in &rp.bitline {
+        writeln!(t).unwrap();
+        writeln!(t, "[[bitline.corner]]").unwrap();
+        writeln!(t, "corner        = \"{}\"", b.corner).unwrap();
+        writeln!(t, "vdd           = {:.3}", b.vdd).unwrap();
+        writeln!(t, "device_ff_vdd = {:.4}", b.device_vdd).unwrap();
+        writeln!(t, "device_ff_sae = {:.4}", b.device_sae).unwrap();
+        writeln!(t, "c_ff_vdd      = {:.4}", b.device_vdd + rp.wire_ff).unwrap();
+        writeln!(t, "c_ff_sae      = {:.4}", b.device_sae + rp.wire_ff).unwrap();
+    }
     writeln!(t).unwrap();
     let (corner, vcg, ratio) = &rp.least_ratio;
     writeln!(t, "[read]").unwrap();
@@ -390,13 +445,13 @@ fn design_toml(s: &Sizing, rp: &ReadPath, f: &FiccDesign, alpha_predicted: f64) 
     for p in &rp.points {
         writeln!(t).unwrap();
         writeln!(t, "[[read.window]]").unwrap();
-        writeln!(t, "corner   = \"{}\"", p.corner).unwrap();
-        writeln!(t, "vcg      = {:.3}", p.vcg).unwrap();
-        writeln!(t, "ratio    = {:.4}", p.ratio()).unwrap();
-        writeln!(t, "start_ns = {:.4}", p.window.start_ns.unwrap_or(f64::NAN)).unwrap();
-        writeln!(t, "end_ns   = {:.4}", p.window.end_ns).unwrap();
-        writeln!(t, "sae_ns   = {:.4}", p.window.sae_ns).unwrap();
-        writeln!(t, "sae_mv   = {:.2}", p.window.sae_mv).unwrap();
+        writeln!(t, "corner      = \"{}\"", p.corner).unwrap();
+        writeln!(t, "vcg         = {:.3}", p.vcg).unwrap();
+        writeln!(t, "ratio       = {:.4}", p.ratio()).unwrap();
+        writeln!(t, "start_ns    = {:.4}", p.window.start_ns.unwrap_or(f64::NAN)).unwrap();
+        writeln!(t, "end_ns      = {:.4}", p.window.end_ns).unwrap();
+        writeln!(t, "sae_ns      = {:.4}", p.window.sae_ns).unwrap();
+        writeln!(t, "sae_mv      = {:.2}", p.window.sae_mv).unwrap();
     }
     writeln!(t).unwrap();
     writeln!(t, "[sense]").unwrap();

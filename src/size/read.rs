@@ -9,7 +9,7 @@ use super::spec::Spec;
 use super::{Assumption, Sizing, THIN_W};
 use crate::cells::slice::SenseSizes;
 use crate::device::MosSize;
-use crate::geom::um;
+use crate::geom::{to_um, um};
 
 /// Device name of the read stack rows, sized by its FG device.
 pub const STACK: &str = "read_stack";
@@ -17,8 +17,14 @@ pub const STACK_FG: (f64, f64) = (1.0, 0.8);
 /// Read and source gates of the stack, W and L in um.
 pub const STACK_THIN: (f64, f64) = (0.42, 0.5);
 
-pub const C_BL_ESTIMATE_FF: f64 = 10.0;
-pub const C_BL_SOURCE: &str = "estimate until the slice is drawn";
+/// Wiring capacitance of each bitline until the slice is drawn.
+pub const WIRE_ESTIMATE_FF: f64 = 3.0;
+pub const WIRE_SOURCE: &str = "estimate until the slice is drawn";
+
+/// Device groups on one bitline, as the characterisation names them, and
+/// the prefix of their rows, which carry the fall under the supply.
+pub const BITLINE_GROUPS: [&str; 4] = ["bitline_read", "bitline_precharge", "bitline_capacitor", "bitline_sense"];
+pub const BITLINE_PREFIX: &str = "cbl_drop";
 
 /// SAE point: the fast bitline this far below its precharge level.
 pub const SAE_DROP_V: f64 = 0.5;
@@ -34,7 +40,6 @@ pub const STEP_NS: f64 = 0.001;
 pub const MAX_STEPS: usize = 200_000;
 /// Threshold step of the bitline gain, each side of zero.
 pub const GAIN_STEP_V: f64 = 0.005;
-
 /// Restore delay: CAP follows SAE by this much in the restore sequence.
 pub const CAP_DELAY_NS: f64 = 0.5;
 /// Inverter delays from SAE to Q: three for the sense amplifier (tail and
@@ -154,6 +159,132 @@ impl ReadTable {
 }
 
 // ------------------------------------------------------------------------------
+// Bitline capacitance
+// ------------------------------------------------------------------------------
+
+/// W and L in um at which each device group of BITLINE_GROUPS hangs on a
+/// bitline of the slice. The gate capacitor's W is the sum of its fingers.
+pub fn bitline_sizes(sizes: &SenseSizes) -> [(&'static str, f64, f64); 4] {
+    let drawn = |m: MosSize| (to_um(m.w * m.fingers as i64), to_um(m.l));
+    let (precharge, capacitor, sense) = (drawn(sizes.precharge), drawn(sizes.bitline_cap), drawn(sizes.input));
+    [
+        (BITLINE_GROUPS[0], STACK_THIN.0, STACK_THIN.1),
+        (BITLINE_GROUPS[1], precharge.0, precharge.1),
+        (BITLINE_GROUPS[2], capacitor.0, capacitor.1),
+        (BITLINE_GROUPS[3], sense.0, sense.1),
+    ]
+}
+
+/// Capacitance of one bitline at one corner: the device groups on it against
+/// the bitline level, and the wiring, which does not depend on the level.
+#[derive(Clone, Debug)]
+pub struct BitlineCap {
+    pub corner: String,
+    pub wire_ff: f64,
+    /// Bitline levels, ascending, in V.
+    levels: Vec<f64>,
+    /// Capacitance of each device group at each level, in fF.
+    groups: Vec<Vec<f64>>,
+}
+
+impl BitlineCap {
+    pub fn new(corner: &str, levels: Vec<f64>, groups: Vec<Vec<f64>>, wire_ff: f64) -> Result<BitlineCap, String> {
+        if !ascending(&levels) {
+            return Err(format!("bitline capacitance at {}: the levels must be two or more, ascending", corner));
+        }
+        if groups.is_empty() || groups.iter().any(|g| g.len() != levels.len()) {
+            return Err(format!("bitline capacitance at {}: every device group needs one value per level", corner));
+        }
+        if let Some(bad) = groups.iter().flatten().find(|c| !(c.is_finite() && **c > 0.0)) {
+            return Err(format!("bitline capacitance at {}: {} fF is not above zero", corner, bad));
+        }
+        if !(wire_ff.is_finite() && wire_ff >= 0.0) {
+            return Err(format!("bitline wiring capacitance {} fF is not a capacitance", wire_ff));
+        }
+        Ok(BitlineCap { corner: corner.to_string(), wire_ff, levels, groups })
+    }
+
+    /// The cbl rows of each device group at its size in the slice, from the
+    /// precharge level `vdd` down. Every group must hold the same levels.
+    pub fn from_facts(facts: &Facts, corner: &str, vdd: f64, sizes: &SenseSizes, wire_ff: f64) -> Result<BitlineCap, String> {
+        let mut drops: Option<(&str, Vec<f64>)> = None;
+        let mut groups = Vec::new();
+        for (device, w, l) in bitline_sizes(sizes) {
+            let mut points: Vec<(f64, f64)> = Vec::new();
+            let at_size = |r: &&facts::Fact| {
+                r.device == device && r.corner == corner && (r.w_um - w).abs() < 1e-6 && (r.l_um - l).abs() < 1e-6
+            };
+            for r in facts.rows.iter().filter(at_size) {
+                let Some(text) = r.quantity.strip_prefix(BITLINE_PREFIX) else { continue };
+                let drop = text
+                    .parse::<f64>()
+                    .ok()
+                    .filter(|d| d.is_finite() && *d >= 0.0)
+                    .ok_or_else(|| format!("device table: '{}' names no bitline level", r.quantity))?;
+                if points.iter().any(|p| (p.0 - drop).abs() < 1e-9) {
+                    return Err(format!("device table: two values of {} of {} at {}", r.quantity, device, corner));
+                }
+                points.push((drop, r.value));
+            }
+            if points.is_empty() {
+                return Err(format!(
+                    "device table has no bitline capacitance of {} at W {} um, L {} um, corner {}",
+                    device, w, l, corner
+                ));
+            }
+            points.sort_by(|a, b| a.0.total_cmp(&b.0));
+            let axis: Vec<f64> = points.iter().map(|p| p.0).collect();
+            match &drops {
+                None => drops = Some((device, axis)),
+                Some((first, held)) => {
+                    if held.len() != axis.len() || held.iter().zip(&axis).any(|(a, b)| (a - b).abs() > 1e-9) {
+                        return Err(format!("device table: the bitline levels of {} at {} are not those of {}", device, corner, first));
+                    }
+                }
+            }
+            groups.push(points.iter().rev().map(|p| p.1).collect::<Vec<f64>>());
+        }
+        let (_, drops) = drops.expect("four groups");
+        if drops[0] != 0.0 {
+            return Err(format!(
+                "device table: the bitline capacitance at {} starts {} V under the supply, not at the precharge level",
+                corner, drops[0]
+            ));
+        }
+        let levels: Vec<f64> = drops.iter().rev().map(|d| vdd - d).collect();
+        BitlineCap::new(corner, levels, groups, wire_ff)
+    }
+
+    /// Capacitance of device group `k` at bitline level `v`, linear between
+    /// levels. Nothing is taken past the levels.
+    pub fn group_ff(&self, k: usize, v: f64) -> Result<f64, String> {
+        let (i, t) = bracket(&self.levels, v).ok_or_else(|| {
+            format!(
+                "bitline level {:.4} V at {} is outside the characterised {:.3} to {:.3} V",
+                v,
+                self.corner,
+                self.levels[0],
+                self.levels[self.levels.len() - 1]
+            )
+        })?;
+        let g = self.groups.get(k).ok_or_else(|| format!("no device group {} on the bitline", k))?;
+        Ok(g[i] + t * (g[i + 1] - g[i]))
+    }
+
+    pub fn device_ff(&self, v: f64) -> Result<f64, String> {
+        (0..self.groups.len()).map(|k| self.group_ff(k, v)).sum()
+    }
+
+    pub fn total_ff(&self, v: f64) -> Result<f64, String> {
+        Ok(self.device_ff(v)? + self.wire_ff)
+    }
+
+    pub fn floor(&self) -> f64 {
+        self.levels[0]
+    }
+}
+
+// ------------------------------------------------------------------------------
 // Bitline discharge
 // ------------------------------------------------------------------------------
 
@@ -173,22 +304,19 @@ impl Discharge {
     }
 }
 
-/// C dV/dt = -I(V_FG, V) for each bitline from `vdd`, fourth-order Runge-Kutta,
-/// until either bitline falls under `floor`. In V, ns, uA and fF, dV/dt = -I / C.
-pub fn discharge(table: &ReadTable, fg_a: f64, fg_b: f64, vdd: f64, c_bl_ff: f64, floor: f64) -> Result<Discharge, String> {
-    if !(c_bl_ff.is_finite() && c_bl_ff > 0.0) {
-        return Err(format!("bitline capacitance {} fF is not above zero", c_bl_ff));
-    }
-    if !(floor >= table.bl_floor() && floor < vdd) {
+/// C(V) dV/dt = -I(V_FG, V) for each bitline from `vdd`, fourth-order
+/// Runge-Kutta, until either bitline falls under `floor`. In V, ns, uA and fF,
+/// dV/dt = -I / C.
+pub fn discharge(table: &ReadTable, cap: &BitlineCap, fg_a: f64, fg_b: f64, vdd: f64, floor: f64) -> Result<Discharge, String> {
+    let lowest = table.bl_floor().max(cap.floor());
+    if !(floor >= lowest && floor < vdd) {
         return Err(format!(
-            "bitline floor {:.3} V must lie between the table's {:.3} V and the precharge level {:.3} V",
-            floor,
-            table.bl_floor(),
-            vdd
+            "bitline floor {:.3} V must lie between the tables' {:.3} V and the precharge level {:.3} V",
+            floor, lowest, vdd
         ));
     }
     let h = STEP_NS;
-    let slope = |fg: f64, v: f64| -> Result<f64, String> { Ok(-table.current(fg, v)? / c_bl_ff) };
+    let slope = |fg: f64, v: f64| -> Result<f64, String> { Ok(-table.current(fg, v)? / cap.total_ff(v)?) };
     let step = |fg: f64, v: f64| -> Result<f64, String> {
         let k1 = slope(fg, v)?;
         let k2 = slope(fg, v + 0.5 * h * k1)?;
@@ -411,22 +539,37 @@ pub fn offset_sigma_mv(cells_mv: f64, sense_mv: f64) -> f64 {
     cells_mv.hypot(sense_mv)
 }
 
-/// The narrowest (W, sigma_vth) whose CG-referred sigma is within `share_mv`.
-pub fn narrowest_sense(options: &[(f64, f64)], gain: f64, share_mv: f64) -> Option<(f64, f64)> {
+/// One characterised width of the sense input pair: W in um, its sigma_vth in
+/// mV, and the bitline gain with its own gate on the bitlines.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct SenseOption {
+    pub w: f64,
+    pub sigma_vth_mv: f64,
+    pub gain: f64,
+}
+
+impl SenseOption {
+    pub fn referred_mv(&self) -> f64 {
+        sense_sigma_mv(self.sigma_vth_mv, self.gain)
+    }
+}
+
+/// The narrowest option whose CG-referred sigma is within `share_mv`.
+pub fn narrowest_sense(options: &[SenseOption], share_mv: f64) -> Option<SenseOption> {
     options
         .iter()
         .copied()
-        .filter(|(_, sigma)| sense_sigma_mv(*sigma, gain) <= share_mv)
-        .min_by(|x, y| x.0.total_cmp(&y.0))
+        .filter(|o| o.referred_mv() <= share_mv)
+        .min_by(|x, y| x.w.total_cmp(&y.w))
 }
 
 /// d(differential at SAE) / d(dVth at CG) at dVth = 0, where the offset
 /// bench flips, by a central difference.
-pub fn bitline_gain(table: &ReadTable, alpha: f64, vcg: f64, vdd: f64, c_bl_ff: f64) -> Result<f64, String> {
+pub fn bitline_gain(table: &ReadTable, cap: &BitlineCap, alpha: f64, vcg: f64, vdd: f64) -> Result<f64, String> {
     // Either bitline may lead, so both run a little past the SAE point
-    let floor = (vdd - SAE_DROP_V - 0.1).max(table.bl_floor());
+    let floor = (vdd - SAE_DROP_V - 0.1).max(table.bl_floor()).max(cap.floor());
     let at = |dvth: f64| -> Result<f64, String> {
-        let trace = discharge(table, alpha * vcg, alpha * (vcg - dvth), vdd, c_bl_ff, floor)?;
+        let trace = discharge(table, cap, alpha * vcg, alpha * (vcg - dvth), vdd, floor)?;
         Ok(sae_point(&trace, vdd)?.1)
     };
     Ok((at(GAIN_STEP_V)? - at(-GAIN_STEP_V)?) / (2.0 * GAIN_STEP_V))
@@ -462,10 +605,23 @@ impl ReadPoint {
     }
 }
 
+/// Bitline capacitance of one corner at the precharge level and at the SAE
+/// point, in fF: each device group at VDD, and the device sums.
+#[derive(Clone, Debug)]
+pub struct BitlineRow {
+    pub corner: String,
+    pub vdd: f64,
+    pub groups_vdd: Vec<f64>,
+    pub device_vdd: f64,
+    pub device_sae: f64,
+}
+
 #[derive(Clone, Debug)]
 pub struct ReadPath {
-    pub c_bl_ff: f64,
-    pub c_bl_source: String,
+    pub wire_ff: f64,
+    pub wire_source: String,
+    /// One row per corner, with the chosen sense pair on the bitline.
+    pub bitline: Vec<BitlineRow>,
     pub margin_mv: f64,
     pub points: Vec<ReadPoint>,
     /// Corner, CG level and ratio of the least current ratio.
@@ -476,9 +632,10 @@ pub struct ReadPath {
     pub cell_fg_mv: f64,
     pub cells_mv: f64,
     pub pelgrom_mv: f64,
+    /// Bitline gain at tt with the chosen sense pair.
     pub gain: f64,
-    /// Every characterised input pair (W, sigma_vth), the chosen W, its sigma.
-    pub sense_options: Vec<(f64, f64)>,
+    /// Every characterised input pair, ascending in W, and the chosen one.
+    pub sense_options: Vec<SenseOption>,
     pub sense_w: f64,
     pub sense_l: f64,
     pub sense_vth_sigma_mv: f64,
@@ -494,9 +651,10 @@ fn note(list: &mut Vec<Assumption>, name: &str, value: String, source: &str) {
     list.push(Assumption { name: name.to_string(), value, source: source.to_string() });
 }
 
-/// Read currents, SAE windows, read-path sigma, sense pair and restore delay
-/// of a sized pair, at every corner and CG level of the specification.
-pub fn read_path(facts: &Facts, spec: &Spec, sizing: &Sizing, c_bl_ff: f64, c_bl_source: &str) -> Result<ReadPath, String> {
+/// Read currents, bitline capacitance, SAE windows, read-path sigma, sense
+/// pair and restore delay of a sized pair, at every corner and CG level of
+/// the specification. `wire_ff` is the wiring capacitance of each bitline.
+pub fn read_path(facts: &Facts, spec: &Spec, sizing: &Sizing, wire_ff: f64, wire_source: &str) -> Result<ReadPath, String> {
     let thin_l = sizing
         .leakers
         .iter()
@@ -512,15 +670,16 @@ pub fn read_path(facts: &Facts, spec: &Spec, sizing: &Sizing, c_bl_ff: f64, c_bl
             stack.0, stack.1, stack.2, stack.3, drawn.0, drawn.1, drawn.2, drawn.3
         ));
     }
-    if !(c_bl_ff.is_finite() && c_bl_ff > 0.0) {
-        return Err(format!("bitline capacitance {} fF is not above zero", c_bl_ff));
+    if !(wire_ff.is_finite() && wire_ff > 0.0) {
+        return Err(format!("bitline wiring capacitance {} fF is not above zero", wire_ff));
     }
     let alpha = sizing.alpha;
     let dvth = sizing.request.dvth;
     let margin = spec.margin_mv * 1e-3;
     let mut a = Vec::new();
     let src = facts::SOURCE;
-    note(&mut a, "Bitline capacitance", format!("{:.2} fF", c_bl_ff), c_bl_source);
+    note(&mut a, "Bitline wiring capacitance", format!("{:.2} fF", wire_ff), wire_source);
+    note(&mut a, "Bitline device capacitance", "C(V) at each corner".into(), src);
     note(&mut a, "Margin target at SAE", format!("{:.0} mV", spec.margin_mv), "restore.margin_mv of the specification");
     note(&mut a, "CG read levels", spec.cg_levels.iter().map(|v| format!("{:.2}", v)).collect::<Vec<_>>().join(", ") + " V", super::spec::LIMITS);
     note(&mut a, "SAE point", format!("fast bitline {:.1} V down", SAE_DROP_V), "stated assumption");
@@ -531,17 +690,55 @@ pub fn read_path(facts: &Facts, spec: &Spec, sizing: &Sizing, c_bl_ff: f64, c_bl
         "gate-input pair must conduct when SAE fires (stated assumption)",
     );
 
-    // Read currents and windows
+    // Sense pair, each width with its own gate on the bitlines
+    let tt = spec.corner("tt")?;
+    let tt_table = ReadTable::from_facts(facts, "tt")?;
+    let mut sense_options = Vec::new();
+    for (w, l) in facts.sizes("sigma_vth", SENSE_DEVICE).into_iter().filter(|(_, l)| (l - SENSE_L).abs() < 1e-6) {
+        let sigma_vth_mv = facts.get("sigma_vth", SENSE_DEVICE, w, l, "tt")?;
+        let cap = BitlineCap::from_facts(facts, "tt", tt.vdd, &sense_sizes(w, SENSE_L), wire_ff)?;
+        let gain = bitline_gain(&tt_table, &cap, alpha, tt.vcg, tt.vdd)?;
+        if !(gain > 0.0) {
+            return Err(format!("the bitline gain at tt with a sense pair of W {} um is {:.3}, not above zero", w, gain));
+        }
+        sense_options.push(SenseOption { w, sigma_vth_mv, gain });
+    }
+    sense_options.sort_by(|x, y| x.w.total_cmp(&y.w));
+    let chosen = narrowest_sense(&sense_options, sizing.sigma_sense_mv).ok_or_else(|| {
+        format!(
+            "no characterised {} at L {} um keeps the CG-referred sense sigma within {:.1} mV",
+            SENSE_DEVICE, SENSE_L, sizing.sigma_sense_mv
+        )
+    })?;
+    let sizes = sense_sizes(chosen.w, SENSE_L);
+    note(
+        &mut a,
+        "Sense amplifier offset",
+        "input pair alone".into(),
+        "latch devices not counted: they act after the input pair's gain",
+    );
+
+    // Bitline capacitance, read currents and windows
     let mut points = Vec::new();
+    let mut bitline = Vec::new();
     for corner in &spec.corners {
         let table = ReadTable::from_facts(facts, &corner.name)?;
+        let cap = BitlineCap::from_facts(facts, &corner.name, corner.vdd, &sizes, wire_ff)?;
+        let groups_vdd = (0..BITLINE_GROUPS.len()).map(|k| cap.group_ff(k, corner.vdd)).collect::<Result<Vec<_>, _>>()?;
+        bitline.push(BitlineRow {
+            corner: corner.name.clone(),
+            vdd: corner.vdd,
+            groups_vdd,
+            device_vdd: cap.device_ff(corner.vdd)?,
+            device_sae: cap.device_ff(corner.vdd - SAE_DROP_V)?,
+        });
         let vth = facts.get("vth", SENSE_DEVICE, SENSE_VTH_SIZE.0, SENSE_VTH_SIZE.1, &corner.name)?;
         let headroom = vth + HEADROOM_MARGIN_V;
         for &vcg in &spec.cg_levels {
             let (fg_a, fg_b) = (alpha * vcg, alpha * (vcg - dvth));
             let erased_ua = table.current(fg_a, corner.vdd)?;
             let programmed_ua = table.current(fg_b, corner.vdd)?;
-            let trace = discharge(&table, fg_a, fg_b, corner.vdd, c_bl_ff, headroom)?;
+            let trace = discharge(&table, &cap, fg_a, fg_b, corner.vdd, headroom)?;
             let window = sae_window(&trace, corner.vdd, margin, headroom)?;
             points.push(ReadPoint { corner: corner.name.clone(), vcg, vdd: corner.vdd, erased_ua, programmed_ua, headroom, window });
         }
@@ -556,7 +753,6 @@ pub fn read_path(facts: &Facts, spec: &Spec, sizing: &Sizing, c_bl_ff: f64, c_bl
     }
 
     // Cells, CG-referred, at the tt read bias
-    let tt = spec.corner("tt")?;
     let mismatch = StackMismatch::from_facts(facts)?;
     let read_fg = alpha * tt.vcg;
     let cell_fg_mv = mismatch.sigma_fg_mv(read_fg)?;
@@ -574,34 +770,8 @@ pub fn read_path(facts: &Facts, spec: &Spec, sizing: &Sizing, c_bl_ff: f64, c_bl
         ));
     }
 
-    // Sense pair
-    let tt_table = ReadTable::from_facts(facts, "tt")?;
-    let gain = bitline_gain(&tt_table, alpha, tt.vcg, tt.vdd, c_bl_ff)?;
-    if !(gain > 0.0) {
-        return Err(format!("the bitline gain at tt is {:.3}, not above zero", gain));
-    }
-    let mut sense_options: Vec<(f64, f64)> = facts
-        .sizes("sigma_vth", SENSE_DEVICE)
-        .into_iter()
-        .filter(|(_, l)| (l - SENSE_L).abs() < 1e-6)
-        .map(|(w, l)| facts.get("sigma_vth", SENSE_DEVICE, w, l, "tt").map(|s| (w, s)))
-        .collect::<Result<_, _>>()?;
-    sense_options.sort_by(|x, y| x.0.total_cmp(&y.0));
-    let (sense_w, sense_vth_sigma_mv) = narrowest_sense(&sense_options, gain, sizing.sigma_sense_mv).ok_or_else(|| {
-        format!(
-            "no characterised {} at L {} um keeps the CG-referred sense sigma within {:.1} mV (bitline gain {:.3})",
-            SENSE_DEVICE, SENSE_L, sizing.sigma_sense_mv, gain
-        )
-    })?;
-    let sense_mv = sense_sigma_mv(sense_vth_sigma_mv, gain);
-    note(
-        &mut a,
-        "Sense amplifier offset",
-        "input pair alone".into(),
-        "latch devices not counted: they act after the input pair's gain",
-    );
-
     // Offset and delay
+    let sense_mv = chosen.referred_mv();
     let offset_mv = offset_sigma_mv(cells_mv, sense_mv);
     let tpd_inv_ps = facts.get("tpd_inv", "inverter", 0.42, 0.15, "tt")?;
     let t_sae_ns = points
@@ -619,8 +789,9 @@ pub fn read_path(facts: &Facts, spec: &Spec, sizing: &Sizing, c_bl_ff: f64, c_bl
 
     let pelgrom_mv = sizing.pair_sigma_mv;
     Ok(ReadPath {
-        c_bl_ff,
-        c_bl_source: c_bl_source.to_string(),
+        wire_ff,
+        wire_source: wire_source.to_string(),
+        bitline,
         margin_mv: spec.margin_mv,
         points,
         least_ratio: (least_corner, least_vcg, least_value),
@@ -630,11 +801,11 @@ pub fn read_path(facts: &Facts, spec: &Spec, sizing: &Sizing, c_bl_ff: f64, c_bl
         cell_fg_mv,
         cells_mv,
         pelgrom_mv,
-        gain,
+        gain: chosen.gain,
         sense_options,
-        sense_w,
+        sense_w: chosen.w,
         sense_l: SENSE_L,
-        sense_vth_sigma_mv,
+        sense_vth_sigma_mv: chosen.sigma_vth_mv,
         sense_mv,
         offset_mv,
         tpd_inv_ps,
@@ -751,42 +922,76 @@ iread_fg1.200_bl1.50\tread_stack\t1.00\t0.80\ttt\t24.0\tuA\n";
     // Discharge
     // ------------------------------------------------------------------------------
 
+    /// One device group of constant capacitance from 0.2 to 1.9 V, no wiring.
+    fn constant(c_ff: f64) -> BitlineCap {
+        BitlineCap::new("test", vec![0.2, 1.9], vec![vec![c_ff, c_ff]], 0.0).unwrap()
+    }
+
+    /// C(V) = 10 + 10 V fF: a device group from 10 fF at 0.2 V to 27 fF at
+    /// 1.9 V and 2 fF of wiring.
+    fn linear() -> BitlineCap {
+        BitlineCap::new("test", vec![0.2, 1.9], vec![vec![10.0, 27.0]], 2.0).unwrap()
+    }
+
     #[test]
     fn constant_currents_discharge_in_straight_lines() {
         // 20 uA and 15 uA into 10 fF: 2.0 and 1.5 V/ns
         let t = flat(15.0, 20.0);
-        let trace = discharge(&t, 1.2, 1.0, 1.8, 10.0, 0.5).unwrap();
+        let trace = discharge(&t, &constant(10.0), 1.2, 1.0, 1.8, 0.5).unwrap();
         assert!((trace.a[100] - (1.8 - 2.0 * 0.1)).abs() < 1e-9, "{}", trace.a[100]);
         assert!((trace.b[100] - (1.8 - 1.5 * 0.1)).abs() < 1e-9, "{}", trace.b[100]);
         assert!(*trace.a.last().unwrap() < 0.5 && trace.a[trace.a.len() - 2] >= 0.5);
     }
 
     #[test]
+    fn constant_current_into_a_linear_capacitance_by_hand() {
+        // 20 uA into C(V) = 10 + 10 V fF from 1.8 V: I t = 10 (1.8 - V) + 5 (1.8^2 - V^2).
+        // V reaches 1.0 V after (8 + 11.2) / 20 = 0.96 ns, and at 0.5 ns
+        // 5 V^2 + 10 V - 24.2 = 0 gives V = (-10 + sqrt 584) / 10 = 1.41660 V.
+        let cap = linear();
+        assert!((cap.total_ff(1.8).unwrap() - 28.0).abs() < 1e-12);
+        assert!((cap.device_ff(1.0).unwrap() - 18.0).abs() < 1e-12);
+        let trace = discharge(&flat(15.0, 20.0), &cap, 1.2, 1.0, 1.8, 0.5).unwrap();
+        let t = crossing(&trace.a, STEP_NS, 1.0, 0, false).unwrap();
+        assert!((t - 0.96).abs() < 1e-6, "{} ns", t);
+        let v = (-10.0 + 584f64.sqrt()) / 10.0;
+        assert!((trace.a[500] - v).abs() < 1e-9, "{} V against {} V", trace.a[500], v);
+        // The same charge into a constant 28 fF takes longer: 0.8 x 28 / 20 = 1.12 ns
+        let flat_c = discharge(&flat(15.0, 20.0), &constant(28.0), 1.2, 1.0, 1.8, 0.5).unwrap();
+        assert!((crossing(&flat_c.a, STEP_NS, 1.0, 0, false).unwrap() - 1.12).abs() < 1e-6);
+    }
+
+    #[test]
     fn differential_slope_at_the_start_by_hand() {
         // (I_erased - I_programmed) / C_BL = (20 - 15) uA / 10 fF = 0.5 V/ns, so
         // 5.0 mV after 10 ps
-        let trace = discharge(&flat(15.0, 20.0), 1.2, 1.0, 1.8, 10.0, 0.5).unwrap();
+        let trace = discharge(&flat(15.0, 20.0), &constant(10.0), 1.2, 1.0, 1.8, 0.5).unwrap();
         assert!((trace.differential(10) - 0.005).abs() < 1e-12, "{}", trace.differential(10));
 
         // Committed table, tt, CG 1.4 V, alpha 0.91: I_erased 10.219 uA at
-        // V_FG 1.274 V and I_programmed 7.286 uA at 1.183 V, both at 1.8 V, so
-        // (10.219 - 7.286) / 10 = 0.2933 V/ns, 0.2933 mV in the first 1 ps
+        // V_FG 1.274 V and I_programmed 7.286 uA at 1.183 V, both at 1.8 V.
+        // C_BL at 1.8 V with the sense pair at 0.55 um: read 0.30993, precharge
+        // 1.1972, capacitor 32.629 and sense 0.56535 fF of the committed
+        // cbl_drop0.00 rows and 3.0 fF of wiring, 37.701 fF. So
+        // (10.219 - 7.286) / 37.701 = 0.077795 V/ns in the first 1 ps.
         let (facts, _, _) = committed();
         let tt = ReadTable::from_facts(&facts, "tt").unwrap();
         let (fg_a, fg_b) = (0.91 * 1.4, 0.91 * (1.4 - 0.1));
         assert!((tt.current(fg_a, 1.8).unwrap() - 10.219).abs() < 0.001);
         assert!((tt.current(fg_b, 1.8).unwrap() - 7.286).abs() < 0.001);
-        let trace = discharge(&tt, fg_a, fg_b, 1.8, 10.0, 0.8).unwrap();
+        let cap = BitlineCap::from_facts(&facts, "tt", 1.8, &sense_sizes(0.55, 0.5), 3.0).unwrap();
+        assert!((cap.total_ff(1.8).unwrap() - 37.70148).abs() < 1e-9);
+        let trace = discharge(&tt, &cap, fg_a, fg_b, 1.8, 0.8).unwrap();
         let slope = trace.differential(1) / STEP_NS;
-        assert!((slope - 0.2933).abs() < 0.002 * 0.2933, "{} V/ns", slope);
+        assert!((slope - 0.077795).abs() < 0.002 * 0.077795, "{} V/ns", slope);
     }
 
     #[test]
     fn discharge_scales_with_the_bitline_capacitance() {
         let (facts, _, _) = committed();
         let tt = ReadTable::from_facts(&facts, "tt").unwrap();
-        let ten = sae_window(&discharge(&tt, 1.274, 1.183, 1.8, 10.0, 0.79).unwrap(), 1.8, 0.05, 0.79).unwrap();
-        let twenty = sae_window(&discharge(&tt, 1.274, 1.183, 1.8, 20.0, 0.79).unwrap(), 1.8, 0.05, 0.79).unwrap();
+        let ten = sae_window(&discharge(&tt, &constant(10.0), 1.274, 1.183, 1.8, 0.79).unwrap(), 1.8, 0.05, 0.79).unwrap();
+        let twenty = sae_window(&discharge(&tt, &constant(20.0), 1.274, 1.183, 1.8, 0.79).unwrap(), 1.8, 0.05, 0.79).unwrap();
         assert!((twenty.start_ns.unwrap() - 2.0 * ten.start_ns.unwrap()).abs() < 0.003);
         assert!((twenty.end_ns - 2.0 * ten.end_ns).abs() < 0.003);
         assert!((twenty.sae_mv - ten.sae_mv).abs() < 0.2);
@@ -796,13 +1001,119 @@ iread_fg1.200_bl1.50\tread_stack\t1.00\t0.80\ttt\t24.0\tuA\n";
     fn discharge_refuses_bad_input() {
         let t = flat(15.0, 20.0);
         for c in [0.0, -10.0, f64::NAN, f64::INFINITY] {
-            assert!(discharge(&t, 1.2, 1.0, 1.8, c, 0.5).is_err(), "{}", c);
+            assert!(BitlineCap::new("test", vec![0.2, 1.9], vec![vec![c, 10.0]], 0.0).is_err(), "{}", c);
         }
-        assert!(discharge(&t, 1.2, 1.0, 1.8, 10.0, 0.2 - 1e-9).is_err());
-        assert!(discharge(&t, 1.2, 1.0, 1.8, 10.0, 1.8).is_err());
-        assert!(discharge(&t, 1.3, 1.0, 1.8, 10.0, 0.5).is_err());
+        for wire in [-1e-9, f64::NAN, f64::INFINITY] {
+            assert!(BitlineCap::new("test", vec![0.2, 1.9], vec![vec![10.0, 10.0]], wire).is_err(), "{}", wire);
+        }
+        assert!(BitlineCap::new("test", vec![1.9, 0.2], vec![vec![10.0, 10.0]], 0.0).is_err());
+        assert!(BitlineCap::new("test", vec![0.2, 1.9], vec![vec![10.0]], 0.0).is_err());
+        assert!(BitlineCap::new("test", vec![0.2, 1.9], vec![], 0.0).is_err());
+        let cap = constant(10.0);
+        assert!(discharge(&t, &cap, 1.2, 1.0, 1.8, 0.2 - 1e-9).is_err());
+        assert!(discharge(&t, &cap, 1.2, 1.0, 1.8, 1.8).is_err());
+        assert!(discharge(&t, &cap, 1.3, 1.0, 1.8, 0.5).is_err());
         // 1 pA falls 0.02 mV in 200 ns, far from the floor
-        assert!(discharge(&flat(1e-6, 1e-6), 1.2, 1.0, 1.8, 10.0, 0.5).unwrap_err().contains("stay above"));
+        assert!(discharge(&flat(1e-6, 1e-6), &cap, 1.2, 1.0, 1.8, 0.5).unwrap_err().contains("stay above"));
+        // A capacitance that ends above the floor, or under the precharge level
+        let high = BitlineCap::new("test", vec![0.6, 1.9], vec![vec![10.0, 10.0]], 0.0).unwrap();
+        assert!(discharge(&t, &high, 1.2, 1.0, 1.8, 0.6 - 1e-9).is_err());
+        assert!(discharge(&t, &high, 1.2, 1.0, 1.8, 0.65).is_ok());
+        let low = BitlineCap::new("test", vec![0.2, 1.8 - 1e-6], vec![vec![10.0, 10.0]], 0.0).unwrap();
+        assert!(discharge(&t, &low, 1.2, 1.0, 1.8, 0.5).unwrap_err().contains("outside"));
+    }
+
+    // ------------------------------------------------------------------------------
+    // Bitline capacitance
+    // ------------------------------------------------------------------------------
+
+    /// The four groups at tt with the sense pair at 0.55 um, at falls of 0,
+    /// 0.5 and 1.0 V: 34, 33 and 33 fF of devices.
+    const CAP_ROWS: &str = "cbl_drop0.00\tbitline_read\t0.42\t0.50\ttt\t0.3\tfF\n\
+cbl_drop0.50\tbitline_read\t0.42\t0.50\ttt\t0.4\tfF\n\
+cbl_drop1.00\tbitline_read\t0.42\t0.50\ttt\t2.4\tfF\n\
+cbl_drop0.00\tbitline_precharge\t0.84\t0.50\ttt\t1.2\tfF\n\
+cbl_drop0.50\tbitline_precharge\t0.84\t0.50\ttt\t1.0\tfF\n\
+cbl_drop1.00\tbitline_precharge\t0.84\t0.50\ttt\t0.8\tfF\n\
+cbl_drop0.00\tbitline_capacitor\t4.00\t1.00\ttt\t32.0\tfF\n\
+cbl_drop0.50\tbitline_capacitor\t4.00\t1.00\ttt\t31.0\tfF\n\
+cbl_drop1.00\tbitline_capacitor\t4.00\t1.00\ttt\t29.0\tfF\n\
+cbl_drop0.00\tbitline_sense\t0.55\t0.50\ttt\t0.5\tfF\n\
+cbl_drop0.50\tbitline_sense\t0.55\t0.50\ttt\t0.6\tfF\n\
+cbl_drop1.00\tbitline_sense\t0.55\t0.50\ttt\t0.8\tfF\n";
+
+    fn cap_of(rows: &str) -> Result<BitlineCap, String> {
+        BitlineCap::from_facts(&Facts::parse(rows).unwrap(), "tt", 1.8, &sense_sizes(0.55, 0.5), 3.0)
+    }
+
+    #[test]
+    fn bitline_sizes_are_those_of_the_slice() {
+        let sizes = bitline_sizes(&sense_sizes(0.55, 0.5));
+        assert_eq!(sizes[0], ("bitline_read", 0.42, 0.5));
+        assert_eq!(sizes[1], ("bitline_precharge", 0.84, 0.5));
+        assert_eq!(sizes[2], ("bitline_capacitor", 4.0, 1.0));
+        assert_eq!(sizes[3], ("bitline_sense", 0.55, 0.5));
+    }
+
+    #[test]
+    fn bitline_cap_read_and_interpolated() {
+        let cap = cap_of(CAP_ROWS).unwrap();
+        assert!((cap.device_ff(1.8).unwrap() - 34.0).abs() < 1e-12);
+        assert!((cap.total_ff(1.8).unwrap() - 37.0).abs() < 1e-12);
+        // 0.25 V down is halfway between 34 and 33 fF
+        assert!((cap.device_ff(1.55).unwrap() - 33.5).abs() < 1e-12);
+        assert!((cap.device_ff(1.3).unwrap() - 33.0).abs() < 1e-12);
+        assert!((cap.group_ff(2, 1.3).unwrap() - 31.0).abs() < 1e-12);
+        assert!((cap.group_ff(0, 0.8).unwrap() - 2.4).abs() < 1e-12);
+        assert!((cap.total_ff(0.8).unwrap() - 36.0).abs() < 1e-12);
+        assert_eq!(cap.floor(), 0.8);
+        assert!(cap.group_ff(4, 1.3).is_err());
+    }
+
+    #[test]
+    fn bitline_cap_refuses_a_level_just_past_its_table() {
+        let cap = cap_of(CAP_ROWS).unwrap();
+        for v in [1.8 + 1e-9, 0.8 - 1e-9, f64::NAN] {
+            assert!(cap.device_ff(v).unwrap_err().contains("outside"), "{}", v);
+            assert!(cap.total_ff(v).is_err(), "{}", v);
+        }
+    }
+
+    #[test]
+    fn bitline_cap_rows_missing_or_garbled_fail() {
+        let without = |device: &str| CAP_ROWS.lines().filter(|l| !l.contains(device)).map(|l| format!("{}\n", l)).collect::<String>();
+        assert!(cap_of(&without("bitline_sense")).unwrap_err().contains("no bitline capacitance of bitline_sense"));
+        assert!(cap_of(&without("bitline_read")).unwrap_err().contains("no bitline capacitance of bitline_read"));
+        let wide = BitlineCap::from_facts(&Facts::parse(CAP_ROWS).unwrap(), "tt", 1.8, &sense_sizes(1.0, 0.5), 3.0);
+        assert!(wide.unwrap_err().contains("W 1 um"));
+        let other_corner = BitlineCap::from_facts(&Facts::parse(CAP_ROWS).unwrap(), "ff_hot", 1.89, &sense_sizes(0.55, 0.5), 3.0);
+        assert!(other_corner.is_err());
+        let garbled = CAP_ROWS.replacen("cbl_drop0.50\tbitline_precharge", "cbl_dropx\tbitline_precharge", 1);
+        assert!(cap_of(&garbled).unwrap_err().contains("names no bitline level"));
+        let twice = format!("{}{}", CAP_ROWS, "cbl_drop0.50\tbitline_capacitor\t4.00\t1.00\ttt\t31.5\tfF\n");
+        assert!(cap_of(&twice).unwrap_err().contains("two values"));
+        let uneven = without("cbl_drop0.50\tbitline_precharge");
+        assert!(cap_of(&uneven).unwrap_err().contains("not those of"));
+        let no_top = without("cbl_drop0.00");
+        assert!(cap_of(&no_top).unwrap_err().contains("precharge level"));
+        let negative = CAP_ROWS.replacen("\t0.6\tfF", "\t-0.6\tfF", 1);
+        assert!(cap_of(&negative).unwrap_err().contains("not above zero"));
+        let other_size = CAP_ROWS.replace("\t4.00\t1.00\t", "\t2.00\t1.00\t");
+        assert!(cap_of(&other_size).unwrap_err().contains("bitline_capacitor"));
+    }
+
+    #[test]
+    fn committed_bitline_cap_covers_every_corner_and_width() {
+        let (facts, spec, _) = committed();
+        for corner in &spec.corners {
+            let table = ReadTable::from_facts(&facts, &corner.name).unwrap();
+            let headroom = facts.get("vth", SENSE_DEVICE, SENSE_VTH_SIZE.0, SENSE_VTH_SIZE.1, &corner.name).unwrap() + HEADROOM_MARGIN_V;
+            for (w, _) in facts.sizes("sigma_vth", SENSE_DEVICE).into_iter().filter(|(_, l)| (l - SENSE_L).abs() < 1e-6) {
+                let cap = BitlineCap::from_facts(&facts, &corner.name, corner.vdd, &sense_sizes(w, SENSE_L), 3.0).unwrap();
+                assert!(cap.device_ff(corner.vdd).is_ok(), "{} {}", corner.name, w);
+                assert!(cap.floor().max(table.bl_floor()) < headroom, "{} {}", corner.name, w);
+            }
+        }
     }
 
     // ------------------------------------------------------------------------------
@@ -858,8 +1169,9 @@ iread_fg1.200_bl1.50\tread_stack\t1.00\t0.80\ttt\t24.0\tuA\n";
 
     #[test]
     fn window_refuses_headroom_above_the_sae_point() {
-        assert!(sae_window(&triangle(), 1.8, 0.05, 1.3 - 1e-9).is_ok());
-        assert!(sae_window(&triangle(), 1.8, 0.05, 1.3).is_err());
+        let sae = 1.8 - SAE_DROP_V;
+        assert!(sae_window(&triangle(), 1.8, 0.05, sae - 1e-9).is_ok());
+        assert!(sae_window(&triangle(), 1.8, 0.05, sae).is_err());
         let short = Discharge { step_ns: 0.001, a: vec![1.8, 1.7, 1.6], b: vec![1.8, 1.75, 1.7] };
         assert!(sae_window(&short, 1.8, 0.05, 0.9).is_err());
     }
@@ -961,19 +1273,28 @@ stack_gm_fg1.30\tread_stack\t1.00\t0.80\ttt\t40.0\tuA/V\n";
         assert!(StackMismatch::from_facts(&Facts::parse(&garbled).unwrap()).is_err());
     }
 
+    fn option(w: f64, sigma_vth_mv: f64, gain: f64) -> SenseOption {
+        SenseOption { w, sigma_vth_mv, gain }
+    }
+
     #[test]
     fn narrowest_sense_pair_in_both_orders_and_at_its_share() {
-        let narrow_first = [(0.42, 16.8), (0.55, 12.474), (1.0, 7.5)];
-        let wide_first = [(1.0, 7.5), (0.55, 12.474), (0.42, 16.8)];
+        let narrow_first = [option(0.42, 16.8, 1.5), option(0.55, 12.474, 1.5), option(1.0, 7.5, 1.5)];
+        let wide_first = [option(1.0, 7.5, 1.5), option(0.55, 12.474, 1.5), option(0.42, 16.8, 1.5)];
         for options in [&narrow_first[..], &wide_first[..]] {
-            assert_eq!(narrowest_sense(options, 1.5, 12.0), Some((0.55, 12.474)));
-            assert_eq!(narrowest_sense(options, 1.5, 20.0), Some((0.42, 16.8)));
+            assert_eq!(narrowest_sense(options, 12.0).map(|o| o.w), Some(0.55));
+            assert_eq!(narrowest_sense(options, 20.0).map(|o| o.w), Some(0.42));
         }
         // 0.55 um gives exactly sqrt 2 x 12.474 / 1.5 = 11.7606 mV
         let exact = sense_sigma_mv(12.474, 1.5);
-        assert_eq!(narrowest_sense(&narrow_first, 1.5, exact), Some((0.55, 12.474)));
-        assert_eq!(narrowest_sense(&narrow_first, 1.5, exact - 1e-9), Some((1.0, 7.5)));
-        assert_eq!(narrowest_sense(&narrow_first, 1.5, 1.0), None);
+        assert_eq!(narrowest_sense(&narrow_first, exact).map(|o| o.w), Some(0.55));
+        assert_eq!(narrowest_sense(&narrow_first, exact - 1e-9).map(|o| o.w), Some(1.0));
+        assert_eq!(narrowest_sense(&narrow_first, 1.0), None);
+        // Each width is referred with its own gain: 0.42 um at a gain of 2.0
+        // gives sqrt 2 x 16.8 / 2.0 = 11.879 mV, inside 12 mV
+        let own_gain = [option(0.55, 12.474, 1.5), option(0.42, 16.8, 2.0)];
+        assert_eq!(narrowest_sense(&own_gain, 12.0).map(|o| o.w), Some(0.42));
+        assert!((own_gain[1].referred_mv() - 11.879).abs() < 1e-3);
     }
 
     #[test]
@@ -981,8 +1302,14 @@ stack_gm_fg1.30\tread_stack\t1.00\t0.80\ttt\t40.0\tuA/V\n";
         // I = I0 exp(k V_FG) at any bitline level: at the SAE point the
         // differential is 0.5 V x (1 - exp(-k alpha dVth)), whose slope at
         // dVth = 0 is 0.5 k alpha = 0.5 x 4 x 0.9 = 1.8
-        let g = bitline_gain(&exponential(10.0, 4.0), 0.9, 1.3, 1.8, 10.0).unwrap();
+        let g = bitline_gain(&exponential(10.0, 4.0), &constant(10.0), 0.9, 1.3, 1.8).unwrap();
         assert!((g - 1.8).abs() < 2e-3, "{}", g);
+        // Into C(V) = 10 + 10 V fF the charges keep the current ratio, so the slow
+        // bitline's charge is r Q_A with Q_A = 10 x 0.5 + 5 (1.8^2 - 1.3^2) = 12.75 fF V
+        // down to the SAE point 1.3 V, where C is 23 fF: the slope is k alpha Q_A / C
+        // = 3.6 x 12.75 / 23 = 1.9957
+        let g = bitline_gain(&exponential(10.0, 4.0), &linear(), 0.9, 1.3, 1.8).unwrap();
+        assert!((g - 1.9957).abs() < 2e-3, "{}", g);
     }
 
     #[test]
@@ -998,44 +1325,57 @@ stack_gm_fg1.30\tread_stack\t1.00\t0.80\ttt\t40.0\tuA/V\n";
     #[test]
     fn read_path_of_the_register() {
         let (facts, spec, sizing) = committed();
-        let rp = read_path(&facts, &spec, &sizing, C_BL_ESTIMATE_FF, C_BL_SOURCE).unwrap();
+        let rp = read_path(&facts, &spec, &sizing, WIRE_ESTIMATE_FF, WIRE_SOURCE).unwrap();
         assert_eq!(rp.points.len(), spec.corners.len() * spec.cg_levels.len());
         assert!(rp.points.iter().all(|p| p.window.open() && p.ratio() > 1.0));
         let least_ratio = rp.points.iter().map(|p| p.ratio()).fold(f64::INFINITY, f64::min);
         assert_eq!(rp.least_ratio.2, least_ratio);
-        assert!(rp.sense_options.iter().any(|(w, _)| *w == rp.sense_w));
+        assert!(rp.sense_options.iter().any(|o| o.w == rp.sense_w && o.gain == rp.gain));
         assert!(rp.sense_mv <= sizing.sigma_sense_mv && rp.cells_mv <= sizing.sigma_cells_mv);
         assert!((rp.offset_mv - rp.cells_mv.hypot(rp.sense_mv)).abs() < 1e-12);
         assert!(rp.delay_ns > rp.t_sae_ns);
+        assert_eq!(rp.bitline.len(), spec.corners.len());
+        for b in &rp.bitline {
+            assert!((b.groups_vdd.iter().sum::<f64>() - b.device_vdd).abs() < 1e-9);
+            assert!(b.device_sae > 0.0);
+        }
     }
 
     #[test]
     fn read_path_refuses_other_sizes_and_a_shut_window() {
         let (facts, spec, sizing) = committed();
         let wide = Sizing { fg_w: 2.0, ..sizing.clone() };
-        assert!(read_path(&facts, &spec, &wide, 10.0, "test").unwrap_err().contains("characterised"));
+        assert!(read_path(&facts, &spec, &wide, 3.0, "test").unwrap_err().contains("characterised"));
         let mut long = sizing.clone();
         long.leakers.iter_mut().filter(|l| l.role == "read gate").for_each(|l| l.l = 1.0);
-        assert!(read_path(&facts, &spec, &long, 10.0, "test").is_err());
-        for c in [0.0, -1.0, f64::NAN] {
+        assert!(read_path(&facts, &spec, &long, 3.0, "test").is_err());
+        for c in [0.0, -1.0, f64::NAN, f64::INFINITY] {
             assert!(read_path(&facts, &spec, &sizing, c, "test").is_err());
         }
         let strict = Spec { margin_mv: 500.0, ..spec.clone() };
-        assert!(read_path(&facts, &spec, &sizing, 10.0, "test").is_ok());
-        assert!(read_path(&facts, &strict, &sizing, 10.0, "test").unwrap_err().contains("shut"));
+        assert!(read_path(&facts, &spec, &sizing, 3.0, "test").is_ok());
+        assert!(read_path(&facts, &strict, &sizing, 3.0, "test").unwrap_err().contains("shut"));
+    }
+
+    #[test]
+    fn read_path_needs_the_bitline_capacitance_of_every_corner() {
+        let (facts, spec, sizing) = committed();
+        let mut missing = facts.clone();
+        missing.rows.retain(|r| !(r.corner == "ff_hot" && r.device == "bitline_capacitor"));
+        assert!(read_path(&missing, &spec, &sizing, 3.0, "test").unwrap_err().contains("bitline_capacitor"));
     }
 
     #[test]
     fn sense_share_just_met_and_just_missed() {
         let (facts, spec, sizing) = committed();
-        let rp = read_path(&facts, &spec, &sizing, 10.0, "test").unwrap();
+        let rp = read_path(&facts, &spec, &sizing, 3.0, "test").unwrap();
         let just = Sizing { sigma_sense_mv: rp.sense_mv, ..sizing.clone() };
-        assert_eq!(read_path(&facts, &spec, &just, 10.0, "test").unwrap().sense_w, rp.sense_w);
+        assert_eq!(read_path(&facts, &spec, &just, 3.0, "test").unwrap().sense_w, rp.sense_w);
         let under = Sizing { sigma_sense_mv: rp.sense_mv - 1e-6, ..sizing.clone() };
-        assert!(read_path(&facts, &spec, &under, 10.0, "test").unwrap().sense_w > rp.sense_w);
+        assert!(read_path(&facts, &spec, &under, 3.0, "test").unwrap().sense_w > rp.sense_w);
         let cells = Sizing { sigma_cells_mv: rp.cells_mv - 1e-6, ..sizing.clone() };
-        assert!(read_path(&facts, &spec, &cells, 10.0, "test").unwrap_err().contains("share"));
+        assert!(read_path(&facts, &spec, &cells, 3.0, "test").unwrap_err().contains("share"));
         let cells = Sizing { sigma_cells_mv: rp.cells_mv, ..sizing };
-        assert!(read_path(&facts, &spec, &cells, 10.0, "test").is_ok());
+        assert!(read_path(&facts, &spec, &cells, 3.0, "test").is_ok());
     }
 }
