@@ -93,6 +93,8 @@ fn read_path_printed_and_written() {
         assert!((c["c_ff_sae"].as_float().unwrap() - device_sae - wire).abs() < 2e-4);
         assert!(device_vdd > 0.0 && device_sae > 0.0);
     }
+    assert_eq!(design["read"]["sae_drop_v"].as_float(), Some(0.6));
+    assert!(windows.iter().all(|w| w["sae_mv"].as_float().unwrap() <= w["peak_mv"].as_float().unwrap()));
 }
 
 #[test]

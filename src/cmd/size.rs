@@ -253,22 +253,22 @@ fn read_report(out: &mut String, s: &Sizing, rp: &ReadPath) {
     writeln!(out).unwrap();
     writeln!(
         out,
-        "SAE window after PRE_B rises, margin {:.0} mV, SAE point the fast bitline {:.1} V down",
+        "SAE window after PRE_B rises, margin {:.0} mV, SAE point the fast bitline {:.1} V down, read gates off at SAE",
         rp.margin_mv,
         read::SAE_DROP_V
     )
     .unwrap();
     writeln!(
         out,
-        "  {:<8} {:>5} {:>10} {:>9} {:>9} {:>13} {:>8} {:>8} {:>7}",
-        "corner", "CG", "headroom V", "start ns", "end ns", "end by", "SAE ns", "SAE mV", "inside"
+        "  {:<8} {:>5} {:>10} {:>9} {:>9} {:>13} {:>8} {:>8} {:>7} {:>10} {:>8}",
+        "corner", "CG", "headroom V", "start ns", "end ns", "end by", "SAE ns", "SAE mV", "inside", "peak at V", "peak mV"
     )
     .unwrap();
     for p in &rp.points {
         let w = &p.window;
         writeln!(
             out,
-            "  {:<8} {:>5.2} {:>10.3} {:>9} {:>9.3} {:>13} {:>8.3} {:>8.1} {:>7}",
+            "  {:<8} {:>5.2} {:>10.3} {:>9} {:>9.3} {:>13} {:>8.3} {:>8.1} {:>7} {:>10} {:>8.1}",
             p.corner,
             p.vcg,
             p.headroom,
@@ -280,7 +280,9 @@ fn read_report(out: &mut String, s: &Sizing, rp: &ReadPath) {
             },
             w.sae_ns,
             w.sae_mv,
-            if w.holds_sae() { "yes" } else { "NO" }
+            if w.holds_sae() { "yes" } else { "NO" },
+            if p.peak.inside { format!("{:.3}", p.peak.fall_v) } else { format!("> {:.3}", p.peak.fall_v) },
+            p.peak.mv
         )
         .unwrap();
     }
@@ -294,6 +296,31 @@ fn read_report(out: &mut String, s: &Sizing, rp: &ReadPath) {
             late.vcg,
             early.corner,
             early.vcg
+        )
+        .unwrap();
+    }
+    writeln!(
+        out,
+        "  The window opens when the differential reaches the margin and ends when it falls back under it or when the fast bitline"
+    )
+    .unwrap();
+    writeln!(
+        out,
+        "  reaches the headroom level, Vth of {} {}/{} um + {:.1} V, under which the input pair does not conduct when SAE fires.",
+        read::SENSE_DEVICE,
+        read::SENSE_VTH_SIZE.0,
+        read::SENSE_VTH_SIZE.1,
+        read::HEADROOM_MARGIN_V
+    )
+    .unwrap();
+    writeln!(out, "  Peak: the fall of the fast bitline at the largest differential, and that differential.").unwrap();
+    let rising = rp.points.iter().filter(|p| !p.peak.inside).count();
+    if rising > 0 {
+        writeln!(
+            out,
+            "  At {} of {} points the differential still grows at the lowest level that both tables hold (marked >), past the headroom level.",
+            rising,
+            rp.points.len()
         )
         .unwrap();
     }
@@ -452,6 +479,9 @@ fn design_toml(s: &Sizing, rp: &ReadPath, f: &FiccDesign, alpha_predicted: f64) 
         writeln!(t, "end_ns      = {:.4}", p.window.end_ns).unwrap();
         writeln!(t, "sae_ns      = {:.4}", p.window.sae_ns).unwrap();
         writeln!(t, "sae_mv      = {:.2}", p.window.sae_mv).unwrap();
+        writeln!(t, "peak_fall_v = {:.4}", p.peak.fall_v).unwrap();
+        writeln!(t, "peak_mv     = {:.2}", p.peak.mv).unwrap();
+        writeln!(t, "peak_inside = {}", p.peak.inside).unwrap();
     }
     writeln!(t).unwrap();
     writeln!(t, "[sense]").unwrap();

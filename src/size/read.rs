@@ -26,8 +26,10 @@ pub const WIRE_SOURCE: &str = "estimate until the slice is drawn";
 pub const BITLINE_GROUPS: [&str; 4] = ["bitline_read", "bitline_precharge", "bitline_capacitor", "bitline_sense"];
 pub const BITLINE_PREFIX: &str = "cbl_drop";
 
-/// SAE point: the fast bitline this far below its precharge level.
-pub const SAE_DROP_V: f64 = 0.5;
+/// SAE point: the fast bitline this far below its precharge level. The
+/// differential grows with the fall, and at this fall the fast bitline still
+/// stands above the headroom level of the gate-input latch at every corner.
+pub const SAE_DROP_V: f64 = 0.6;
 /// The gate-input sense amplifier keeps headroom while the fast bitline stays
 /// this far above the threshold of its input pair.
 pub const HEADROOM_MARGIN_V: f64 = 0.2;
@@ -40,6 +42,11 @@ pub const STEP_NS: f64 = 0.001;
 pub const MAX_STEPS: usize = 200_000;
 /// Threshold step of the bitline gain, each side of zero.
 pub const GAIN_STEP_V: f64 = 0.005;
+/// The discharge that looks for the largest differential stops this far above
+/// the lowest level that both tables hold, so that no Runge-Kutta stage of its
+/// last step falls outside them.
+pub const DEEP_MARGIN_V: f64 = 0.05;
+
 /// Restore delay: CAP follows SAE by this much in the restore sequence.
 pub const CAP_DELAY_NS: f64 = 0.5;
 /// Inverter delays from SAE to Q: three for the sense amplifier (tail and
@@ -390,7 +397,9 @@ fn crossing(series: &[f64], step: f64, level: f64, from: usize, rising: bool) ->
     Some(step * ((k - 1) as f64 + (level - y0) / (y1 - y0)))
 }
 
-/// Time at which bitline A is SAE_DROP_V below `vdd`, and the differential there.
+/// Time at which bitline A is SAE_DROP_V below `vdd`, and the differential
+/// there. The read gates turn off with SAE, so the bitlines hold this
+/// differential while the latch decides.
 pub fn sae_point(trace: &Discharge, vdd: f64) -> Result<(f64, f64), String> {
     let h = trace.step_ns;
     let t = crossing(&trace.a, h, vdd - SAE_DROP_V, 0, false)
@@ -430,6 +439,26 @@ pub fn sae_window(trace: &Discharge, vdd: f64, margin: f64, headroom: f64) -> Re
         }
     };
     Ok(SaeWindow { start_ns: start, end_ns, end_by, sae_ns, sae_mv })
+}
+
+/// The largest differential of a discharge and the fall of bitline A under
+/// `vdd` where it occurs. `inside` is false where the differential still grows
+/// at the end of the trace, so the largest one lies further down. Ties keep the first.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Peak {
+    pub fall_v: f64,
+    pub mv: f64,
+    pub inside: bool,
+}
+
+pub fn largest_differential(trace: &Discharge, vdd: f64) -> Peak {
+    let mut k_max = 0;
+    for k in 1..trace.a.len() {
+        if trace.differential(k) > trace.differential(k_max) {
+            k_max = k;
+        }
+    }
+    Peak { fall_v: vdd - trace.a[k_max], mv: trace.differential(k_max) * 1e3, inside: k_max + 1 < trace.a.len() }
 }
 
 /// The window that every point shares: the point whose window opens last and
@@ -597,6 +626,7 @@ pub struct ReadPoint {
     pub programmed_ua: f64,
     pub headroom: f64,
     pub window: SaeWindow,
+    pub peak: Peak,
 }
 
 impl ReadPoint {
@@ -682,7 +712,13 @@ pub fn read_path(facts: &Facts, spec: &Spec, sizing: &Sizing, wire_ff: f64, wire
     note(&mut a, "Bitline device capacitance", "C(V) at each corner".into(), src);
     note(&mut a, "Margin target at SAE", format!("{:.0} mV", spec.margin_mv), "restore.margin_mv of the specification");
     note(&mut a, "CG read levels", spec.cg_levels.iter().map(|v| format!("{:.2}", v)).collect::<Vec<_>>().join(", ") + " V", super::spec::LIMITS);
-    note(&mut a, "SAE point", format!("fast bitline {:.1} V down", SAE_DROP_V), "stated assumption");
+    note(
+        &mut a,
+        "SAE point",
+        format!("fast bitline {:.1} V down", SAE_DROP_V),
+        "the differential grows with the fall while the latch keeps its headroom",
+    );
+    note(&mut a, "Read gates at SAE", "off".into(), "RE falls with SAE, so the bitlines hold the differential at SAE");
     note(
         &mut a,
         "Sense amplifier headroom",
@@ -734,13 +770,30 @@ pub fn read_path(facts: &Facts, spec: &Spec, sizing: &Sizing, wire_ff: f64, wire
         });
         let vth = facts.get("vth", SENSE_DEVICE, SENSE_VTH_SIZE.0, SENSE_VTH_SIZE.1, &corner.name)?;
         let headroom = vth + HEADROOM_MARGIN_V;
+        let deep = table.bl_floor().max(cap.floor()) + DEEP_MARGIN_V;
+        if !(deep < headroom) {
+            return Err(format!(
+                "at {} the tables end at {:.3} V, above the headroom level {:.3} V",
+                corner.name, deep, headroom
+            ));
+        }
         for &vcg in &spec.cg_levels {
             let (fg_a, fg_b) = (alpha * vcg, alpha * (vcg - dvth));
             let erased_ua = table.current(fg_a, corner.vdd)?;
             let programmed_ua = table.current(fg_b, corner.vdd)?;
-            let trace = discharge(&table, &cap, fg_a, fg_b, corner.vdd, headroom)?;
+            let trace = discharge(&table, &cap, fg_a, fg_b, corner.vdd, deep)?;
             let window = sae_window(&trace, corner.vdd, margin, headroom)?;
-            points.push(ReadPoint { corner: corner.name.clone(), vcg, vdd: corner.vdd, erased_ua, programmed_ua, headroom, window });
+            let peak = largest_differential(&trace, corner.vdd);
+            points.push(ReadPoint {
+                corner: corner.name.clone(),
+                vcg,
+                vdd: corner.vdd,
+                erased_ua,
+                programmed_ua,
+                headroom,
+                window,
+                peak,
+            });
         }
     }
     let ratios: Vec<((String, f64), f64)> = points.iter().map(|p| ((p.corner.clone(), p.vcg), p.ratio())).collect();
@@ -1111,9 +1164,16 @@ cbl_drop1.00\tbitline_sense\t0.55\t0.50\ttt\t0.8\tfF\n";
             for (w, _) in facts.sizes("sigma_vth", SENSE_DEVICE).into_iter().filter(|(_, l)| (l - SENSE_L).abs() < 1e-6) {
                 let cap = BitlineCap::from_facts(&facts, &corner.name, corner.vdd, &sense_sizes(w, SENSE_L), 3.0).unwrap();
                 assert!(cap.device_ff(corner.vdd).is_ok(), "{} {}", corner.name, w);
-                assert!(cap.floor().max(table.bl_floor()) < headroom, "{} {}", corner.name, w);
+                assert!(cap.floor().max(table.bl_floor()) + DEEP_MARGIN_V < headroom, "{} {}", corner.name, w);
             }
         }
+    }
+
+    #[test]
+    fn stack_mismatch_bias_halfway_to_the_sae_point() {
+        let bias = format!("bitline at VDD - {} V (halfway to the SAE point", SAE_DROP_V / 2.0);
+        let point = format!("#   {} V down)", SAE_DROP_V);
+        assert!(facts::SKY130A.contains(&bias) && facts::SKY130A.contains(&point), "{} / {}", bias, point);
     }
 
     // ------------------------------------------------------------------------------
@@ -1135,17 +1195,32 @@ cbl_drop1.00\tbitline_sense\t0.55\t0.50\ttt\t0.8\tfF\n";
 
     #[test]
     fn window_closed_by_the_differential_or_by_headroom() {
-        // Differential under 50 mV at 0.75 ns, before the headroom level at 0.9 ns
+        // Differential under 50 mV at 0.75 ns, before the headroom level at 0.9 ns.
+        // The SAE point 0.6 V down comes at 0.6 ns, where the differential is 80 mV.
         let w = sae_window(&triangle(), 1.8, 0.05, 0.9).unwrap();
         assert!((w.start_ns.unwrap() - 0.25).abs() < 1e-9);
         assert!((w.end_ns - 0.75).abs() < 1e-9);
         assert_eq!(w.end_by, Edge::Differential);
-        assert!((w.sae_ns - 0.5).abs() < 1e-9 && (w.sae_mv - 100.0).abs() < 1e-6);
+        assert!((w.sae_ns - 0.6).abs() < 1e-9 && (w.sae_mv - 80.0).abs() < 1e-6, "{:?}", w);
         assert!(w.open() && w.holds_sae());
         // Headroom level reached at 0.7 ns, before the differential falls
         let w = sae_window(&triangle(), 1.8, 0.05, 1.1).unwrap();
         assert!((w.end_ns - 0.7).abs() < 1e-9);
         assert_eq!(w.end_by, Edge::Headroom);
+    }
+
+    #[test]
+    fn sae_point_just_inside_and_just_past() {
+        assert_eq!(SAE_DROP_V, 0.6);
+        // A trace that ends just above 1.2 V never reaches the SAE point; one just under it does
+        let ends = |last: f64| Discharge { step_ns: 0.001, a: vec![1.8, 1.5, last], b: vec![1.8, 1.6, last + 0.1] };
+        assert!(sae_point(&ends(1.2 + 1e-6), 1.8).unwrap_err().contains("SAE point"));
+        let (t, d) = sae_point(&ends(1.2 - 1e-6), 1.8).unwrap();
+        assert!(t > 0.0019 && t <= 0.002, "{}", t);
+        assert!((d - 0.1).abs() < 1e-9);
+        // The differential at SAE is taken 0.6 V down, not at 0.5 V, where it is larger
+        let (t, d) = sae_point(&triangle(), 1.8).unwrap();
+        assert!((t - 0.6).abs() < 1e-9 && (d - 0.08).abs() < 1e-9, "{} {}", t, d);
     }
 
     #[test]
@@ -1176,6 +1251,33 @@ cbl_drop1.00\tbitline_sense\t0.55\t0.50\ttt\t0.8\tfF\n";
         assert!(sae_window(&short, 1.8, 0.05, 0.9).is_err());
     }
 
+    /// Bitline A at 1 V/ns; the differential is `first` at 0.1 ns, `second` at 0.3 ns and zero elsewhere.
+    fn bumps(first: f64, second: f64) -> Discharge {
+        let a: Vec<f64> = (0..400).map(|k| 1.8 - 0.001 * k as f64).collect();
+        let d = |k: usize| match k {
+            100 => first,
+            300 => second,
+            _ => 0.0,
+        };
+        Discharge { step_ns: 0.001, b: (0..400).map(|k| a[k] + d(k)).collect(), a }
+    }
+
+    #[test]
+    fn largest_differential_in_both_orders() {
+        let peak = largest_differential(&triangle(), 1.8);
+        assert!((peak.fall_v - 0.5).abs() < 1e-9 && (peak.mv - 100.0).abs() < 1e-6 && peak.inside, "{:?}", peak);
+        let first = largest_differential(&bumps(0.09, 0.08), 1.8);
+        assert!((first.fall_v - 0.1).abs() < 1e-9 && (first.mv - 90.0).abs() < 1e-6);
+        let second = largest_differential(&bumps(0.08, 0.09), 1.8);
+        assert!((second.fall_v - 0.3).abs() < 1e-9 && (second.mv - 90.0).abs() < 1e-6);
+        let tie = largest_differential(&bumps(0.09, 0.09), 1.8);
+        assert!((tie.fall_v - 0.1).abs() < 1e-9);
+        // Still rising at the end of the trace
+        let a: Vec<f64> = (0..100).map(|k| 1.8 - 0.01 * k as f64).collect();
+        let rising = Discharge { step_ns: 0.001, b: (0..100).map(|k| a[k] + 0.001 * k as f64).collect(), a };
+        assert!(!largest_differential(&rising, 1.8).inside);
+    }
+
     fn point(corner: &str, vcg: f64, start: Option<f64>, end: f64, ratio: f64) -> ReadPoint {
         ReadPoint {
             corner: corner.into(),
@@ -1184,7 +1286,8 @@ cbl_drop1.00\tbitline_sense\t0.55\t0.50\ttt\t0.8\tfF\n";
             erased_ua: ratio,
             programmed_ua: 1.0,
             headroom: 0.8,
-            window: SaeWindow { start_ns: start, end_ns: end, end_by: Edge::Headroom, sae_ns: 0.5, sae_mv: 100.0 },
+            window: SaeWindow { start_ns: start, end_ns: end, end_by: Edge::Headroom, sae_ns: 0.6, sae_mv: 100.0 },
+            peak: Peak { fall_v: 0.8, mv: 120.0, inside: true },
         }
     }
 
@@ -1300,16 +1403,16 @@ stack_gm_fg1.30\tread_stack\t1.00\t0.80\ttt\t40.0\tuA/V\n";
     #[test]
     fn bitline_gain_of_an_exponential_cell() {
         // I = I0 exp(k V_FG) at any bitline level: at the SAE point the
-        // differential is 0.5 V x (1 - exp(-k alpha dVth)), whose slope at
-        // dVth = 0 is 0.5 k alpha = 0.5 x 4 x 0.9 = 1.8
+        // differential is 0.6 V x (1 - exp(-k alpha dVth)), whose slope at
+        // dVth = 0 is 0.6 k alpha = 0.6 x 4 x 0.9 = 2.16
         let g = bitline_gain(&exponential(10.0, 4.0), &constant(10.0), 0.9, 1.3, 1.8).unwrap();
-        assert!((g - 1.8).abs() < 2e-3, "{}", g);
+        assert!((g - 2.16).abs() < 2e-3, "{}", g);
         // Into C(V) = 10 + 10 V fF the charges keep the current ratio, so the slow
-        // bitline's charge is r Q_A with Q_A = 10 x 0.5 + 5 (1.8^2 - 1.3^2) = 12.75 fF V
-        // down to the SAE point 1.3 V, where C is 23 fF: the slope is k alpha Q_A / C
-        // = 3.6 x 12.75 / 23 = 1.9957
+        // bitline's charge is r Q_A with Q_A = 10 x 0.6 + 5 (1.8^2 - 1.2^2) = 15 fF V
+        // down to the SAE point 1.2 V, where C is 22 fF: the slope is k alpha Q_A / C
+        // = 3.6 x 15 / 22 = 2.4545
         let g = bitline_gain(&exponential(10.0, 4.0), &linear(), 0.9, 1.3, 1.8).unwrap();
-        assert!((g - 1.9957).abs() < 2e-3, "{}", g);
+        assert!((g - 2.4545).abs() < 2e-3, "{}", g);
     }
 
     #[test]
@@ -1338,6 +1441,9 @@ stack_gm_fg1.30\tread_stack\t1.00\t0.80\ttt\t40.0\tuA/V\n";
         for b in &rp.bitline {
             assert!((b.groups_vdd.iter().sum::<f64>() - b.device_vdd).abs() < 1e-9);
             assert!(b.device_sae > 0.0);
+        }
+        for p in &rp.points {
+            assert!(p.peak.mv >= p.window.sae_mv - 1e-9, "{:?}", p);
         }
     }
 
