@@ -2,6 +2,7 @@
 // layout/mod.rs : layout cells, GDS writer and reader
 // ------------------------------------------------------------------------------
 
+pub mod connect;
 pub mod lef;
 
 use std::collections::BTreeMap;
