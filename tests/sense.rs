@@ -10,6 +10,7 @@ use libcage::cells::sense::{
 };
 use libcage::cells::slice::{sense_schematic, SenseSizes, SENSE_PORTS};
 use libcage::geom::{Nm, Rect};
+use libcage::layout::connect::{trace, whole};
 use libcage::kit::{self, Kit, Layer};
 
 const TRIAL: Crossing = Crossing { pitch: 15_840, bitline: 1_000, data: 3_000 };
@@ -55,7 +56,7 @@ fn outline_grid_and_schematic() {
     assert_eq!(s.cell.extent(), Some(Rect::new(0, 0, TRIAL.pitch, s.height)));
     assert!(s.cell.off_grid().is_none(), "{:?} off the grid", s.cell.off_grid());
     assert_eq!(s.schematic.to_spice("t"), sense_schematic(&SenseSizes::default()).to_spice("t"));
-    assert_eq!(s.schematic.devices.len(), 34);
+    assert_eq!(s.schematic.devices.len(), 36);
 }
 
 #[test]
@@ -257,7 +258,7 @@ fn two_copies_abut_at_the_pitch() {
     let two = nvsense_x2(s, &TRIAL);
     assert_eq!(two.cell.name, "nvsense_x2");
     assert_eq!(two.cell.extent(), Some(Rect::new(0, 0, 2 * TRIAL.pitch, s.height)));
-    assert_eq!(two.schematic.devices.len(), 68);
+    assert_eq!(two.schematic.devices.len(), 72);
     let ports: Vec<&str> = two.schematic.ports.iter().map(|p| p.as_str()).collect();
     for port in ["RBL", "RBL_1", "RBL_B_1", "D_1", "D_B_1", "Q_1", "PRE_B", "SAE", "CAP", "SET", "VDD", "VSS"] {
         assert!(ports.contains(&port), "{} not a port", port);
@@ -274,4 +275,37 @@ fn two_copies_abut_at_the_pitch() {
     }
     assert!(two.cell.labels.iter().any(|l| l.net == "OUTA_1"));
     assert!(two.cell.labels.iter().all(|l| !SHARED.contains(&l.net.as_str()) || !l.net.ends_with("_1")));
+}
+
+#[test]
+fn bitline_capacitors_hang_on_their_bitlines() {
+    let s = sense();
+    let traced = trace(&s.cell).expect("no short");
+    for (device, net) in [("MCA", "RBL"), ("MCB", "RBL_B")] {
+        let gates: Vec<Rect> = s.gates.iter().filter(|(n, _)| n == device).map(|(_, r)| *r).collect();
+        assert_eq!(gates.len(), 2, "{} in two fingers", device);
+        for gate in &gates {
+            assert_eq!((gate.width(), gate.height()), (1_000, 2_000), "{} finger", device);
+        }
+        let line = traced.find(net).unwrap();
+        for gate in &gates {
+            assert!(
+                traced.of(line).any(|(l, r)| *l == Layer::Poly && r.contains(gate)),
+                "the gate of {} is not on {}",
+                device,
+                net
+            );
+        }
+    }
+    assert!(whole(&s.cell, &traced, "VSS"), "the VSS rails are not joined on metal");
+    assert!(whole(&s.cell, &traced, "VDD"), "the VDD rails are not joined on metal");
+}
+
+#[test]
+fn refuses_a_capacitor_past_the_centre_line() {
+    let kit = sky130a();
+    let sizes = SenseSizes::default();
+    assert!(nvsense(&kit, &sizes, &Crossing { bitline: 925, ..TRIAL }).is_ok());
+    let err = nvsense(&kit, &sizes, &Crossing { bitline: 920, ..TRIAL }).unwrap_err();
+    assert!(err.contains("bitline capacitor"), "{}", err);
 }

@@ -5,7 +5,7 @@
 use std::collections::{BTreeMap, BTreeSet};
 
 use crate::circuit::{Device, MosModel, Subckt};
-use crate::device::{body_tap, contact_row, mosfet_with_sd, sd_length, MosSize, NWELL_NTAP_ENCLOSURE};
+use crate::device::{body_tap, contact_row, mosfet_with_sd, sd_length, MosSize, NWELL_NTAP_ENCLOSURE, NWELL_PTAP_SPACE};
 use crate::geom::{bbox, snap_down, snap_up, to_um, Nm, Point, Rect};
 use crate::kit::{Kit, Layer};
 use crate::layout::Cell;
@@ -18,8 +18,9 @@ pub const SHARED: [&str; 6] = ["PRE_B", "SAE", "CAP", "SET", "VDD", "VSS"];
 /// Nets that cross into the pair above at fixed offsets from the centre.
 pub const CROSSING: [&str; 4] = ["RBL", "RBL_B", "D", "D_B"];
 
-/// Devices of the sense amplifier side A and their mirror images on side B.
-pub const MIRRORED: [(&str, &str); 8] = [
+/// Devices of side A and their mirror images on side B.
+pub const MIRRORED: [(&str, &str); 9] = [
+    ("MCA", "MCB"),
     ("MPA", "MPB"),
     ("MIA", "MIB"),
     ("MXA", "MXB"),
@@ -1125,6 +1126,82 @@ fn draw_tap(kit: &Kit, m: &Metrics, canvas: &mut Canvas, pitch: Nm, ntap: bool, 
     Ok(rail)
 }
 
+/// The bitline capacitors above the top n-well, with their p-tap and VSS rail.
+struct Caps {
+    canvas: Canvas,
+    rail: Rect,
+    /// Centre of the gate vias, where the bitlines turn to their crossings.
+    gate_y: Nm,
+    /// Least cell height that keeps the row its half spaces from the top edge.
+    top: Nm,
+    gates: Vec<(String, Rect)>,
+}
+
+/// Draws MCA with its innermost gate under RBL's crossing and MCB as its
+/// mirror image, gates up, sources and drains strapped on li1 to a p-tap
+/// below them. The gates of each are joined on met1 and meet their bitline
+/// in one via1 on the crossing line.
+fn draw_caps(kit: &Kit, m: &Metrics, crossing: &Crossing, size: MosSize, well_top: Nm) -> Result<Caps, String> {
+    let pitch = crossing.pitch;
+    let c = crossing.centre();
+    let sd = sd_length(kit.rules);
+    let layout = mosfet_with_sd(kit, N, size, sd)?;
+    let fingers = size.fingers as Nm;
+    let x_rbl = crossing.x_of("RBL").expect("RBL crosses");
+    let dx = x_rbl - (sd + size.l / 2 + (fingers - 1) * (sd + size.l));
+    let diff = layout.diff.shift(dx, 0);
+    if diff.x1 > c - m.diff_space / 2 {
+        return Err(format!(
+            "the bitline capacitor of {} nm in {} fingers does not fit between RBL at {:.3} um and the centre line",
+            size.w,
+            size.fingers,
+            to_um(x_rbl)
+        ));
+    }
+    if diff.x0 < m.edge_n {
+        return Err(format!("the bitline capacitor reaches within {} nm of the side edge", m.edge_n));
+    }
+
+    // MCA
+    let tap_y = well_top + NWELL_PTAP_SPACE.value;
+    let cap_y = tap_y + m.tap + m.tap_gap;
+    let mut half = Canvas::default();
+    half.cell.merge(&layout.cell, dx, cap_y);
+    let tap_middle = tap_y + m.tap / 2;
+    for column in layout.sources.iter().chain(&layout.drains) {
+        let li = column.shift(dx, cap_y);
+        half.cell.add(Layer::Li1, Rect::new(li.x0, tap_middle, li.x1, li.y1));
+    }
+    let pads: Vec<Point> = layout.gate_pads.iter().map(|p| p.shift(dx, cap_y).centre()).collect();
+    let gate_y = pads[0].y;
+    for pad in &pads[..pads.len() - 1] {
+        half.cell.add(Layer::Mcon, Rect::centred(pad.x, pad.y, m.mcon, m.mcon));
+    }
+    half.via1(m, "RBL", x_rbl, gate_y);
+    let (half_w, half_h) = (m.via1_cover.0 / 2, m.via1_cover.1 / 2);
+    half.wire(Layer::Met1, "RBL", Rect::new(pads[0].x - half_w, gate_y - half_h, x_rbl + half_w, gate_y + half_h));
+    let mut gates: Vec<(String, Rect)> = pads
+        .iter()
+        .map(|p| ("MCA".to_string(), Rect::new(p.x - size.l / 2, cap_y, p.x - size.l / 2 + size.l, cap_y + size.w)))
+        .collect();
+
+    // MCB, one implant over both, the tap and its rail
+    let flip = |r: &Rect| Rect::new(pitch - r.x1, r.y0, pitch - r.x0, r.y1);
+    let mut canvas = half.clone();
+    for s in &half.cell.shapes {
+        canvas.cell.add(s.layer, flip(&s.rect));
+    }
+    for w in &half.wires {
+        canvas.wires.push(Wire { layer: w.layer, net: "RBL_B".to_string(), rect: flip(&w.rect) });
+    }
+    gates.extend(gates.clone().iter().map(|(_, r)| ("MCB".to_string(), flip(r))));
+    canvas.cell.add(Layer::Nsdm, Rect::new(diff.x0, cap_y, pitch - diff.x0, cap_y + size.w).grow(m.implant));
+    let rail = draw_tap(kit, m, &mut canvas, pitch, false, tap_y, (tap_y - m.implant, cap_y - m.implant))?;
+
+    let top = canvas.cell.shapes.iter().map(|s| s.rect.y1 + edge_space(kit, s.layer)).max().expect("shapes");
+    Ok(Caps { canvas, rail, gate_y, top: snap_up(top), gates })
+}
+
 /// Draws the periphery of one bit: precharge, equaliser and sense amplifier
 /// mirrored about the centre line above the restore latch and the data
 /// inverter.
@@ -1138,6 +1215,11 @@ fn draw_tap(kit: &Kit, m: &Metrics, canvas: &mut Canvas, pitch: Nm, ntap: bool, 
 /// reach the top edge at P/2 -+ a. The rows take the places, among those
 /// that the pitch and these lines leave, where the channels need the fewest
 /// tracks.
+///
+/// The bitline capacitors MCA and MCB sit in a row of their own above the
+/// top n-well, on a p-tap whose VSS rail is strapped on met2 to the middle
+/// one at both sides. Their gates meet the bitlines on the crossing lines,
+/// where the bitlines turn from their upper-row vias to the top edge.
 pub fn nvsense(kit: &Kit, sizes: &SenseSizes, crossing: &Crossing) -> Result<Sense, String> {
     let Crossing { pitch, bitline, data } = *crossing;
     if pitch <= 0 || pitch % 10 != 0 {
@@ -1157,17 +1239,22 @@ pub fn nvsense(kit: &Kit, sizes: &SenseSizes, crossing: &Crossing) -> Result<Sen
     let c = crossing.centre();
     let (x_d, x_db) = (c - data, c + data);
     let strap = edge_space(kit, Layer::Met2) + m.via1_cover.0 / 2;
+    let vss_strap = strap + m.via1_cover.0 + m.space;
     let walls = [
         Block { net: "D", x: x_d, half: m.stub / 2 },
         Block { net: "D_B", x: x_db, half: m.stub / 2 },
         Block { net: "VDD", x: strap, half: m.via1_cover.0 / 2 },
         Block { net: "VDD", x: pitch - strap, half: m.via1_cover.0 / 2 },
     ];
+    let vss_walls = [
+        Block { net: "VSS", x: vss_strap, half: m.via1_cover.0 / 2 },
+        Block { net: "VSS", x: pitch - vss_strap, half: m.via1_cover.0 / 2 },
+    ];
 
-    let plans = plans(&floor, &devices, &walls)?;
+    let plans = plans(&floor, &devices, &walls, &vss_walls)?;
     let mut refusal = String::new();
     for plan in &plans {
-        match draw(kit, &floor, sizes, plan, strap) {
+        match draw(kit, &floor, sizes, plan, strap, vss_strap) {
             Ok(sense) => return Ok(sense),
             Err(e) => refusal = e,
         }
@@ -1198,7 +1285,7 @@ struct Plan {
 
 /// Places of the rows whose channels need the fewest levels, then the
 /// shortest tracks, best first.
-fn plans(floor: &Floor, devices: &[Vec<Dev>; 4], walls: &[Block]) -> Result<Vec<Plan>, String> {
+fn plans(floor: &Floor, devices: &[Vec<Dev>; 4], walls: &[Block], sense_walls: &[Block]) -> Result<Vec<Plan>, String> {
     let m = &floor.m;
     let c = floor.crossing.centre();
     let (x_d, x_db) = (floor.x_data(-1), floor.x_data(1));
@@ -1208,9 +1295,10 @@ fn plans(floor: &Floor, devices: &[Vec<Dev>; 4], walls: &[Block]) -> Result<Vec<
     let lower_strips = strips(&devices[1]);
     let mut sense_options = Vec::new();
     let mut refusal = "no place of the rows can be routed".to_string();
-    for upper in floor.mirrored_options("upper sense", &strips(&devices[0]), walls)? {
+    let upper_blocks: Vec<Block> = walls.iter().chain(sense_walls).copied().collect();
+    for upper in floor.mirrored_options("upper sense", &strips(&devices[0]), &upper_blocks)? {
         let sae: Vec<Nm> = floor.terms(&upper, true, &[]).iter().filter(|t| t.net == "SAE").map(|t| t.x).collect();
-        let mut lower_blocks = walls.to_vec();
+        let mut lower_blocks = upper_blocks.clone();
         lower_blocks.extend(sae.iter().map(|&x| Block { net: "SAE", x, half: m.stub / 2 }));
         let mut walls1: Vec<(&str, Nm)> = sae.iter().map(|&x| ("SAE", x)).collect();
         walls1.extend([("D", x_d), ("D_B", x_db)]);
@@ -1297,7 +1385,7 @@ fn plans(floor: &Floor, devices: &[Vec<Dev>; 4], walls: &[Block]) -> Result<Vec<
 }
 
 /// Draws a plan and checks it.
-fn draw(kit: &Kit, floor: &Floor, sizes: &SenseSizes, plan: &Plan, strap: Nm) -> Result<Sense, String> {
+fn draw(kit: &Kit, floor: &Floor, sizes: &SenseSizes, plan: &Plan, strap: Nm, vss_strap: Nm) -> Result<Sense, String> {
     let m = floor.m;
     let crossing = floor.crossing;
     let pitch = crossing.pitch;
@@ -1322,14 +1410,17 @@ fn draw(kit: &Kit, floor: &Floor, sizes: &SenseSizes, plan: &Plan, strap: Nm) ->
     let low1 = y2 + lower.face + m.clear;
     let y1 = low1 + (count1.max(1) as Nm - 1) * pitch_l + m.clear + upper.face;
     let top_tap = y1 + upper.w_max + m.tap_gap;
-    let height = top_tap + m.tap + edge_tap;
+    let enclose = NWELL_NTAP_ENCLOSURE.value;
+    let caps = draw_caps(kit, &m, crossing, sizes.bitline_cap, top_tap + m.tap + enclose)?;
+    let height = caps.top;
     let level_y = |low: Nm, count: usize, level: usize| low + (count as Nm - 1 - level as Nm) * pitch_l;
 
     // Rows in place: (row, flipped, y of the diffusions' face side)
     let rows: [(&Row, bool, Nm); 4] = [(&upper, true, y1), (&lower, false, y2), (&latch_n, true, y3), (&latch_p, false, y4)];
     let cell_y = |flip: bool, y0: Nm, y: Nm| if flip { y0 - y } else { y0 + y };
     let mut canvas = Canvas::default();
-    let mut gates = Vec::new();
+    let mut gates = caps.gates.clone();
+    canvas.place(&caps.canvas, false, 0);
     for &(row, flip, y0) in &rows {
         canvas.place(&row.canvas, flip, y0);
         for (name, r) in &row.gates {
@@ -1347,8 +1438,7 @@ fn draw(kit: &Kit, floor: &Floor, sizes: &SenseSizes, plan: &Plan, strap: Nm) ->
     let top_rail = draw_tap(kit, &m, &mut canvas, pitch, true, top_tap, (y1 + upper.w_max + m.implant, top_tap + m.tap + m.implant))?;
     let vss_rail = draw_tap(kit, &m, &mut canvas, pitch, false, shared, (y3 + latch_n.w_max + m.implant, y2 - lower.w_max - m.implant))?;
     let bottom_rail = draw_tap(kit, &m, &mut canvas, pitch, true, edge_tap, (edge_tap - m.implant, y4 - latch_p.w_max - m.implant))?;
-    x_exempt.extend([top_rail, vss_rail, bottom_rail].map(|r| (Layer::Met1, r)));
-    let enclose = NWELL_NTAP_ENCLOSURE.value;
+    x_exempt.extend([top_rail, vss_rail, bottom_rail, caps.rail].map(|r| (Layer::Met1, r)));
     for index in [0, 3] {
         let (row, flip, y0) = rows[index];
         let wells = bbox(row.canvas.cell.on(Layer::Nwell)).ok_or("a pfet row has no n-well")?;
@@ -1456,8 +1546,8 @@ fn draw(kit: &Kit, floor: &Floor, sizes: &SenseSizes, plan: &Plan, strap: Nm) ->
         }
     }
 
-    // Bitlines up to the top edge
-    let jog = height - edge_space(kit, Layer::Met2) - m.stub / 2;
+    // Bitlines up to the capacitors' gate vias and on to the top edge
+    let jog = caps.gate_y;
     for net in ["RBL", "RBL_B"] {
         let pin_x = crossing.x_of(net).expect("a crossing net");
         let via = vias_of(0)
@@ -1467,7 +1557,7 @@ fn draw(kit: &Kit, floor: &Floor, sizes: &SenseSizes, plan: &Plan, strap: Nm) ->
             .ok_or_else(|| format!("{} has no via in the upper sense row", net))?;
         stubs.push((net, via.1, via.2, jog + m.stub / 2));
         canvas.wire(Layer::Met2, net, Rect::new(via.1.min(pin_x) - m.stub / 2, jog - m.stub / 2, via.1.max(pin_x) + m.stub / 2, jog + m.stub / 2));
-        stubs.push((net, pin_x, jog - m.stub / 2, height));
+        stubs.push((net, pin_x, jog, height));
     }
 
     // Q down to the bottom edge
@@ -1517,15 +1607,20 @@ fn draw(kit: &Kit, floor: &Floor, sizes: &SenseSizes, plan: &Plan, strap: Nm) ->
         bus_rects.insert(net, bus);
     }
 
-    // VDD rails joined at both sides
-    for x in [strap, pitch - strap] {
-        for rail in [top_rail, bottom_rail] {
+    // VDD rails and VSS rails joined at both sides
+    for (net, x, rails) in [
+        ("VDD", strap, [bottom_rail, top_rail]),
+        ("VDD", pitch - strap, [bottom_rail, top_rail]),
+        ("VSS", vss_strap, [vss_rail, caps.rail]),
+        ("VSS", pitch - vss_strap, [vss_rail, caps.rail]),
+    ] {
+        for rail in rails {
             let y = rail.centre().y;
             canvas.cell.add(Layer::Via1, Rect::centred(x, y, m.via1, m.via1));
-            canvas.wire(Layer::Met2, "VDD", Rect::centred(x, y, m.via1_cover.0, m.via1_cover.1));
+            canvas.wire(Layer::Met2, net, Rect::centred(x, y, m.via1_cover.0, m.via1_cover.1));
         }
         let half = m.via1_cover.0 / 2;
-        canvas.wire(Layer::Met2, "VDD", Rect::new(x - half, bottom_rail.centre().y, x + half, top_rail.centre().y));
+        canvas.wire(Layer::Met2, net, Rect::new(x - half, rails[0].centre().y, x + half, rails[1].centre().y));
     }
 
     // Pins
@@ -1549,6 +1644,7 @@ fn draw(kit: &Kit, floor: &Floor, sizes: &SenseSizes, plan: &Plan, strap: Nm) ->
     cell.pin("VDD", Layer::Met1, top_rail);
     cell.pin("VDD", Layer::Met1, bottom_rail);
     cell.pin("VSS", Layer::Met1, vss_rail);
+    cell.pin("VSS", Layer::Met1, caps.rail);
 
     // Inner nets named where they are widest
     let inner: BTreeSet<&str> = canvas.wires.iter().map(|w| w.net.as_str()).filter(|n| !SENSE_PORTS.contains(n)).collect();
