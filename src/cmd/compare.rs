@@ -144,9 +144,14 @@ pub fn read_caps(path: &Path) -> Result<Vec<(String, String, f64)>, String> {
     Ok(out)
 }
 
+/// Whether two SPICE node names are one, which SPICE reads without case.
+fn same(x: &str, y: &str) -> bool {
+    x.eq_ignore_ascii_case(y)
+}
+
 pub fn between(caps: &[(String, String, f64)], a: &str, b: &str) -> f64 {
     caps.iter()
-        .filter(|(x, y, _)| (x == a && y == b) || (x == b && y == a))
+        .filter(|(x, y, _)| (same(x, a) && same(y, b)) || (same(x, b) && same(y, a)))
         .map(|(_, _, v)| v)
         .sum()
 }
@@ -154,7 +159,7 @@ pub fn between(caps: &[(String, String, f64)], a: &str, b: &str) -> f64 {
 /// Total capacitance of a net: every capacitor that names it, to any net.
 /// None where no capacitor names it.
 pub fn total(caps: &[(String, String, f64)], net: &str) -> Option<f64> {
-    let on: Vec<f64> = caps.iter().filter(|(a, b, _)| a == net || b == net).map(|(_, _, v)| *v).collect();
+    let on: Vec<f64> = caps.iter().filter(|(a, b, _)| same(a, net) || same(b, net)).map(|(_, _, v)| *v).collect();
     if on.is_empty() {
         None
     } else {
@@ -305,6 +310,18 @@ mod tests {
         for path in [good, wide, narrow] {
             std::fs::remove_dir_all(path.parent().unwrap()).ok();
         }
+    }
+
+    #[test]
+    fn inner_nets_in_lower_case() {
+        let lower = netlist("lower", &pair_caps("1.01f").to_lowercase().replace("c0 rbl vss", "C0 rbl VSS"));
+        let text = pairs(&lower).unwrap();
+        assert!(text.contains("1.00 %"), "{}", text);
+        let caps = vec![("rbl".to_string(), "vss".to_string(), 1e-15), ("RBL".to_string(), "x".to_string(), 2e-15)];
+        assert!((total(&caps, "RBL").unwrap() - 3e-15).abs() < 1e-27);
+        assert!((between(&caps, "VSS", "rbl") - 1e-15).abs() < 1e-27);
+        assert_eq!(total(&caps, "RBL_B"), None);
+        std::fs::remove_dir_all(lower.parent().unwrap()).ok();
     }
 
     #[test]
