@@ -17,9 +17,6 @@ use crate::size::{self, facts::Facts, read};
 /// W L of the FG device that the FiCC cells draw.
 const FG_AREA_UM2: f64 = 1.0 * 0.8;
 
-/// Bit pitch and crossing offsets that nvsense is drawn to, those of the pair.
-pub const CROSSING: sense::Crossing = sense::Crossing { pitch: 15_840, bitline: 1_000, data: 3_000 };
-
 pub const VIEWS: [&str; 3] = ["spice", "gds", "lef"];
 
 /// Key of [offset] in design.toml with the predicted CG-referred sigma of the
@@ -177,39 +174,30 @@ pub fn run(args: &[String]) -> Result<String, String> {
         write(&kit, dir, cell, spice, &views)?;
         written.push(cell.name.clone());
     }
-    if views.contains(&"spice") {
-        // The slice is not drawn yet; its schematic is written alone.
-        let thin = MosSize { w: um(crate::size::THIN_W), l: um(design.thin_l_um), fingers: 1 };
-        let sc = slice::slice_schematic(thin, &read::sense_sizes(design.sense_w_um, design.sense_l_um));
-        std::fs::write(dir.join(format!("{}.spice", sc.name)), sc.to_spice(GENERATOR))
-            .map_err(|e| format!("cannot write {}.spice: {}", sc.name, e))?;
-        written.push(sc.name.clone());
-    }
     cap::write_predictions(&ficc, dir)?;
     write_offset_prediction(dir, sigma_offset_mv)?;
     written.push(OFFSET_PREDICTION.to_string());
     Ok(format!("wrote {} into {}\n", written.join(", "), dir.display()))
 }
 
-/// The pair, two pairs abutted, the periphery, two peripheries abutted and
-/// the device test cells of a design, with their schematics.
+/// The bit slice and two slices abutted, its pair and periphery alone and
+/// two of each abutted, and the device test cells of a design, with their
+/// schematics. The periphery is the one in the slice, at its pitch.
 pub fn build(kit: &Kit, design: &Design, ficc: &cap::CapResult) -> Result<Vec<(Cell, String)>, String> {
     let thin = MosSize {
         w: um(crate::size::THIN_W),
         l: um(design.thin_l_um),
         fingers: 1,
     };
-    let pair = pair::layout(kit, &ficc.design.ficc, thin)?;
-    let abutted = pair::array(&pair, 2);
     let sizes = read::sense_sizes(design.sense_w_um, design.sense_l_um);
-    let periphery = sense::nvsense(kit, &sizes, &CROSSING)?;
-    let two = sense::nvsense_x2(&periphery, &CROSSING);
-    let mut out = Vec::new();
-    for built in [pair.built, abutted] {
+    let bit = slice::layout(kit, &ficc.design.ficc, thin, &sizes)?;
+    let (cell, schematic) = slice::array(&bit, 2);
+    let mut out = vec![(bit.cell.clone(), bit.schematic.to_spice(GENERATOR)), (cell, schematic.to_spice(GENERATOR))];
+    for built in [bit.pair.built.clone(), pair::array(&bit.pair, 2)] {
         let spice = built.schematic.to_spice(GENERATOR);
         out.push((built.cell, spice));
     }
-    for drawn in [periphery, two] {
+    for drawn in [bit.sense.clone(), sense::nvsense_x2(&bit.sense, &bit.crossing)] {
         let spice = drawn.schematic.to_spice(GENERATOR);
         out.push((drawn.cell, spice));
     }
