@@ -17,6 +17,8 @@ pub enum Net {
     Fg,
     Cg,
     Agg,
+    /// A bitline, whose whole capacitance `total` predicts.
+    Bitline,
     Other,
 }
 
@@ -63,7 +65,17 @@ fn sidewall_of(caps: &CapRules, layer: Layer) -> Option<(f64, f64)> {
 
 /// Area cap (aF/um2) of `upper` over `lower`, and the fringe (aF/um) of an edge
 /// of `upper` onto `lower` below it and of an edge of `lower` onto `upper` above.
-fn plate_of(caps: &CapRules, upper: Layer, lower: Layer) -> Option<(f64, f64, f64)> {
+/// The FiCC predictions leave out met2 and met3 over poly and met3 over li1,
+/// which `Pairs::All` adds.
+fn plate_of(caps: &CapRules, upper: Layer, lower: Layer, pairs: Pairs) -> Option<(f64, f64, f64)> {
+    if pairs == Pairs::All {
+        match (upper, lower) {
+            (Layer::Met2, Layer::Poly) => return Some((24.50, 41.22, 11.17)),
+            (Layer::Met3, Layer::Li1) => return Some((20.79, 46.71, 15.08)),
+            (Layer::Met3, Layer::Poly) => return Some((16.06, 43.53, 9.18)),
+            _ => {}
+        }
+    }
     use Layer::*;
     let p = match (upper, lower) {
         (Met2, Met1) => caps.met2_met1,
@@ -185,8 +197,21 @@ fn beyond(edge: &Edge, r: &Rect) -> Option<(Nm, Nm, Nm)> {
     Some((near.max(0), far, shared))
 }
 
+/// Layer pairs that the overlap and fringe terms take.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Pairs {
+    /// Those of the FiCC predictions.
+    Ficc,
+    /// Every pair of the stack.
+    All,
+}
+
 /// Predicted coupling between nets `a` and `b` over the tagged shapes, in fF.
 pub fn coupling(caps: &CapRules, shapes: &[Tagged], a: Net, b: Net) -> CapTerms {
+    coupling_of(caps, shapes, a, b, Pairs::Ficc)
+}
+
+fn coupling_of(caps: &CapRules, shapes: &[Tagged], a: Net, b: Net, pairs: Pairs) -> CapTerms {
     let mut terms = CapTerms::default();
     let on = |layer: Layer| -> Vec<&Tagged> { shapes.iter().filter(|s| s.layer == layer).collect() };
 
@@ -216,7 +241,7 @@ pub fn coupling(caps: &CapRules, shapes: &[Tagged], a: Net, b: Net) -> CapTerms 
     // Plates, less the area shielded by any layer between
     for (ui, upper) in STACK.iter().enumerate() {
         for lower in STACK.iter().take(ui) {
-            let Some((area_cap, _, _)) = plate_of(caps, *upper, *lower) else { continue };
+            let Some((area_cap, _, _)) = plate_of(caps, *upper, *lower, pairs) else { continue };
             let li = level(*lower).unwrap();
             let between: Vec<Rect> = shapes
                 .iter()
@@ -254,7 +279,7 @@ pub fn coupling(caps: &CapRules, shapes: &[Tagged], a: Net, b: Net) -> CapTerms 
                 for sp in shapes.iter().filter(|s| s.net == y && s.layer != se.layer) {
                     let Some(lp) = level(sp.layer) else { continue };
                     let (upper, lower) = if lp > le { (sp.layer, se.layer) } else { (se.layer, sp.layer) };
-                    let Some((_, down, up)) = plate_of(caps, upper, lower) else { continue };
+                    let Some((_, down, up)) = plate_of(caps, upper, lower, pairs) else { continue };
                     let per_um = if lp < le { down } else { up };
                     let Some((near, far, shared)) = beyond(&edge, &sp.rect) else { continue };
                     let lo = near.min(shield);
@@ -270,6 +295,118 @@ pub fn coupling(caps: &CapRules, shapes: &[Tagged], a: Net, b: Net) -> CapTerms 
         }
     }
     terms
+}
+
+// ------------------------------------------------------------------------------
+// Whole capacitance of a net
+// ------------------------------------------------------------------------------
+
+/// Every capacitance of `net` over the tagged shapes, in fF: its coupling to
+/// the shapes tagged Other on every layer pair of the stack, and its ground
+/// term (`ground`) in the plate and fringe parts.
+pub fn total(caps: &CapRules, shapes: &[Tagged], net: Net, diffusion: &[Rect]) -> CapTerms {
+    let own: Vec<&Tagged> = shapes.iter().filter(|s| s.net == net).collect();
+    let reach = |r: &Rect| own.iter().any(|o| overlap_1d(o.rect.x0 - 2 * HALO, o.rect.x1 + 2 * HALO, r.x0, r.x1) > 0
+        && overlap_1d(o.rect.y0 - 2 * HALO, o.rect.y1 + 2 * HALO, r.y0, r.y1) > 0);
+    // Shapes out of reach of every term are left out, which changes no term.
+    let near: Vec<Tagged> = shapes.iter().filter(|s| s.net == net || reach(&s.rect)).copied().collect();
+    let mut terms = coupling_of(caps, &near, net, Net::Other, Pairs::All);
+    let ground = ground(caps, &near, net, diffusion);
+    terms.plate += ground.plate;
+    terms.fringe += ground.fringe;
+    terms
+}
+
+/// Capacitance of `net` to the substrate, in fF, with Magic's nominal
+/// defaultareacap and defaultperimeter of each layer: the area of the net's
+/// wiring on a layer over no lower conductor of any net, and the length of
+/// its outline on that layer where no lower conductor lies just outside.
+/// Diffusion counts as a lower conductor of poly and li1 only: poly over it
+/// is a gate, and li1 over it is a contact to the net's own source or drain.
+/// Metal over diffusion is taken as over the substrate.
+pub fn ground(caps: &CapRules, shapes: &[Tagged], net: Net, diffusion: &[Rect]) -> CapTerms {
+    let mut terms = CapTerms::default();
+    for (index, layer) in STACK.iter().enumerate() {
+        let own: Vec<Rect> = shapes.iter().filter(|s| s.net == net && s.layer == *layer).map(|s| s.rect).collect();
+        if own.is_empty() {
+            continue;
+        }
+        let span = own.iter().skip(1).fold(own[0], |b, r| b.union(r)).grow(1);
+        let mut below: Vec<Rect> = shapes
+            .iter()
+            .filter(|s| level(s.layer).is_some_and(|l| l < index))
+            .filter_map(|s| intersect(&s.rect, &span))
+            .collect();
+        if matches!(layer, Layer::Poly | Layer::Li1) {
+            below.extend(diffusion.iter().filter_map(|d| intersect(d, &span)));
+        }
+        let (area, edge) = exposed(&own, &below);
+        let g = caps.ground[index];
+        terms.plate += area * 1e-6 * g.area_af_per_um2 * 1e-3;
+        terms.fringe += to_um(edge) * g.perimeter_af_per_um * 1e-3;
+    }
+    terms
+}
+
+/// Area (nm2) of the union of `own` over none of `below`, and the length (nm)
+/// of its outline where the strip just outside lies over none of `below`.
+fn exposed(own: &[Rect], below: &[Rect]) -> (f64, Nm) {
+    let mut xs: Vec<Nm> = Vec::new();
+    let mut ys: Vec<Nm> = Vec::new();
+    for r in own.iter().chain(below) {
+        xs.extend([r.x0, r.x1]);
+        ys.extend([r.y0, r.y1]);
+    }
+    xs.sort_unstable();
+    xs.dedup();
+    ys.sort_unstable();
+    ys.dedup();
+    let (nx, ny) = (xs.len() - 1, ys.len() - 1);
+    // Centres at twice the scale, so that a cell 1 nm wide has one
+    let inside = |rects: &[Rect], i: usize, j: usize| {
+        let (cx, cy) = (xs[i] + xs[i + 1], ys[j] + ys[j + 1]);
+        rects.iter().any(|r| 2 * r.x0 <= cx && cx < 2 * r.x1 && 2 * r.y0 <= cy && cy < 2 * r.y1)
+    };
+    let mut is_own = vec![vec![false; ny]; nx];
+    let mut is_below = vec![vec![false; ny]; nx];
+    for i in 0..nx {
+        for j in 0..ny {
+            is_own[i][j] = inside(own, i, j);
+            is_below[i][j] = inside(below, i, j);
+        }
+    }
+    let mut area = 0.0;
+    let mut edge: Nm = 0;
+    for i in 0..nx {
+        for j in 0..ny {
+            if !is_own[i][j] {
+                continue;
+            }
+            let (w, h) = (xs[i + 1] - xs[i], ys[j + 1] - ys[j]);
+            if !is_below[i][j] {
+                area += w as f64 * h as f64;
+            }
+            // Each side that faces no own cell, where the cell beyond is clear
+            let beyond = |di: isize, dj: isize| {
+                let (a, b) = (i as isize + di, j as isize + dj);
+                if a < 0 || b < 0 || a >= nx as isize || b >= ny as isize {
+                    return Some(false);
+                }
+                let (a, b) = (a as usize, b as usize);
+                if is_own[a][b] {
+                    None
+                } else {
+                    Some(is_below[a][b])
+                }
+            };
+            for (di, dj, length) in [(-1, 0, h), (1, 0, h), (0, -1, w), (0, 1, w)] {
+                if beyond(di, dj) == Some(false) {
+                    edge += length;
+                }
+            }
+        }
+    }
+    (area, edge)
 }
 
 /// Whether `other` stands between an edge and a shape `near` away over their shared span.
@@ -359,6 +496,56 @@ mod tests {
         ];
         let c = coupling(&CAPS, &shielded, Net::Fg, Net::Cg);
         assert!((c.plate - 2.0 * 34.54e-3).abs() < 1e-9);
+    }
+
+    #[test]
+    fn met2_line_over_the_substrate_by_hand() {
+        // 10 um x 0.14 um of met2 alone: 1.4 um2 at 17.5 aF/um2 and
+        // 20.28 um of edge at 37.76 aF/um, 790.27 aF.
+        let line = [t(Layer::Met2, Rect::new(0, 0, 10_000, 140), Net::Bitline)];
+        let c = total(&CAPS, &line, Net::Bitline, &[]);
+        let hand = (1.4 * 17.5 + 20.28 * 37.76) * 1e-3;
+        assert!((c.total() - hand).abs() < 1e-9, "{} vs {}", c.total(), hand);
+        assert_eq!(c.sidewall, 0.0);
+        assert!((c.plate - 1.4 * 17.5e-3).abs() < 1e-12);
+
+        // A neighbour 0.14 um away adds its sidewall along the facing 10 um.
+        let pair = [line[0], t(Layer::Met2, Rect::new(0, 280, 10_000, 420), Net::Other)];
+        let c = total(&CAPS, &pair, Net::Bitline, &[]);
+        let sidewall = 10.0 * 50.0 / 0.44 * 1e-3;
+        assert!((c.sidewall - sidewall).abs() < 1e-9, "{}", c.sidewall);
+        assert!((c.total() - hand - sidewall).abs() < 1e-9);
+    }
+
+    #[test]
+    fn line_over_a_plate_has_no_ground_term() {
+        let shapes = [
+            t(Layer::Met2, Rect::new(0, 0, 10_000, 140), Net::Bitline),
+            t(Layer::Met1, Rect::new(-2_000, -2_000, 12_000, 2_140), Net::Other),
+        ];
+        let g = ground(&CAPS, &shapes, Net::Bitline, &[]);
+        assert_eq!(g.total(), 0.0);
+        let c = total(&CAPS, &shapes, Net::Bitline, &[]);
+        assert!((c.plate - 1.4 * 133.86e-3).abs() < 1e-9, "{}", c.plate);
+        assert!(c.fringe > 0.0);
+
+        // Half covered: the uncovered half and its outline count.
+        let half = [shapes[0], t(Layer::Met1, Rect::new(5_000, -2_000, 12_000, 2_140), Net::Other)];
+        let g = ground(&CAPS, &half, Net::Bitline, &[]);
+        assert!((g.plate - 0.7 * 17.5e-3).abs() < 1e-12, "{}", g.plate);
+        assert!((g.fringe - 10.14 * 37.76e-3).abs() < 1e-12, "{}", g.fringe);
+    }
+
+    #[test]
+    fn gate_over_diffusion_is_no_wiring() {
+        // Poly 1 um wide crossing a 2 um diffusion, 0.5 um past it each way.
+        let gate = [t(Layer::Poly, Rect::new(0, -500, 1_000, 2_500), Net::Bitline)];
+        let diffusion = [Rect::new(-300, 0, 1_300, 2_000)];
+        let g = ground(&CAPS, &gate, Net::Bitline, &diffusion);
+        assert!((g.plate - 1.0 * 106.13e-3).abs() < 1e-12, "{}", g.plate);
+        assert!((g.fringe - 4.0 * 55.27e-3).abs() < 1e-12, "{}", g.fringe);
+        let bare = ground(&CAPS, &gate, Net::Bitline, &[]);
+        assert!((bare.plate - 3.0 * 106.13e-3).abs() < 1e-12);
     }
 
     #[test]

@@ -210,6 +210,15 @@ pub struct Plate {
     pub source: &'static str,
 }
 
+/// Capacitance of a layer to the substrate where no conductor lies under it:
+/// per unit area and per unit length of its edges.
+#[derive(Clone, Copy, Debug)]
+pub struct Ground {
+    pub area_af_per_um2: f64,
+    pub perimeter_af_per_um: f64,
+    pub source: &'static str,
+}
+
 #[derive(Debug)]
 pub struct CapRules {
     pub met1: Sidewall,
@@ -225,6 +234,8 @@ pub struct CapRules {
     pub thick_met1_um: f64,
     pub thick_met2_um: f64,
     pub thick_met3_um: f64,
+    /// Poly, li1 and met1 to met3 to the substrate.
+    pub ground: [Ground; 5],
 }
 
 pub static CAPS: CapRules = CapRules {
@@ -269,6 +280,33 @@ pub static CAPS: CapRules = CapRules {
     thick_met1_um: 0.36,
     thick_met2_um: 0.36,
     thick_met3_um: 0.845,
+    ground: [
+        Ground {
+            area_af_per_um2: 106.13,
+            perimeter_af_per_um: 55.27,
+            source: "sky130A.tech extract, nominal: defaultareacap *poly active 106.13, defaultperimeter 55.27",
+        },
+        Ground {
+            area_af_per_um2: 36.99,
+            perimeter_af_per_um: 40.70,
+            source: "sky130A.tech extract, nominal: defaultareacap allli locali 36.99, defaultperimeter 40.70",
+        },
+        Ground {
+            area_af_per_um2: 25.78,
+            perimeter_af_per_um: 40.57,
+            source: "sky130A.tech extract, nominal: defaultareacap allm1 metal1 25.78, defaultperimeter 40.57",
+        },
+        Ground {
+            area_af_per_um2: 17.5,
+            perimeter_af_per_um: 37.76,
+            source: "sky130A.tech extract, nominal: defaultareacap allm2 metal2 17.5, defaultperimeter 37.76",
+        },
+        Ground {
+            area_af_per_um2: 12.37,
+            perimeter_af_per_um: 40.99,
+            source: "sky130A.tech extract, nominal: defaultareacap allm3 metal3 12.37, defaultperimeter 40.99",
+        },
+    ],
 };
 
 pub fn kit() -> Kit {
