@@ -4,10 +4,11 @@
 
 use crate::circuit::{Device, MosModel, Subckt};
 use crate::device::{mos_device, MosSize};
+use crate::ficc::model::{self, CapTerms, Net, Tagged};
 use crate::ficc::Ficc;
 use crate::geom::{to_um, Nm, Point, Rect};
 use crate::kit::{Kit, Layer};
-use crate::layout::connect::{trace, whole, Traced};
+use crate::layout::connect::{trace, whole, Traced, WIRING};
 use crate::layout::Cell;
 
 use super::pair;
@@ -558,6 +559,34 @@ pub fn layout(kit: &Kit, ficc: &Ficc, thin: MosSize, sizes: &SenseSizes) -> Resu
         pair,
         sense,
     })
+}
+
+// ------------------------------------------------------------------------------
+// Bitline wiring
+// ------------------------------------------------------------------------------
+
+/// The predicted wiring capacitance of one named net of a drawn cell, in fF,
+/// by its terms: the net traced through the drawn cuts and tagged Bitline,
+/// every other wire Other, and the cell's diffusion under the gates.
+pub fn wire_terms(kit: &Kit, cell: &Cell, name: &str) -> Result<CapTerms, String> {
+    let traced = trace(cell)?;
+    let net = traced.find(name).ok_or_else(|| format!("{}: no pin or label names {}", cell.name, name))?;
+    let shapes: Vec<Tagged> = traced
+        .shapes
+        .iter()
+        .zip(&traced.net)
+        .filter(|((layer, _), _)| WIRING.contains(layer))
+        .map(|((layer, rect), n)| Tagged { layer: *layer, rect: *rect, net: if *n == net { Net::Bitline } else { Net::Other } })
+        .collect();
+    let diffusion: Vec<Rect> = cell.on(Layer::Diff).copied().collect();
+    Ok(model::total(kit.caps, &shapes, Net::Bitline, &diffusion))
+}
+
+/// The wiring capacitance of RBL and RBL_B of the drawn slice in fF, as
+/// `wire_terms` predicts it from Magic's nominal extraction rules. Gate and
+/// junction capacitance are the devices', and not in it.
+pub fn bitline_wire_ff(kit: &Kit, slice: &Slice) -> Result<(f64, f64), String> {
+    Ok((wire_terms(kit, &slice.cell, "RBL")?.total(), wire_terms(kit, &slice.cell, "RBL_B")?.total()))
 }
 
 /// A net of copy `k` of an array of slices, named as pair::copy_net does, so

@@ -24,10 +24,20 @@ pub const PAIRS: [(&str, &str); 3] = [("RBL", "RBL_B"), ("DA", "DB"), ("SA", "SB
 /// Largest difference of the two nets of a pair, over the smaller of them.
 pub const PAIR_TOLERANCE: f64 = 0.02;
 
+/// Bitlines of the slice and the names of their predicted wiring capacitance.
+pub const BITLINE_KEYS: [(&str, &str); 2] = [("RBL", "c_pred_rbl"), ("RBL_B", "c_pred_rbl_b")];
+
 pub fn run(args: &[String]) -> Result<String, String> {
-    let (opts, words) = flags(args, &["pred", "extracted", "pairs"])?;
+    let (opts, words) = flags(args, &["pred", "extracted", "pairs", "bitlines"])?;
     if let Some(w) = words.first() {
         return Err(format!("unexpected argument '{}'", w));
+    }
+    if let Some(netlist) = opts.get("bitlines") {
+        let pred = opts.get("pred").ok_or("--bitlines needs --pred FILE")?;
+        if opts.len() > 2 {
+            return Err("--bitlines takes no other option than --pred".into());
+        }
+        return bitlines(Path::new(netlist), Path::new(pred));
     }
     if let Some(netlist) = opts.get("pairs") {
         if opts.len() > 1 {
@@ -209,6 +219,31 @@ pub fn pairs(path: &Path) -> Result<String, String> {
     Ok(out)
 }
 
+/// Compares the total extracted capacitance of each bitline, the sum of every
+/// capacitor that names it, with its predicted wiring capacitance.
+pub fn bitlines(netlist: &Path, pred: &Path) -> Result<String, String> {
+    let params = read_params(pred)?;
+    let caps = read_caps(netlist)?;
+    let mut out = String::new();
+    let mut failed = Vec::new();
+    writeln!(out, "{:<8} {:>12} {:>12} {:>8}", "net", "predicted", "extracted", "ratio").unwrap();
+    for (net, key) in BITLINE_KEYS {
+        let predicted = *params.get(key).ok_or_else(|| format!("{}: no parameter {}", pred.display(), key))?;
+        let extracted = total(&caps, net).ok_or_else(|| format!("{}: no capacitance on {}", netlist.display(), net))?;
+        let ratio = judge(extracted, predicted).map_err(|e| format!("{}: {}", net, e));
+        let shown = ratio.clone().map(|r| format!("{:.3}", r)).unwrap_or_else(|_| "-".into());
+        writeln!(out, "{:<8} {:>9.3} fF {:>9.3} fF {:>8}", net, predicted * 1e15, extracted * 1e15, shown).unwrap();
+        if let Err(e) = ratio {
+            failed.push(e);
+        }
+    }
+    if !failed.is_empty() {
+        return Err(failed.join("; "));
+    }
+    writeln!(out, "each extracted bitline lies within {} to {} of its prediction", BAND.0, BAND.1).unwrap();
+    Ok(out)
+}
+
 /// A SPICE number with an optional scale suffix (f, p, n, u, m, k).
 pub fn parse_spice_number(text: &str) -> Option<f64> {
     if let Ok(v) = text.parse::<f64>() {
@@ -335,6 +370,51 @@ mod tests {
         let absent = missing.parent().unwrap().join("absent.spice");
         assert!(pairs(&absent).is_err());
         for path in [missing, garbled, value] {
+            std::fs::remove_dir_all(path.parent().unwrap()).ok();
+        }
+    }
+
+    /// A prediction file and an extracted netlist of RBL and RBL_B.
+    fn bitline_files(name: &str, rbl: &str, rbl_b: &str, pred: &str) -> (std::path::PathBuf, std::path::PathBuf) {
+        let dir = std::env::temp_dir().join(format!("libcage_bitlines_{}_{}", name, std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let netlist = dir.join("nvslice.spice");
+        let body = format!("C0 rbl VSS {}\nC1 rbl_b VSS {}\nC2 rbl rbl_b 1f\n", rbl, rbl_b);
+        std::fs::write(&netlist, format!(".subckt nvslice D Q\n{}.ends\n", body)).unwrap();
+        let p = dir.join("nvslice.pred.spice");
+        std::fs::write(&p, pred).unwrap();
+        (netlist, p)
+    }
+
+    const PRED: &str = ".param c_pred_rbl = 5e-15\n.param c_pred_rbl_b = 5e-15\n";
+
+    #[test]
+    fn bitlines_at_the_band_edges() {
+        // Totals 3.5 and 7 fF against 5 fF: both band edges
+        let (n, p) = bitline_files("edges", "2.5f", "6f", PRED);
+        let text = bitlines(&n, &p).unwrap();
+        assert!(text.contains("0.700") && text.contains("1.400"), "{}", text);
+        for (name, rbl, rbl_b) in [("low", "2.49f", "5f"), ("high", "5f", "6.01f"), ("half", "1.5f", "4f"), ("double", "4f", "9f")] {
+            let (n, p) = bitline_files(name, rbl, rbl_b, PRED);
+            assert!(bitlines(&n, &p).is_err(), "{} {}", rbl, rbl_b);
+            std::fs::remove_dir_all(n.parent().unwrap()).ok();
+        }
+        std::fs::remove_dir_all(n.parent().unwrap()).ok();
+    }
+
+    #[test]
+    fn bitlines_refuse_missing_and_garbled() {
+        let (n, p) = bitline_files("missing", "4f", "4f", ".param c_pred_rbl = 5e-15\n");
+        assert!(bitlines(&n, &p).unwrap_err().contains("no parameter c_pred_rbl_b"));
+        let (n2, p2) = bitline_files("garbled", "4f", "4q", PRED);
+        assert!(bitlines(&n2, &p2).unwrap_err().contains("'4q' is not a value"));
+        let (n3, p3) = bitline_files("zero", "4f", "4f", ".param c_pred_rbl = 0\n.param c_pred_rbl_b = 5e-15\n");
+        assert!(bitlines(&n3, &p3).is_err());
+        std::fs::write(&n3, ".subckt nvslice D Q\nC0 rbl VSS 4f\n.ends\n").unwrap();
+        std::fs::write(&p3, PRED).unwrap();
+        assert!(bitlines(&n3, &p3).unwrap_err().contains("no capacitance on RBL_B"));
+        assert!(bitlines(&n3.with_file_name("absent.spice"), &p3).is_err());
+        for path in [n, n2, n3] {
             std::fs::remove_dir_all(path.parent().unwrap()).ok();
         }
     }
