@@ -10,7 +10,7 @@ LIBCAGE   := target/release/libcage
 NVREG8    := build/nvreg8
 SIGNOFF   := signoff/nvreg8.toml
 SOURCES   := Cargo.toml Cargo.lock $(shell find src -name '*.rs' -o -name '*.tsv')
-EXTRACTED := ficc ficc_probe comb_probe nvpair
+EXTRACTED := ficc ficc_probe comb_probe nvpair nvslice
 
 .PHONY: all test unit own-checks signoff characterise clean
 
@@ -47,10 +47,14 @@ own-checks: all
 	$(LIBCAGE) cage-check $(NVREG8)/ficc_probe.gds
 	$(LIBCAGE) cage-check $(NVREG8)/nvpair.gds
 	$(LIBCAGE) cage-check $(NVREG8)/nvpair_x2.gds
+	$(LIBCAGE) cage-check $(NVREG8)/nvslice.gds
+	$(LIBCAGE) cage-check $(NVREG8)/nvslice_x2.gds
 	$(LIBCAGE) leak-check $(NVREG8)
 	signoff extract $(SIGNOFF) $(EXTRACTED)
 	$(LIBCAGE) compare --pred $(NVREG8)/ficc.pred.spice --extracted build/extracted
 	$(LIBCAGE) compare --pairs build/extracted/nvpair.spice
+	$(LIBCAGE) compare --pairs build/extracted/nvslice.spice
+	$(LIBCAGE) compare --bitlines build/extracted/nvslice.spice --pred $(NVREG8)/nvslice.pred.spice
 	$(LIBCAGE) pair-check $(NVREG8) build/extracted/nvpair.spice
 
 signoff: all

@@ -30,6 +30,12 @@ fn missing_design() {
     fails(&["pair-check", d, &format!("{}/nvpair.spice", d)], "nvpair.spice");
     fails(&["compare", "--pred", &format!("{}/ficc.pred.spice", d), "--extracted", d], "ficc.pred.spice");
     fails(&["compare", "--pairs", &format!("{}/nvpair.spice", d)], "nvpair.spice");
+    let pred = format!("{}/nvslice.pred.spice", d);
+    fails(&["compare", "--bitlines", &format!("{}/nvslice.spice", d), "--pred", &pred], "nvslice.pred.spice");
+    std::fs::write(&pred, ".param c_pred_rbl = 5e-15\n.param c_pred_rbl_b = 5e-15\n").unwrap();
+    fails(&["compare", "--bitlines", &format!("{}/nvslice.spice", d), "--pred", &pred], "nvslice.spice");
+    fails(&["compare", "--bitlines", &format!("{}/nvslice.spice", d)], "--pred");
+    fails(&["compare", "--bitlines", &format!("{}/nvslice.spice", d), "--pred", &pred, "--pairs", d], "no other option");
     std::fs::remove_dir_all(&dir).ok();
 }
 
@@ -46,6 +52,17 @@ fn garbled_design() {
     fails(&["compare", "--pairs", &format!("{}/nvpair.spice", d)], "no capacitance on RBL");
     std::fs::write(dir.join("nvpair.spice"), ".subckt nvpair RBL RBL_B\nC0 RBL RBL_B\n.ends\n").unwrap();
     fails(&["compare", "--pairs", &format!("{}/nvpair.spice", d)], "capacitor line with 3 fields");
+    std::fs::write(dir.join("nvslice.pred.spice"), ".param c_pred_rbl = 5e-15\n.param c_pred_rbl_b = 5e-15\n").unwrap();
+    std::fs::write(dir.join("nvslice.spice"), ".subckt nvslice D Q\nC0 rbl VSS 5f\n.ends\n").unwrap();
+    let bitlines = |word: &str| {
+        fails(&["compare", "--bitlines", &format!("{}/nvslice.spice", d), "--pred", &format!("{}/nvslice.pred.spice", d)], word)
+    };
+    bitlines("no capacitance on RBL_B");
+    std::fs::write(dir.join("nvslice.spice"), "C0 rbl VSS 5f\nC1 rbl_b VSS 5f\n").unwrap();
+    bitlines("not an extracted netlist");
+    std::fs::write(dir.join("nvslice.spice"), ".subckt nvslice D Q\nC0 rbl VSS 5f\nC1 rbl_b VSS 5f\n.ends\n").unwrap();
+    std::fs::write(dir.join("nvslice.pred.spice"), ".param c_pred_rbl = five\n").unwrap();
+    bitlines("is not a number");
     std::fs::remove_dir_all(&dir).ok();
 }
 
