@@ -656,6 +656,45 @@ mod tests {
     }
 
     #[test]
+    fn adapter_shapes_keep_their_spaces() {
+        let kit = crate::kit::by_name("sky130A").unwrap();
+        let k = |layer, net: Option<&str>, rect| Known { layer, rect, net: net.map(|n| n.to_string()) };
+        let old = [k(Layer::Met2, Some("A"), Rect::new(0, 0, 140, 1000))];
+        let beside = |x0: Nm| Rect::new(x0, 0, x0 + 140, 1000);
+        assert!(clash(&kit, "B", Layer::Met2, &beside(275), &old).is_some());
+        assert!(clash(&kit, "B", Layer::Met2, &beside(280), &old).is_none());
+        assert!(clash(&kit, "A", Layer::Met2, &beside(140), &old).is_none());
+        assert!(clash(&kit, "B", Layer::Met2, &beside(140), &old).is_some());
+        assert!(clash(&kit, "B", Layer::Met3, &beside(0), &old).is_none());
+
+        // A gap of one net is a notch unless a third shape fills it
+        assert!(clash(&kit, "A", Layer::Met2, &beside(200), &old).is_some());
+        let filled = [old[0].clone(), k(Layer::Met2, Some("A"), Rect::new(100, 0, 250, 1000))];
+        assert!(clash(&kit, "A", Layer::Met2, &beside(200), &filled).is_none());
+
+        // Metal over a cut of another net, or of no named net, is a short
+        let cut = Rect::new(0, 0, 150, 150);
+        let cover = Rect::new(-100, -100, 250, 250);
+        assert!(clash(&kit, "B", Layer::Met1, &cover, &[k(Layer::Via1, Some("A"), cut)]).is_some());
+        assert!(clash(&kit, "A", Layer::Met1, &cover, &[k(Layer::Via1, Some("A"), cut)]).is_none());
+        assert!(clash(&kit, "A", Layer::Met1, &cover, &[k(Layer::Mcon, None, cut)]).is_some());
+        assert!(clash(&kit, "A", Layer::Met3, &cover, &[k(Layer::Via1, Some("B"), cut)]).is_none());
+        let next = |x0: Nm| Rect::new(x0, 0, x0 + 150, 150);
+        assert!(clash(&kit, "A", Layer::Via1, &next(315), &[k(Layer::Via1, Some("A"), cut)]).is_some());
+        assert!(clash(&kit, "A", Layer::Via1, &next(320), &[k(Layer::Via1, Some("A"), cut)]).is_none());
+    }
+
+    #[test]
+    fn copies_keep_shared_names() {
+        assert_eq!(copy_net("RBL", 1), "RBL1");
+        assert_eq!(copy_net("FGB", 1), "FGB1");
+        assert_eq!(copy_net("SAE", 1), "SAE");
+        assert_eq!(copy_net("WE_B", 1), "WE_B");
+        assert_eq!(copy_net("OUTA", 0), "OUTA");
+        assert!(is_shared("PRE_B") && is_shared("CG") && !is_shared("D"));
+    }
+
+    #[test]
     fn every_pmos_is_long() {
         let sc = slice_schematic(size(420, 500), &SenseSizes::default());
         for Device::Mos(m) in &sc.devices {
