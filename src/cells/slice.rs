@@ -2,6 +2,8 @@
 // slice.rs : bit slice, sense amplifier and restore latch
 // ------------------------------------------------------------------------------
 
+use std::collections::BTreeSet;
+
 use crate::circuit::{Device, MosModel, Subckt};
 use crate::device::{mos_device, MosSize};
 use crate::ficc::model::{self, CapTerms, Net, Tagged};
@@ -145,7 +147,6 @@ pub fn slice_schematic(thin: MosSize, s: &SenseSizes) -> Subckt {
     sense_devices(&mut sc, s);
     sc
 }
-
 
 // ------------------------------------------------------------------------------
 // Layout
@@ -539,8 +540,7 @@ pub fn layout(kit: &Kit, ficc: &Ficc, thin: MosSize, sizes: &SenseSizes) -> Resu
         }
     }
     let traced = trace(&cell)?;
-    let names: std::collections::BTreeSet<String> =
-        cell.pins.iter().map(|p| p.net.clone()).chain(cell.labels.iter().map(|l| l.net.clone())).collect();
+    let names: BTreeSet<String> = cell.pins.iter().map(|p| p.net.clone()).chain(cell.labels.iter().map(|l| l.net.clone())).collect();
     for name in names {
         if !whole(&cell, &traced, &name) {
             return Err(format!("nvslice: the pins and labels of {} lie on more than one net", name));

@@ -2,7 +2,7 @@
 
 libcage sizes, writes out and checks a nonvolatile shadow register for plain SKY130 (sky130A, no option layers). Each bit is a complementary pair of floating-gate cells. The floating gate (FG) of each cell is the gate of a `sky130_fd_pr__nfet_g5v0d10v5` and the inner electrode of a caged metal fringe capacitor (FiCC), whose outer electrode is the control gate (CG).
 
-This release sizes the bit cell from the kit's device models, and draws the FiCC memory element, the two coupling probes, the complementary pair cell `nvpair` and a test cell for each drawn transistor. The sense amplifier, restore latch and register top follow.
+This release sizes the bit cell from the kit's device models, and draws the FiCC memory element, the two coupling probes, the bit slice `nvslice` (the complementary pair `nvpair` over its periphery `nvsense`: precharge, sense amplifier, bitline capacitors and restore latch) and a test cell for each drawn transistor. The register top follows.
 
 ## Set-up and use
 
@@ -22,11 +22,12 @@ The commands below exit non-zero with a one-line reason on bad input and then wr
 | Command | Result |
 |---|---|
 | `libcage size --bits 8 --dvth 0.1 --vdd 1.8 --vcg-read 1.4 --out build/nvreg8` | Sizes the FG device, CG coupling ratio alpha and FiCC, prints every assumption with its source, the program and erase thresholds at each corner and the idle leakage, and writes `design.toml` |
-| `libcage emit --views spice,gds,lef build/nvreg8` | Writes the cells of a sized design: `ficc`, `ficc_probe`, `comb_probe`, `nvpair`, `nvpair_x2` (two pairs abutted at their pitch), the periphery `nvsense` and `nvsense_x2`, and the device test cells, and `predicted.inc`, the predicted offset sigma that `benches/offset.sp` reads |
+| `libcage emit --views spice,gds,lef build/nvreg8` | Writes the cells of a sized design: the bit slice `nvslice` and `nvslice_x2` (two slices abutted at their pitch), its parts `nvpair`, `nvpair_x2`, `nvsense` and `nvsense_x2`, `ficc`, `ficc_probe`, `comb_probe` and the device test cells, with `predicted.inc`, the predicted offset sigma that `benches/offset.sp` reads, and `nvslice.pred.spice`, the bitline wiring capacitance predicted from the drawn slice |
 | `libcage cap --target 30f --kit sky130A [--out DIR]` | Chooses the FiCC geometry for a target, prints the geometry per layer and the predicted C(FG,CG) and C(FG,AGG) for the caged cell and an uncaged comb of equal C, and writes the three FiCC cells |
 | `libcage cage-check FILE.gds [CELL]` | Checks that the cage around every floating gate of a written cell is closed, one line per gate, and gives the place of each fault in um. A floating gate is a met2 label named FG or FG followed by capitals or digits (FGA, FGB), and a gate net with no other terminal and no port must carry one |
 | `libcage compare --pred FILE --extracted DIR` | Compares the extracted C(FG,CG) and C(FG,AGG) with the predictions, within 0.7 to 1.4 |
-| `libcage compare --pairs EXTRACTED.spice` | Prints the total extracted capacitance of RBL and RBL_B, DA and DB, SA and SB of `nvpair`, and fails where the two nets of a pair differ by more than 2 % of the smaller |
+| `libcage compare --pairs EXTRACTED.spice` | Prints the total extracted capacitance of RBL and RBL_B, DA and DB, SA and SB of `nvpair` or `nvslice`, and fails where the two nets of a pair differ by more than 2 % of the smaller |
+| `libcage compare --bitlines EXTRACTED.spice --pred FILE` | Compares the total extracted capacitance of RBL and RBL_B of `nvslice` with the wiring capacitance that `emit` predicted, within 0.7 to 1.4 |
 | `libcage leak-check DIR` | Compares the off current of each device in `design.toml`, and their sum, with an ngspice operating point of the same devices at ff, 85 °C and the supply that `size` wrote |
 | `libcage pair-check DIR EXTRACTED.spice` | Measures alpha, the read currents in both data orders and the erase field of the extracted `nvpair` at tt, ss_cold and ff_hot, and checks that every read current flows from the bitline into the cell and reaches half the characterised read current of the FG device |
 
