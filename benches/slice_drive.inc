@@ -10,13 +10,18 @@
 * 0.6 V the bitlines, which are the gates of the sense pair, still stand well
 * above its threshold, so the latch keeps its headroom. RE falls with SAE, so
 * the bitlines hold while the latch decides.
+*
+* The read and source gates are on during SET, with CG at 0 V, and off while CG
+* rises, so the precharge never fights a conducting cell; they turn on with the
+* release of PRE_B. CAP comes 1 ns after SAE: a pair read as 0 clears Q only
+* once ZERO has risen, and the slowest decisions take about 0.5 ns.
 
 .param t_cg     = 1.2n
 .param t_pre    = 1.7n
 .param t_sae    = 100n
 .param t_edge   = 50p
-.param sae_late = 0.5n
-.param cap_len  = 0.5n
+.param sae_late = 1n
+.param cap_len  = 1n
 .param pre_late = 0.2n
 .param sae_fall = 0.6
 
@@ -31,9 +36,9 @@ Vvdd vdd  0 pwl(0 0 0.2n {vdd})
 Vd   d    0 0
 Vwe  we   0 0
 Vweb we_b 0 pwl(0 0 0.2n {vdd})
-Vsg  sg   0 pwl(0 0 0.2n {vdd})
-Vsgb sg_b 0 0
-Vre  re   0 pwl(0 0 0.2n {vdd} {t_sae} {vdd} {t_sae + t_edge} 0)
+Vsg  sg   0 pwl(0 0 0.3n 0 {0.3n + t_edge} {vdd} 0.9n {vdd} {0.9n + t_edge} 0 {t_pre} 0 {t_pre + t_edge} {vdd})
+Vsgb sg_b 0 pwl(0 0 0.2n {vdd} 0.3n {vdd} {0.3n + t_edge} 0 0.9n 0 {0.9n + t_edge} {vdd} {t_pre} {vdd} {t_pre + t_edge} 0)
+Vre  re   0 pwl(0 0 0.3n 0 {0.3n + t_edge} {vdd} 0.9n {vdd} {0.9n + t_edge} 0 {t_pre} 0 {t_pre + t_edge} {vdd} {t_sae} {vdd} {t_sae + t_edge} 0)
 Vsl  sl   0 0
 
 * Restore sequence

@@ -59,7 +59,7 @@ fn read_path_printed_and_written() {
     ] {
         assert!(stdout.contains(heading), "{} missing", heading);
     }
-    assert!(stdout.contains("estimate until the slice is drawn"));
+    assert!(stdout.contains("predicted from the drawn nvslice"));
     assert!(stdout.contains("Least current ratio"));
 
     // Every corner of the specification at every CG level
@@ -80,11 +80,14 @@ fn read_path_printed_and_written() {
     assert!((sigma - cells.hypot(sense)).abs() < 2e-3);
     assert!(design["sense"]["input_w_um"].as_float().is_some());
     assert!(design["delay"]["t_restore_ns"].as_float().unwrap() > design["delay"]["t_bitline_ns"].as_float().unwrap());
-    assert_eq!(design["bitline"]["wire_source"].as_str(), Some("estimate until the slice is drawn"));
+    assert_eq!(
+        design["bitline"]["wire_source"].as_str(),
+        Some("predicted from the drawn nvslice, the larger of RBL and RBL_B")
+    );
 
     // Bitline capacitance at every corner: devices and wiring, at VDD and at the SAE point
     let wire = design["bitline"]["wire_ff"].as_float().unwrap();
-    assert!((wire - 3.0).abs() < 1e-9);
+    assert!(wire > 1.0 && wire < 20.0, "{}", wire);
     let corners = design["bitline"]["corner"].as_array().unwrap();
     assert_eq!(corners.len(), 7);
     for c in corners {
@@ -258,4 +261,28 @@ fn gate_capacitance_over_the_whole_swing() {
     }
     let c_gate = design["coupling"]["c_gate_ff"].as_float().unwrap();
     assert!((c_gate - area / swing).abs() < 1e-4, "{} against {}", c_gate, area / swing);
+}
+
+#[test]
+fn bitline_wiring_is_the_drawn_slice_prediction() {
+    let dir = scratch("size_wire");
+    let mut args: Vec<&str> = GOOD.to_vec();
+    let out = dir.to_str().unwrap().to_string();
+    args.extend(["--out", &out]);
+    let (ok, _, stderr) = size(&args);
+    assert!(ok, "{}", stderr);
+    let (ok, _, stderr) = libcage(&["emit", "--views", "spice", &out]);
+    assert!(ok, "{}", stderr);
+    let design: toml::Value = std::fs::read_to_string(dir.join("design.toml")).unwrap().parse().unwrap();
+    let wire = design["bitline"]["wire_ff"].as_float().unwrap();
+    let predicted: Vec<f64> = std::fs::read_to_string(dir.join("nvslice.pred.spice"))
+        .unwrap()
+        .lines()
+        .filter(|l| l.starts_with(".param c_pred_rbl"))
+        .map(|l| l.rsplit(' ').next().unwrap().parse::<f64>().unwrap() * 1e15)
+        .collect();
+    assert_eq!(predicted.len(), 2);
+    let larger = predicted[0].max(predicted[1]);
+    assert!((wire - larger).abs() < 1e-3, "{} against {}", wire, larger);
+    std::fs::remove_dir_all(&dir).ok();
 }

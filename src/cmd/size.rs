@@ -8,6 +8,9 @@ use std::path::{Path, PathBuf};
 use super::flags;
 use crate::ficc::design::{self, FiccDesign};
 use crate::ficc::GENERATOR;
+use crate::cells::slice;
+use crate::device::MosSize;
+use crate::geom::um;
 use crate::kit;
 use crate::size::facts::Facts;
 use crate::size::read::{self, Edge, ReadPath};
@@ -72,11 +75,11 @@ pub fn build(kit: &kit::Kit, facts: &Facts, spec: &Spec, request: &Request) -> R
             sizing.fg_w, sizing.fg_l
         ));
     }
-    let read = read::read_path(facts, spec, &sizing, read::WIRE_ESTIMATE_FF, read::WIRE_SOURCE)?;
+    let ficc = design::for_target(kit, sizing.c_ficc_target_ff)?;
+    let read = drawn_read_path(kit, facts, spec, &sizing, &ficc)?;
     let sense = read::sense_sizes(read.sense_w, read.sense_l);
     let periphery = size::periphery_leakers(facts, &sense, request.bits, sizing.leak_vdd)?;
     sizing.leakers.extend(periphery);
-    let ficc = design::for_target(kit, sizing.c_ficc_target_ff)?;
     let c_pred = ficc.element.c_fg_cg.total();
     let alpha_predicted = alpha_of(c_pred, sizing.c_gate_ff, C_PAR_FF);
     let text = report(&sizing, &read, &ficc, alpha_predicted);
@@ -90,6 +93,36 @@ pub fn build(kit: &kit::Kit, facts: &Facts, spec: &Spec, request: &Request) -> R
         toml,
     })
 }
+
+/// The read path with the bitline wiring of the drawn slice. The slice is drawn
+/// with the sense pair that an estimate of the wiring chose, and the read path is
+/// sized again with the wiring predicted from that drawing, until the sense pair
+/// stays the same.
+fn drawn_read_path(kit: &kit::Kit, facts: &Facts, spec: &Spec, sizing: &Sizing, ficc: &FiccDesign) -> Result<ReadPath, String> {
+    let thin_l = sizing
+        .leakers
+        .iter()
+        .find(|l| l.role == "read gate")
+        .map(|l| l.l)
+        .ok_or("the sizing has no read gate")?;
+    let thin = MosSize { w: um(size::THIN_W), l: um(thin_l), fingers: 1 };
+    let mut read = read::read_path(facts, spec, sizing, read::WIRE_ESTIMATE_FF, read::WIRE_SOURCE)?;
+    for _ in 0..3 {
+        let sense = read::sense_sizes(read.sense_w, read.sense_l);
+        let drawn = slice::layout(kit, &ficc.ficc, thin, &sense)?;
+        let (rbl, rbl_b) = slice::bitline_wire_ff(kit, &drawn)?;
+        let next = read::read_path(facts, spec, sizing, rbl.max(rbl_b), WIRE_DRAWN)?;
+        let settled = next.sense_w == read.sense_w && next.sense_l == read.sense_l;
+        read = next;
+        if settled && read.wire_source == WIRE_DRAWN {
+            return Ok(read);
+        }
+    }
+    Err("the sense pair did not settle between the drawn slice's wiring and the read path".into())
+}
+
+/// Source of the bitline wiring in the sizing.
+const WIRE_DRAWN: &str = "predicted from the drawn nvslice, the larger of RBL and RBL_B";
 
 fn report(s: &Sizing, rp: &ReadPath, f: &FiccDesign, alpha_predicted: f64) -> String {
     let mut out = String::new();

@@ -47,8 +47,9 @@ pub const GAIN_STEP_V: f64 = 0.005;
 /// last step falls outside them.
 pub const DEEP_MARGIN_V: f64 = 0.05;
 
-/// Restore delay: CAP follows SAE by this much in the restore sequence.
-pub const CAP_DELAY_NS: f64 = 0.5;
+/// Restore delay: CAP follows SAE by this much in the restore sequence, so that
+/// the slowest decision of the latch (about 0.5 ns) has raised ZERO before it.
+pub const CAP_DELAY_NS: f64 = 1.0;
 /// Inverter delays from SAE to Q: three for the sense amplifier (tail and
 /// regeneration), one for the output inverter and four for the three NAND
 /// stages of the restore latch.
@@ -1417,8 +1418,8 @@ stack_gm_fg1.30\tread_stack\t1.00\t0.80\ttt\t40.0\tuA/V\n";
 
     #[test]
     fn restore_delay_by_hand() {
-        // 0.490 ns to the SAE point, 0.5 ns to CAP, 8 x 158 ps
-        assert!((restore_delay_ns(0.490, 158.0) - 2.254).abs() < 1e-12);
+        // 0.490 ns to the SAE point, 1.0 ns to CAP, 8 x 158 ps
+        assert!((restore_delay_ns(0.490, 158.0) - 2.754).abs() < 1e-12);
     }
 
     // ------------------------------------------------------------------------------
