@@ -13,14 +13,18 @@
 *
 * The read and source gates are on during SET, with CG at 0 V, and off while CG
 * rises, so the precharge never fights a conducting cell; they turn on with the
-* release of PRE_B. CAP comes 1 ns after SAE: a pair read as 0 clears Q only
-* once ZERO has risen, and the slowest decisions take about 0.5 ns.
+* release of PRE_B. The precharge has 5 ns from power-up to charge the
+* bitlines' gate capacitors, as it has the whole idle time in the register.
+* CAP comes 2 ns after SAE: a pair read as 0 clears Q only once ZERO has
+* risen, and the slowest decisions of the latch take 1.3 ns (ss_hot).
 
-.param t_cg     = 1.2n
-.param t_pre    = 1.7n
+.param t_set    = 0.3n
+.param t_unset  = 3n
+.param t_cg     = 3.5n
+.param t_pre    = 5n
 .param t_sae    = 100n
 .param t_edge   = 50p
-.param sae_late = 1n
+.param sae_late = 2n
 .param cap_len  = 1n
 .param pre_late = 0.2n
 .param sae_fall = 0.6
@@ -36,13 +40,13 @@ Vvdd vdd  0 pwl(0 0 0.2n {vdd})
 Vd   d    0 0
 Vwe  we   0 0
 Vweb we_b 0 pwl(0 0 0.2n {vdd})
-Vsg  sg   0 pwl(0 0 0.3n 0 {0.3n + t_edge} {vdd} 0.9n {vdd} {0.9n + t_edge} 0 {t_pre} 0 {t_pre + t_edge} {vdd})
-Vsgb sg_b 0 pwl(0 0 0.2n {vdd} 0.3n {vdd} {0.3n + t_edge} 0 0.9n 0 {0.9n + t_edge} {vdd} {t_pre} {vdd} {t_pre + t_edge} 0)
-Vre  re   0 pwl(0 0 0.3n 0 {0.3n + t_edge} {vdd} 0.9n {vdd} {0.9n + t_edge} 0 {t_pre} 0 {t_pre + t_edge} {vdd} {t_sae} {vdd} {t_sae + t_edge} 0)
+Vsg  sg   0 pwl(0 0 {t_set} 0 {t_set + t_edge} {vdd} {t_unset} {vdd} {t_unset + t_edge} 0 {t_pre} 0 {t_pre + t_edge} {vdd})
+Vsgb sg_b 0 pwl(0 0 0.2n {vdd} {t_set} {vdd} {t_set + t_edge} 0 {t_unset} 0 {t_unset + t_edge} {vdd} {t_pre} {vdd} {t_pre + t_edge} 0)
+Vre  re   0 pwl(0 0 {t_set} 0 {t_set + t_edge} {vdd} {t_unset} {vdd} {t_unset + t_edge} 0 {t_pre} 0 {t_pre + t_edge} {vdd} {t_sae} {vdd} {t_sae + t_edge} 0)
 Vsl  sl   0 0
 
 * Restore sequence
-Vset set   0 pwl(0 0 0.3n 0 {0.3n + t_edge} {vdd} 0.9n {vdd} {0.9n + t_edge} 0)
+Vset set   0 pwl(0 0 {t_set} 0 {t_set + t_edge} {vdd} {t_unset} {vdd} {t_unset + t_edge} 0)
 Vcg  cg    0 pwl(0 0 {t_cg} 0 {t_cg + 0.1n} {vcg})
 Vpre pre_b 0 pwl(0 0 {t_pre} 0 {t_pre + t_edge} {vdd} {t_idle} {vdd} {t_idle + t_edge} 0)
 Vsae sae   0 pwl(0 0 {t_sae} 0 {t_sae + t_edge} {vdd} {t_idle} {vdd} {t_idle + t_edge} 0)

@@ -85,7 +85,7 @@ SENSE_WIDTHS = (0.42, 0.55, 1.0, 2.0)
 BITLINE_DROPS = tuple(round(0.1 * k, 2) for k in range(16))
 BITLINE_DEVICES = (
     ("bitline_read", 0.42, 0.5),
-    ("bitline_precharge", 0.84, 0.5),
+    ("bitline_precharge", 0.42, 0.5),
     ("bitline_capacitor", 4.0, 1.0),
     *(("bitline_sense", w, 0.5) for w in SENSE_WIDTHS),
 )
@@ -101,10 +101,9 @@ IOFF_SIZES = {
     "pfet_01v8_hvt": (THIN_WIDTHS, (0.35, 0.5, 1.0)),
     "nfet_g5v0d10v5": ((0.42, 1.0, 2.0), (0.5, 0.8, 1.0)),
 }
-# Periphery sizes off the grid above: the latch's cross-coupled pair, the precharge
+# Periphery sizes off the grid above: the latch's cross-coupled NMOS pair
 IOFF_EXTRA = {
     "nfet_01v8": ((0.84, 0.15),),
-    "pfet_01v8": ((0.84, 0.5),),
 }
 IOFF_CORNER = "ff_hot"
 IOFF_QUANTITIES = ("ioff_vds1.70", "ioff_vds1.89", "ioff_vds2.08")
@@ -557,7 +556,7 @@ def header(version, refused, corners):
         "#   contacted end 0.29 um long (ad = 0.29 W, pd = 2 (W + 0.29)).",
         "#   bitline_read: read gate nfet_01v8 0.42/0.5, gate at the supply, on the",
         "#   read stack of read_stack at V_FG = 1.25 V with the write transmission",
-        "#   gate off and D at 0. bitline_precharge: precharge pfet_01v8 0.84/0.5 and",
+        "#   gate off and D at 0. bitline_precharge: precharge pfet_01v8 0.42/0.5 and",
         "#   the equaliser of the same size, both off (PRE_B at the supply).",
         "#   bitline_capacitor: gate capacitor nfet_01v8, two fingers of 2/1 um (W is",
         "#   the sum), gate on RBL, the rest at 0. bitline_sense: sense input",

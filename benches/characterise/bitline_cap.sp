@@ -41,8 +41,8 @@ Xwrite_p data vdd da vdd pmos w=0.42 l=0.5
 
 * Precharge and equaliser, PRE_B high
 Vprecharge lvl precharge 0
-Xprecharge precharge vdd vdd vdd pmos w=0.84 l=0.5
-Xequaliser precharge vdd other vdd pmos w=0.84 l=0.5
+Xprecharge precharge vdd vdd vdd pmos w=0.42 l=0.5
+Xequaliser precharge vdd other vdd pmos w=0.42 l=0.5
 
 * Gate capacitor, two fingers of 2 um
 Vcapacitor lvl capacitor 0

@@ -764,7 +764,7 @@ ioff_vds1.89\tnfet_01v8\t0.42\t1.0\tff_hot\t9.0\tpA\n";
         assert_eq!(per_bit, 34);
         assert_eq!(rows.iter().map(|r| r.count).sum::<usize>(), 8 * per_bit);
         let row = |role: &str| rows.iter().find(|r| r.role == role).unwrap_or_else(|| panic!("{} missing", role));
-        assert_eq!((row("precharge").count, row("precharge").w, row("precharge").l), (24, 0.84, 0.5));
+        assert_eq!((row("precharge").count, row("precharge").w, row("precharge").l), (24, 0.42, 0.5));
         assert_eq!((row("sense input").w, row("sense input").l, row("sense input").count), (0.55, 0.5, 16));
         assert_eq!((row("sense tail").w, row("sense tail").l), (1.0, 0.15));
         assert_eq!(row("logic, n").count, 8 * 10);

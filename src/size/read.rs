@@ -48,8 +48,8 @@ pub const GAIN_STEP_V: f64 = 0.005;
 pub const DEEP_MARGIN_V: f64 = 0.05;
 
 /// Restore delay: CAP follows SAE by this much in the restore sequence, so that
-/// the slowest decision of the latch (about 0.5 ns) has raised ZERO before it.
-pub const CAP_DELAY_NS: f64 = 1.0;
+/// the slowest decision of the latch (1.3 ns at ss_hot) has raised ZERO before it.
+pub const CAP_DELAY_NS: f64 = 2.0;
 /// Inverter delays from SAE to Q: three for the sense amplifier (tail and
 /// regeneration), one for the output inverter and four for the three NAND
 /// stages of the restore latch.
@@ -1025,19 +1025,19 @@ iread_fg1.200_bl1.50\tread_stack\t1.00\t0.80\ttt\t24.0\tuA\n";
         // Committed table, tt, CG 1.4 V, alpha 0.91: I_erased 10.219 uA at
         // V_FG 1.274 V and I_programmed 7.286 uA at 1.183 V, both at 1.8 V.
         // C_BL at 1.8 V with the sense pair at 0.55 um: read 0.30993, precharge
-        // 1.1972, capacitor 32.629 and sense 0.56535 fF of the committed
-        // cbl_drop0.00 rows and 3.0 fF of wiring, 37.701 fF. So
-        // (10.219 - 7.286) / 37.701 = 0.077795 V/ns in the first 1 ps.
+        // 0.63687, capacitor 32.629 and sense 0.56535 fF of the committed
+        // cbl_drop0.00 rows and 3.0 fF of wiring, 37.141 fF. So
+        // (10.219 - 7.286) / 37.141 = 0.078970 V/ns in the first 1 ps.
         let (facts, _, _) = committed();
         let tt = ReadTable::from_facts(&facts, "tt").unwrap();
         let (fg_a, fg_b) = (0.91 * 1.4, 0.91 * (1.4 - 0.1));
         assert!((tt.current(fg_a, 1.8).unwrap() - 10.219).abs() < 0.001);
         assert!((tt.current(fg_b, 1.8).unwrap() - 7.286).abs() < 0.001);
         let cap = BitlineCap::from_facts(&facts, "tt", 1.8, &sense_sizes(0.55, 0.5), 3.0).unwrap();
-        assert!((cap.total_ff(1.8).unwrap() - 37.70148).abs() < 1e-9);
+        assert!((cap.total_ff(1.8).unwrap() - 37.14115).abs() < 1e-9);
         let trace = discharge(&tt, &cap, fg_a, fg_b, 1.8, 0.8).unwrap();
         let slope = trace.differential(1) / STEP_NS;
-        assert!((slope - 0.077795).abs() < 0.002 * 0.077795, "{} V/ns", slope);
+        assert!((slope - 0.078970).abs() < 0.002 * 0.078970, "{} V/ns", slope);
     }
 
     #[test]
@@ -1086,9 +1086,9 @@ iread_fg1.200_bl1.50\tread_stack\t1.00\t0.80\ttt\t24.0\tuA\n";
     const CAP_ROWS: &str = "cbl_drop0.00\tbitline_read\t0.42\t0.50\ttt\t0.3\tfF\n\
 cbl_drop0.50\tbitline_read\t0.42\t0.50\ttt\t0.4\tfF\n\
 cbl_drop1.00\tbitline_read\t0.42\t0.50\ttt\t2.4\tfF\n\
-cbl_drop0.00\tbitline_precharge\t0.84\t0.50\ttt\t1.2\tfF\n\
-cbl_drop0.50\tbitline_precharge\t0.84\t0.50\ttt\t1.0\tfF\n\
-cbl_drop1.00\tbitline_precharge\t0.84\t0.50\ttt\t0.8\tfF\n\
+cbl_drop0.00\tbitline_precharge\t0.42\t0.50\ttt\t1.2\tfF\n\
+cbl_drop0.50\tbitline_precharge\t0.42\t0.50\ttt\t1.0\tfF\n\
+cbl_drop1.00\tbitline_precharge\t0.42\t0.50\ttt\t0.8\tfF\n\
 cbl_drop0.00\tbitline_capacitor\t4.00\t1.00\ttt\t32.0\tfF\n\
 cbl_drop0.50\tbitline_capacitor\t4.00\t1.00\ttt\t31.0\tfF\n\
 cbl_drop1.00\tbitline_capacitor\t4.00\t1.00\ttt\t29.0\tfF\n\
@@ -1104,7 +1104,7 @@ cbl_drop1.00\tbitline_sense\t0.55\t0.50\ttt\t0.8\tfF\n";
     fn bitline_sizes_are_those_of_the_slice() {
         let sizes = bitline_sizes(&sense_sizes(0.55, 0.5));
         assert_eq!(sizes[0], ("bitline_read", 0.42, 0.5));
-        assert_eq!(sizes[1], ("bitline_precharge", 0.84, 0.5));
+        assert_eq!(sizes[1], ("bitline_precharge", 0.42, 0.5));
         assert_eq!(sizes[2], ("bitline_capacitor", 4.0, 1.0));
         assert_eq!(sizes[3], ("bitline_sense", 0.55, 0.5));
     }
@@ -1418,8 +1418,8 @@ stack_gm_fg1.30\tread_stack\t1.00\t0.80\ttt\t40.0\tuA/V\n";
 
     #[test]
     fn restore_delay_by_hand() {
-        // 0.490 ns to the SAE point, 1.0 ns to CAP, 8 x 158 ps
-        assert!((restore_delay_ns(0.490, 158.0) - 2.754).abs() < 1e-12);
+        // 0.490 ns to the SAE point, 2.0 ns to CAP, 8 x 158 ps
+        assert!((restore_delay_ns(0.490, 158.0) - 3.754).abs() < 1e-12);
     }
 
     // ------------------------------------------------------------------------------
