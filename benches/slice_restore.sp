@@ -75,7 +75,7 @@ foreach order $orders
   * Read with SAE low
   alterparam t_sae = 100n
   .include $ROOT/benches/charge_start.ctl
-  let t_window = $t_pre + 20e-9
+  let t_window = $t_pre + 40e-9
   set t_window = $&t_window
   tran 5p $t_window 0 5p uic
   let diff = v(xdut.$slow) - v(xdut.$fast)
@@ -83,6 +83,9 @@ foreach order $orders
   let last = diff[length(diff) - 1]
   meas tran diff_pre find diff at=$t_pre
   let opens = (peak ge 0.05) and (last lt 0.05)
+  if (peak ge 0.05) and (last ge 0.05)
+    echo "Error: the window of order $order is still open 40 ns after PRE_B"
+  end
   if opens
     if diff_pre ge 0.05
       let t_open_now = 0

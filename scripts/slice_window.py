@@ -132,7 +132,7 @@ def read_point(log, corner, vcg):
 # Table
 # ------------------------------------------------------------------------------
 
-def cell(value, digits, missing="closed"):
+def cell(value, digits, missing="none"):
     return missing if value is None else f"{value:.{digits}f}"
 
 

@@ -202,7 +202,7 @@ class Table(unittest.TestCase):
         self.assertEqual(text.count("   * - "), 3)
         self.assertIn("     - 2.65\n", text)
         self.assertIn("     - 1.296\n", text)
-        self.assertIn("     - closed\n", text)
+        self.assertIn("     - none\n", text)
         self.assertIn("     - never\n", text)
         self.assertIn("     - 0.33\n", text)
         self.assertIn("     - unsettled, held 1 (wrong)\n", text)
