@@ -7,7 +7,7 @@ nvreg8 register datasheet
 
 ``nvreg8`` is an 8-bit nonvolatile shadow register. Each bit (``nvslice``) holds a complementary pair of FiCC cells (``nvpair``), an SRAM-style latch sense amplifier and a restore latch. D = 1 programs cell B, so after a store RBL discharges faster than RBL_B and the restore leaves Q = 1.
 
-Of the register, this release contains the pair cell ``nvpair`` and the sizing of ``libcage size``. The sense amplifier, precharge, restore latch, control block and register top are not built yet, and their rows stay open in ``signoff/pending``.
+Of the register, this release contains the bit slice ``nvslice`` (the pair ``nvpair`` over the periphery ``nvsense``), drawn for a row of slices that abut, and the sizing of ``libcage size``. The control block, the replica that times SAE and the register top are not built yet, and their rows stay open in ``signoff/pending``.
 
 2 Ports
 =======
@@ -240,4 +240,202 @@ The idle leakage is summed from the characterised off current of each device at 
      - 0.725 nA
      - 0.734 nA
 
-The sense amplifier, precharge, restore latch and control block are not sized yet, so the sum holds the bit cells alone.
+The periphery of every bit adds its devices to the sum, each counted as off with the full supply across it, which bounds their share (section 5). ``libcage size`` gives 3.203 nA for eight slices and ``libcage leak-check`` 3.229 nA from the operating point (``make test`` on this tree). The control block is not sized yet.
+
+5 Bit slice
+===========
+
+Each bit is one cell, ``nvslice``, 14.78 um wide and 28.84 um tall: the pair ``nvpair`` on top and the periphery ``nvsense`` below. Slices abut side by side at the 14.78 um pitch. CG, SL, WE, WE_B, SG, SG_B, RE, PRE_B, SAE, CAP, SET, VDD and VSS run as buses from edge to edge, and no other shape comes nearer a side edge than half its layer's spacing. ``nvslice_x2``, two slices abutted, passes DRC and LVS in ``signoff run`` and so proves the abutment.
+
+The slice holds 48 devices, listed below with their sizes. Side B of the pair is the mirror image of side A about the slice's centre line, as are the precharge, the equaliser, the bitline capacitors and the sense amplifier, so both bitlines see the same wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Model
+     - W / L (um)
+     - Role
+   * - MFA, MFB
+     - nfet_g5v0d10v5
+     - 1.0 / 0.8
+     - FG transistors under their FiCC cages
+   * - MWNA, MWPA, MWNB, MWPB
+     - nfet_01v8, pfet_01v8
+     - 0.42 / 0.5
+     - Write gates, D and D_B to DA and DB while WE is high
+   * - MSNA, MSPA, MSNB, MSPB
+     - nfet_01v8, pfet_01v8
+     - 0.42 / 0.5
+     - Source gates, SA and SB to SL while SG is high
+   * - MRA, MRB
+     - nfet_01v8
+     - 0.42 / 0.5
+     - Read gates, DA and DB to RBL and RBL_B while RE is high
+   * - MPA, MPB, MPE
+     - pfet_01v8
+     - 0.42 / 0.5
+     - Precharge to VDD and equaliser, on while PRE_B is low
+   * - MCA, MCB
+     - nfet_01v8
+     - 2 x 2.0 / 1.0
+     - Gate capacitors on RBL and RBL_B
+   * - MIA, MIB
+     - nfet_01v8
+     - 0.55 / 0.5
+     - Input pair of the sense amplifier, gates on RBL and RBL_B
+   * - MT
+     - nfet_01v8
+     - 1.0 / 0.15
+     - Tail of the sense amplifier, gate SAE
+   * - MXA, MXB, MLA, MLB
+     - nfet_01v8, pfet_01v8
+     - 0.84 / 0.15, 0.42 / 0.5
+     - Cross-coupled latch of the sense amplifier
+   * - MRSA, MRSB, MRSX, MRSY
+     - pfet_01v8
+     - 0.42 / 0.5
+     - Reset of the latch nodes while SAE is low
+   * - IA, IB, ID, IS, GR, GQ, GN
+     - nfet_01v8, pfet_01v8
+     - 0.42 / 0.15, 0.42 / 0.5
+     - Output inverters, data inverter (D_B), SET inverter and the NAND restore latch
+
+The sense amplifier is a latch whose inputs are the gates of its input pair (a StrongARM latch). The bitlines drive only gates, so the latch neither loads them nor needs them above a PMOS threshold, as an isolation device would, and the latch can be fired late in the discharge, where the differential is largest. The read gates turn off when SAE rises, so the bitlines hold their differential while the latch decides. Each bitline carries a gate capacitor of about 33 fF. On the drawn bitline alone (about 5 fF) the PRE_B edge and the latch's kick at SAE moved both bitlines by tenths of a volt, and with SAE at a 0.3 to 0.5 V fall the latch stalled and Q did not flip. With the capacitors the latch's kick moves both bitlines equally by 61 to 85 mV and the decision holds. The precharge and cross-coupled PMOS are 0.42 um wide, since the channel charge that a 0.84 um precharge pushes onto the bitlines as PRE_B rises lifted them 0.14 V over VDD at ff_hot.
+
+The restore latch is a pair of NAND gates. SET drives S_B low and sets Q to 1. CAP clears Q where the sense amplifier has read the pair as 0 (OUTA low, ZERO high). Q holds in every other state, and every PMOS that is off in idle is 0.5 um long.
+
+The restore sequence of the slice is listed below, with PRE_B low and CG at 0 V in idle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Inputs
+     - Effect
+   * - Set
+     - SET, SG and RE high, PRE_B low, CG 0 V
+     - Q set to 1, DA and DB charged to VDD, SA and SB held at 0 V
+   * - CG ramp
+     - SG and RE low, CG to its read level
+     - The precharge holds both bitlines at VDD, and no cell conducts onto them
+   * - Read
+     - PRE_B, SG and RE high
+     - The cells discharge RBL and RBL_B, the erased cell faster
+   * - Sense
+     - SAE high, RE low
+     - The latch decides, the bitlines hold
+   * - Capture
+     - CAP high, 2 ns after SAE
+     - Q cleared where the pair reads 0
+   * - Precharge
+     - SAE and PRE_B low
+     - The bitlines return to VDD, Q holds
+
+The capture follows SAE by 2 ns because a pair read as 0 clears Q only once ZERO has risen, and the slowest decisions of the latch take 0.95 ns (ss_hot, CG 1.5 V, section 6).
+
+6 Read window
+=============
+
+``libcage size`` predicts the read from the characterised current of the read stack (read gate, FG device and source gate) against the FG and bitline voltages at every corner, and from the bitline capacitance C_BL. C_BL is the characterised capacitance of the devices on a bitline, 34.1 to 34.4 fF at VDD, plus the wiring predicted from the drawn slice, 5.81 fF. ``libcage compare --bitlines`` compares that wiring with the extraction: 5.800 against 5.209 fF on RBL (0.898) and 5.812 against 5.236 fF on RBL_B (0.901). The extracted bitlines differ by 0.51 % (``libcage compare --pairs``), DA and DB and SA and SB by under 0.01 %. Each figure comes from ``make test`` on this tree.
+
+The least current ratio of the erased and the +0.1 V cell is 1.237, at ff_hot with CG at 1.5 V. ``size`` fires SAE where the fast bitline has fallen 0.6 V and predicts 115.7 to 319.8 mV of differential there over the seven corners and CG 1.3, 1.4 and 1.5 V. The slice restore testbench ``benches/slice_restore.sp`` reads the extracted ``nvslice`` at every corner, CG level and data order, with SAE from a source at the same 0.6 V fall. Every one of the 42 reads restores the stored bit, and Q holds through the next precharge. The table below is written by ``scripts/slice_window.py``, which names the run in its first line. The window is the span after PRE_B rises in which the correct-sign differential is at least 50 mV while SAE stays low. Times are in ns after PRE_B rises.
+
+.. include:: slice_window.rst
+
+The differential at SAE ranges from 125 mV (sf_cold, CG 1.5 V) to 300 mV (ss_cold, CG 1.3 V), against the restore_margin limit of 50 mV. At tt and CG 1.4 V ``size`` predicts SAE at 2.33 ns with 173 mV, and the testbench gives 2.46 ns with 182 mV. The windows of all 21 points overlap from 1.17 to 4.17 ns, so no fixed SAE time serves every corner: the register times SAE from a replica of the read path. The bitlines peak at 1.979 V after PRE_B rises at fs_hot (VDD 1.89 V), 0.09 V over VDD, from the channel charge of the precharge devices.
+
+``benches/slice_slope.sp`` checks the discharge against a hand formula at tt and CG 1.4 V: the slope of the differential is 78.7 mV/ns simulated against 78.4 mV/ns from (I_erased / C(RBL) - I_programmed / C(RBL_B)), with 11.18 and 8.15 uA and 38.7 fF on each bitline, a ratio of 1.005 (``signoff sim signoff/nvreg8.toml slice_slope --corner tt``).
+
+7 Offset
+========
+
+The CG-referred offset of the read path is the threshold step of one cell at which the slice's restored Q flips. ``libcage size`` predicts its sigma from two parts, given below. The cells' part comes from 400 mismatch samples of the read stack at its read bias, so it counts the read and source gates and the current factor as well as the FG device's threshold. The sense amplifier's part is the input pair's threshold sigma referred to CG through the bitline gain at SAE. The latch devices are not counted. ``src/size/read.rs`` checks the sum by hand from the matching constants in ``offset_sigma_by_hand_from_the_matching_constants``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - CG-referred sigma (mV)
+     - Share of the 20 mV budget
+   * - Cells, pair (400 samples, sampling error 3.5 %)
+     - 14.02
+     - 16.0
+   * - Sense pair, W 0.55 um, bitline gain 1.814 at tt
+     - 9.73
+     - 12.0
+   * - Predicted read path
+     - 17.06
+     - 20.0
+
+``benches/offset.sp`` finds the offset of the extracted ``nvslice`` in each mismatch sample by bisection of cell B's threshold step over -120 to +120 mV in 8 steps (0.94 mV), with cell A at 0 V. Over the 40 samples of row pred_offset at tt the offsets range from -43.6 to +41.7 mV with a sigma of 18.3 mV, and offset.norm has a sigma of 1.074, within the row's 0.6 to 1.6 (``signoff run signoff/nvreg8.toml`` on this tree).
+
+8 Area
+======
+
+The area of one bit, from the LVS figures of ``signoff run``, is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size (um)
+     - Area (um2)
+   * - ``nvpair``: two FiCC cages, the FG devices under them, the device rows and the channel
+     - 14.78 x 13.75
+     - 203.2
+   * - ``nvsense``: bitline capacitors, sense amplifier, precharge, restore latch
+     - 14.78 x 15.09
+     - 223.0
+   * - ``nvslice``
+     - 14.78 x 28.84
+     - 426.3
+
+The row of bitline capacitors takes 40.9 um2 of the periphery for 8 um2 of gate. The eight slices alone take 3410 um2, against the stretch row area_per_bit of 800 um2 for the whole register, which they can not meet.
+
+9 Antenna ratios
+================
+
+Neither floating gate carries a diode, and ``signoff`` does not run antenna rules, so ``scripts/antenna.py`` computes the ratio of each FG net on the written layout against the first number of each rule in the Antenna section of the kit's Magic tech file (model partial, each layer on its own). The figures below come from ``nvslice.gds`` of ``make test`` on this tree and are the same for FGA and FGB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Area
+     - Metal (um2)
+     - Gate (um2)
+     - Ratio
+     - Limit
+   * - poly
+     - sidewall
+     - 0.493
+     - 0.80
+     - 0.62
+     - 50
+   * - li1
+     - sidewall
+     - 0.116
+     - 0.80
+     - 0.15
+     - 75
+   * - met1
+     - sidewall
+     - 0.439
+     - 0.80
+     - 0.55
+     - 400
+   * - met2
+     - sidewall
+     - 62.25
+     - 0.80
+     - 77.8
+     - 400
+   * - licon, mcon, via1
+     - surface
+     - 0.029, 0.029, 0.023
+     - 0.80
+     - 0.04, 0.04, 0.03
+     - 3
+
+The met2 figure agrees with a hand count of the comb's outline: 13 ribs a side of 3.05 um, the spine and the rib ends give 172.92 um of perimeter, times 0.36 um of met2 over 0.8 um2 of gate, 77.81.

@@ -25,8 +25,8 @@ pub const MIRRORED: [(&str, &str); 9] = [
     ("MIA", "MIB"),
     ("MXA", "MXB"),
     ("MLA", "MLB"),
-    ("MRA", "MRB"),
-    ("MRX", "MRY"),
+    ("MRSA", "MRSB"),
+    ("MRSX", "MRSY"),
     ("IAN", "IBN"),
     ("IAP", "IBP"),
 ];
@@ -408,8 +408,8 @@ fn upper_sense(s: &SenseSizes) -> Vec<Dev> {
     use Hook::*;
     let half = [
         dev("IAP", P, s.logic_p, ("VDD", Supply), ("OUTA", Via), ("ZERO", Via)),
-        dev("MRA", P, s.reset, ("OUTA", Via), ("SAE", Via), ("VDD", Supply)),
-        dev("MRX", P, s.reset, ("VDD", Supply), ("SAE", Tied), ("SX", Via)),
+        dev("MRSA", P, s.reset, ("OUTA", Via), ("SAE", Via), ("VDD", Supply)),
+        dev("MRSX", P, s.reset, ("VDD", Supply), ("SAE", Tied), ("SX", Via)),
         dev("MLA", P, s.cross_p, ("OUTA", Via), ("OUTB", Via), ("VDD", Supply)),
         dev("MPA", P, s.precharge, ("VDD", Supply), ("PRE_B", Tied), ("RBL", Via)),
     ];

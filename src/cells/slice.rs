@@ -116,10 +116,10 @@ pub fn sense_devices(sc: &mut Subckt, s: &SenseSizes) {
     nmos(sc, "MXB", s.cross_n, "OUTB", "OUTA", "SY");
     pmos(sc, "MLA", s.cross_p, "OUTA", "OUTB", "VDD");
     pmos(sc, "MLB", s.cross_p, "OUTB", "OUTA", "VDD");
-    pmos(sc, "MRA", s.reset, "OUTA", "SAE", "VDD");
-    pmos(sc, "MRB", s.reset, "OUTB", "SAE", "VDD");
-    pmos(sc, "MRX", s.reset, "SX", "SAE", "VDD");
-    pmos(sc, "MRY", s.reset, "SY", "SAE", "VDD");
+    pmos(sc, "MRSA", s.reset, "OUTA", "SAE", "VDD");
+    pmos(sc, "MRSB", s.reset, "OUTB", "SAE", "VDD");
+    pmos(sc, "MRSX", s.reset, "SX", "SAE", "VDD");
+    pmos(sc, "MRSY", s.reset, "SY", "SAE", "VDD");
     inverter(sc, "IA", s, "OUTA", "ZERO");
     inverter(sc, "IB", s, "OUTB", "ONE");
 
@@ -697,6 +697,16 @@ mod tests {
     }
 
     #[test]
+    fn every_device_has_its_own_name() {
+        let sc = slice_schematic(size(420, 500), &SenseSizes::default());
+        let mut names: Vec<&str> = sc.devices.iter().map(|Device::Mos(m)| m.name.as_str()).collect();
+        names.sort();
+        let count = names.len();
+        names.dedup();
+        assert_eq!(names.len(), count, "two devices share a name");
+    }
+
+    #[test]
     fn every_pmos_off_in_idle_is_long() {
         // PRE_B is low in every idle state, so the precharge and equaliser are on.
         let sc = slice_schematic(size(420, 500), &SenseSizes::default());
@@ -718,7 +728,7 @@ mod tests {
                 .unwrap_or_else(|| panic!("{} missing", name))
                 .clone()
         };
-        for (a, b) in [("MCA", "MCB"), ("MIA", "MIB"), ("MXA", "MXB"), ("MLA", "MLB"), ("MRA", "MRB"), ("MRX", "MRY"), ("MPA", "MPB")] {
+        for (a, b) in [("MCA", "MCB"), ("MIA", "MIB"), ("MXA", "MXB"), ("MLA", "MLB"), ("MRSA", "MRSB"), ("MRSX", "MRSY"), ("MPA", "MPB")] {
             let (ma, mb) = (find(a), find(b));
             assert_eq!((ma.w, ma.l, ma.fingers), (mb.w, mb.l, mb.fingers), "{} {}", a, b);
         }
