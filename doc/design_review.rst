@@ -29,8 +29,8 @@ The table below holds each finding of the design review of the register plan, wi
    * - 3
      - SAE from an inverter chain tuned at tt fires late at sf_cold, with 8 mV of bitline differential left.
      - high
-     - SAE from a replica of the read path, or a self-timed sense amplifier.
-     - Not built yet: restore_margin rows at every corner and Monte Carlo at sf_cold.
+     - SAE from a replica of the read path, or a self-timed sense amplifier. The slice's sense amplifier is a gate-input latch that reads the bitlines late in the discharge, with the read gates off from SAE on (doc/nvreg8.rst, section 5).
+     - ``libcage size`` prints the SAE window at every corner and CG level, and the slice restore testbench reads the extracted ``nvslice`` at 7 corners, 3 CG levels and both data orders with SAE at a 0.6 V fall: 42 correct reads, 125 to 300 mV at SAE (doc/nvreg8.rst, section 6). The windows of all 21 points overlap only from 1.18 to 4.17 ns after PRE_B, so a fixed delay can not serve. Not built yet: the replica, the restore_margin rows at every corner and Monte Carlo at sf_cold.
    * - 4
      - Store residue on the drain and source nodes reads the wrong sign early in the next restore.
      - high
@@ -55,7 +55,7 @@ The table below holds each finding of the design review of the register plan, wi
      - Mismatch sizing at W L = 0.6 um2 leaves six sigma at 102 mV before the sense amplifier's share.
      - medium
      - Five sigma of the whole read path within 100 mV, W L >= 0.65 um2 at alpha 0.9.
-     - ``libcage size`` takes W L from the five-sigma budget with the characterised matching constant (unit test ``area_from_the_plan``), giving 14.75 mV against 16 mV. Not built yet: pred_offset row and the restore Monte Carlo rows.
+     - ``libcage size`` takes W L from the five-sigma budget with the characterised matching constant (unit test ``area_from_the_plan``), giving 14.75 mV against 16 mV, and sizes the whole read path: the read stack's pair sigma from 400 mismatch samples (14.02 mV), the sense pair at W 0.55 um from its 12 mV share (9.73 mV) and 17.06 mV in all. Row pred_offset passes: 40 samples of ``benches/offset.sp`` on the extracted ``nvslice`` give 18.3 mV, a normalised sigma of 1.074 (``signoff run``). Not built yet: the restore Monte Carlo rows.
    * - 9
      - Idle leakage scaled by width is far off, and four minimum-length 2 um drivers alone exceed 50 nA.
      - medium
@@ -86,3 +86,28 @@ The table below holds each finding of the design review of the register plan, wi
      - high
      - An ERASE input that turns on the source gates alone, with the read and write gates, SET action and sensing off. The pattern testbench drives only the register's ports (doc/nvreg8.rst, section 3).
      - Not built yet: pattern row through the ports of nvreg8. At the pair, ``libcage pair-check`` applies the erase bias through the ports of ``nvpair`` alone and checks the erase field.
+   * - 15
+     - The bitlines of the first ``nvpair`` were unequal: RBL ran 11.39 um on met3 and RBL_B 4.15 um, 3.46 against 1.52 fF of wiring, and DA, DB, SA and SB differed too. With that wiring the differential at ff_hot fell from 86 to 43 mV, systematically with the data. Found by extraction of the committed pair (issue 8).
+     - high
+     - ``nvpair`` drawn again with side B the mirror image of side A, and the periphery's bitline, sense and precharge devices mirrored about the same line.
+     - ``libcage compare --pairs`` in ``make test`` fails where RBL and RBL_B, DA and DB or SA and SB differ by over 2 % after extraction: 0.51 %, 0.00 % and 0.00 % on ``nvslice``. A unit test checks that the traced RBL shapes mirror RBL_B's.
+   * - 16
+     - The first ``nvpair`` did not tile: split met3 tracks reached both cell edges, so abutting cells shorted RBL_B of one bit to RBL of the next (and D_B to D, DB to DA, SB to SA), diffusion faced diffusion 0.25 um across the edge, and the supplies and CG stopped short of the edges. Found by reading the layout (issue 8).
+     - high
+     - Shared nets run as buses from edge to edge, per-bit nets stay inside the cell, and every other shape keeps half its layer's spacing from the side edges.
+     - ``nvpair_x2``, ``nvsense_x2`` and ``nvslice_x2`` (two cells abutted at the 14.78 um pitch) pass DRC and LVS in ``signoff run``; tests in ``tests/pair.rs``, ``tests/sense.rs`` and ``src/cells/slice.rs`` check the buses and the side edges.
+   * - 17
+     - The +0.1 V cell conducts less at every corner, but the current ratio is least at ff_hot (1.25 at the start of the read), not at ss_cold, where alpha is set. Found by simulation of the schematic pair (issue 8).
+     - medium
+     - ``libcage size`` prints the read currents of both cells at every corner and CG level and names the least ratio.
+     - ``libcage size``: least ratio 1.237 at ff_hot and CG 1.5 V (doc/nvreg8.rst, section 4 output and section 6). The slice restore testbench reads correctly there with 127 mV at SAE.
+   * - 18
+     - The differential stayed at or above 50 mV only from 0.22 to 1.71 ns after CG settled with 10 fF bitlines, and with PMOS isolation the fast bitline at sf_cold fell under the PMOS threshold after 0.39 ns. On the drawn 5 fF bitlines the PRE_B edge lifted both bitlines to 2.2 V, and the latch's kick at SAE stalled the decision (issue 8, slice benches).
+     - high
+     - A gate-input latch, which needs no PMOS headroom, a 33 fF gate capacitor on each bitline, the read gates off from SAE on, precharge devices at W 0.42 um, and SAE at a 0.6 V fall.
+     - Slice restore testbench at 42 points (doc/nvreg8.rst, section 6): every read correct, the bitline peak after PRE_B at most 1.979 V (fs_hot), and the latch's kick 61 to 85 mV on both lines alike.
+   * - 19
+     - 252 um2 per bit for the pair alone, half of it in the device row and the met3 channel, every thin device with its own tap and each PMOS in its own n-well (issue 8).
+     - low
+     - ``nvpair`` drawn again with one device row a side, shared n-well and taps: 203.2 um2. No device sits under the cages, because the channel's nine met3 levels and the n-well clearance set the height equally.
+     - LVS figures of ``signoff run``: ``nvpair`` 203.2 um2, ``nvsense`` 223.0 um2, ``nvslice`` 426.3 um2 (doc/nvreg8.rst, section 8). The stretch row area_per_bit stays unmet.

@@ -343,7 +343,7 @@ The least current ratio of the erased and the +0.1 V cell is 1.237, at ff_hot wi
 
 .. include:: slice_window.rst
 
-The differential at SAE ranges from 125 mV (sf_cold, CG 1.5 V) to 300 mV (ss_cold, CG 1.3 V), against the restore_margin limit of 50 mV. At tt and CG 1.4 V ``size`` predicts SAE at 2.33 ns with 173 mV, and the testbench gives 2.46 ns with 182 mV. The windows of all 21 points overlap from 1.17 to 4.17 ns, so no fixed SAE time serves every corner: the register times SAE from a replica of the read path. The bitlines peak at 1.979 V after PRE_B rises at fs_hot (VDD 1.89 V), 0.09 V over VDD, from the channel charge of the precharge devices.
+The differential at SAE ranges from 125 mV (sf_cold, CG 1.5 V) to 300 mV (ss_cold, CG 1.3 V), against the restore_margin limit of 50 mV. At tt and CG 1.4 V ``size`` predicts SAE at 2.33 ns with 173 mV, and the testbench gives 2.46 ns with 182 mV. The windows of all 21 points overlap from 1.18 to 4.17 ns, so no fixed SAE time serves every corner: the register times SAE from a replica of the read path. The bitlines peak at 1.979 V after PRE_B rises at fs_hot (VDD 1.89 V), 0.09 V over VDD, from the channel charge of the precharge devices.
 
 ``benches/slice_slope.sp`` checks the discharge against a hand formula at tt and CG 1.4 V: the slope of the differential is 78.7 mV/ns simulated against 78.4 mV/ns from (I_erased / C(RBL) - I_programmed / C(RBL_B)), with 11.18 and 8.15 uA and 38.7 fF on each bitline, a ratio of 1.005 (``signoff sim signoff/nvreg8.toml slice_slope --corner tt``).
 

@@ -2,7 +2,7 @@
 
 libcage sizes, writes out and checks a nonvolatile shadow register for plain SKY130 (sky130A, no option layers). Each bit is a complementary pair of floating-gate cells. The floating gate (FG) of each cell is the gate of a `sky130_fd_pr__nfet_g5v0d10v5` and the inner electrode of a caged metal fringe capacitor (FiCC), whose outer electrode is the control gate (CG).
 
-This release sizes the bit cell from the kit's device models, and draws the FiCC memory element, the two coupling probes, the bit slice `nvslice` (the complementary pair `nvpair` over its periphery `nvsense`: precharge, sense amplifier, bitline capacitors and restore latch) and a test cell for each drawn transistor. The register top follows.
+This release sizes the read path from the kit's device models, and draws the FiCC memory element, the two coupling probes, the bit slice `nvslice` (the complementary pair `nvpair` over its periphery `nvsense`: precharge, sense amplifier, bitline capacitors and restore latch) and a test cell for each drawn transistor. The control block, the replica that times SAE and the register top follow.
 
 ## Set-up and use
 
@@ -31,7 +31,11 @@ The commands below exit non-zero with a one-line reason on bad input and then wr
 | `libcage leak-check DIR` | Compares the off current of each device in `design.toml`, and their sum, with an ngspice operating point of the same devices at ff, 85 °C and the supply that `size` wrote |
 | `libcage pair-check DIR EXTRACTED.spice` | Measures alpha, the read currents in both data orders and the erase field of the extracted `nvpair` at tt, ss_cold and ff_hot, and checks that every read current flows from the bitline into the cell and reaches half the characterised read current of the FG device |
 
-`python3 scripts/characterise.py` writes the device table `src/size/sky130a_devices.tsv` anew from the kit's models, and `--check` proves the committed one current.
+`python3 scripts/characterise.py` writes the device table `src/size/sky130a_devices.tsv` anew from the kit's models, and `--check` proves the committed one current. `CHARACTERISE_WORKERS` sets how many ngspice runs go at once (2 by default).
+
+`python3 scripts/antenna.py FILE.gds [CELL]` prints the antenna ratio of every floating gate of a written cell on each layer against the rules of the kit's Magic tech file, and fails over a limit.
+
+`python3 scripts/slice_window.py` runs the slice restore testbench through `signoff sim` at every corner, CG level and data order and writes the read window table `build/slice_window/window.rst`; `doc/slice_window.rst` is the committed copy of its last run.
 
 ## Notes
 
