@@ -373,7 +373,7 @@ The CG-referred offset of the read path is the threshold step of one cell at whi
 8 Area
 ======
 
-The area of one bit, from the LVS figures of ``signoff run``, is listed below.
+The area of one bit is listed below. ``libcage emit`` prints it from the drawn cells, and the LVS figures of ``signoff run`` agree.
 
 .. list-table::
    :header-rows: 1

@@ -66,9 +66,20 @@ fn refused_in(name: &str, section: &str, line_start: &str, line: &str, word: &st
 #[test]
 fn good_design_is_written() {
     let dir = sized("good");
-    let (ok, _, stderr) = libcage(&["emit", "--views", "spice", dir.to_str().unwrap()]);
+    let (ok, stdout, stderr) = libcage(&["emit", "--views", "spice", dir.to_str().unwrap()]);
     assert!(ok, "{}", stderr);
     assert!(views(&dir) > 0);
+
+    // The slice's area is its two parts' stacked at one pitch
+    let area = |name: &str| -> (f64, f64) {
+        let line = stdout.lines().find(|l| l.trim_start().starts_with(name)).unwrap_or_else(|| panic!("no {} area", name));
+        let f: Vec<f64> = line.split_whitespace().filter_map(|t| t.parse().ok()).collect();
+        (f[0], f[1])
+    };
+    let (pair, sense, slice) = (area("nvpair"), area("nvsense"), area("nvslice"));
+    assert_eq!(pair.0, slice.0);
+    assert_eq!(sense.0, slice.0);
+    assert!((pair.1 + sense.1 - slice.1).abs() < 0.011, "{:?} {:?} {:?}", pair, sense, slice);
     std::fs::remove_dir_all(&dir).ok();
 }
 

@@ -198,7 +198,24 @@ pub fn run(args: &[String]) -> Result<String, String> {
     written.push(OFFSET_PREDICTION.to_string());
     write_bitline_prediction(dir, bitlines.0, bitlines.1)?;
     written.push(BITLINE_PREDICTION.to_string());
-    Ok(format!("wrote {} into {}\n", written.join(", "), dir.display()))
+    let mut out = format!("wrote {} into {}\n", written.join(", "), dir.display());
+    out.push_str(&area_per_bit(&cells)?);
+    Ok(out)
+}
+
+/// Area of one bit, the slice and its two parts, as drawn.
+pub fn area_per_bit(cells: &[(Cell, String)]) -> Result<String, String> {
+    let mut out = String::from("area per bit\n");
+    for name in ["nvpair", "nvsense", "nvslice"] {
+        let extent = cells
+            .iter()
+            .find(|(c, _)| c.name == name)
+            .and_then(|(c, _)| c.extent())
+            .ok_or_else(|| format!("no drawn {} to measure", name))?;
+        let (w, h) = (extent.width() as f64 / 1e3, extent.height() as f64 / 1e3);
+        out.push_str(&format!("  {:<8} {:>6.2} x {:>6.2} um {:>8.2} um2\n", name, w, h, w * h));
+    }
+    Ok(out)
 }
 
 /// The bit slice and two slices abutted, its pair and periphery alone and
