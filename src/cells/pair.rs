@@ -118,14 +118,19 @@ impl Floor {
 
     /// x of a per-bit net's met2 at the bottom edge.
     pub fn crossing(&self, net: &str) -> Option<Nm> {
-        let c = self.centre();
-        match net {
-            "RBL" => Some(c - self.bitline),
-            "RBL_B" => Some(c + self.bitline),
-            "D" => Some(c - self.data),
-            "D_B" => Some(c + self.data),
-            _ => None,
-        }
+        crossing_x(self.centre(), self.bitline, self.data, net)
+    }
+}
+
+/// x of a per-bit net that crosses between the pair and the periphery: side A
+/// left of the centre line, side B right of it.
+pub fn crossing_x(centre: Nm, bitline: Nm, data: Nm, net: &str) -> Option<Nm> {
+    match net {
+        "RBL" => Some(centre - bitline),
+        "RBL_B" => Some(centre + bitline),
+        "D" => Some(centre - data),
+        "D_B" => Some(centre + data),
+        _ => None,
     }
 }
 

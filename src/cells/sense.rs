@@ -57,14 +57,7 @@ impl Crossing {
 
     /// The x of a crossing net's pin.
     pub fn x_of(&self, net: &str) -> Option<Nm> {
-        let c = self.centre();
-        match net {
-            "RBL" => Some(c - self.bitline),
-            "RBL_B" => Some(c + self.bitline),
-            "D" => Some(c - self.data),
-            "D_B" => Some(c + self.data),
-            _ => None,
-        }
+        super::pair::crossing_x(self.centre(), self.bitline, self.data, net)
     }
 }
 

@@ -99,12 +99,7 @@ pub fn build(kit: &kit::Kit, facts: &Facts, spec: &Spec, request: &Request) -> R
 /// sized again with the wiring predicted from that drawing, until the sense pair
 /// stays the same.
 fn drawn_read_path(kit: &kit::Kit, facts: &Facts, spec: &Spec, sizing: &Sizing, ficc: &FiccDesign) -> Result<ReadPath, String> {
-    let thin_l = sizing
-        .leakers
-        .iter()
-        .find(|l| l.role == "read gate")
-        .map(|l| l.l)
-        .ok_or("the sizing has no read gate")?;
+    let thin_l = sizing.thin_l()?;
     let thin = MosSize { w: um(size::THIN_W), l: um(thin_l), fingers: 1 };
     let mut read = read::read_path(facts, spec, sizing, read::WIRE_ESTIMATE_FF, read::WIRE_SOURCE)?;
     for _ in 0..3 {

@@ -400,6 +400,17 @@ pub struct Sizing {
     pub assumptions: Vec<Assumption>,
 }
 
+impl Sizing {
+    /// Length of the pair's thin devices, that of its read gate.
+    pub fn thin_l(&self) -> Result<f64, String> {
+        self.leakers
+            .iter()
+            .find(|l| l.role == "read gate")
+            .map(|l| l.l)
+            .ok_or_else(|| "the sizing has no read gate".to_string())
+    }
+}
+
 impl Request {
     pub fn check(&self) -> Result<(), String> {
         if self.bits == 0 || self.bits > 64 {

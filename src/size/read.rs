@@ -686,12 +686,7 @@ fn note(list: &mut Vec<Assumption>, name: &str, value: String, source: &str) {
 /// pair and restore delay of a sized pair, at every corner and CG level of
 /// the specification. `wire_ff` is the wiring capacitance of each bitline.
 pub fn read_path(facts: &Facts, spec: &Spec, sizing: &Sizing, wire_ff: f64, wire_source: &str) -> Result<ReadPath, String> {
-    let thin_l = sizing
-        .leakers
-        .iter()
-        .find(|l| l.role == "read gate")
-        .map(|l| l.l)
-        .ok_or("the sizing has no read gate")?;
+    let thin_l = sizing.thin_l()?;
     let drawn = (sizing.fg_w, sizing.fg_l, THIN_W, thin_l);
     let stack = (STACK_FG.0, STACK_FG.1, STACK_THIN.0, STACK_THIN.1);
     if [drawn.0 - stack.0, drawn.1 - stack.1, drawn.2 - stack.2, drawn.3 - stack.3].iter().any(|d| d.abs() > 1e-6) {
