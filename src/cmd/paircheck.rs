@@ -7,6 +7,7 @@ use std::path::{Path, PathBuf};
 
 use super::ngspice;
 use crate::size::facts::Facts;
+use crate::size::spec::{self, Spec};
 use crate::size::{FG_DEVICE, VDD_RANGE};
 
 /// Measured alpha may differ from the prediction by this much. A factor of 2
@@ -21,12 +22,9 @@ pub const ALPHA_TOLERANCE: f64 = 0.03;
 /// `ion`, and its FG sits above the 1.1 V of `ion` (at least 0.90 x 1.3 V).
 pub const READ_FRACTION: f64 = 0.5;
 
-/// The corners of the check: typical and the two extremes.
-pub const CORNERS: [(&str, &str, i32, f64); 3] = [
-    ("tt", "tt", 27, 1.00),
-    ("ss_cold", "ss", -40, 0.95),
-    ("ff_hot", "ff", 85, 1.05),
-];
+/// The corners of the check, typical and the two extremes, as the
+/// specification defines them.
+pub const CORNERS: [&str; 3] = ["tt", "ss_cold", "ff_hot"];
 
 const BENCH_FILES: [&str; 4] = ["pair_check.sp", "charge_model.inc", "charge_alpha.ctl", "charge_start.ctl"];
 
@@ -185,7 +183,7 @@ pub fn design(text: &str) -> Result<Design, String> {
 }
 
 /// The deck of one corner: its title line, the corner, the netlist, the bench.
-fn corner_deck(bench: &str, process: &str, temp: i32, vdd: f64, netlist: &Path) -> Result<String, String> {
+fn corner_deck(bench: &str, process: &str, temp: f64, vdd: f64, netlist: &Path) -> Result<String, String> {
     let (title, body) = bench.split_once('\n').ok_or("pair_check.sp has no title line")?;
     Ok(format!(
         "{}\n.lib {} {}\n.temp {}\n.param vdd = {:.4}\n.include {}\n{}",
@@ -217,9 +215,12 @@ pub fn run(args: &[String]) -> Result<String, String> {
         benches.push(std::fs::read_to_string(&path).map_err(|e| format!("{}: {}", path.display(), e))?);
     }
     let facts = Facts::sky130a()?;
-    let mut floors = Vec::new();
-    for (name, ..) in CORNERS {
-        floors.push(read_floor(&facts, name, design.fg_w, design.fg_l)?);
+    let spec = Spec::read(&spec::limits_path())?;
+    let mut corners = Vec::new();
+    for name in CORNERS {
+        let corner = spec.corner(name)?.clone();
+        let floor = read_floor(&facts, name, design.fg_w, design.fg_l)?;
+        corners.push((corner, floor));
     }
 
     let mut out = String::new();
@@ -230,13 +231,14 @@ pub fn run(args: &[String]) -> Result<String, String> {
         "corner", "alpha A", "alpha B", "iA 1 uA", "iB 1 uA", "iA 2 uA", "iB 2 uA", "least uA", "erase A", "erase B"
     )
     .unwrap();
-    for ((name, process, temp, scale), floor) in CORNERS.into_iter().zip(floors) {
+    for (corner, floor) in corners {
+        let name = corner.name.as_str();
         let run_dir = dir.join("pair").join(name);
         std::fs::create_dir_all(&run_dir).map_err(|e| format!("cannot create {}: {}", run_dir.display(), e))?;
         for (f, text) in BENCH_FILES.iter().zip(&benches).skip(1) {
             std::fs::write(run_dir.join(f), text).map_err(|e| format!("cannot write {}: {}", run_dir.join(f).display(), e))?;
         }
-        let deck = corner_deck(&benches[0], process, temp, design.vdd * scale, &netlist)?;
+        let deck = corner_deck(&benches[0], &corner.process, corner.temp, corner.vdd, &netlist)?;
         std::fs::write(run_dir.join("run.sp"), deck).map_err(|e| format!("cannot write the deck: {}", e))?;
         let text = ngspice::run(&run_dir, "run.sp")?;
         let r = parse(&text).map_err(|e| format!("{}: {}", name, e))?;
@@ -385,7 +387,7 @@ ion\tnfet_g5v0d10v5\t1.00\t0.80\tss_cold\t2.5\tuA\n";
         assert!(read_floor(&facts, "ff_hot", 1.0, 0.8).is_err());
         assert!(read_floor(&facts, "tt", 2.0, 0.8).is_err());
         let committed = Facts::sky130a().unwrap();
-        for (name, ..) in CORNERS {
+        for name in CORNERS {
             assert!(read_floor(&committed, name, 1.0, 0.8).unwrap() > 0.0, "{}", name);
         }
     }
