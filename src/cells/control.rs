@@ -1,0 +1,226 @@
+// ------------------------------------------------------------------------------
+// control.rs : control block of the register and its replica timing
+// ------------------------------------------------------------------------------
+
+use crate::circuit::{Device, MosModel, Subckt};
+use crate::device::{mos_device, MosSize};
+
+use super::slice::{self, SenseSizes};
+
+/// Inputs SET, RE, WE, ERASE and the replica bitline; outputs the slice buses.
+pub const CONTROL_PORTS: [&str; 16] = [
+    "SET", "RE", "WE", "ERASE", "RBLR", "WE_L", "WE_B", "SG", "SG_B", "RE_L", "PRE_B", "SAE", "CAP", "SET_L", "VDD",
+    "VSS",
+];
+
+const fn size(w: i64, l: i64) -> MosSize {
+    MosSize { w, l, fingers: 1 }
+}
+
+const LOGIC_N: MosSize = size(420, 150);
+const LOGIC_P: MosSize = size(840, 500);
+const GATE_N: MosSize = size(840, 150);
+const STACK_P: MosSize = size(2000, 500);
+const BUS_N: MosSize = size(2000, 150);
+const BUS_P: MosSize = size(4000, 500);
+const SAE_N: MosSize = size(6000, 150);
+const SAE_P: MosSize = size(12000, 500);
+/// Detector of the replica bitline: a wide PMOS puts its threshold near the
+/// PMOS threshold under VDD, so it fires as early in the fall as an inverter can.
+const DETECT_N: MosSize = size(420, 150);
+const DETECT_P: MosSize = size(3000, 500);
+/// Delay from SAE to CAP: four inverters of 1 um gates, about 2 ns at tt and
+/// 3.7 ns at ss_hot, after the slowest decision of the sense latch (0.95 ns).
+const DELAY: MosSize = size(420, 1000);
+const DELAY_STAGES: usize = 4;
+
+/// The replica slice's bitline gate capacitor: one finger of 0.6 um, so its
+/// bitline carries about 11 fF against 39 fF on RBL and falls about 3.5 times
+/// as fast. The detector fires late in the replica's fall, about 1.1 V down,
+/// and the real bitlines have then fallen about 0.35 V, and 0.65 to 0.9 V by
+/// the time SAE reaches them.
+pub const REPLICA_CAP: MosSize = size(600, 1000);
+
+fn nmos(sc: &mut Subckt, name: &str, s: MosSize, d: &str, g: &str, src: &str) {
+    sc.add(Device::Mos(mos_device(name, MosModel::Nfet1v8, s, [d, g, src, "VSS"])));
+}
+
+fn pmos(sc: &mut Subckt, name: &str, s: MosSize, d: &str, g: &str, src: &str) {
+    sc.add(Device::Mos(mos_device(name, MosModel::Pfet1v8, s, [d, g, src, "VDD"])));
+}
+
+fn inverter(sc: &mut Subckt, name: &str, n: MosSize, p: MosSize, a: &str, y: &str) {
+    nmos(sc, &format!("{}N", name), n, y, a, "VSS");
+    pmos(sc, &format!("{}P", name), p, y, a, "VDD");
+}
+
+fn nand2(sc: &mut Subckt, name: &str, a: &str, b: &str, y: &str) {
+    let mid = format!("{}M", name);
+    nmos(sc, &format!("{}NA", name), GATE_N, y, a, &mid);
+    nmos(sc, &format!("{}NB", name), GATE_N, &mid, b, "VSS");
+    pmos(sc, &format!("{}PA", name), LOGIC_P, y, a, "VDD");
+    pmos(sc, &format!("{}PB", name), LOGIC_P, y, b, "VDD");
+}
+
+fn nor3(sc: &mut Subckt, name: &str, a: &str, b: &str, c: &str, y: &str) {
+    let (m1, m2) = (format!("{}M1", name), format!("{}M2", name));
+    nmos(sc, &format!("{}NA", name), LOGIC_N, y, a, "VSS");
+    nmos(sc, &format!("{}NB", name), LOGIC_N, y, b, "VSS");
+    nmos(sc, &format!("{}NC", name), LOGIC_N, y, c, "VSS");
+    pmos(sc, &format!("{}PA", name), STACK_P, &m1, a, "VDD");
+    pmos(sc, &format!("{}PB", name), STACK_P, &m2, b, &m1);
+    pmos(sc, &format!("{}PC", name), STACK_P, y, c, &m2);
+}
+
+/// `ok` is high when `x` alone of the four inputs is high.
+fn one_hot(sc: &mut Subckt, name: &str, x: &str, others: [&str; 3], ok: &str) {
+    let none = format!("{}_NONE", name);
+    let okb = format!("{}_OKB", name);
+    nor3(sc, &format!("{}O", name), others[0], others[1], others[2], &none);
+    nand2(sc, &format!("{}A", name), x, &none, &okb);
+    inverter(sc, &format!("{}I", name), LOGIC_N, LOGIC_P, &okb, ok);
+}
+
+/// The control block, static CMOS.
+///
+/// Each of SET, RE, WE and ERASE acts only while it is the one input high;
+/// two or more at once leave every gate off, the precharge on and Q held, as
+/// in idle. The source gates are on in set, read and erase, the read gates in
+/// set and in read until SAE, the write gates in program. PRE_B is high, the
+/// precharge off, only in read. SAE is set when the replica bitline has fallen
+/// past the detector's threshold and holds until RE falls; CAP follows SAE
+/// after the delay line and falls with it.
+pub fn control_schematic() -> Subckt {
+    let mut sc = Subckt::new("nvctrl", &CONTROL_PORTS);
+
+    // Mode decode
+    one_hot(&mut sc, "DS", "SET", ["RE", "WE", "ERASE"], "SET_OK");
+    one_hot(&mut sc, "DR", "RE", ["SET", "WE", "ERASE"], "RE_OK");
+    one_hot(&mut sc, "DW", "WE", ["SET", "RE", "ERASE"], "WE_OK");
+    one_hot(&mut sc, "DE", "ERASE", ["SET", "RE", "WE"], "ER_OK");
+
+    // Source gates in set, read and erase
+    nor3(&mut sc, "GS", "SET_OK", "RE_OK", "ER_OK", "SG_N");
+    inverter(&mut sc, "BSG", BUS_N, BUS_P, "SG_N", "SG");
+    inverter(&mut sc, "BSGB", BUS_N, BUS_P, "SG", "SG_B");
+
+    // Write gates in program
+    inverter(&mut sc, "BWEB", BUS_N, BUS_P, "WE_OK", "WE_B");
+    inverter(&mut sc, "BWE", BUS_N, BUS_P, "WE_B", "WE_L");
+
+    // Restore latches set
+    inverter(&mut sc, "ISL", LOGIC_N, LOGIC_P, "SET_OK", "SET_LB");
+    inverter(&mut sc, "BSL", BUS_N, BUS_P, "SET_LB", "SET_L");
+
+    // Replica detector and the SAE latch, set by TRIP while reading
+    inverter(&mut sc, "IDT", DETECT_N, DETECT_P, "RBLR", "TRIP");
+    pmos(&mut sc, "MLR", LOGIC_P, "SAE_N", "RE_OK", "VDD");
+    nmos(&mut sc, "MLS", size(1000, 150), "SAE_N", "TRIP", "LS");
+    nmos(&mut sc, "MLE", size(1000, 150), "LS", "RE_OK", "VSS");
+    inverter(&mut sc, "ILK", LOGIC_N, size(420, 500), "SAE_N", "SAE_K");
+    nmos(&mut sc, "MKN", LOGIC_N, "SAE_N", "SAE_K", "LK");
+    nmos(&mut sc, "MKE", LOGIC_N, "LK", "RE_OK", "VSS");
+    pmos(&mut sc, "MKP", size(420, 500), "SAE_N", "SAE_K", "VDD");
+    inverter(&mut sc, "BSAE", SAE_N, SAE_P, "SAE_N", "SAE");
+
+    // Read gates in set, and in read until SAE
+    nand2(&mut sc, "GR1", "RE_OK", "SAE_N", "RG1");
+    inverter(&mut sc, "IRG", LOGIC_N, LOGIC_P, "SET_OK", "RG2B");
+    nand2(&mut sc, "GR2", "RG1", "RG2B", "RE_EN");
+    inverter(&mut sc, "IRE", LOGIC_N, LOGIC_P, "RE_EN", "RE_ENB");
+    inverter(&mut sc, "BRE", BUS_N, BUS_P, "RE_ENB", "RE_L");
+
+    // Precharge off while reading
+    inverter(&mut sc, "IPR", LOGIC_N, LOGIC_P, "RE_OK", "PRE_N");
+    inverter(&mut sc, "BPR", BUS_N, BUS_P, "PRE_N", "PRE_B");
+
+    // Capture: SAE and SAE delayed
+    let mut previous = "SAE_K".to_string();
+    for k in 1..=DELAY_STAGES {
+        let next = format!("DL{}", k);
+        inverter(&mut sc, &format!("ID{}", k), DELAY, DELAY, &previous, &next);
+        previous = next;
+    }
+    nand2(&mut sc, "GC", "SAE_K", &previous, "CAP_B");
+    inverter(&mut sc, "BCAP", BUS_N, BUS_P, "CAP_B", "CAP");
+    sc
+}
+
+/// Sense sizes of the replica slice: those of the register's slices with the
+/// smaller bitline capacitor.
+pub fn replica_sizes(sizes: &SenseSizes) -> SenseSizes {
+    SenseSizes { bitline_cap: REPLICA_CAP, ..*sizes }
+}
+
+pub const REPLICA_PORTS: [&str; 16] = [
+    "D", "Q", "WE", "WE_B", "SG", "SG_B", "RE", "SL", "CG", "PRE_B", "SAE", "CAP", "SET", "RBL", "VDD", "VSS",
+];
+
+/// The replica: a slice with the smaller bitline capacitor and its RBL as a
+/// port. Its D is tied high at the register, so a store programs cell B and
+/// cell A, on RBL, stays erased.
+pub fn replica_schematic(thin: MosSize, sizes: &SenseSizes) -> Subckt {
+    let inner = slice::slice_schematic(thin, &replica_sizes(sizes));
+    let mut sc = Subckt::new("nvreplica", &REPLICA_PORTS);
+    for device in inner.devices {
+        sc.add(device);
+    }
+    sc
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn names(sc: &Subckt) -> Vec<String> {
+        sc.devices.iter().map(|Device::Mos(m)| m.name.clone()).collect()
+    }
+
+    #[test]
+    fn every_device_has_its_own_name() {
+        for sc in [control_schematic(), replica_schematic(size(420, 500), &SenseSizes::default())] {
+            let mut n = names(&sc);
+            let count = n.len();
+            n.sort();
+            n.dedup();
+            assert_eq!(n.len(), count, "{}", sc.name);
+        }
+    }
+
+    #[test]
+    fn every_pmos_is_long_enough_for_idle() {
+        for Device::Mos(m) in &control_schematic().devices {
+            if m.model == MosModel::Pfet1v8 {
+                assert!(m.l >= 500, "{} is {} nm long", m.name, m.l);
+            }
+        }
+    }
+
+    #[test]
+    fn every_port_is_used() {
+        let sc = control_schematic();
+        for port in CONTROL_PORTS {
+            let used = sc
+                .devices
+                .iter()
+                .any(|Device::Mos(m)| [&m.drain, &m.gate, &m.source, &m.body].iter().any(|n| n.as_str() == port));
+            assert!(used, "{} is not used", port);
+        }
+    }
+
+    #[test]
+    fn replica_differs_from_a_slice_only_in_its_capacitor() {
+        let thin = size(420, 500);
+        let sizes = SenseSizes::default();
+        let replica = replica_schematic(thin, &sizes);
+        let slice = slice::slice_schematic(thin, &sizes);
+        assert_eq!(replica.devices.len(), slice.devices.len());
+        for (Device::Mos(r), Device::Mos(s)) in replica.devices.iter().zip(&slice.devices) {
+            if r.name == "MCA" || r.name == "MCB" {
+                assert_eq!((r.w, r.l, r.fingers), (600, 1000, 1));
+            } else {
+                assert_eq!(r, s);
+            }
+        }
+    }
+}
