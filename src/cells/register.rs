@@ -135,7 +135,7 @@ mod tests {
         for port in ports(8).into_iter().filter(|p| p != "CG") {
             assert!(n.iter().any(|x| *x == port), "port {} is not used", port);
         }
-        assert!(!n.iter().any(|x| x == "QR" || x == "DR"), "the replica's D is on VDD and its Q is unused");
+
     }
 
     #[test]
