@@ -249,3 +249,59 @@ fn pair_check_refuses_nan_before_simulating() {
     assert!(!design.join("pair").exists(), "pair/ written");
     std::fs::remove_dir_all(&dir).ok();
 }
+
+/// A stand-in `signoff` that prints `lines`, writes `report` as the report and
+/// exits with `code`.
+fn stand_in_signoff(dir: &std::path::Path, lines: &str, report: &str, code: i32) -> std::path::PathBuf {
+    let body = format!(
+        "mkdir -p build/signoff/nvreg8\ncat > build/signoff/nvreg8/report.json <<'JSON'\n{}\nJSON\nprintf '%s\\n' {}\nexit {}\n",
+        report, lines, code
+    );
+    common::stand_in_program(dir, "signoff", &body)
+}
+
+#[test]
+fn check_passes_output_and_verdict_through() {
+    let dir = scratch("check");
+    let root = dir.join("root");
+    let design = dir.join("design");
+    std::fs::create_dir_all(&root).unwrap();
+    std::fs::create_dir_all(&design).unwrap();
+    std::fs::write(design.join("design.toml"), "[ficc]\nc_predicted_ff = 26.74\n[offset]\nsigma_mv = 17.06\n[delay]\nt_restore_ns = 5.6\n").unwrap();
+    let report = r#"{"checks": {"spec": {"figures": {"spec.pred_c": {"value": 0.965}, "spec.pred_offset": {"value": 1.074}, "spec.pred_delay": {"value": 1.1}}}}}"#;
+    for (code, verdict) in [(0, "SIGNOFF OPEN nvreg8"), (1, "SIGNOFF FAIL nvreg8")] {
+        let bin = stand_in_signoff(&dir, &format!("'PASS  drc' '{}'", verdict), report, code);
+        let out = std::process::Command::new(env!("CARGO_BIN_EXE_libcage"))
+            .args(["check", design.to_str().unwrap()])
+            .env("PATH", format!("{}:{}", bin.display(), std::env::var("PATH").unwrap()))
+            .env("LIBCAGE_ROOT", &root)
+            .output()
+            .unwrap();
+        let stdout = String::from_utf8_lossy(&out.stdout);
+        assert_eq!(out.status.code(), Some(code), "{}", stdout);
+        assert!(stdout.contains("PASS  drc"));
+        assert!(stdout.contains("6.160 ns"), "{}", stdout);
+        assert_eq!(stdout.lines().last(), Some(verdict));
+    }
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+#[test]
+fn check_without_a_report_fails() {
+    let dir = scratch("check_missing");
+    let design = dir.join("design");
+    std::fs::create_dir_all(&design).unwrap();
+    std::fs::write(design.join("design.toml"), "[ficc]\nc_predicted_ff = 26.74\n").unwrap();
+    let bin = dir.join("bin");
+    let program = common::stand_in_program(&dir, "signoff", "echo 'SIGNOFF PASS nvreg8'\nexit 0\n");
+    assert_eq!(program, bin);
+    let out = std::process::Command::new(env!("CARGO_BIN_EXE_libcage"))
+        .args(["check", design.to_str().unwrap()])
+        .env("PATH", format!("{}:{}", bin.display(), std::env::var("PATH").unwrap()))
+        .env("LIBCAGE_ROOT", dir.join("empty"))
+        .output()
+        .unwrap();
+    assert!(!out.status.success());
+    assert_eq!(String::from_utf8_lossy(&out.stderr).lines().count(), 1);
+    std::fs::remove_dir_all(&dir).ok();
+}

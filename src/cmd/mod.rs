@@ -3,6 +3,7 @@
 // ------------------------------------------------------------------------------
 
 pub mod cap;
+pub mod check;
 pub mod compare;
 pub mod emit;
 pub mod leakcheck;
@@ -15,7 +16,7 @@ use std::path::Path;
 
 use crate::kit;
 
-pub const USAGE: &str = "usage: libcage cap --target C --kit KIT [--out DIR] | cage-check FILE.gds [CELL] | compare --pred FILE --extracted DIR | compare --pairs EXTRACTED.spice | compare --bitlines EXTRACTED.spice --pred FILE | size --bits N --dvth V --vdd V --vcg-read V --out DIR | emit --views spice,gds DIR | leak-check DIR | pair-check DIR";
+pub const USAGE: &str = "usage: libcage cap --target C --kit KIT [--out DIR] | cage-check FILE.gds [CELL] | compare --pred FILE --extracted DIR | compare --pairs EXTRACTED.spice | compare --bitlines EXTRACTED.spice --pred FILE | size --bits N --dvth V --vdd V --vcg-read V --out DIR | emit --views spice,gds DIR | leak-check DIR | pair-check DIR | check DIR";
 
 /// Runs one command and returns what it prints. Nothing is written on error.
 pub fn run(args: &[String]) -> Result<String, String> {

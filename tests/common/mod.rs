@@ -39,13 +39,19 @@ pub fn refused_without_writing(args: &[&str], word: &str, out: &PathBuf) {
 /// as its body, to be put ahead on the PATH of a run.
 #[allow(dead_code)]
 pub fn stand_in_ngspice(dir: &Path, script: &str) -> PathBuf {
+    stand_in_program(dir, "ngspice", script)
+}
+
+/// A folder `bin` under `dir` that holds a stand-in shell program `name`.
+#[allow(dead_code)]
+pub fn stand_in_program(dir: &Path, name: &str, script: &str) -> PathBuf {
     use std::os::unix::fs::PermissionsExt;
     let bin = dir.join("bin");
     std::fs::create_dir_all(&bin).unwrap();
     // Copied in by a child process, so that no write handle to the script is
     // open here while another test thread spawns a run ("text file busy").
-    let text = bin.join("ngspice.txt");
-    let program = bin.join("ngspice");
+    let text = bin.join(format!("{}.txt", name));
+    let program = bin.join(name);
     std::fs::write(&text, format!("#!/bin/sh\n{}", script)).unwrap();
     assert!(Command::new("cp").arg(&text).arg(&program).status().unwrap().success());
     std::fs::set_permissions(&program, std::fs::Permissions::from_mode(0o755)).unwrap();

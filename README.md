@@ -29,6 +29,7 @@ The commands below exit non-zero with a one-line reason on bad input and then wr
 | `libcage compare --pairs EXTRACTED.spice` | Prints the total extracted capacitance of RBL and RBL_B, DA and DB, SA and SB of `nvpair` or `nvslice`, and fails where the two nets of a pair differ by more than 2 % of the smaller |
 | `libcage compare --bitlines EXTRACTED.spice --pred FILE` | Compares the total extracted capacitance of RBL and RBL_B of `nvslice` with the wiring capacitance that `emit` predicted, within 0.7 to 1.4 |
 | `libcage leak-check DIR` | Compares the off current of each device in `design.toml`, and their sum, with an ngspice operating point of the same devices at ff, 85 °C and the supply that `size` wrote |
+| `libcage check build/nvreg8` | Runs `signoff run signoff/nvreg8.toml` whole and unchanged from the project's root, prints its output, then the predicted C(FG,CG), offset sigma and restore delay against the simulated ones from its `report.json`, and ends with signoff's verdict and exit code |
 | `libcage pair-check DIR EXTRACTED.spice` | Measures alpha, the read currents in both data orders and the erase field of the extracted `nvpair` at tt, ss_cold and ff_hot, and checks that every read current flows from the bitline into the cell and reaches half the characterised read current of the FG device |
 
 `python3 scripts/characterise.py` writes the device table `src/size/sky130a_devices.tsv` anew from the kit's models, and `--check` proves the committed one current. `CHARACTERISE_WORKERS` sets how many ngspice runs go at once (2 by default).
