@@ -1214,6 +1214,12 @@ fn draw_caps(kit: &Kit, m: &Metrics, crossing: &Crossing, size: MosSize, well_to
 /// one at both sides. Their gates meet the bitlines on the crossing lines,
 /// where the bitlines turn from their upper-row vias to the top edge.
 pub fn nvsense(kit: &Kit, sizes: &SenseSizes, crossing: &Crossing) -> Result<Sense, String> {
+    nvsense_of_height(kit, sizes, crossing, None)
+}
+
+/// Draws the periphery as `nvsense` does, `height` tall where it is given, so
+/// that a periphery with a smaller capacitor row keeps the cell of the full one.
+pub fn nvsense_of_height(kit: &Kit, sizes: &SenseSizes, crossing: &Crossing, height: Option<Nm>) -> Result<Sense, String> {
     let Crossing { pitch, bitline, data } = *crossing;
     if pitch <= 0 || pitch % 10 != 0 {
         return Err(format!("the pitch {} nm is not a positive multiple of 10 nm", pitch));
@@ -1247,7 +1253,7 @@ pub fn nvsense(kit: &Kit, sizes: &SenseSizes, crossing: &Crossing) -> Result<Sen
     let plans = plans(&floor, &devices, &walls, &vss_walls)?;
     let mut refusal = String::new();
     for plan in &plans {
-        match draw(kit, &floor, sizes, plan, strap, vss_strap) {
+        match draw(kit, &floor, sizes, plan, strap, vss_strap, height) {
             Ok(sense) => return Ok(sense),
             Err(e) => refusal = e,
         }
@@ -1378,7 +1384,7 @@ fn plans(floor: &Floor, devices: &[Vec<Dev>; 4], walls: &[Block], sense_walls: &
 }
 
 /// Draws a plan and checks it.
-fn draw(kit: &Kit, floor: &Floor, sizes: &SenseSizes, plan: &Plan, strap: Nm, vss_strap: Nm) -> Result<Sense, String> {
+fn draw(kit: &Kit, floor: &Floor, sizes: &SenseSizes, plan: &Plan, strap: Nm, vss_strap: Nm, least: Option<Nm>) -> Result<Sense, String> {
     let m = floor.m;
     let crossing = floor.crossing;
     let pitch = crossing.pitch;
@@ -1405,7 +1411,13 @@ fn draw(kit: &Kit, floor: &Floor, sizes: &SenseSizes, plan: &Plan, strap: Nm, vs
     let top_tap = y1 + upper.w_max + m.tap_gap;
     let enclose = NWELL_NTAP_ENCLOSURE.value;
     let caps = draw_caps(kit, &m, crossing, sizes.bitline_cap, top_tap + m.tap + enclose)?;
-    let height = caps.top;
+    let height = match least {
+        Some(h) if h < caps.top => {
+            return Err(format!("the capacitor row needs {:.3} um, over the height of {:.3} um", to_um(caps.top), to_um(h)))
+        }
+        Some(h) => h,
+        None => caps.top,
+    };
     let level_y = |low: Nm, count: usize, level: usize| low + (count as Nm - 1 - level as Nm) * pitch_l;
 
     // Rows in place: (row, flipped, y of the diffusions' face side)

@@ -190,6 +190,8 @@ pub struct Slice {
     /// The two parts as drawn alone.
     pub pair: pair::Pair,
     pub sense: Sense,
+    /// The adapter's jogs and straps with their nets.
+    pub adapter: Shapes,
 }
 
 impl Slice {
@@ -222,13 +224,13 @@ pub fn periphery(kit: &Kit, sizes: &SenseSizes, pitch: Nm) -> Result<(Sense, Cro
 /// A drawn shape with the net that the tracer found for it, None where no
 /// pin or label names the net.
 #[derive(Clone, Debug)]
-struct Known {
-    layer: Layer,
-    rect: Rect,
-    net: Option<String>,
+pub(crate) struct Known {
+    pub(crate) layer: Layer,
+    pub(crate) rect: Rect,
+    pub(crate) net: Option<String>,
 }
 
-fn known(traced: &Traced, dy: Nm) -> Vec<Known> {
+pub(crate) fn known(traced: &Traced, dy: Nm) -> Vec<Known> {
     traced
         .shapes
         .iter()
@@ -332,14 +334,14 @@ fn line(kit: &Kit, layer: Layer, x: Nm, y0: Nm, y1: Nm) -> (Layer, Rect) {
     (layer, Rect::new(x - w / 2, y0.min(y1), x - w / 2 + w, y0.max(y1)))
 }
 
-type Shapes = Vec<(Layer, String, Rect)>;
+pub type Shapes = Vec<(Layer, String, Rect)>;
 
 fn push(out: &mut Shapes, net: &str, shapes: impl IntoIterator<Item = (Layer, Rect)>) {
     out.extend(shapes.into_iter().map(|(l, r)| (l, net.to_string(), r)));
 }
 
 /// The first of `shapes` that can't be drawn among `old` and the others.
-fn first_clash(kit: &Kit, shapes: &Shapes, old: &[Known]) -> Option<String> {
+pub(crate) fn first_clash(kit: &Kit, shapes: &Shapes, old: &[Known]) -> Option<String> {
     let lo = shapes.iter().map(|s| s.2.y0).min()? - 1_000;
     let hi = shapes.iter().map(|s| s.2.y1).max()? + 1_000;
     let near: Vec<Known> = old.iter().filter(|o| o.rect.y1 >= lo && o.rect.y0 <= hi).cloned().collect();
@@ -494,9 +496,18 @@ pub fn layout(kit: &Kit, ficc: &Ficc, thin: MosSize, sizes: &SenseSizes) -> Resu
         bottom += ADAPTER_STEP;
     }
     let (bottom, adapter) = found.ok_or_else(|| format!("no adapter strip up to {:.2} um joins the pair to the periphery: {}", to_um(ADAPTER_MAX), refusal))?;
+    let slice = compose("nvslice", slice_schematic(thin, sizes), pair, sense, crossing, bottom, adapter);
+    check(&slice.cell, &SLICE_PORTS, slice.pitch, slice.height())?;
+    Ok(slice)
+}
 
-    // Shapes, then pins of the slice's ports and labels of the rest
-    let mut cell = Cell::new("nvslice");
+/// The slice's parts in place: the periphery at the bottom, the pair at
+/// `bottom`, the adapter's shapes, pins of the slice's ports and labels of
+/// the rest.
+fn compose(name: &str, schematic: Subckt, pair: pair::Pair, sense: Sense, crossing: Crossing, bottom: Nm, adapter: Shapes) -> Slice {
+    let floor = pair.floor;
+    let top = sense.height;
+    let mut cell = Cell::new(name);
     for s in &sense.cell.shapes {
         cell.add(s.layer, s.rect);
     }
@@ -530,29 +541,10 @@ pub fn layout(kit: &Kit, ficc: &Ficc, thin: MosSize, sizes: &SenseSizes) -> Resu
     for l in &pair.built.cell.labels {
         cell.label(&l.net, l.layer, Point::new(l.at.x, l.at.y + bottom));
     }
-
-    // Own checks: every port pinned, no short, each name on one net
-    let height = bottom + floor.height();
-    if cell.extent() != Some(Rect::new(0, 0, pitch, height)) {
-        return Err(format!("nvslice: the extent {:?} is not its outline", cell.extent()));
-    }
-    for net in SLICE_PORTS {
-        if !cell.pins.iter().any(|p| p.net == net) {
-            return Err(format!("nvslice: no pin for {}", net));
-        }
-    }
-    let traced = trace(&cell)?;
-    let names: BTreeSet<String> = cell.pins.iter().map(|p| p.net.clone()).chain(cell.labels.iter().map(|l| l.net.clone())).collect();
-    for name in names {
-        if !whole(&cell, &traced, &name) {
-            return Err(format!("nvslice: the pins and labels of {} lie on more than one net", name));
-        }
-    }
-
-    Ok(Slice {
+    Slice {
         cell,
-        schematic: slice_schematic(thin, sizes),
-        pitch,
+        schematic,
+        pitch: floor.pitch,
         sense_height: top,
         adapter_height: bottom - top,
         pair_height: floor.height(),
@@ -560,7 +552,51 @@ pub fn layout(kit: &Kit, ficc: &Ficc, thin: MosSize, sizes: &SenseSizes) -> Resu
         floor,
         pair,
         sense,
-    })
+        adapter,
+    }
+}
+
+/// Own checks of a drawn slice: its outline, every port pinned, and the pins
+/// and labels of each name on one net and no two names shorted.
+pub(crate) fn check(cell: &Cell, ports: &[&str], pitch: Nm, height: Nm) -> Result<(), String> {
+    let name = cell.name.clone();
+    if cell.extent() != Some(Rect::new(0, 0, pitch, height)) {
+        return Err(format!("{}: the extent {:?} is not its outline", name, cell.extent()));
+    }
+    for net in ports {
+        if !cell.pins.iter().any(|p| p.net == *net) {
+            return Err(format!("{}: no pin for {}", name, net));
+        }
+    }
+    let traced = trace(cell)?;
+    let names: BTreeSet<String> = cell.pins.iter().map(|p| p.net.clone()).chain(cell.labels.iter().map(|l| l.net.clone())).collect();
+    for net in names {
+        if !whole(cell, &traced, &net) {
+            return Err(format!("{}: the pins and labels of {} lie on more than one net", name, net));
+        }
+    }
+    Ok(())
+}
+
+/// The slice `frame` with its periphery drawn anew from `sizes`, at the same
+/// crossing and height and under the same adapter strip and pair, so that its
+/// buses and rails lie where the frame's do and it abuts a slice. Refused
+/// where a shared pin of the new periphery moves or the adapter no longer
+/// draws clean on it.
+pub fn with_periphery(kit: &Kit, frame: &Slice, sizes: &SenseSizes, name: &str, schematic: Subckt) -> Result<Slice, String> {
+    let sense = sense::nvsense_of_height(kit, sizes, &frame.crossing, Some(frame.sense_height))?;
+    for p in frame.sense.cell.pins.iter().filter(|p| sense::SHARED.contains(&p.net.as_str())) {
+        if !sense.cell.pins.contains(p) {
+            return Err(format!("{}: the periphery's {} pin at {} moves with the new sizes", name, p.net, p.rect));
+        }
+    }
+    let bottom = frame.sense_height + frame.adapter_height;
+    let mut old = known(&trace(&sense.cell)?, 0);
+    old.extend(known(&trace(&frame.pair.built.cell)?, bottom));
+    if let Some(reason) = first_clash(kit, &frame.adapter, &old) {
+        return Err(format!("{}: the adapter strip does not draw on the new periphery: {}", name, reason));
+    }
+    Ok(compose(name, schematic, frame.pair.clone(), sense, frame.crossing, bottom, frame.adapter.clone()))
 }
 
 // ------------------------------------------------------------------------------
