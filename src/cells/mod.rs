@@ -4,6 +4,7 @@
 
 pub mod control;
 pub mod devices;
+pub mod logic;
 pub mod pair;
 pub mod register;
 pub mod sense;
