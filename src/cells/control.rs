@@ -4,7 +4,11 @@
 
 use crate::circuit::{Device, MosModel, Subckt};
 use crate::device::{mos_device, MosSize};
+use crate::geom::{Nm, Rect};
+use crate::kit::{Kit, Layer};
+use crate::layout::connect::trace;
 
+use super::logic::{self, Block, Edge, Group};
 use super::slice::{self, SenseSizes};
 
 /// Inputs SET, RE, WE, ERASE and the replica bitline; outputs the slice buses.
@@ -146,6 +150,84 @@ pub fn control_schematic() -> Subckt {
     sc
 }
 
+// ------------------------------------------------------------------------------
+// Layout
+// ------------------------------------------------------------------------------
+
+/// Widest finger of an nfet and of a pfet in the drawn control block.
+const FINGER_N: Nm = 1_000;
+const FINGER_P: Nm = 2_000;
+
+/// Inputs pinned inside the block.
+pub const INPUTS: [&str; 4] = ["SET", "RE", "WE", "ERASE"];
+
+fn inverter_group(name: &str) -> Group {
+    Group::of(&[&format!("{}N", name)], &[&format!("{}P", name)])
+}
+
+fn nand2_group(name: &str) -> Group {
+    Group::of(&[&format!("{}NA", name), &format!("{}NB", name)], &[&format!("{}PA", name), &format!("{}PB", name)])
+}
+
+fn nor3_group(name: &str) -> Group {
+    let n: Vec<String> = ["NA", "NB", "NC"].iter().map(|d| format!("{}{}", name, d)).collect();
+    let p: Vec<String> = ["PA", "PB", "PC"].iter().map(|d| format!("{}{}", name, d)).collect();
+    Group { n, p }
+}
+
+/// The gates of the control block in three bands from the bottom: the SAE
+/// path, the mode decode, and the gate drivers with the CAP delay line. The
+/// decode lies in the middle, so that its outputs reach both other bands
+/// without crossing one; SAE_K alone crosses it, to the delay line.
+pub fn bands() -> Vec<Vec<Group>> {
+    let sae = vec![
+        inverter_group("IDT"),
+        Group::of(&["MLS", "MLE"], &["MLR"]),
+        Group::of(&["MKN", "MKE"], &["MKP"]),
+        inverter_group("ILK"),
+        inverter_group("BSAE"),
+        nand2_group("GR1"),
+        inverter_group("IRG"),
+        nand2_group("GR2"),
+        inverter_group("IRE"),
+        inverter_group("BRE"),
+        inverter_group("IPR"),
+        inverter_group("BPR"),
+    ];
+    let mut decode = Vec::new();
+    for name in ["DS", "DR", "DW", "DE"] {
+        decode.extend([nor3_group(&format!("{}O", name)), nand2_group(&format!("{}A", name)), inverter_group(&format!("{}I", name))]);
+    }
+    let mut drivers = vec![
+        nor3_group("GS"),
+        inverter_group("BSG"),
+        inverter_group("BSGB"),
+        inverter_group("BWEB"),
+        inverter_group("BWE"),
+        inverter_group("ISL"),
+        inverter_group("BSL"),
+    ];
+    drivers.extend((1..=DELAY_STAGES).map(|k| inverter_group(&format!("ID{}", k))));
+    drivers.extend([nand2_group("GC"), inverter_group("BCAP")]);
+    vec![sae, decode, drivers]
+}
+
+/// Draws nvctrl `height` tall with its buses, RBLR and supplies leaving the
+/// right edge at `edges`, the heights of the neighbour it abuts.
+pub fn layout(kit: &Kit, edges: Vec<Edge>, height: Nm) -> Result<Block, String> {
+    let spec = logic::Spec {
+        name: "nvctrl".to_string(),
+        schematic: control_schematic(),
+        bands: bands(),
+        edges,
+        pins: INPUTS.iter().map(|p| p.to_string()).collect(),
+        height,
+        finger_n: FINGER_N,
+        finger_p: FINGER_P,
+    };
+    logic::draw(kit, &spec)
+}
+
 /// Sense sizes of the replica slice: those of the register's slices with the
 /// smaller bitline capacitor.
 pub fn replica_sizes(sizes: &SenseSizes) -> SenseSizes {
@@ -166,6 +248,29 @@ pub fn replica_schematic(thin: MosSize, sizes: &SenseSizes) -> Subckt {
         sc.add(device);
     }
     sc
+}
+
+/// Draws nvreplica: the slice `frame` with the replica's bitline capacitors,
+/// and RBL's met3 jog in the adapter strip run on to the left edge, where it
+/// is pinned for the control block's RBLR.
+pub fn replica_layout(kit: &Kit, frame: &slice::Slice, thin: MosSize, sizes: &SenseSizes) -> Result<slice::Slice, String> {
+    let schematic = replica_schematic(thin, sizes);
+    let mut replica = slice::with_periphery(kit, frame, &replica_sizes(sizes), "nvreplica", schematic)?;
+    let jog = replica
+        .adapter
+        .iter()
+        .find(|(layer, net, _)| *layer == Layer::Met3 && net == "RBL")
+        .map(|s| s.2)
+        .ok_or("nvreplica: RBL has no jog on met3")?;
+    let run = Rect::new(0, jog.y0, jog.x0 + jog.height(), jog.y1);
+    let old = slice::known(&trace(&replica.cell)?, 0);
+    if let Some(reason) = slice::first_clash(kit, &vec![(Layer::Met3, "RBL".to_string(), run)], &old) {
+        return Err(format!("nvreplica: RBL can't run to the left edge: {}", reason));
+    }
+    replica.cell.add(Layer::Met3, run);
+    replica.cell.pin("RBL", Layer::Met3, Rect::new(0, jog.y0, jog.height(), jog.y1));
+    slice::check(&replica.cell, &REPLICA_PORTS, replica.pitch, replica.height())?;
+    Ok(replica)
 }
 
 #[cfg(test)]
