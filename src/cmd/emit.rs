@@ -7,7 +7,7 @@ use std::path::Path;
 use super::cap;
 use super::compare;
 use super::flags;
-use crate::cells::{devices, pair, sense, slice};
+use crate::cells::{control, devices, pair, register, sense, slice};
 use crate::device::MosSize;
 use crate::geom::um;
 use crate::ficc::GENERATOR;
@@ -19,6 +19,9 @@ use crate::size::{self, facts::Facts, read};
 const FG_AREA_UM2: f64 = 1.0 * 0.8;
 
 pub const VIEWS: [&str; 3] = ["spice", "gds", "lef"];
+
+/// The register top and its width in bits.
+pub const REGISTER: (&str, usize) = ("nvreg8", 8);
 
 /// Key of [offset] in design.toml with the predicted CG-referred sigma of the
 /// read path in mV. `size` writes the FG pair's sigma there until it sizes the
@@ -241,6 +244,13 @@ pub fn build(kit: &Kit, design: &Design, ficc: &cap::CapResult) -> Result<(Vec<(
         let spice = drawn.schematic.to_spice(GENERATOR);
         out.push((drawn.cell, spice));
     }
+    let replica = control::replica_layout(kit, &bit, thin, &sizes)?;
+    let ctrl = control::layout(kit, register::control_edges(&replica.cell)?, bit.height())?;
+    let (name, bits) = REGISTER;
+    let top = register::layout(kit, name, &ctrl, &replica, &bit, bits, register::register_schematic(name, bits, thin, &sizes))?;
+    out.push((ctrl.cell.clone(), control::control_schematic().to_spice(GENERATOR)));
+    out.push((replica.cell.clone(), replica.schematic.to_spice(GENERATOR)));
+    out.push((top.cell.clone(), top.schematic.to_spice(GENERATOR)));
     for t in devices::test_cells(kit, thin, crate::ficc::FG_SIZE)? {
         let spice = t.schematic.to_spice(GENERATOR);
         out.push((t.cell, spice));
