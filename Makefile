@@ -50,6 +50,8 @@ own-checks: all
 	$(LIBCAGE) cage-check $(NVREG8)/nvslice.gds
 	$(LIBCAGE) cage-check $(NVREG8)/nvslice_x2.gds
 	python3 scripts/antenna.py $(NVREG8)/nvslice.gds
+	$(LIBCAGE) cage-check $(NVREG8)/nvreg8.gds
+	python3 scripts/antenna.py $(NVREG8)/nvreg8.gds
 	$(LIBCAGE) leak-check $(NVREG8)
 	signoff extract $(SIGNOFF) $(EXTRACTED)
 	$(LIBCAGE) compare --pred $(NVREG8)/ficc.pred.spice --extracted build/extracted
