@@ -178,26 +178,29 @@ fn nor3_group(name: &str) -> Group {
 /// The gates of the control block in three bands from the bottom: the SAE
 /// path, the mode decode, and the gate drivers with the CAP delay line. The
 /// decode lies in the middle, so that its outputs reach both other bands
-/// without crossing one; SAE_K alone crosses it, to the delay line.
+/// without crossing one; SAE_K and TRIP alone cross it. The detector ends
+/// the decode band and the SAE latch and driver the lowest band, at the
+/// right edge, where RBLR enters at the decode band's height and SAE leaves,
+/// to keep both short.
 pub fn bands() -> Vec<Vec<Group>> {
     let sae = vec![
-        inverter_group("IDT"),
-        Group::of(&["MLS", "MLE"], &["MLR"]),
-        Group::of(&["MKN", "MKE"], &["MKP"]),
-        inverter_group("ILK"),
-        inverter_group("BSAE"),
-        nand2_group("GR1"),
         inverter_group("IRG"),
         nand2_group("GR2"),
         inverter_group("IRE"),
         inverter_group("BRE"),
         inverter_group("IPR"),
         inverter_group("BPR"),
+        nand2_group("GR1"),
+        inverter_group("ILK"),
+        Group::of(&["MKE", "MKN"], &["MKP"]),
+        Group::of(&["MLE", "MLS"], &["MLR"]),
+        inverter_group("BSAE"),
     ];
     let mut decode = Vec::new();
     for name in ["DS", "DR", "DW", "DE"] {
         decode.extend([nor3_group(&format!("{}O", name)), nand2_group(&format!("{}A", name)), inverter_group(&format!("{}I", name))]);
     }
+    decode.push(inverter_group("IDT"));
     let mut drivers = vec![
         nor3_group("GS"),
         inverter_group("BSG"),

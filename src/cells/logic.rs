@@ -893,6 +893,16 @@ pub fn draw(kit: &Kit, spec: &Spec) -> Result<Block, String> {
         }
         bands.push(place_band(&m, &groups, (spec.finger_n, spec.finger_p))?);
     }
+
+    // Every band ends at the right, next to the edge that its buses leave by
+    let end = |rows: &[Vec<Strip>; 2]| rows.iter().flatten().map(|s| s.last()).max().unwrap_or(0);
+    let longest = bands.iter().map(end).max().unwrap_or(0);
+    for rows in bands.iter_mut() {
+        let by = longest - end(rows);
+        for s in rows.iter_mut().flatten() {
+            s.first += by;
+        }
+    }
     if let Some(d) = devices.keys().find(|d| !seen.contains(d.as_str())) {
         return Err(format!("{}: {} is in no band", name, d));
     }
