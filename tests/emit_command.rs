@@ -80,6 +80,19 @@ fn good_design_is_written() {
     assert_eq!(pair.0, slice.0);
     assert_eq!(sense.0, slice.0);
     assert!((pair.1 + sense.1 - slice.1).abs() < 0.011, "{:?} {:?} {:?}", pair, sense, slice);
+
+    // The register: the control block, the replica and eight slices in a row
+    let (control, replica, register) = (area("nvctrl"), area("nvreplica"), area("nvreg8"));
+    assert_eq!(replica, slice);
+    assert!((control.0 + 9.0 * slice.0 - register.0).abs() < 0.011, "{:?} {:?} {:?}", control, slice, register);
+    assert_eq!(register.1, slice.1);
+    assert!(control.1 <= slice.1);
+    let per_bit = stdout.lines().find(|l| l.trim_start().starts_with("per bit")).expect("area per bit of the register");
+    let value: f64 = per_bit.split_whitespace().find_map(|t| t.parse().ok()).unwrap();
+    assert!((value - register.0 * register.1 / 8.0).abs() < 0.1, "{}", per_bit);
+    for name in ["nvctrl", "nvreplica", "nvreg8"] {
+        assert!(dir.join(format!("{}.spice", name)).exists(), "no {}.spice", name);
+    }
     std::fs::remove_dir_all(&dir).ok();
 }
 

@@ -1227,6 +1227,29 @@ pub fn draw(kit: &Kit, spec: &Spec) -> Result<Block, String> {
     Ok(Block { cell, width, height: spec.height, track_length })
 }
 
+/// Every shape inside the outline; at the right edge only the edges' runs,
+/// and else each layer's whole space from it; the half space from the other
+/// edges, where only the tap rails reach the left edge.
+fn edges_kept(kit: &Kit, cell: &Cell, width: Nm, height: Nm, edges: &[Edge]) -> Result<(), String> {
+    let m = Metrics::of(kit);
+    let outline = Rect::new(0, 0, width, height);
+    let edge_shape = |layer: Layer, r: &Rect| edges.iter().any(|e| e.layer == layer && r.y0 == e.y0 && r.y1 == e.y1 && r.x1 == width);
+    for s in &cell.shapes {
+        if !outline.contains(&s.rect) {
+            return Err(format!("{} at {} lies outside the outline {}", s.layer, s.rect, outline));
+        }
+        if s.rect.x1 > width - right_keep(kit, s.layer) && !edge_shape(s.layer, &s.rect) {
+            return Err(format!("{} at {} is within {} nm of the right edge", s.layer, s.rect, right_keep(kit, s.layer)));
+        }
+        let keep = edge_space(kit, s.layer);
+        let rail = s.layer == Layer::Met1 && s.rect.x0 == 0 && s.rect.height() == m.rail;
+        if s.rect.y0 < keep || s.rect.y1 > height - keep || (s.rect.x0 < keep && !rail) {
+            return Err(format!("{} at {} is within {} nm of the left, top or bottom edge", s.layer, s.rect, keep));
+        }
+    }
+    Ok(())
+}
+
 /// The traced net of the shape of `layer` under a point.
 fn net_at(traced: &Traced, layer: Layer, at: Point) -> Option<usize> {
     traced.shapes.iter().position(|(l, r)| *l == layer && r.contains_point(at)).map(|k| traced.net[k])
@@ -1247,25 +1270,10 @@ fn check(
     devices: &BTreeMap<String, Mos>,
 ) -> Result<(), String> {
     let name = &spec.name;
-    let m = Metrics::of(kit);
     if let Some(s) = cell.off_grid() {
         return Err(format!("{}: {} at {} is off the grid", name, s.layer, s.rect));
     }
-    let outline = Rect::new(0, 0, width, spec.height);
-    let edge_shape = |layer: Layer, r: &Rect| spec.edges.iter().any(|e| e.layer == layer && r.y0 == e.y0 && r.y1 == e.y1 && r.x1 == width);
-    for s in &cell.shapes {
-        if !outline.contains(&s.rect) {
-            return Err(format!("{}: {} at {} lies outside the outline {}", name, s.layer, s.rect, outline));
-        }
-        if s.rect.x1 > width - right_keep(kit, s.layer) && !edge_shape(s.layer, &s.rect) {
-            return Err(format!("{}: {} at {} is within {} nm of the right edge", name, s.layer, s.rect, right_keep(kit, s.layer)));
-        }
-        let keep = edge_space(kit, s.layer);
-        let rail = s.layer == Layer::Met1 && s.rect.x0 == 0 && s.rect.height() == m.rail;
-        if s.rect.y0 < keep || s.rect.y1 > spec.height - keep || (s.rect.x0 < keep && !rail) {
-            return Err(format!("{}: {} at {} is within {} nm of the left, top or bottom edge", name, s.layer, s.rect, keep));
-        }
-    }
+    edges_kept(kit, cell, width, spec.height, &spec.edges).map_err(|e| format!("{}: {}", name, e))?;
     let traced = trace(cell)?;
     let names: BTreeSet<&str> = cell.pins.iter().map(|p| p.net.as_str()).chain(cell.labels.iter().map(|l| l.net.as_str())).collect();
     for n in &names {
@@ -1380,6 +1388,42 @@ mod tests {
         assert!(out.iter().all(|&y| y + m.clear <= 2_000 || y - m.clear >= 3_000), "{:?}", out);
         assert!(out.iter().all(|&y| y - m.track / 2 >= 150 && y + m.track / 2 <= 5_850));
         assert!(out.contains(&3_325));
+    }
+
+    #[test]
+    fn levels_of_zones_in_either_order() {
+        let m = Metrics::of(&kit::by_name("sky130A").unwrap());
+        let zones = [(2_000, 3_000), (7_000, 7_500)];
+        let turned = [(7_000, 7_500), (2_000, 3_000)];
+        assert_eq!(levels(&m, &zones, 12_000, 150), levels(&m, &turned, 12_000, 150));
+    }
+
+    #[test]
+    fn edges_kept_just_inside_and_just_past() {
+        let kit = kit::by_name("sky130A").unwrap();
+        let (width, height) = (10_000, 8_000);
+        let bus = Edge { net: "B".into(), layer: Layer::Met3, y0: 4_000, y1: 4_330 };
+        let judge = |layer: Layer, rect: Rect| {
+            let mut cell = Cell::new("t");
+            cell.add(layer, rect);
+            edges_kept(&kit, &cell, width, height, std::slice::from_ref(&bus))
+        };
+        let keep2 = right_keep(&kit, Layer::Met2);
+        assert_eq!(keep2, 280);
+        assert!(judge(Layer::Met2, Rect::new(5_000, 2_000, width - keep2, 2_140)).is_ok());
+        assert!(judge(Layer::Met2, Rect::new(5_000, 2_000, width - keep2 + 5, 2_140)).is_err());
+        assert!(judge(Layer::Met3, Rect::new(5_000, 4_000, width, 4_330)).is_ok());
+        assert!(judge(Layer::Met3, Rect::new(5_000, 4_005, width, 4_335)).is_err());
+        assert!(judge(Layer::Met2, Rect::new(5_000, 4_000, width, 4_330)).is_err());
+        assert!(judge(Layer::Met3, Rect::new(5_000, 4_000, width + 5, 4_330)).is_err());
+        let keep = edge_space(&kit, Layer::Nwell);
+        assert!(judge(Layer::Nwell, Rect::new(keep, keep, 5_000, 5_000)).is_ok());
+        assert!(judge(Layer::Nwell, Rect::new(keep - 5, keep, 5_000, 5_000)).is_err());
+        assert!(judge(Layer::Nwell, Rect::new(keep, keep - 5, 5_000, 5_000)).is_err());
+        assert!(judge(Layer::Nwell, Rect::new(keep, keep, 5_000, height - keep + 5)).is_err());
+        let m = Metrics::of(&kit);
+        assert!(judge(Layer::Met1, Rect::new(0, 1_000, 5_000, 1_000 + m.rail)).is_ok(), "a tap rail");
+        assert!(judge(Layer::Met1, Rect::new(0, 1_000, 5_000, 1_000 + m.rail + 5)).is_err());
     }
 
     #[test]

@@ -206,18 +206,30 @@ pub fn run(args: &[String]) -> Result<String, String> {
     Ok(out)
 }
 
-/// Area of one bit, the slice and its two parts, as drawn.
+/// Area of one bit, the slice and its two parts, and of the register and
+/// its parts, as drawn, with the register's area per bit.
 pub fn area_per_bit(cells: &[(Cell, String)]) -> Result<String, String> {
-    let mut out = String::from("area per bit\n");
-    for name in ["nvpair", "nvsense", "nvslice"] {
+    let size = |name: &str| -> Result<(f64, f64), String> {
         let extent = cells
             .iter()
             .find(|(c, _)| c.name == name)
             .and_then(|(c, _)| c.extent())
             .ok_or_else(|| format!("no drawn {} to measure", name))?;
-        let (w, h) = (extent.width() as f64 / 1e3, extent.height() as f64 / 1e3);
-        out.push_str(&format!("  {:<8} {:>6.2} x {:>6.2} um {:>8.2} um2\n", name, w, h, w * h));
+        Ok((extent.width() as f64 / 1e3, extent.height() as f64 / 1e3))
+    };
+    let mut out = String::from("area per bit\n");
+    for name in ["nvpair", "nvsense", "nvslice"] {
+        let (w, h) = size(name)?;
+        out.push_str(&format!("  {:<9} {:>6.2} x {:>6.2} um {:>8.2} um2\n", name, w, h, w * h));
     }
+    let (name, bits) = REGISTER;
+    out.push_str("register area\n");
+    for part in ["nvctrl", "nvreplica", name] {
+        let (w, h) = size(part)?;
+        out.push_str(&format!("  {:<9} {:>6.2} x {:>6.2} um {:>8.2} um2\n", part, w, h, w * h));
+    }
+    let (w, h) = size(name)?;
+    out.push_str(&format!("  {:<9} {:>27.2} um2\n", "per bit", w * h / bits as f64));
     Ok(out)
 }
 
