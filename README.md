@@ -2,7 +2,7 @@
 
 libcage sizes, writes out and checks a nonvolatile shadow register for plain SKY130 (sky130A, no option layers). Each bit is a complementary pair of floating-gate cells. The floating gate (FG) of each cell is the gate of a `sky130_fd_pr__nfet_g5v0d10v5` and the inner electrode of a caged metal fringe capacitor (FiCC), whose outer electrode is the control gate (CG).
 
-This release sizes the read path from the kit's device models, and draws the FiCC memory element, the two coupling probes, the bit slice `nvslice` (the complementary pair `nvpair` over its periphery `nvsense`: precharge, sense amplifier, bitline capacitors and restore latch) and a test cell for each drawn transistor. The control block, the replica that times SAE and the register top follow.
+This release sizes the read path from the kit's device models, and draws the FiCC memory element, the two coupling probes, the bit slice `nvslice` (the complementary pair `nvpair` over its periphery `nvsense`: precharge, sense amplifier, bitline capacitors and restore latch), the control block `nvctrl`, the replica `nvreplica` that times SAE, the register top `nvreg8` (the control block, the replica and eight slices in one row) and a test cell for each drawn transistor.
 
 ## Set-up and use
 
@@ -22,7 +22,7 @@ The commands below exit non-zero with a one-line reason on bad input and then wr
 | Command | Result |
 |---|---|
 | `libcage size --bits 8 --dvth 0.1 --vdd 1.8 --vcg-read 1.4 --out build/nvreg8` | Sizes the FG device, CG coupling ratio alpha and FiCC, prints every assumption with its source, the program and erase thresholds at each corner and the idle leakage, and writes `design.toml` |
-| `libcage emit --views spice,gds,lef build/nvreg8` | Writes the cells of a sized design: the bit slice `nvslice` and `nvslice_x2` (two slices abutted at their pitch), its parts `nvpair`, `nvpair_x2`, `nvsense` and `nvsense_x2`, `ficc`, `ficc_probe`, `comb_probe` and the device test cells, with `predicted.inc`, the predicted offset sigma that `benches/offset.sp` reads, and `nvslice.pred.spice`, the bitline wiring capacitance predicted from the drawn slice |
+| `libcage emit --views spice,gds,lef build/nvreg8` | Writes the cells of a sized design: the register `nvreg8`, its control block `nvctrl` and replica `nvreplica`, the bit slice `nvslice` and `nvslice_x2` (two slices abutted at their pitch), its parts `nvpair`, `nvpair_x2`, `nvsense` and `nvsense_x2`, `ficc`, `ficc_probe`, `comb_probe` and the device test cells, with `predicted.inc`, the predicted offset sigma that `benches/offset.sp` reads, and `nvslice.pred.spice`, the bitline wiring capacitance predicted from the drawn slice. It prints the area of the slice and of the register, and the register's area per bit |
 | `libcage cap --target 30f --kit sky130A [--out DIR]` | Chooses the FiCC geometry for a target, prints the geometry per layer and the predicted C(FG,CG) and C(FG,AGG) for the caged cell and an uncaged comb of equal C, and writes the three FiCC cells |
 | `libcage cage-check FILE.gds [CELL]` | Checks that the cage around every floating gate of a written cell is closed, one line per gate, and gives the place of each fault in um. A floating gate is a met2 label named FG or FG followed by capitals or digits (FGA, FGB), and a gate net with no other terminal and no port must carry one |
 | `libcage compare --pred FILE --extracted DIR` | Compares the extracted C(FG,CG) and C(FG,AGG) with the predictions, within 0.7 to 1.4 |
