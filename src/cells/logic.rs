@@ -936,7 +936,7 @@ pub fn draw(kit: &Kit, spec: &Spec) -> Result<Block, String> {
         }
         drawn.push((draw_row(kit, &m, N, &rows[0], &hooks)?, draw_row(kit, &m, P, &rows[1], &hooks)?));
     }
-    let order = |b: usize| if b % 2 == 0 { (N, P) } else { (P, N) };
+    let order = |b: usize| if b.is_multiple_of(2) { (N, P) } else { (P, N) };
     let pick = |b: usize, model: MosModel| -> &Row {
         if model == N {
             &drawn[b].0
@@ -1338,7 +1338,7 @@ mod tests {
         assert_eq!(fingers(420, 1_000).unwrap(), (420, 1));
         assert_eq!(fingers(2_010, 2_000).unwrap(), (670, 3));
         assert_eq!(fingers(2_000, 2_000).unwrap(), (2_000, 1));
-        assert_eq!(fingers(2_001, 2_000).unwrap_err().contains("no fingers"), true);
+        assert!(fingers(2_001, 2_000).unwrap_err().contains("no fingers"));
     }
 
     #[test]
@@ -1435,7 +1435,7 @@ mod tests {
         assert!(plane.clean(&kit, &[at(630)]).is_none());
         assert!(plane.clean(&kit, &[at(625)]).is_some());
         let same = (Layer::Met3, "A".to_string(), Rect::new(0, 500, 1_000, 830));
-        assert!(plane.clean(&kit, &[same.clone()]).is_some(), "an unfilled notch of one net");
+        assert!(plane.clean(&kit, std::slice::from_ref(&same)).is_some(), "an unfilled notch of one net");
         let bridge = (Layer::Met3, "A".to_string(), Rect::new(0, 0, 1_000, 830));
         assert!(plane.clean(&kit, &[same, bridge]).is_none());
         plane.add(Layer::Via1, "C", Rect::new(2_000, 0, 2_150, 150));
