@@ -675,10 +675,12 @@ struct Router<'a> {
     used: usize,
 }
 
-/// Track y of every drawn route, by net, for labels and lengths.
+/// The drawn shapes of every route, by net.
 type Routes = BTreeMap<String, Vec<Named>>;
 
 impl Router<'_> {
+    /// Levels by the met2 that stubs to them take, a jog to the edge's
+    /// height counted at a quarter.
     fn cost(levels: &[Nm], terminals: &[&Terminal], target: Option<Nm>) -> Vec<Nm> {
         let mut out: Vec<(Nm, Nm)> = levels
             .iter()
