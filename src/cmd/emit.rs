@@ -7,7 +7,7 @@ use std::path::Path;
 use super::cap;
 use super::compare;
 use super::flags;
-use crate::cells::{devices, pair, sense, slice};
+use crate::cells::{control, devices, pair, register, sense, slice};
 use crate::device::MosSize;
 use crate::geom::um;
 use crate::ficc::GENERATOR;
@@ -19,6 +19,9 @@ use crate::size::{self, facts::Facts, read};
 const FG_AREA_UM2: f64 = 1.0 * 0.8;
 
 pub const VIEWS: [&str; 3] = ["spice", "gds", "lef"];
+
+/// The register top and its width in bits.
+pub const REGISTER: (&str, usize) = ("nvreg8", 8);
 
 /// Key of [offset] in design.toml with the predicted CG-referred sigma of the
 /// read path in mV. `size` writes the FG pair's sigma there until it sizes the
@@ -203,18 +206,30 @@ pub fn run(args: &[String]) -> Result<String, String> {
     Ok(out)
 }
 
-/// Area of one bit, the slice and its two parts, as drawn.
+/// Area of one bit, the slice and its two parts, and of the register and
+/// its parts, as drawn, with the register's area per bit.
 pub fn area_per_bit(cells: &[(Cell, String)]) -> Result<String, String> {
-    let mut out = String::from("area per bit\n");
-    for name in ["nvpair", "nvsense", "nvslice"] {
+    let size = |name: &str| -> Result<(f64, f64), String> {
         let extent = cells
             .iter()
             .find(|(c, _)| c.name == name)
             .and_then(|(c, _)| c.extent())
             .ok_or_else(|| format!("no drawn {} to measure", name))?;
-        let (w, h) = (extent.width() as f64 / 1e3, extent.height() as f64 / 1e3);
-        out.push_str(&format!("  {:<8} {:>6.2} x {:>6.2} um {:>8.2} um2\n", name, w, h, w * h));
+        Ok((extent.width() as f64 / 1e3, extent.height() as f64 / 1e3))
+    };
+    let mut out = String::from("area per bit\n");
+    for name in ["nvpair", "nvsense", "nvslice"] {
+        let (w, h) = size(name)?;
+        out.push_str(&format!("  {:<9} {:>6.2} x {:>6.2} um {:>8.2} um2\n", name, w, h, w * h));
     }
+    let (name, bits) = REGISTER;
+    out.push_str("register area\n");
+    for part in ["nvctrl", "nvreplica", name] {
+        let (w, h) = size(part)?;
+        out.push_str(&format!("  {:<9} {:>6.2} x {:>6.2} um {:>8.2} um2\n", part, w, h, w * h));
+    }
+    let (w, h) = size(name)?;
+    out.push_str(&format!("  {:<9} {:>27.2} um2\n", "per bit", w * h / bits as f64));
     Ok(out)
 }
 
@@ -241,6 +256,13 @@ pub fn build(kit: &Kit, design: &Design, ficc: &cap::CapResult) -> Result<(Vec<(
         let spice = drawn.schematic.to_spice(GENERATOR);
         out.push((drawn.cell, spice));
     }
+    let replica = control::replica_layout(kit, &bit, thin, &sizes)?;
+    let ctrl = control::layout(kit, register::control_edges(&replica.cell)?, bit.height())?;
+    let (name, bits) = REGISTER;
+    let top = register::layout(kit, name, &ctrl, &replica, &bit, bits, register::register_schematic(name, bits, thin, &sizes))?;
+    out.push((ctrl.cell.clone(), control::control_schematic().to_spice(GENERATOR)));
+    out.push((replica.cell.clone(), replica.schematic.to_spice(GENERATOR)));
+    out.push((top.cell.clone(), top.schematic.to_spice(GENERATOR)));
     for t in devices::test_cells(kit, thin, crate::ficc::FG_SIZE)? {
         let spice = t.schematic.to_spice(GENERATOR);
         out.push((t.cell, spice));
