@@ -105,7 +105,7 @@ The control block derives the gate enables of every pair from the inputs as in t
      - off
      - reset where the pair reads 0
 
-ERASE, WE, SET and RE are exclusive. The register is not built yet, so this table is its rule, and ``pattern`` stays open in ``signoff/pending`` until the pattern testbench shows it through the ports.
+Each input acts only while it is the one of ERASE, WE, SET and RE that is high. With two or more high at once the control block treats the register as idle: every gate stays off, the precharge stays on and every Q holds. The row ``Restore, read`` turns the read gates off again when SAE fires, and SAE and CAP come from the control block (section 10). ``pattern`` stays open in ``signoff/pending`` until the pattern testbench shows the store modes through the ports.
 
 4 Sizing
 ========

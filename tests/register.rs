@@ -259,7 +259,7 @@ fn replica_abuts_like_a_slice() {
         assert!(r.cell.pins.contains(p), "the replica moved its {} pin at {}", p.net, p.rect);
     }
     let caps: Vec<_> = r.schematic.devices.iter().map(|Device::Mos(m)| m).filter(|m| m.name == "MCA" || m.name == "MCB").collect();
-    assert!(caps.iter().all(|m| (m.w, m.l, m.fingers) == (600, 1_000, 1)));
+    assert!(caps.iter().all(|m| (m.w, m.l, m.fingers) == (420, 150, 1)));
 }
 
 #[test]

@@ -38,12 +38,12 @@ const DETECT_P: MosSize = size(3000, 500);
 const DELAY: MosSize = size(420, 1000);
 const DELAY_STAGES: usize = 4;
 
-/// The replica slice's bitline gate capacitor: one finger of 0.6 um, so its
-/// bitline carries about 11 fF against 39 fF on RBL and falls about 3.5 times
-/// as fast. The detector fires late in the replica's fall, about 1.1 V down,
-/// and the real bitlines have then fallen about 0.35 V, and 0.65 to 0.9 V by
-/// the time SAE reaches them.
-pub const REPLICA_CAP: MosSize = size(600, 1000);
+/// The replica slice's bitline gate capacitor, the least device: its bitline
+/// carries about 13 fF with the wire to the control block against 39 fF on
+/// RBL, and falls about three times as fast. The detector fires late in the
+/// replica's fall, about 1.1 V down, when the real bitlines have fallen about
+/// 0.35 V; by the time SAE reaches them they are 0.6 to 0.9 V down.
+pub const REPLICA_CAP: MosSize = size(420, 150);
 
 fn nmos(sc: &mut Subckt, name: &str, s: MosSize, d: &str, g: &str, src: &str) {
     sc.add(Device::Mos(mos_device(name, MosModel::Nfet1v8, s, [d, g, src, "VSS"])));
@@ -74,6 +74,17 @@ fn nor3(sc: &mut Subckt, name: &str, a: &str, b: &str, c: &str, y: &str) {
     pmos(sc, &format!("{}PA", name), STACK_P, &m1, a, "VDD");
     pmos(sc, &format!("{}PB", name), STACK_P, &m2, b, &m1);
     pmos(sc, &format!("{}PC", name), STACK_P, y, c, &m2);
+}
+
+/// y = not ((a and b) or c).
+fn aoi21(sc: &mut Subckt, name: &str, a: &str, b: &str, c: &str, y: &str) {
+    let (nm, pm) = (format!("{}NM", name), format!("{}PM", name));
+    nmos(sc, &format!("{}NA", name), GATE_N, y, a, &nm);
+    nmos(sc, &format!("{}NB", name), GATE_N, &nm, b, "VSS");
+    nmos(sc, &format!("{}NC", name), GATE_N, y, c, "VSS");
+    pmos(sc, &format!("{}PA", name), STACK_P, &pm, a, "VDD");
+    pmos(sc, &format!("{}PB", name), STACK_P, &pm, b, "VDD");
+    pmos(sc, &format!("{}PC", name), STACK_P, y, c, &pm);
 }
 
 /// `ok` is high when `x` alone of the four inputs is high.
@@ -127,12 +138,11 @@ pub fn control_schematic() -> Subckt {
     pmos(&mut sc, "MKP", size(420, 500), "SAE_N", "SAE_K", "VDD");
     inverter(&mut sc, "BSAE", SAE_N, SAE_P, "SAE_N", "SAE");
 
-    // Read gates in set, and in read until SAE
-    nand2(&mut sc, "GR1", "RE_OK", "SAE_N", "RG1");
-    inverter(&mut sc, "IRG", LOGIC_N, LOGIC_P, "SET_OK", "RG2B");
-    nand2(&mut sc, "GR2", "RG1", "RG2B", "RE_EN");
-    inverter(&mut sc, "IRE", LOGIC_N, LOGIC_P, "RE_EN", "RE_ENB");
-    inverter(&mut sc, "BRE", BUS_N, BUS_P, "RE_ENB", "RE_L");
+    // Read gates in set, and in read until SAE. Two stages from SAE_N to RE_L:
+    // at sf_cold the cells pull the bitlines down about 0.3 V a ns, and with
+    // four stages they had fallen under the latch's inputs before it decided.
+    aoi21(&mut sc, "GRE", "RE_OK", "SAE_N", "SET_OK", "RE_LB");
+    inverter(&mut sc, "BRE", BUS_N, BUS_P, "RE_LB", "RE_L");
 
     // Precharge off while reading
     inverter(&mut sc, "IPR", LOGIC_N, LOGIC_P, "RE_OK", "PRE_N");
@@ -184,13 +194,10 @@ fn nor3_group(name: &str) -> Group {
 /// to keep both short.
 pub fn bands() -> Vec<Vec<Group>> {
     let sae = vec![
-        inverter_group("IRG"),
-        nand2_group("GR2"),
-        inverter_group("IRE"),
+        Group::of(&["GRENC", "GRENA", "GRENB"], &["GREPC", "GREPA", "GREPB"]),
         inverter_group("BRE"),
         inverter_group("IPR"),
         inverter_group("BPR"),
-        nand2_group("GR1"),
         inverter_group("ILK"),
         Group::of(&["MKE", "MKN"], &["MKP"]),
         Group::of(&["MLE", "MLS"], &["MLR"]),
@@ -325,7 +332,7 @@ mod tests {
         assert_eq!(replica.devices.len(), slice.devices.len());
         for (Device::Mos(r), Device::Mos(s)) in replica.devices.iter().zip(&slice.devices) {
             if r.name == "MCA" || r.name == "MCB" {
-                assert_eq!((r.w, r.l, r.fingers), (600, 1000, 1));
+                assert_eq!((r.w, r.l, r.fingers), (420, 150, 1));
             } else {
                 assert_eq!(r, s);
             }
