@@ -80,6 +80,28 @@ fn good_design_is_written() {
     assert_eq!(pair.0, slice.0);
     assert_eq!(sense.0, slice.0);
     assert!((pair.1 + sense.1 - slice.1).abs() < 0.011, "{:?} {:?} {:?}", pair, sense, slice);
+
+    // Control block, replica and register as schematics
+    for (cell, ports) in [
+        ("nvctrl", "SET RE WE ERASE RBLR"),
+        ("nvreplica", "D Q WE WE_B"),
+        ("nvreg8", "D0 D1 D2 D3 D4 D5 D6 D7 Q0"),
+    ] {
+        let text = std::fs::read_to_string(dir.join(format!("{}.spice", cell))).unwrap_or_else(|e| panic!("{}: {}", cell, e));
+        assert!(text.contains(&format!(".subckt {} {}", cell, ports)), "{}", cell);
+        assert!(text.contains(&format!(".ends {}", cell)), "{}", cell);
+    }
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+#[test]
+fn schematics_only_with_the_spice_view() {
+    let dir = sized("gds_only");
+    let (ok, _, stderr) = libcage(&["emit", "--views", "gds", dir.to_str().unwrap()]);
+    assert!(ok, "{}", stderr);
+    for cell in ["nvctrl", "nvreplica", "nvreg8", "nvslice"] {
+        assert!(!dir.join(format!("{}.spice", cell)).exists(), "{}", cell);
+    }
     std::fs::remove_dir_all(&dir).ok();
 }
 

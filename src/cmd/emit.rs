@@ -7,7 +7,8 @@ use std::path::Path;
 use super::cap;
 use super::compare;
 use super::flags;
-use crate::cells::{devices, pair, sense, slice};
+use crate::cells::{control, devices, pair, register, sense, slice};
+use crate::circuit::Subckt;
 use crate::device::MosSize;
 use crate::geom::um;
 use crate::ficc::GENERATOR;
@@ -193,6 +194,14 @@ pub fn run(args: &[String]) -> Result<String, String> {
         write(&kit, dir, cell, spice, &views)?;
         written.push(cell.name.clone());
     }
+    if views.contains(&"spice") {
+        for schematic in schematics(&design) {
+            let file = dir.join(format!("{}.spice", schematic.name));
+            std::fs::write(&file, schematic.to_spice(GENERATOR))
+                .map_err(|e| format!("cannot write {}: {}", file.display(), e))?;
+            written.push(schematic.name.clone());
+        }
+    }
     cap::write_predictions(&ficc, dir)?;
     write_offset_prediction(dir, sigma_offset_mv)?;
     written.push(OFFSET_PREDICTION.to_string());
@@ -218,16 +227,28 @@ pub fn area_per_bit(cells: &[(Cell, String)]) -> Result<String, String> {
     Ok(out)
 }
 
+fn thin_size(design: &Design) -> MosSize {
+    MosSize { w: um(crate::size::THIN_W), l: um(design.thin_l_um), fingers: 1 }
+}
+
+/// Cells written as schematics alone: the control block, the replica and the
+/// register, whose layouts are not drawn yet.
+pub fn schematics(design: &Design) -> Vec<Subckt> {
+    let thin = thin_size(design);
+    let sizes = read::sense_sizes(design.sense_w_um, design.sense_l_um);
+    vec![
+        control::control_schematic(),
+        control::replica_schematic(thin, &sizes),
+        register::register_schematic("nvreg8", 8, thin, &sizes),
+    ]
+}
+
 /// The bit slice and two slices abutted, its pair and periphery alone and
 /// two of each abutted, and the device test cells of a design, with their
 /// schematics. The periphery is the one in the slice, at its pitch. With
 /// them, the predicted wiring capacitance of RBL and RBL_B in fF.
 pub fn build(kit: &Kit, design: &Design, ficc: &cap::CapResult) -> Result<(Vec<(Cell, String)>, (f64, f64)), String> {
-    let thin = MosSize {
-        w: um(crate::size::THIN_W),
-        l: um(design.thin_l_um),
-        fingers: 1,
-    };
+    let thin = thin_size(design);
     let sizes = read::sense_sizes(design.sense_w_um, design.sense_l_um);
     let bit = slice::layout(kit, &ficc.design.ficc, thin, &sizes)?;
     let bitlines = slice::bitline_wire_ff(kit, &bit)?;
