@@ -154,7 +154,7 @@ fn sense_pair_written_at_its_sized_width() {
 }
 
 #[test]
-fn offset_sigma_is_written_for_the_bench() {
+fn predictions_are_written_for_the_benches() {
     let dir = sized("offset");
     let design: toml::Value = std::fs::read_to_string(dir.join("design.toml")).unwrap().parse().unwrap();
     let sigma = design["offset"]["sigma_mv"].as_float().expect("offset.sigma_mv");
@@ -165,7 +165,17 @@ fn offset_sigma_is_written_for_the_bench() {
     let line = include.lines().find(|l| l.starts_with(".param sigma_offset_mv = ")).expect("the sigma line");
     let written: f64 = line.rsplit(' ').next().unwrap().parse().unwrap();
     assert!((written - sigma).abs() < 1e-3, "{} against {}", written, sigma);
+    let delay = design["delay"]["t_restore_ns"].as_float().expect("delay.t_restore_ns");
+    let line = include.lines().find(|l| l.starts_with(".param t_restore_pred_ns = ")).expect("the delay line");
+    let written: f64 = line.rsplit(' ').next().unwrap().parse().unwrap();
+    assert!((written - delay).abs() < 1e-3, "{} against {}", written, delay);
     std::fs::remove_dir_all(&dir).ok();
+}
+
+#[test]
+fn restore_delay_missing() {
+    refused_in("delay_missing", "delay", "t_restore_ns", "t_restore_other = 6.0", "delay.t_restore_ns");
+    refused_in("delay_negative", "delay", "t_restore_ns", "t_restore_ns = -6.0", "delay.t_restore_ns");
 }
 
 #[test]
