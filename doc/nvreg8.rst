@@ -105,7 +105,11 @@ The control block derives the gate enables of every pair from the inputs as in t
      - off
      - reset where the pair reads 0
 
-ERASE, WE, SET and RE are exclusive. The register is not built yet, so this table is its rule, and ``pattern`` stays open in ``signoff/pending`` until the pattern testbench shows it through the ports.
+ERASE, WE, SET and RE are exclusive. Each input acts only while it is the one input high, and two or more inputs high at once give idle: the gate enables off, the precharge on and Q held. The register is not built yet, so this table is its rule, and ``pattern`` stays open in ``signoff/pending`` until the pattern testbench shows it through the ports.
+
+The control block ``nvctrl`` derives the buses of the slices from the inputs. Its response to all 16 combinations is listed below, with the replica bitline RBLR at VDD and, in the last three columns, after the replica has discharged it. SG_B and WE_B, the complements of SG and WE_L, are checked too. SAE is set only in read, and it turns the read gates (RE_L) off. ``benches/control_modes.sp`` drives the schematic of ``nvctrl`` through the combinations at every corner, and ``scripts/control_modes.py`` checks each output against the mode table and writes the table, naming the run in its first line.
+
+.. include:: control_modes.rst
 
 4 Sizing
 ========

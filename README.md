@@ -35,6 +35,8 @@ The commands below exit non-zero with a one-line reason on bad input and then wr
 
 `python3 scripts/antenna.py FILE.gds [CELL]` prints the antenna ratio of every floating gate of a written cell on each layer against the rules of the kit's Magic tech file, and fails over a limit.
 
+`python3 scripts/control_modes.py` runs the control bench of `nvctrl` through `signoff sim` at every corner, checks every output for all 16 combinations of SET, RE, WE and ERASE against the mode table and writes `build/control_modes/modes.rst`; `doc/control_modes.rst` is the committed copy of its last run.
+
 `python3 scripts/slice_window.py` runs the slice restore testbench through `signoff sim` at every corner, CG level and data order and writes the read window table `build/slice_window/window.rst`; `doc/slice_window.rst` is the committed copy of its last run.
 
 ## Notes
