@@ -72,6 +72,9 @@ STACK = ("read_stack", 1.0, 0.8)
 READ_FG = tuple(round(0.7 + 0.025 * k, 3) for k in range(33))
 READ_BL = tuple(round(0.2 + 0.1 * k, 2) for k in range(18))
 INVERTER = ("inverter", 0.42, 0.15)
+# Delay line stage of nvctrl (W and L of its NMOS) and its replica detector (of its PMOS)
+DELAY_STAGE = ("delay_stage", 0.42, 1.0)
+DETECTOR = ("detector", 3.0, 0.5)
 
 # Mismatch of the read stack: FG sweep of the deck and the levels tabulated
 STACK_SAMPLES = 400
@@ -88,6 +91,7 @@ BITLINE_DEVICES = (
     ("bitline_precharge", 0.42, 0.5),
     ("bitline_capacitor", 4.0, 1.0),
     *(("bitline_sense", w, 0.5) for w in SENSE_WIDTHS),
+    ("bitline_detect", 3.0, 0.5),
 )
 MISMATCH_SIZES = (
     (("nfet_g5v0d10v5", 1.0, 0.8),),
@@ -101,9 +105,11 @@ IOFF_SIZES = {
     "pfet_01v8_hvt": (THIN_WIDTHS, (0.35, 0.5, 1.0)),
     "nfet_g5v0d10v5": ((0.42, 1.0, 2.0), (0.5, 0.8, 1.0)),
 }
-# Periphery sizes off the grid above: the latch's cross-coupled NMOS pair
+# Sizes off the grid above: the latch's cross-coupled NMOS pair, and the
+# gates, bus drivers, SAE driver and replica detector of nvctrl
 IOFF_EXTRA = {
-    "nfet_01v8": ((0.84, 0.15),),
+    "nfet_01v8": ((0.84, 0.15), (6.0, 0.15)),
+    "pfet_01v8": ((0.84, 0.5), (3.0, 0.5), (4.0, 0.5), (12.0, 0.5)),
 }
 IOFF_CORNER = "ff_hot"
 IOFF_QUANTITIES = ("ioff_vds1.70", "ioff_vds1.89", "ioff_vds2.08")
@@ -117,6 +123,8 @@ UNITS = {
     "sigma_vth": "mV",
     "avt": "mV um",
     "tpd_inv": "ps",
+    "tpd_delay": "ps",
+    "vm_detect": "V",
     "stack_samples": "count",
 }
 PREFIX_UNITS = {
@@ -264,7 +272,7 @@ def plan(corners):
 
     read = tuple((read_quantity(fg, bl), *STACK, 1) for bl in READ_BL for fg in READ_FG)
     for corner, (section, temperature, supply) in corners.items():
-        expected = (("ion", *ION_SIZE, 1), ("tpd_inv", *INVERTER, 1)) + read
+        expected = (("ion", *ION_SIZE, 1), ("tpd_inv", *INVERTER, 1), ("tpd_delay", *DELAY_STAGE, 1), ("vm_detect", *DETECTOR, 1)) + read
         runs.append(Run(f"read_path_{corner}", "read_path.sp", section, temperature, supply, corner, expected))
 
     bitline = tuple((bitline_quantity(drop), *device, 1) for drop in BITLINE_DROPS for device in BITLINE_DEVICES)
@@ -548,6 +556,10 @@ def header(version, refused, corners):
         "# tpd_inv: inverter of nfet_01v8 0.42/0.15 and pfet_01v8 0.42/0.5, the logic",
         "#   sizes of nvsense, driving two of its kind; mean of the falling and rising",
         "#   delay from input to output at VDD / 2, 20 ps input edges. W and L of the NMOS.",
+        "# tpd_delay: delay line stage of nvctrl, nfet_01v8 and pfet_01v8 0.42/1, driving",
+        "#   one of its kind; measured as tpd_inv. W and L of the NMOS.",
+        "# vm_detect: replica detector of nvctrl, nfet_01v8 0.42/0.15 and pfet_01v8 3/0.5;",
+        "#   the input at which the output crosses VDD / 2, 1 mV DC sweep. W and L of the PMOS.",
         "# cbl_dropX: capacitance at RBL of the devices that nvslice hangs on it, in the",
         "#   read state, with RBL at X V under the corner's supply and RBL_B, the far",
         "#   side of the equaliser and of the sense pair, at the same level as an AC",
@@ -562,6 +574,8 @@ def header(version, refused, corners):
         "#   the sum), gate on RBL, the rest at 0. bitline_sense: sense input",
         "#   nfet_01v8 at W/0.5, drain at the supply (reset), source on the tail, which",
         "#   holds its twin with its gate on RBL_B and the tail nfet_01v8 1.0/0.15, off.",
+        "#   bitline_detect: replica detector of nvctrl, pfet_01v8 3/0.5 and nfet_01v8",
+        "#   0.42/0.15, gates on RBL, output at 0 as before it fires. W and L of the PMOS.",
         "# ioff_vdsX: |Id| at Vgs = 0, |Vds| = X V, body at source, section ff, 85 C;",
         "#   channel, GIDL and zero-area junction current of the drain terminal. The",
         "#   three levels of a size come from one ngspice start and cover 1.05 x VDD",

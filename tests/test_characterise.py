@@ -209,7 +209,7 @@ class ParseLog(unittest.TestCase):
         corners = [r.corner for r in characterise.plan(CORNERS) if r.deck == "read_path.sp"]
         self.assertEqual(corners, list(CORNERS))
         run = run_named("read_path_ss_cold")
-        self.assertEqual(len(run.expected), 2 + 33 * 18)
+        self.assertEqual(len(run.expected), 4 + 33 * 18)
         facts = characterise.parse_log(read_path_log(run), 0, run)
         ion = next(f for f in facts if f.quantity == "ion")
         self.assertEqual((ion.device, ion.value), ("nfet_g5v0d10v5", 1.5))
@@ -220,7 +220,7 @@ class ParseLog(unittest.TestCase):
 
     def test_every_read_point_is_needed(self):
         run = run_named("read_path_tt")
-        for skip in ("iread_fg1.225_bl0.90", "tpd_inv", "ion"):
+        for skip in ("iread_fg1.225_bl0.90", "tpd_inv", "ion", "tpd_delay", "vm_detect"):
             with self.subTest(skip=skip), self.assertRaisesRegex(characterise.RunError, f"0 values of {skip}"):
                 characterise.parse_log(read_path_log(run, skip), 0, run)
         skew = read_path_log(run) + "error: sweep point 17 is not V_FG 1.125, V_BL 0.20\n"
@@ -231,17 +231,18 @@ class ParseLog(unittest.TestCase):
         corners = [r.corner for r in characterise.plan(CORNERS) if r.deck == "bitline_cap.sp"]
         self.assertEqual(corners, list(CORNERS))
         run = run_named("bitline_cap_ff_hot")
-        self.assertEqual(len(run.expected), 16 * (3 + len(characterise.SENSE_WIDTHS)))
+        self.assertEqual(len(run.expected), 16 * (4 + len(characterise.SENSE_WIDTHS)))
         facts = characterise.parse_log(bitline_log(run), 0, run)
         self.assertIn(("cbl_drop0.00", "bitline_capacitor", 4.0, 1.0), [(f.quantity, f.device, f.w_um, f.l_um) for f in facts])
         self.assertIn(("cbl_drop1.50", "bitline_sense", 0.55, 0.5), [(f.quantity, f.device, f.w_um, f.l_um) for f in facts])
+        self.assertIn(("cbl_drop0.70", "bitline_detect", 3.0, 0.5), [(f.quantity, f.device, f.w_um, f.l_um) for f in facts])
         rows, _ = characterise.reduce([(run, facts)], CORNERS)
         self.assertEqual({r.unit for r in rows}, {"fF"})
         self.assertEqual({r.corner for r in rows}, {"ff_hot"})
 
     def test_every_bitline_level_is_needed(self):
         run = run_named("bitline_cap_tt")
-        for skip in (("cbl_drop1.50", "bitline_sense", 2.0), ("cbl_drop0.00", "bitline_read", 0.42)):
+        for skip in (("cbl_drop1.50", "bitline_sense", 2.0), ("cbl_drop0.00", "bitline_read", 0.42), ("cbl_drop0.60", "bitline_detect", 3.0)):
             with self.subTest(skip=skip), self.assertRaisesRegex(characterise.RunError, f"0 values of {skip[0]} of {skip[1]}"):
                 characterise.parse_log(bitline_log(run, skip), 0, run)
         with self.assertRaisesRegex(characterise.RunError, "not positive"):

@@ -64,6 +64,13 @@ Xsense_c sense_c other vdd sense w=1
 Vsense_d lvl sense_d 0
 Xsense_d sense_d other vdd sense w=2
 
+* Replica detector of nvctrl, on the replica's RBL, its output low as
+* before it fires. It has a level source of its own: on the ammeter from lvl
+* it moved the precharge group's reading at the top levels by up to 24 %.
+Vdetect detect 0 dc {supply} ac 1
+Xdetect_n 0 detect 0 0 nmos w=0.42 l=0.15
+Xdetect_p 0 detect vdd vdd pmos w=3 l=0.5
+
 .control
 op
 let top = v(vdd)
@@ -81,6 +88,8 @@ let w_sense_b = real(@m.xsense_b.xinput_a.x1.msky130_fd_pr__nfet_01v8[w]) * 1e6
 let w_sense_c = real(@m.xsense_c.xinput_a.x1.msky130_fd_pr__nfet_01v8[w]) * 1e6
 let w_sense_d = real(@m.xsense_d.xinput_a.x1.msky130_fd_pr__nfet_01v8[w]) * 1e6
 let l_sense = real(@m.xsense_a.xinput_a.x1.msky130_fd_pr__nfet_01v8[l]) * 1e6
+let w_detect = real(@m.xdetect_p.x1.msky130_fd_pr__pfet_01v8[w]) * 1e6
+let l_detect = real(@m.xdetect_p.x1.msky130_fd_pr__pfet_01v8[l]) * 1e6
 set w_read = "$&w_read"
 set l_read = "$&l_read"
 set w_precharge = "$&w_precharge"
@@ -92,14 +101,17 @@ set w_sense_b = "$&w_sense_b"
 set w_sense_c = "$&w_sense_c"
 set w_sense_d = "$&w_sense_d"
 set l_sense = "$&l_sense"
+set w_detect = "$&w_detect"
+set l_detect = "$&l_detect"
 
 * Capacitance at each level, in fF
 foreach drop 0.00 0.10 0.20 0.30 0.40 0.50 0.60 0.70 0.80 0.90 1.00 1.10 1.20 1.30 1.40 1.50
   let level = $top - $drop
   alter vlevel dc = $&level
   alter vother dc = $&level
+  alter vdetect dc = $&level
   op
-  let skew = abs(v(lvl) - $top + $drop) + abs(v(other) - $top + $drop)
+  let skew = abs(v(lvl) - $top + $drop) + abs(v(other) - $top + $drop) + abs(v(detect) - $top + $drop)
   if skew > 1e-6
     echo "error: the bitline at drop $drop does not sit at its level"
   end
@@ -112,6 +124,7 @@ foreach drop 0.00 0.10 0.20 0.30 0.40 0.50 0.60 0.70 0.80 0.90 1.00 1.10 1.20 1.
   let c_sense_b = real(imag(i(vsense_b)) / omega * 1e15)
   let c_sense_c = real(imag(i(vsense_c)) / omega * 1e15)
   let c_sense_d = real(imag(i(vsense_d)) / omega * 1e15)
+  let c_detect = real(-imag(i(vdetect)) / omega * 1e15)
   echo "fact cbl_drop{$drop} bitline_read $w_read $l_read $&c_read"
   echo "fact cbl_drop{$drop} bitline_precharge $w_precharge $l_precharge $&c_precharge"
   echo "fact cbl_drop{$drop} bitline_capacitor $w_capacitor $l_capacitor $&c_capacitor"
@@ -119,6 +132,7 @@ foreach drop 0.00 0.10 0.20 0.30 0.40 0.50 0.60 0.70 0.80 0.90 1.00 1.10 1.20 1.
   echo "fact cbl_drop{$drop} bitline_sense $w_sense_b $l_sense $&c_sense_b"
   echo "fact cbl_drop{$drop} bitline_sense $w_sense_c $l_sense $&c_sense_c"
   echo "fact cbl_drop{$drop} bitline_sense $w_sense_d $l_sense $&c_sense_d"
+  echo "fact cbl_drop{$drop} bitline_detect $w_detect $l_detect $&c_detect"
 end
 .endc
 .end

@@ -12,7 +12,9 @@ read_path : read stack, FG device and logic inverter, one corner
 * 1.9 V in 0.1 V, V_FG the inner one, and each point is checked against the
 * level in its name. The FG device alone at Vgs = 1.1 V, Vds = 0.3 V gives
 * ion, and an inverter of the logic sizes of nvsense, loaded by a second one
-* and driving the next stage, gives tpd_inv.
+* and driving the next stage, gives tpd_inv. A stage of the delay line of
+* nvctrl driving the next gives tpd_delay, and the input level at which the
+* replica detector of nvctrl crosses half the supply gives vm_detect.
 
 .include corner.spice
 
@@ -47,6 +49,22 @@ Xload_1 stage_1 load_1 vdd inverter
 Xload_2 stage_2 load_2 vdd inverter
 Xload_3 stage_3 load_3 vdd inverter
 
+* Delay line of nvctrl, each stage driving the next
+.subckt delay a y vdd
+XN y a 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
+.ends delay
+Vdelay delay_0 0 pulse(0 {supply} 0.2n 20p 20p 5n 10n)
+Xdelay_1 delay_0 delay_1 vdd delay
+Xdelay_2 delay_1 delay_2 vdd delay
+Xdelay_3 delay_2 delay_3 vdd delay
+Xdelay_4 delay_3 delay_4 vdd delay
+
+* Replica detector of nvctrl
+Xdetect_n detect_out detect_in 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+Xdetect_p detect_out detect_in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1
+Vdetect detect_in 0 0
+
 .control
 dc vfg 0.7 1.5 0.025 vbl 0.2 1.9 0.1
 
@@ -76,14 +94,28 @@ if point <> length(iread)
   echo "error: $&point named points, the sweep holds $&length(iread)"
 end
 
-* Inverter delay at half the supply, in ps
-tran 1p 4n
+* Inverter and delay stage delays at half the supply, in ps
+tran 1p 12n
 let half = v(vdd)[0] / 2
-meas tran fall_delay trig v(stage_2) val=$&half rise=1 targ v(stage_3) val=$&half fall=1
-meas tran rise_delay trig v(stage_2) val=$&half fall=1 targ v(stage_3) val=$&half rise=1
+set half = $&half
+meas tran fall_delay trig v(stage_2) val=$half rise=1 targ v(stage_3) val=$half fall=1
+meas tran rise_delay trig v(stage_2) val=$half fall=1 targ v(stage_3) val=$half rise=1
 let tpd = (fall_delay + rise_delay) / 2 * 1e12
 let w_inv = real(@m.xstage_3.xn.msky130_fd_pr__nfet_01v8[w]) * 1e6
 let l_inv = real(@m.xstage_3.xn.msky130_fd_pr__nfet_01v8[l]) * 1e6
 echo "fact tpd_inv inverter $&w_inv $&l_inv $&tpd"
+meas tran fall_delay trig v(delay_2) val=$half rise=1 targ v(delay_3) val=$half fall=1
+meas tran rise_delay trig v(delay_2) val=$half fall=1 targ v(delay_3) val=$half rise=1
+let tpd = (fall_delay + rise_delay) / 2 * 1e12
+let w_delay = real(@m.xdelay_3.xn.msky130_fd_pr__nfet_01v8[w]) * 1e6
+let l_delay = real(@m.xdelay_3.xn.msky130_fd_pr__nfet_01v8[l]) * 1e6
+echo "fact tpd_delay delay_stage $&w_delay $&l_delay $&tpd"
+
+* Detector level, in V
+dc vdetect 0 $half 1m
+meas dc vm when v(detect_out)=$half fall=1
+let w_detect = real(@m.xdetect_p.msky130_fd_pr__pfet_01v8[w]) * 1e6
+let l_detect = real(@m.xdetect_p.msky130_fd_pr__pfet_01v8[l]) * 1e6
+echo "fact vm_detect detector $&w_detect $&l_detect $&vm"
 .endc
 .end
