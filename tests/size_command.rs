@@ -108,8 +108,14 @@ fn periphery_in_the_idle_sum() {
     for role in ["precharge", "sense input", "sense tail", "sense cross, n", "sense cross, p", "sense reset", "logic, n", "logic, p"] {
         assert!(roles.contains(&role), "{} missing", role);
     }
-    let periphery: i64 = devices.iter().skip(6).map(|d| d["count"].as_integer().unwrap()).sum();
-    assert_eq!(periphery, 8 * 34);
+    let count = |pick: &dyn Fn(&str) -> bool| -> i64 {
+        devices.iter().filter(|d| pick(d["role"].as_str().unwrap())).map(|d| d["count"].as_integer().unwrap()).sum()
+    };
+    let periphery = count(&|r| !r.starts_with("replica") && !r.starts_with("control"));
+    assert_eq!(periphery - 6 * 16, 8 * 34);
+    // The replica slice but its two gate capacitors, and the whole control block
+    assert_eq!(count(&|r| r.starts_with("replica")), 46);
+    assert_eq!(count(&|r| r.starts_with("control")), 110);
     let sum: f64 = devices.iter().map(|d| d["count"].as_integer().unwrap() as f64 * d["ioff_pa"].as_float().unwrap() * 1e-3).sum();
     assert!((design["leakage"]["total_na"].as_float().unwrap() - sum).abs() < 1e-3);
     assert!(stdout.contains("a bound"));

@@ -28,11 +28,11 @@ const SAE_P: MosSize = size(12000, 500);
 /// Detector of the replica bitline: a wide PMOS puts its threshold near the
 /// PMOS threshold under VDD, so it fires as early in the fall as an inverter can.
 const DETECT_N: MosSize = size(420, 150);
-const DETECT_P: MosSize = size(3000, 500);
+pub const DETECT_P: MosSize = size(3000, 500);
 /// Delay from SAE to CAP: four inverters of 1 um gates, about 2 ns at tt and
 /// 3.7 ns at ss_hot, after the slowest decision of the sense latch (0.95 ns).
-const DELAY: MosSize = size(420, 1000);
-const DELAY_STAGES: usize = 4;
+pub const DELAY: MosSize = size(420, 1000);
+pub const DELAY_STAGES: usize = 4;
 
 /// The replica slice's bitline gate capacitor: one finger of 0.6 um, so its
 /// bitline carries about 11 fF against 39 fF on RBL and falls about 3.5 times

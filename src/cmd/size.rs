@@ -8,6 +8,7 @@ use std::path::{Path, PathBuf};
 use super::flags;
 use crate::ficc::design::{self, FiccDesign};
 use crate::ficc::GENERATOR;
+use crate::cells::control::DELAY_STAGES;
 use crate::cells::slice;
 use crate::device::MosSize;
 use crate::geom::um;
@@ -80,6 +81,9 @@ pub fn build(kit: &kit::Kit, facts: &Facts, spec: &Spec, request: &Request) -> R
     let sense = read::sense_sizes(read.sense_w, read.sense_l);
     let periphery = size::periphery_leakers(facts, &sense, request.bits, sizing.leak_vdd)?;
     sizing.leakers.extend(periphery);
+    let thin = MosSize { w: um(size::THIN_W), l: um(sizing.thin_l()?), fingers: 1 };
+    let register = size::register_leakers(facts, thin, &sense, sizing.leak_vdd)?;
+    sizing.leakers.extend(register);
     let c_pred = ficc.element.c_fg_cg.total();
     let alpha_predicted = alpha_of(c_pred, sizing.c_gate_ff, C_PAR_FF);
     let text = report(&sizing, &read, &ficc, alpha_predicted);
@@ -200,7 +204,7 @@ fn report(s: &Sizing, rp: &ReadPath, f: &FiccDesign, alpha_predicted: f64) -> St
     writeln!(out, "  {:<16} {:>56.3}", "target", IDLE_TARGET_NA).unwrap();
     writeln!(
         out,
-        "  The periphery rows count every nvsense device as off with the full supply across it, a bound. The control block is not sized yet."
+        "  The periphery, replica and control rows count every device of nvsense, nvreplica and nvctrl as off with the full supply across it, a bound."
     )
     .unwrap();
     out
@@ -415,22 +419,39 @@ fn read_report(out: &mut String, s: &Sizing, rp: &ReadPath) {
     }
 
     writeln!(out).unwrap();
-    writeln!(out, "Predicted restore delay at tt").unwrap();
-    let rows: Vec<(&str, String)> = vec![
-        ("Bitline to the SAE point, CG at the tt level", format!("{:.3} ns", rp.t_sae_ns)),
-        ("CAP after SAE", format!("{:.3} ns", read::CAP_DELAY_NS)),
+    writeln!(out, "Predicted restore delay at tt, RE to the last Q").unwrap();
+    let logic = |stages: f64| format!("{:.0} x {:.1} ps = {:.3} ns", stages, rp.tpd_inv_ps, stages * rp.tpd_inv_ps * 1e-3);
+    let rows: Vec<(String, String)> = vec![
+        ("RE to the read gates, nvctrl".into(), logic(read::ENABLE_STAGES)),
         (
-            "Sense amplifier and restore latch",
-            format!("{:.0} x {:.1} ps = {:.3} ns", read::LATCH_STAGES, rp.tpd_inv_ps, read::LATCH_STAGES * rp.tpd_inv_ps * 1e-3),
+            format!("Replica bitline to the detector level {:.3} V", rp.vm_detect),
+            format!("{:.3} ns", rp.t_replica_ns),
         ),
-        ("Restore delay, PRE_B release to Q", format!("{:.3} ns", rp.delay_ns)),
+        ("Detector, SAE latch and driver".into(), logic(read::SAE_STAGES)),
+        (
+            "SAE to CAP, delay line".into(),
+            format!(
+                "{} x {:.1} ps = {:.3} ns",
+                DELAY_STAGES,
+                rp.tpd_delay_ps,
+                DELAY_STAGES as f64 * rp.tpd_delay_ps * 1e-3
+            ),
+        ),
+        ("SAE to CAP, NAND and driver".into(), logic(read::CAPTURE_STAGES)),
+        ("CAP to Q, restore latch".into(), logic(read::LATCH_STAGES)),
+        ("Restore delay".into(), format!("{:.3} ns", rp.delay_ns)),
     ];
     for (k, v) in rows {
         writeln!(out, "  {:<54} {}", k, v).unwrap();
     }
     writeln!(
         out,
-        "  The inverter delay is characterised at the logic sizes of nvsense, fanout 2. The control sequence from RE to the release of PRE_B is not counted."
+        "  The logic stages count at the characterised inverter of the nvsense logic sizes, fanout 2, and the"
+    )
+    .unwrap();
+    writeln!(
+        out,
+        "  bus loads of the slices are not counted. The replica bitline falls with the erased cell's current."
     )
     .unwrap();
 }
@@ -528,7 +549,10 @@ fn design_toml(s: &Sizing, rp: &ReadPath, f: &FiccDesign, alpha_predicted: f64) 
     writeln!(t, "[delay]").unwrap();
     writeln!(t, "t_restore_ns = {:.4}", rp.delay_ns).unwrap();
     writeln!(t, "t_bitline_ns = {:.4}", rp.t_sae_ns).unwrap();
+    writeln!(t, "t_replica_ns = {:.4}", rp.t_replica_ns).unwrap();
+    writeln!(t, "vm_detect_v  = {:.4}", rp.vm_detect).unwrap();
     writeln!(t, "tpd_inv_ps   = {:.2}", rp.tpd_inv_ps).unwrap();
+    writeln!(t, "tpd_delay_ps = {:.2}", rp.tpd_delay_ps).unwrap();
     writeln!(t).unwrap();
     writeln!(t, "[leakage]").unwrap();
     writeln!(t, "vdd      = {:.4}", s.leak_vdd).unwrap();

@@ -6,8 +6,10 @@ pub mod facts;
 pub mod read;
 pub mod spec;
 
+use crate::cells::control::{control_schematic, replica_schematic};
 use crate::cells::slice::{sense_schematic, SenseSizes};
 use crate::circuit::{Device, MosModel};
+use crate::device::MosSize;
 use facts::Facts;
 use spec::Spec;
 
@@ -274,6 +276,38 @@ pub fn periphery_leakers(facts: &Facts, sizes: &SenseSizes, bits: usize, vdd: f6
         match out.iter_mut().find(|x| x.role == role && x.device == device && x.w == w && x.l == l) {
             Some(row) => row.count += count,
             None => out.push(Leaker { role, device, w, l, count, ioff_pa: facts.ioff(device, w, l, vdd)? }),
+        }
+    }
+    Ok(out)
+}
+
+/// Every device of the control block and of the replica slice, counted off
+/// with the full supply `vdd` across it, as the periphery rows are. One row
+/// per role and size.
+pub fn register_leakers(facts: &Facts, thin: MosSize, sizes: &SenseSizes, vdd: f64) -> Result<Vec<Leaker>, String> {
+    let mut out: Vec<Leaker> = Vec::new();
+    let replica = replica_schematic(thin, sizes);
+    let control = control_schematic();
+    for (block, sc) in [("replica", &replica), ("control", &control)] {
+        for Device::Mos(m) in &sc.devices {
+            if m.drain == m.source {
+                continue;
+            }
+            let role = match (block, m.model) {
+                ("replica", MosModel::Nfet5v) => "replica, FG",
+                ("replica", MosModel::Nfet1v8) => "replica, n",
+                ("replica", _) => "replica, p",
+                (_, MosModel::Nfet1v8) => "control, n",
+                (_, MosModel::Pfet1v8) => "control, p",
+                _ => return Err(format!("{} device {} has no leakage role", sc.name, m.name)),
+            };
+            let device = device_name(m.model);
+            let (w, l) = (m.w as f64 / 1e3, m.l as f64 / 1e3);
+            let count = m.fingers as usize;
+            match out.iter_mut().find(|x| x.role == role && x.device == device && x.w == w && x.l == l) {
+                Some(row) => row.count += count,
+                None => out.push(Leaker { role, device, w, l, count, ioff_pa: facts.ioff(device, w, l, vdd)? }),
+            }
         }
     }
     Ok(out)
@@ -783,6 +817,35 @@ ioff_vds1.89\tnfet_01v8\t0.42\t1.0\tff_hot\t9.0\tpA\n";
         for r in &rows {
             assert_eq!(r.ioff_pa, facts.ioff(r.device, r.w, r.l, 1.89).unwrap());
         }
+    }
+
+    #[test]
+    fn every_control_and_replica_device_counted_at_its_size() {
+        let facts = Facts::sky130a().unwrap();
+        let sizes = read::sense_sizes(0.55, 0.5);
+        let thin = MosSize { w: 420, l: 500, fingers: 1 };
+        let rows = register_leakers(&facts, thin, &sizes, 1.89).unwrap();
+        let count = |prefix: &str| rows.iter().filter(|r| r.role.starts_with(prefix)).map(|r| r.count).sum::<usize>();
+        assert_eq!(count("control"), control_schematic().devices.len());
+        // The replica slice but its two gate capacitors
+        assert_eq!(count("replica"), replica_schematic(thin, &sizes).devices.len() - 2);
+        assert_eq!(count("replica, FG"), 2);
+        let widest = rows.iter().filter(|r| r.role == "control, p").map(|r| r.w).fold(0.0, f64::max);
+        assert_eq!(widest, 12.0);
+        for r in &rows {
+            assert_eq!(r.ioff_pa, facts.ioff(r.device, r.w, r.l, 1.89).unwrap());
+        }
+        let total: f64 = leakage_na(&rows);
+        assert!(total > 0.0 && total < IDLE_TARGET_NA, "{}", total);
+    }
+
+    #[test]
+    fn control_size_without_an_off_current_fails() {
+        let mut facts = Facts::sky130a().unwrap();
+        facts.rows.retain(|r| !(r.device == "pfet_01v8" && (r.w_um - 12.0).abs() < 1e-9));
+        let thin = MosSize { w: 420, l: 500, fingers: 1 };
+        let error = register_leakers(&facts, thin, &read::sense_sizes(0.55, 0.5), 1.89).unwrap_err();
+        assert!(error.contains("W 12 um"), "{}", error);
     }
 
     #[test]

@@ -7,6 +7,7 @@ use std::f64::consts::SQRT_2;
 use super::facts::{self, Facts};
 use super::spec::Spec;
 use super::{Assumption, Sizing, THIN_W};
+use crate::cells::control::{DELAY, DELAY_STAGES, DETECT_P, REPLICA_CAP};
 use crate::cells::slice::SenseSizes;
 use crate::device::MosSize;
 use crate::geom::{to_um, um};
@@ -47,13 +48,19 @@ pub const GAIN_STEP_V: f64 = 0.005;
 /// last step falls outside them.
 pub const DEEP_MARGIN_V: f64 = 0.05;
 
-/// Restore delay: CAP follows SAE by this much in the restore sequence, so that
-/// the slowest decision of the latch (1.3 ns at ss_hot) has raised ZERO before it.
-pub const CAP_DELAY_NS: f64 = 2.0;
-/// Inverter delays from SAE to Q: three for the sense amplifier (tail and
-/// regeneration), one for the output inverter and four for the three NAND
-/// stages of the restore latch.
-pub const LATCH_STAGES: f64 = 8.0;
+/// Restore delay from RE to the last Q, stages of nvctrl and the slice counted
+/// at the logic inverter's delay. RE to the read gates, the slowest enable of
+/// the read: decode NAND and inverter, the two NANDs of the read gate enable,
+/// its inverter and bus driver.
+pub const ENABLE_STAGES: f64 = 6.0;
+/// The replica detector, the SAE latch and the SAE driver.
+pub const SAE_STAGES: f64 = 3.0;
+/// After the delay line: the NAND of SAE and its delayed copy, and the CAP driver.
+pub const CAPTURE_STAGES: f64 = 2.0;
+/// The three NAND stages of the restore latch from CAP to Q.
+pub const LATCH_STAGES: f64 = 3.0;
+/// Device group of the replica detector on the replica's bitline.
+pub const DETECT_GROUP: &str = "bitline_detect";
 
 // ------------------------------------------------------------------------------
 // Read current table
@@ -215,9 +222,44 @@ impl BitlineCap {
     /// The cbl rows of each device group at its size in the slice, from the
     /// precharge level `vdd` down. Every group must hold the same levels.
     pub fn from_facts(facts: &Facts, corner: &str, vdd: f64, sizes: &SenseSizes, wire_ff: f64) -> Result<BitlineCap, String> {
+        let groups: Vec<(&str, f64, f64, f64)> = bitline_sizes(sizes).iter().map(|&(d, w, l)| (d, w, l, 1.0)).collect();
+        BitlineCap::from_groups(facts, corner, vdd, &groups, wire_ff)
+    }
+
+    /// The replica's bitline: the slice's device groups with its gate capacitor
+    /// of `replica_cap`, taken as the characterised capacitor scaled by W, and
+    /// the replica detector of nvctrl.
+    pub fn replica_from_facts(
+        facts: &Facts,
+        corner: &str,
+        vdd: f64,
+        sizes: &SenseSizes,
+        replica_cap: MosSize,
+        detector: (f64, f64),
+        wire_ff: f64,
+    ) -> Result<BitlineCap, String> {
+        let capacitor_w = to_um(sizes.bitline_cap.w * sizes.bitline_cap.fingers as i64);
+        let scale = to_um(replica_cap.w * replica_cap.fingers as i64) / capacitor_w;
+        if (to_um(replica_cap.l) - to_um(sizes.bitline_cap.l)).abs() > 1e-9 {
+            return Err(format!(
+                "the replica's gate capacitor is {} um long, the characterised one {} um",
+                to_um(replica_cap.l),
+                to_um(sizes.bitline_cap.l)
+            ));
+        }
+        let mut groups: Vec<(&str, f64, f64, f64)> = bitline_sizes(sizes)
+            .iter()
+            .map(|&(d, w, l)| (d, w, l, if d == BITLINE_GROUPS[2] { scale } else { 1.0 }))
+            .collect();
+        groups.push((DETECT_GROUP, detector.0, detector.1, 1.0));
+        BitlineCap::from_groups(facts, corner, vdd, &groups, wire_ff)
+    }
+
+    /// Device groups (device, W, L, scale) from their cbl rows.
+    fn from_groups(facts: &Facts, corner: &str, vdd: f64, sizes: &[(&str, f64, f64, f64)], wire_ff: f64) -> Result<BitlineCap, String> {
         let mut drops: Option<(&str, Vec<f64>)> = None;
         let mut groups = Vec::new();
-        for (device, w, l) in bitline_sizes(sizes) {
+        for &(device, w, l, scale) in sizes {
             let mut points: Vec<(f64, f64)> = Vec::new();
             let at_size = |r: &&facts::Fact| {
                 r.device == device && r.corner == corner && (r.w_um - w).abs() < 1e-6 && (r.l_um - l).abs() < 1e-6
@@ -250,9 +292,9 @@ impl BitlineCap {
                     }
                 }
             }
-            groups.push(points.iter().rev().map(|p| p.1).collect::<Vec<f64>>());
+            groups.push(points.iter().rev().map(|p| scale * p.1).collect::<Vec<f64>>());
         }
-        let (_, drops) = drops.expect("four groups");
+        let (_, drops) = drops.ok_or("no device group on the bitline")?;
         if drops[0] != 0.0 {
             return Err(format!(
                 "device table: the bitline capacitance at {} starts {} V under the supply, not at the precharge level",
@@ -610,8 +652,26 @@ pub fn sense_sizes(input_w_um: f64, input_l_um: f64) -> SenseSizes {
     SenseSizes { input: MosSize { w: um(input_w_um), l: um(input_l_um), fingers: 1 }, ..SenseSizes::default() }
 }
 
-pub fn restore_delay_ns(t_sae_ns: f64, tpd_inv_ps: f64) -> f64 {
-    t_sae_ns + CAP_DELAY_NS + LATCH_STAGES * tpd_inv_ps * 1e-3
+/// Time for the replica's bitline to fall from the precharge level to the
+/// detector's switching level, in ns, its erased cell at `fg`.
+pub fn replica_fall_ns(table: &ReadTable, cap: &BitlineCap, fg: f64, vdd: f64, level: f64) -> Result<f64, String> {
+    let floor = table.bl_floor().max(cap.floor());
+    if !(level > floor && level < vdd) {
+        return Err(format!(
+            "the detector's level {:.3} V at {} lies outside the tables' {:.3} V to the precharge level {:.3} V",
+            level, table.corner, floor, vdd
+        ));
+    }
+    let trace = discharge(table, cap, fg, fg, vdd, floor.max(level - 0.1))?;
+    crossing(&trace.a, trace.step_ns, level, 0, false)
+        .ok_or_else(|| format!("the replica's bitline stays above the detector's level {:.3} V", level))
+}
+
+/// RE to the last Q: the enable stages, the replica's fall, the SAE stages,
+/// the delay line and the capture and latch stages.
+pub fn restore_delay_ns(t_replica_ns: f64, tpd_inv_ps: f64, tpd_delay_ps: f64, delay_stages: usize) -> f64 {
+    let logic = ENABLE_STAGES + SAE_STAGES + CAPTURE_STAGES + LATCH_STAGES;
+    t_replica_ns + (logic * tpd_inv_ps + delay_stages as f64 * tpd_delay_ps) * 1e-3
 }
 
 // ------------------------------------------------------------------------------
@@ -673,7 +733,12 @@ pub struct ReadPath {
     pub sense_mv: f64,
     pub offset_mv: f64,
     pub tpd_inv_ps: f64,
+    pub tpd_delay_ps: f64,
+    /// Switching level of the replica detector at tt.
+    pub vm_detect: f64,
     pub t_sae_ns: f64,
+    /// The replica's bitline from the precharge level to the detector's level at tt.
+    pub t_replica_ns: f64,
     pub delay_ns: f64,
     pub assumptions: Vec<Assumption>,
 }
@@ -828,12 +893,34 @@ pub fn read_path(facts: &Facts, spec: &Spec, sizing: &Sizing, wire_ff: f64, wire
         .find(|p| p.corner == "tt" && (p.vcg - tt.vcg).abs() < 1e-9)
         .map(|p| p.window.sae_ns)
         .ok_or("no read point at tt and its CG level")?;
-    let delay_ns = restore_delay_ns(t_sae_ns, tpd_inv_ps);
+    let tpd_delay_ps = facts.get("tpd_delay", "delay_stage", to_um(DELAY.w), to_um(DELAY.l), "tt")?;
+    let vm_detect = facts.get("vm_detect", "detector", to_um(DETECT_P.w), to_um(DETECT_P.l), "tt")?;
+    let replica = BitlineCap::replica_from_facts(
+        facts,
+        "tt",
+        tt.vdd,
+        &sizes,
+        REPLICA_CAP,
+        (to_um(DETECT_P.w), to_um(DETECT_P.l)),
+        wire_ff,
+    )?;
+    let t_replica_ns = replica_fall_ns(&tt_table, &replica, alpha * tt.vcg, tt.vdd, vm_detect)?;
+    let delay_ns = restore_delay_ns(t_replica_ns, tpd_inv_ps, tpd_delay_ps, DELAY_STAGES);
     note(
         &mut a,
         "Restore delay model",
-        format!("SAE point + {:.1} ns + {:.0} x tpd", CAP_DELAY_NS, LATCH_STAGES),
-        "CAP after SAE, sense amplifier 3, IA 1, restore latch 4 inverter delays",
+        format!(
+            "{:.0} x tpd + replica fall + {} x delay stage",
+            ENABLE_STAGES + SAE_STAGES + CAPTURE_STAGES + LATCH_STAGES,
+            DELAY_STAGES
+        ),
+        "RE to the read gates 6, detector to SAE 3, capture 2, restore latch 3 stages of nvctrl and the slice",
+    );
+    note(
+        &mut a,
+        "Replica bitline",
+        format!("gate capacitor W {:.1} um, detector", to_um(REPLICA_CAP.w)),
+        "the slice's bitline with the capacitor scaled by W, and the detector's input, characterised",
     );
 
     let pelgrom_mv = sizing.pair_sigma_mv;
@@ -858,7 +945,10 @@ pub fn read_path(facts: &Facts, spec: &Spec, sizing: &Sizing, wire_ff: f64, wire
         sense_mv,
         offset_mv,
         tpd_inv_ps,
+        tpd_delay_ps,
+        vm_detect,
         t_sae_ns,
+        t_replica_ns,
         delay_ns,
         assumptions: a,
     })
@@ -1413,8 +1503,42 @@ stack_gm_fg1.30\tread_stack\t1.00\t0.80\ttt\t40.0\tuA/V\n";
 
     #[test]
     fn restore_delay_by_hand() {
-        // 0.490 ns to the SAE point, 2.0 ns to CAP, 8 x 158 ps
-        assert!((restore_delay_ns(0.490, 158.0) - 3.754).abs() < 1e-12);
+        // 2.0 ns of replica fall, 14 x 158 ps of logic, 4 x 506 ps of delay line
+        assert!((restore_delay_ns(2.0, 158.0, 506.0, 4) - 6.236).abs() < 1e-12);
+        assert!((restore_delay_ns(2.0, 158.0, 506.0, 5) - 6.742).abs() < 1e-12);
+    }
+
+    #[test]
+    fn replica_fall_by_hand() {
+        // A constant 10 uA into a constant 10 fF falls 1 V/ns: 1.8 V to 0.75 V in 1.05 ns
+        let table = flat(10.0, 10.0);
+        let cap = constant(10.0);
+        let t = replica_fall_ns(&table, &cap, 1.2, 1.8, 0.75).unwrap();
+        assert!((t - 1.05).abs() < 2e-3, "{}", t);
+        let t = replica_fall_ns(&table, &constant(20.0), 1.2, 1.8, 0.75).unwrap();
+        assert!((t - 2.1).abs() < 4e-3, "{}", t);
+        for level in [1.8, 1.9, 0.2, 0.0] {
+            assert!(replica_fall_ns(&table, &cap, 1.2, 1.8, level).is_err(), "{}", level);
+        }
+    }
+
+    #[test]
+    fn replica_bitline_holds_the_scaled_capacitor_and_the_detector() {
+        let facts = Facts::sky130a().unwrap();
+        let sizes = sense_sizes(0.55, 0.5);
+        let slice = BitlineCap::from_facts(&facts, "tt", 1.8, &sizes, 5.0).unwrap();
+        let replica = BitlineCap::replica_from_facts(&facts, "tt", 1.8, &sizes, REPLICA_CAP, (3.0, 0.5), 5.0).unwrap();
+        let scale = to_um(REPLICA_CAP.w) / 4.0;
+        for v in [1.8, 1.5, 1.0] {
+            assert!((replica.group_ff(2, v).unwrap() - scale * slice.group_ff(2, v).unwrap()).abs() < 1e-9);
+            assert_eq!(replica.group_ff(0, v).unwrap(), slice.group_ff(0, v).unwrap());
+            assert!(replica.group_ff(4, v).unwrap() > 0.0);
+        }
+        assert!(slice.group_ff(4, 1.8).is_err());
+        assert!(replica.total_ff(1.8).unwrap() < slice.total_ff(1.8).unwrap());
+        let long = MosSize { l: 2000, ..REPLICA_CAP };
+        assert!(BitlineCap::replica_from_facts(&facts, "tt", 1.8, &sizes, long, (3.0, 0.5), 5.0).is_err());
+        assert!(BitlineCap::replica_from_facts(&facts, "tt", 1.8, &sizes, REPLICA_CAP, (2.5, 0.5), 5.0).is_err());
     }
 
     // ------------------------------------------------------------------------------
