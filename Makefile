@@ -12,7 +12,7 @@ SIGNOFF   := signoff/nvreg8.toml
 SOURCES   := Cargo.toml Cargo.lock $(shell find src -name '*.rs' -o -name '*.tsv')
 EXTRACTED := ficc ficc_probe comb_probe nvpair nvslice
 
-.PHONY: all test unit own-checks signoff characterise clean
+.PHONY: all views test unit own-checks signoff characterise clean
 
 all: $(NVREG8)/ficc.gds
 
@@ -25,6 +25,11 @@ $(NVREG8)/design.toml: $(LIBCAGE)
 	$(LIBCAGE) size --bits 8 --dvth 0.1 --vdd 1.8 --vcg-read 1.4 --out $(NVREG8)
 
 $(NVREG8)/ficc.gds: $(NVREG8)/design.toml
+	$(LIBCAGE) emit --views spice,gds,lef $(NVREG8)
+
+# Writes the views again from the sized design, which a fault's build needs
+# where the sizing itself would refuse the planted change
+views: $(LIBCAGE)
 	$(LIBCAGE) emit --views spice,gds,lef $(NVREG8)
 
 # Writes the device table anew from the kit's models
