@@ -244,7 +244,7 @@ The idle leakage is summed from the characterised off current of each device at 
      - 0.725 nA
      - 0.734 nA
 
-The periphery of every bit adds its devices to the sum, each counted as off with the full supply across it, which bounds their share (section 5). ``libcage size`` gives 3.203 nA for eight slices and ``libcage leak-check`` 3.229 nA from the operating point (``make test`` on this tree). The control block is not sized yet.
+The periphery of every bit, the replica slice and the control block add their devices to the sum, each counted as off with the full supply across it, which bounds their share (section 5). ``libcage size`` gives 3.203 nA for the eight slices, 0.400 nA for the replica and 2.045 nA for the control block, 5.648 nA in all, and ``libcage leak-check`` 5.677 nA from the operating point (``libcage size`` and ``libcage leak-check build/nvreg8`` on this tree). The off currents of the control block's wide devices (nfet_01v8 6/0.15 um, pfet_01v8 0.84, 3, 4 and 12 um at L 0.5 um) are characterised like the others.
 
 5 Bit slice
 ===========
@@ -348,6 +348,36 @@ The least current ratio of the erased and the +0.1 V cell is 1.237, at ff_hot wi
 .. include:: slice_window.rst
 
 The differential at SAE ranges from 125 mV (sf_cold, CG 1.5 V) to 300 mV (ss_cold, CG 1.3 V), against the restore_margin limit of 50 mV. At tt and CG 1.4 V ``size`` predicts SAE at 2.33 ns with 173 mV, and the testbench gives 2.46 ns with 182 mV. The windows of all 21 points overlap from 1.18 to 4.17 ns, so no fixed SAE time serves every corner: the register times SAE from a replica of the read path. The bitlines peak at 1.979 V after PRE_B rises at fs_hot (VDD 1.89 V), 0.09 V over VDD, from the channel charge of the precharge devices.
+
+``libcage size`` also predicts the restore time of the register at tt and CG 1.4 V, from the rise of RE to the last Q, as the sum of the parts listed below (``build/nvreg8/size.txt`` on this tree). The logic stages count at the characterised delay of the nvsense logic inverter (158.0 ps) and the delay line at that of its own stage (506.2 ps). The replica's bitline falls with the erased cell's current into the slice's bitline capacitance, with its gate capacitor cut to one finger of 0.6 um and the detector's input added, down to the detector's characterised switching level (0.757 V). The loads of the buses across the slices are not counted, so the sum runs short of the register. Row pred_delay holds the simulated time within 0.7 to 1.4 of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Stages
+     - Delay (ns)
+   * - RE to the read gates: decode NAND and inverter, read gate enable, bus driver
+     - 6 logic
+     - 0.948
+   * - Replica bitline from VDD to the detector level
+     - discharge
+     - 1.779
+   * - Detector, SAE latch and SAE driver
+     - 3 logic
+     - 0.474
+   * - SAE to CAP: delay line
+     - 4 delay
+     - 2.025
+   * - SAE to CAP: NAND and CAP driver
+     - 2 logic
+     - 0.316
+   * - CAP to Q: restore latch
+     - 3 logic
+     - 0.474
+   * - Restore time
+     -
+     - 6.016
 
 ``benches/slice_slope.sp`` checks the discharge against a hand formula at tt and CG 1.4 V: the slope of the differential is 78.7 mV/ns simulated against 78.4 mV/ns from (I_erased / C(RBL) - I_programmed / C(RBL_B)), with 11.18 and 8.15 uA and 38.7 fF on each bitline, a ratio of 1.005 (``signoff sim signoff/nvreg8.toml slice_slope --corner tt``).
 

@@ -11,6 +11,8 @@ Two commands do all the set-up on a fresh machine, from the root of a clone:
     make          # builds the tool, sizes the register and writes its views under build/nvreg8
     make test     # unit tests, own checks, then signoff run signoff/nvreg8.toml
 
+`make views` writes the views again from the sized design without sizing it anew, as the builds of the faults `sense_quarter_w` and `rbl_swapped` do.
+
 `make test` needs the `signoff` command, the sign-off tool of this machine, on the PATH. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `.ci/run` prints.
 
 The machine must also hold the sky130A kit under `$PDK_ROOT`, Magic, Netgen, ngspice and KLayout, and Rust under `/root/.rustup`. `.ci/run` installs the Python `klayout` module, which the fault scripts use.
@@ -21,8 +23,8 @@ The commands below exit non-zero with a one-line reason on bad input and then wr
 
 | Command | Result |
 |---|---|
-| `libcage size --bits 8 --dvth 0.1 --vdd 1.8 --vcg-read 1.4 --out build/nvreg8` | Sizes the FG device, CG coupling ratio alpha and FiCC, prints every assumption with its source, the program and erase thresholds at each corner and the idle leakage, and writes `design.toml` |
-| `libcage emit --views spice,gds,lef build/nvreg8` | Writes the cells of a sized design: the bit slice `nvslice` and `nvslice_x2` (two slices abutted at their pitch), its parts `nvpair`, `nvpair_x2`, `nvsense` and `nvsense_x2`, `ficc`, `ficc_probe`, `comb_probe` and the device test cells, with `predicted.inc`, the predicted offset sigma that `benches/offset.sp` reads, and `nvslice.pred.spice`, the bitline wiring capacitance predicted from the drawn slice |
+| `libcage size --bits 8 --dvth 0.1 --vdd 1.8 --vcg-read 1.4 --out build/nvreg8` | Sizes the FG device, CG coupling ratio alpha and FiCC, prints every assumption with its source, the program and erase thresholds at each corner, the read window, the restore time and the idle leakage, and writes `design.toml` |
+| `libcage emit --views spice,gds,lef build/nvreg8` | Writes the cells of a sized design: the bit slice `nvslice` and `nvslice_x2` (two slices abutted at their pitch), its parts `nvpair`, `nvpair_x2`, `nvsense` and `nvsense_x2`, `ficc`, `ficc_probe`, `comb_probe` and the device test cells, the schematics of the control block `nvctrl`, the replica `nvreplica` and the register `nvreg8`, with `predicted.inc`, the predicted offset sigma and restore time that `benches/offset.sp` and `benches/restore.sp` read, and `nvslice.pred.spice`, the bitline wiring capacitance predicted from the drawn slice |
 | `libcage cap --target 30f --kit sky130A [--out DIR]` | Chooses the FiCC geometry for a target, prints the geometry per layer and the predicted C(FG,CG) and C(FG,AGG) for the caged cell and an uncaged comb of equal C, and writes the three FiCC cells |
 | `libcage cage-check FILE.gds [CELL]` | Checks that the cage around every floating gate of a written cell is closed, one line per gate, and gives the place of each fault in um. A floating gate is a met2 label named FG or FG followed by capitals or digits (FGA, FGB), and a gate net with no other terminal and no port must carry one |
 | `libcage compare --pred FILE --extracted DIR` | Compares the extracted C(FG,CG) and C(FG,AGG) with the predictions, within 0.7 to 1.4 |
