@@ -12,8 +12,16 @@ restore: nvreg8 restore of a pattern and of its complement, one corner
 * The differential is taken at each bit's bitlines where SAE crosses half the
 * supply. Q must end within 10 % of the stored level after RE has fallen and
 * the bitlines are precharged again. A wrong or unsettled Q leaves
-* t_restore_ns and t_ratio unprinted, since no restore time holds then. The energy counts the supply from the rise of SET to the end and
-* the charge that CG takes, at the supply voltage.
+* t_restore_ns and t_ratio unprinted, since no restore time holds then. The
+* energy counts the supply from the rise of SET to the end and the charge
+* that CG takes, at the supply voltage.
+*
+* SET waits 4.5 ns after power-up, because the precharge takes about 5 ns to
+* charge the bitlines' gate capacitors and that charge is no part of a
+* restore. RE stays high 14 ns, about 3 ns over the slowest restore (ss_cold,
+* CG 1.3 V). The 4 ns after RE falls leave under 1 % of the restore energy
+* uncounted, and the 100 ps maximum step moves every figure by under 1.2 %
+* against a 10 ps step at tt.
 
 .include $ROOT/benches/register_charge.inc
 .include $ROOT/build/nvreg8/predicted.inc
