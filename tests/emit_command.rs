@@ -145,7 +145,7 @@ fn sense_pair_written_at_its_sized_width() {
 }
 
 #[test]
-fn offset_sigma_is_written_for_the_bench() {
+fn predictions_are_written_for_the_benches() {
     let dir = sized("offset");
     let design: toml::Value = std::fs::read_to_string(dir.join("design.toml")).unwrap().parse().unwrap();
     let sigma = design["offset"]["sigma_mv"].as_float().expect("offset.sigma_mv");
@@ -156,7 +156,17 @@ fn offset_sigma_is_written_for_the_bench() {
     let line = include.lines().find(|l| l.starts_with(".param sigma_offset_mv = ")).expect("the sigma line");
     let written: f64 = line.rsplit(' ').next().unwrap().parse().unwrap();
     assert!((written - sigma).abs() < 1e-3, "{} against {}", written, sigma);
+    let delay = design["delay"]["t_restore_ns"].as_float().expect("delay.t_restore_ns");
+    let line = include.lines().find(|l| l.starts_with(".param t_restore_pred_ns = ")).expect("the delay line");
+    let written: f64 = line.rsplit(' ').next().unwrap().parse().unwrap();
+    assert!((written - delay).abs() < 1e-3, "{} against {}", written, delay);
     std::fs::remove_dir_all(&dir).ok();
+}
+
+#[test]
+fn restore_delay_missing() {
+    refused_in("delay_missing", "delay", "t_restore_ns", "t_restore_other = 6.0", "delay.t_restore_ns");
+    refused_in("delay_negative", "delay", "t_restore_ns", "t_restore_ns = -6.0", "delay.t_restore_ns");
 }
 
 #[test]
@@ -171,4 +181,16 @@ fn offset_sigma_missing_zero_and_at_the_step() {
     refused_in("sigma_missing", "offset", "sigma_mv", "# no sigma", "offset.sigma_mv");
     refused_in("sigma_zero", "offset", "sigma_mv", "sigma_mv = 0.0", "offset.sigma_mv");
     refused_in("sigma_step", "offset", "sigma_mv", "sigma_mv = 100.0", "offset.sigma_mv");
+}
+
+#[test]
+fn schematics_only_with_the_spice_view() {
+    let dir = sized("gds_only");
+    let (ok, _, stderr) = libcage(&["emit", "--views", "gds", dir.to_str().unwrap()]);
+    assert!(ok, "{}", stderr);
+    for cell in ["nvctrl", "nvreplica", "nvreg8", "nvslice"] {
+        assert!(dir.join(format!("{}.gds", cell)).exists(), "{}", cell);
+        assert!(!dir.join(format!("{}.spice", cell)).exists(), "{}", cell);
+    }
+    std::fs::remove_dir_all(&dir).ok();
 }
