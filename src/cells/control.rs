@@ -25,10 +25,11 @@ const LOGIC_N: MosSize = size(420, 150);
 const LOGIC_P: MosSize = size(840, 500);
 const GATE_N: MosSize = size(840, 150);
 const STACK_P: MosSize = size(2000, 500);
-const BUS_N: MosSize = size(2000, 150);
-const BUS_P: MosSize = size(4000, 500);
-const SAE_N: MosSize = size(6000, 150);
-const SAE_P: MosSize = size(12000, 500);
+const DECODE_N: MosSize = size(1000, 150);
+const BUS_N: MosSize = size(1000, 150);
+const BUS_P: MosSize = size(2000, 500);
+const SAE_N: MosSize = size(3000, 150);
+const SAE_P: MosSize = size(6000, 500);
 /// Detector of the replica bitline: a wide PMOS puts its threshold near the
 /// PMOS threshold under VDD, so it fires as early in the fall as an inverter can.
 const DETECT_N: MosSize = size(420, 150);
@@ -66,14 +67,15 @@ fn nand2(sc: &mut Subckt, name: &str, a: &str, b: &str, y: &str) {
     pmos(sc, &format!("{}PB", name), LOGIC_P, y, b, "VDD");
 }
 
-fn nor3(sc: &mut Subckt, name: &str, a: &str, b: &str, c: &str, y: &str) {
-    let (m1, m2) = (format!("{}M1", name), format!("{}M2", name));
-    nmos(sc, &format!("{}NA", name), LOGIC_N, y, a, "VSS");
-    nmos(sc, &format!("{}NB", name), LOGIC_N, y, b, "VSS");
-    nmos(sc, &format!("{}NC", name), LOGIC_N, y, c, "VSS");
-    pmos(sc, &format!("{}PA", name), STACK_P, &m1, a, "VDD");
-    pmos(sc, &format!("{}PB", name), STACK_P, &m2, b, &m1);
-    pmos(sc, &format!("{}PC", name), STACK_P, y, c, &m2);
+fn nand_n(sc: &mut Subckt, name: &str, inputs: &[&str], n: MosSize, y: &str) {
+    let letters = ["A", "B", "C", "D"];
+    let mut upper = y.to_string();
+    for (k, input) in inputs.iter().enumerate() {
+        let lower = if k + 1 == inputs.len() { "VSS".to_string() } else { format!("{}M{}", name, k + 1) };
+        nmos(sc, &format!("{}N{}", name, letters[k]), n, &upper, input, &lower);
+        pmos(sc, &format!("{}P{}", name, letters[k]), LOGIC_P, y, input, "VDD");
+        upper = lower;
+    }
 }
 
 /// y = not ((a and b) or c).
@@ -87,13 +89,12 @@ fn aoi21(sc: &mut Subckt, name: &str, a: &str, b: &str, c: &str, y: &str) {
     pmos(sc, &format!("{}PC", name), STACK_P, y, c, &pm);
 }
 
-/// `ok` is high when `x` alone of the four inputs is high.
-fn one_hot(sc: &mut Subckt, name: &str, x: &str, others: [&str; 3], ok: &str) {
-    let none = format!("{}_NONE", name);
-    let okb = format!("{}_OKB", name);
-    nor3(sc, &format!("{}O", name), others[0], others[1], others[2], &none);
-    nand2(sc, &format!("{}A", name), x, &none, &okb);
-    inverter(sc, &format!("{}I", name), LOGIC_N, LOGIC_P, &okb, ok);
+fn nand3(sc: &mut Subckt, name: &str, inputs: [&str; 3], y: &str) {
+    nand_n(sc, name, &inputs, GATE_N, y);
+}
+
+fn nand4(sc: &mut Subckt, name: &str, inputs: [&str; 4], y: &str) {
+    nand_n(sc, name, &inputs, DECODE_N, y);
 }
 
 /// The control block, static CMOS.
@@ -105,27 +106,39 @@ fn one_hot(sc: &mut Subckt, name: &str, x: &str, others: [&str; 3], ok: &str) {
 /// precharge off, only in read. SAE is set when the replica bitline has fallen
 /// past the detector's threshold and holds until RE falls; CAP follows SAE
 /// after the delay line and falls with it.
+///
+/// The decode is four NAND4 gates on the inputs and their complements, whose
+/// active-low outputs drive the bus drivers directly: no PMOS stack, and one
+/// small gate between an input and a bus. A decode of NOR3 stacks into wide
+/// drivers took 1.9 ns from SET to SG and drew 0.46 pJ a bit in a restore.
 pub fn control_schematic() -> Subckt {
     let mut sc = Subckt::new("nvctrl", &CONTROL_PORTS);
 
     // Mode decode
-    one_hot(&mut sc, "DS", "SET", ["RE", "WE", "ERASE"], "SET_OK");
-    one_hot(&mut sc, "DR", "RE", ["SET", "WE", "ERASE"], "RE_OK");
-    one_hot(&mut sc, "DW", "WE", ["SET", "RE", "ERASE"], "WE_OK");
-    one_hot(&mut sc, "DE", "ERASE", ["SET", "RE", "WE"], "ER_OK");
+    for (input, complement) in [("SET", "SET_N"), ("RE", "RE_N"), ("WE", "WE_N"), ("ERASE", "ERASE_N")] {
+        inverter(&mut sc, &format!("IN{}", input), LOGIC_N, LOGIC_P, input, complement);
+    }
+    nand4(&mut sc, "DS", ["SET", "RE_N", "WE_N", "ERASE_N"], "SET_OKB");
+    nand4(&mut sc, "DR", ["RE", "SET_N", "WE_N", "ERASE_N"], "RE_OKB");
+    nand4(&mut sc, "DW", ["WE", "SET_N", "RE_N", "ERASE_N"], "WE_OKB");
+    nand4(&mut sc, "DE", ["ERASE", "SET_N", "RE_N", "WE_N"], "ER_OKB");
+    inverter(&mut sc, "ISO", LOGIC_N, LOGIC_P, "SET_OKB", "SET_OK");
+    inverter(&mut sc, "IRO", LOGIC_N, LOGIC_P, "RE_OKB", "RE_OK");
 
-    // Source gates in set, read and erase
-    nor3(&mut sc, "GS", "SET_OK", "RE_OK", "ER_OK", "SG_N");
+    // Source gates in set, read and erase, both edges two stages from the decode
+    nand3(&mut sc, "GS", ["SET_OKB", "RE_OKB", "ER_OKB"], "SG_P");
+    inverter(&mut sc, "ISG", LOGIC_N, LOGIC_P, "SG_P", "SG_N");
     inverter(&mut sc, "BSG", BUS_N, BUS_P, "SG_N", "SG");
-    inverter(&mut sc, "BSGB", BUS_N, BUS_P, "SG", "SG_B");
+    inverter(&mut sc, "BSGB", BUS_N, BUS_P, "SG_P", "SG_B");
 
     // Write gates in program
+    inverter(&mut sc, "IWO", LOGIC_N, LOGIC_P, "WE_OKB", "WE_OK");
     inverter(&mut sc, "BWEB", BUS_N, BUS_P, "WE_OK", "WE_B");
-    inverter(&mut sc, "BWE", BUS_N, BUS_P, "WE_B", "WE_L");
+    inverter(&mut sc, "BWE", BUS_N, BUS_P, "WE_OKB", "WE_L");
 
-    // Restore latches set
-    inverter(&mut sc, "ISL", LOGIC_N, LOGIC_P, "SET_OK", "SET_LB");
-    inverter(&mut sc, "BSL", BUS_N, BUS_P, "SET_LB", "SET_L");
+    // Restore latches set, precharge off while reading
+    inverter(&mut sc, "BSL", BUS_N, BUS_P, "SET_OKB", "SET_L");
+    inverter(&mut sc, "BPR", BUS_N, BUS_P, "RE_OKB", "PRE_B");
 
     // Replica detector and the SAE latch, set by TRIP while reading
     inverter(&mut sc, "IDT", DETECT_N, DETECT_P, "RBLR", "TRIP");
@@ -137,16 +150,15 @@ pub fn control_schematic() -> Subckt {
     nmos(&mut sc, "MKE", LOGIC_N, "LK", "RE_OK", "VSS");
     pmos(&mut sc, "MKP", size(420, 500), "SAE_N", "SAE_K", "VDD");
     inverter(&mut sc, "BSAE", SAE_N, SAE_P, "SAE_N", "SAE");
+    // The read gates hold the replica bitline mid-way once SAE fires, where the
+    // detector would conduct through both devices until RE falls; pull it down.
+    nmos(&mut sc, "MRD", LOGIC_N, "RBLR", "SAE", "VSS");
 
     // Read gates in set, and in read until SAE. Two stages from SAE_N to RE_L:
     // at sf_cold the cells pull the bitlines down about 0.3 V a ns, and with
     // four stages they had fallen under the latch's inputs before it decided.
     aoi21(&mut sc, "GRE", "RE_OK", "SAE_N", "SET_OK", "RE_LB");
     inverter(&mut sc, "BRE", BUS_N, BUS_P, "RE_LB", "RE_L");
-
-    // Precharge off while reading
-    inverter(&mut sc, "IPR", LOGIC_N, LOGIC_P, "RE_OK", "PRE_N");
-    inverter(&mut sc, "BPR", BUS_N, BUS_P, "PRE_N", "PRE_B");
 
     // Capture: SAE and SAE delayed
     let mut previous = "SAE_K".to_string();
@@ -179,9 +191,10 @@ fn nand2_group(name: &str) -> Group {
     Group::of(&[&format!("{}NA", name), &format!("{}NB", name)], &[&format!("{}PA", name), &format!("{}PB", name)])
 }
 
-fn nor3_group(name: &str) -> Group {
-    let n: Vec<String> = ["NA", "NB", "NC"].iter().map(|d| format!("{}{}", name, d)).collect();
-    let p: Vec<String> = ["PA", "PB", "PC"].iter().map(|d| format!("{}{}", name, d)).collect();
+fn nand_group(name: &str, inputs: usize) -> Group {
+    let letters = ["A", "B", "C", "D"];
+    let n: Vec<String> = letters[..inputs].iter().map(|d| format!("{}N{}", name, d)).collect();
+    let p: Vec<String> = letters[..inputs].iter().map(|d| format!("{}P{}", name, d)).collect();
     Group { n, p }
 }
 
@@ -196,26 +209,27 @@ pub fn bands() -> Vec<Vec<Group>> {
     let sae = vec![
         Group::of(&["GRENC", "GRENA", "GRENB"], &["GREPC", "GREPA", "GREPB"]),
         inverter_group("BRE"),
-        inverter_group("IPR"),
-        inverter_group("BPR"),
         inverter_group("ILK"),
         Group::of(&["MKE", "MKN"], &["MKP"]),
         Group::of(&["MLE", "MLS"], &["MLR"]),
         inverter_group("BSAE"),
+        Group::of(&["MRD"], &[]),
     ];
-    let mut decode = Vec::new();
+    let mut decode: Vec<Group> = ["SET", "RE", "WE", "ERASE"].iter().map(|i| inverter_group(&format!("IN{}", i))).collect();
     for name in ["DS", "DR", "DW", "DE"] {
-        decode.extend([nor3_group(&format!("{}O", name)), nand2_group(&format!("{}A", name)), inverter_group(&format!("{}I", name))]);
+        decode.push(nand_group(name, 4));
     }
-    decode.push(inverter_group("IDT"));
+    decode.extend([inverter_group("ISO"), inverter_group("IRO"), inverter_group("IDT")]);
     let mut drivers = vec![
-        nor3_group("GS"),
+        nand_group("GS", 3),
+        inverter_group("ISG"),
         inverter_group("BSG"),
         inverter_group("BSGB"),
+        inverter_group("IWO"),
         inverter_group("BWEB"),
         inverter_group("BWE"),
-        inverter_group("ISL"),
         inverter_group("BSL"),
+        inverter_group("BPR"),
     ];
     drivers.extend((1..=DELAY_STAGES).map(|k| inverter_group(&format!("ID{}", k))));
     drivers.extend([nand2_group("GC"), inverter_group("BCAP")]);

@@ -1191,6 +1191,19 @@ pub fn draw(kit: &Kit, spec: &Spec) -> Result<Block, String> {
         let (lo, hi) = (*ys.iter().min().unwrap(), *ys.iter().max().unwrap());
         supply_shapes.push((Layer::Met2, net.to_string(), Rect::new(x - m.via1_cover.0 / 2, lo, x + m.via1_cover.0 / 2, hi)));
     }
+    // A rail and an edge run of one net closer than the met1 space are joined,
+    // so that no notch is left between them.
+    let met1: Vec<(String, Rect)> = supply_shapes.iter().filter(|s| s.0 == Layer::Met1).map(|s| (s.1.clone(), s.2)).collect();
+    for (i, (na, a)) in met1.iter().enumerate() {
+        for (nb, b) in &met1[i + 1..] {
+            let (x0, x1) = (a.x0.max(b.x0), a.x1.min(b.x1));
+            let gap = (b.y0 - a.y1).max(a.y0 - b.y1);
+            if na == nb && x1 > x0 && gap > 0 && gap < kit.rules.met1_space.value {
+                let (y0, y1) = if b.y0 >= a.y1 { (a.y1, b.y0) } else { (b.y1, a.y0) };
+                supply_shapes.push((Layer::Met1, na.clone(), Rect::new(x0, y0, x1, y1)));
+            }
+        }
+    }
     if let Some(reason) = plane.clean(kit, &supply_shapes) {
         return Err(format!("{}: the supply straps do not draw clean: {}", name, reason));
     }
