@@ -12,7 +12,7 @@ Of the register, this release contains the bit slice ``nvslice`` (the pair ``nvp
 2 Ports
 =======
 
-The ports of the register top are listed below. ERASE is a port of its own, because every store begins with an erase of both cells, and neither SET, RE nor WE gives the erase bias.
+The ports of the register top are listed below. ERASE is a port of its own, because every store begins with an erase of both cells, and neither SET, RE nor WE gives the erase bias. The buses D[7:0] and Q[7:0] are the pins D0 to D7 and Q0 to Q7 of ``nvreg8``, each at the bottom edge of its slice.
 
 .. list-table::
    :header-rows: 1

@@ -108,8 +108,8 @@ IOFF_SIZES = {
 # Sizes off the grid above: the latch's cross-coupled NMOS pair, and the
 # gates, bus drivers, SAE driver and replica detector of nvctrl
 IOFF_EXTRA = {
-    "nfet_01v8": ((0.84, 0.15), (3.0, 0.15)),
-    "pfet_01v8": ((0.84, 0.5), (3.0, 0.5), (6.0, 0.5)),
+    "nfet_01v8": ((0.84, 0.15), (6.0, 0.15)),
+    "pfet_01v8": ((0.84, 0.5), (3.0, 0.5), (12.0, 0.5)),
 }
 IOFF_CORNER = "ff_hot"
 IOFF_QUANTITIES = ("ioff_vds1.70", "ioff_vds1.89", "ioff_vds2.08")

@@ -28,8 +28,11 @@ const STACK_P: MosSize = size(2000, 500);
 const DECODE_N: MosSize = size(1000, 150);
 const BUS_N: MosSize = size(1000, 150);
 const BUS_P: MosSize = size(2000, 500);
-const SAE_N: MosSize = size(3000, 150);
-const SAE_P: MosSize = size(6000, 500);
+/// The read-gate driver pulls RE_L down at twice the strength of the other
+/// buses: at sf_cold the bitlines fall fastest, and they must stop soon after SAE.
+const RE_BUS_N: MosSize = size(2000, 150);
+const SAE_N: MosSize = size(6000, 150);
+const SAE_P: MosSize = size(12000, 500);
 /// Detector of the replica bitline: a wide PMOS puts its threshold near the
 /// PMOS threshold under VDD, so it fires as early in the fall as an inverter can.
 const DETECT_N: MosSize = size(420, 150);
@@ -158,7 +161,12 @@ pub fn control_schematic() -> Subckt {
     // at sf_cold the cells pull the bitlines down about 0.3 V a ns, and with
     // four stages they had fallen under the latch's inputs before it decided.
     aoi21(&mut sc, "GRE", "RE_OK", "SAE_N", "SET_OK", "RE_LB");
-    inverter(&mut sc, "BRE", BUS_N, BUS_P, "RE_LB", "RE_L");
+    inverter(&mut sc, "BRE", RE_BUS_N, BUS_P, "RE_LB", "RE_L");
+    // TRIP pulls RE_L down at once, overriding its driver for the half
+    // nanosecond until SAE_N reaches it: at sf_cold the bitlines fell another
+    // 0.6 V after TRIP, past the inputs of the sense latch. TRIP is high only
+    // while the replica bitline is down, which is only in read.
+    nmos(&mut sc, "MKR", RE_BUS_N, "RE_L", "TRIP", "VSS");
 
     // Capture: SAE and SAE delayed
     let mut previous = "SAE_K".to_string();
@@ -213,7 +221,7 @@ pub fn bands() -> Vec<Vec<Group>> {
         Group::of(&["MKE", "MKN"], &["MKP"]),
         Group::of(&["MLE", "MLS"], &["MLR"]),
         inverter_group("BSAE"),
-        Group::of(&["MRD"], &[]),
+        Group::of(&["MRD", "MKR"], &[]),
     ];
     let mut decode: Vec<Group> = ["SET", "RE", "WE", "ERASE"].iter().map(|i| inverter_group(&format!("IN{}", i))).collect();
     for name in ["DS", "DR", "DW", "DE"] {

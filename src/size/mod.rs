@@ -831,7 +831,7 @@ ioff_vds1.89\tnfet_01v8\t0.42\t1.0\tff_hot\t9.0\tpA\n";
         assert_eq!(count("replica"), replica_schematic(thin, &sizes).devices.len() - 2);
         assert_eq!(count("replica, FG"), 2);
         let widest = rows.iter().filter(|r| r.role == "control, p").map(|r| r.w).fold(0.0, f64::max);
-        assert_eq!(widest, 6.0);
+        assert_eq!(widest, 12.0);
         for r in &rows {
             assert_eq!(r.ioff_pa, facts.ioff(r.device, r.w, r.l, 1.89).unwrap());
         }
@@ -842,10 +842,10 @@ ioff_vds1.89\tnfet_01v8\t0.42\t1.0\tff_hot\t9.0\tpA\n";
     #[test]
     fn control_size_without_an_off_current_fails() {
         let mut facts = Facts::sky130a().unwrap();
-        facts.rows.retain(|r| !(r.device == "pfet_01v8" && (r.w_um - 6.0).abs() < 1e-9));
+        facts.rows.retain(|r| !(r.device == "pfet_01v8" && (r.w_um - 12.0).abs() < 1e-9));
         let thin = MosSize { w: 420, l: 500, fingers: 1 };
         let error = register_leakers(&facts, thin, &read::sense_sizes(0.55, 0.5), 1.89).unwrap_err();
-        assert!(error.contains("W 6 um"), "{}", error);
+        assert!(error.contains("W 12 um"), "{}", error);
     }
 
     #[test]
