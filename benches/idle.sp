@@ -52,6 +52,12 @@ Vtie6 tie6 0 {qset6}
 Rtie7 q7 tie7 {rtie}
 Vtie7 tie7 0 {qset7}
 
+* The replica's restore latch has no port to tie; its state after the restore
+* is given to the operating point as a nodeset, or the solver may stop at the
+* latch's balance point, where both of its gates conduct (10 uA at ff_hot).
+.param qrset = 0
+.nodeset v(xdut.qr)={qrset} v(xdut.qnr)={vdd - qrset}
+
 * Restore sequence
 .param t_set   = 4.5n
 .param set_len = 2.5n
@@ -159,6 +165,9 @@ foreach count 1 2 3 4
     alterparam qset$bit = $&q_now
   end
   echo "restored_$name = $restored"
+  meas tran qr_end find v(xdut.qr) at=$t_end
+  let qr_now = (qr_end gt half) * vdd_now
+  alterparam qrset = $&qr_now
   alterparam rtie = 1e4
   reset
   op

@@ -116,29 +116,25 @@ fn double_ioff(text: &str, device: &str) -> String {
     format!("{}total_na = {:.4}{}", &text[..at], total + added_na, &text[end..])
 }
 
-/// A stand-in that checks the supply of the leakage deck and prints the
-/// currents that ngspice gave for the nvreg8 devices at 1.89 V, the pair's
-/// first, the periphery's, then the replica's and the control block's.
-const LEAKAGE_AT_1V89: &str = "grep -q '^Vdd vdd 0 1.8900$' \"$2\" || exit 1\n\
-echo 'ioff0 = 2.06806E-11'\necho 'ioff1 = 6.66237E-12'\necho 'ioff2 = 2.60357E-12'\n\
-echo 'ioff3 = 6.66237E-12'\necho 'ioff4 = 2.60357E-12'\necho 'ioff5 = 6.66237E-12'\n\
-echo 'ioff6 = 2.69163E-12'\necho 'ioff7 = 5.03974E-12'\necho 'ioff8 = 4.4112E-11'\n\
-echo 'ioff9 = 3.33257E-11'\necho 'ioff10 = 2.69163E-12'\necho 'ioff11 = 2.60357E-12'\n\
-echo 'ioff12 = 1.41525E-11'\necho 'ioff13 = 2.60357E-12'\n\
-echo 'ioff14 = 2.06810E-11'\necho 'ioff15 = 6.66200E-12'\necho 'ioff16 = 2.60400E-12'\n\
-echo 'ioff17 = 5.04000E-12'\necho 'ioff18 = 4.41120E-11'\necho 'ioff19 = 3.33260E-11'\n\
-echo 'ioff20 = 1.41520E-11'\necho 'ioff21 = 1.41520E-11'\necho 'ioff22 = 3.26000E-12'\n\
-echo 'ioff23 = 3.33260E-11'\necho 'ioff24 = 2.69200E-12'\necho 'ioff25 = 1.05024E-10'\n\
-echo 'ioff26 = 2.45500E-12'\necho 'ioff27 = 3.72100E-12'\necho 'ioff28 = 4.41120E-11'\n\
-echo 'ioff29 = 2.60400E-12'\necho 'ioff30 = 8.94730E-11'\necho 'ioff31 = 4.49300E-12'\n\
-echo 'ioff32 = 5.58100E-12'\necho 'ioff33 = 3.11700E-12'\n";
+/// A stand-in for ngspice that checks the supply of the leakage deck and
+/// prints, for each device row of `design` in order, the off current that the
+/// table gives it, as an operating point that agrees with the table would.
+fn leakage_stand_in(design: &str, supply: &str) -> String {
+    let mut script = format!("grep -q '^Vdd vdd 0 {}$' \"$2\" || exit 1\n", supply);
+    let rows = design.lines().filter_map(|l| l.strip_prefix("ioff_pa = ")).enumerate();
+    for (k, value) in rows {
+        script.push_str(&format!("echo 'ioff{} = {}e-12'\n", k, value.trim()));
+    }
+    script
+}
 
 #[test]
 fn leak_check_refuses_one_class_doubled() {
     let dir = scratch("leak_doubled");
     sized(&dir, "1.8");
-    let bin = stand_in_ngspice(&dir, LEAKAGE_AT_1V89);
     let design = dir.join("design");
+    let text = std::fs::read_to_string(design.join("design.toml")).unwrap();
+    let bin = stand_in_ngspice(&dir, &leakage_stand_in(&text, "1.8900"));
     let d = design.to_str().unwrap();
     let (ok, stdout, stderr) = libcage_with(&["leak-check", d], &bin, &dir);
     assert!(ok, "{}", stderr);
@@ -158,9 +154,9 @@ fn leak_check_refuses_one_class_doubled() {
 fn leak_check_refuses_a_negative_count() {
     let dir = scratch("leak_count");
     sized(&dir, "1.8");
-    let bin = stand_in_ngspice(&dir, LEAKAGE_AT_1V89);
     let design = dir.join("design");
     let text = std::fs::read_to_string(design.join("design.toml")).unwrap();
+    let bin = stand_in_ngspice(&dir, &leakage_stand_in(&text, "1.8900"));
     let first = text.find("count   = 16").unwrap();
     for bad in ["count   = -16", "count   = 16.0", "count   = \"16\""] {
         let garbled = format!("{}{}{}", &text[..first], bad, &text[first + "count   = 16".len()..]);
@@ -176,22 +172,8 @@ fn leak_check_refuses_a_negative_count() {
 fn leak_check_biases_at_the_design_supply() {
     let dir = scratch("leak_supply");
     sized(&dir, "1.98");
-    let bin = stand_in_ngspice(
-        &dir,
-        "grep -q '^Vdd vdd 0 2.0790$' \"$2\" || exit 1\n\
-echo 'ioff0 = 2.13290E-11'\necho 'ioff1 = 7.00200E-12'\necho 'ioff2 = 4.00100E-12'\n\
-echo 'ioff3 = 7.00200E-12'\necho 'ioff4 = 4.00100E-12'\necho 'ioff5 = 7.00200E-12'\n\
-echo 'ioff6 = 4.33769E-12'\necho 'ioff7 = 5.30812E-12'\necho 'ioff8 = 5.10768E-11'\n\
-echo 'ioff9 = 3.84058E-11'\necho 'ioff10 = 4.33769E-12'\necho 'ioff11 = 4.00136E-12'\n\
-echo 'ioff12 = 1.62981E-11'\necho 'ioff13 = 4.00136E-12'\n\
-echo 'ioff14 = 2.13290E-11'\necho 'ioff15 = 7.00200E-12'\necho 'ioff16 = 4.00100E-12'\n\
-echo 'ioff17 = 5.30800E-12'\necho 'ioff18 = 5.10770E-11'\necho 'ioff19 = 3.84060E-11'\n\
-echo 'ioff20 = 1.62980E-11'\necho 'ioff21 = 1.62980E-11'\necho 'ioff22 = 6.05300E-12'\n\
-echo 'ioff23 = 3.84060E-11'\necho 'ioff24 = 4.33800E-12'\necho 'ioff25 = 1.20026E-10'\n\
-echo 'ioff26 = 3.84900E-12'\necho 'ioff27 = 7.42700E-12'\necho 'ioff28 = 5.10770E-11'\n\
-echo 'ioff29 = 4.00100E-12'\necho 'ioff30 = 1.05229E-10'\necho 'ioff31 = 9.65400E-12'\n\
-echo 'ioff32 = 5.88100E-12'\necho 'ioff33 = 5.57600E-12'\n",
-    );
+    let text = std::fs::read_to_string(dir.join("design").join("design.toml")).unwrap();
+    let bin = stand_in_ngspice(&dir, &leakage_stand_in(&text, "2.0790"));
     let design = dir.join("design");
     let (ok, stdout, stderr) = libcage_with(&["leak-check", design.to_str().unwrap()], &bin, &dir);
     assert!(ok, "{}", stderr);
