@@ -162,11 +162,11 @@ pub fn control_schematic() -> Subckt {
     // four stages they had fallen under the latch's inputs before it decided.
     aoi21(&mut sc, "GRE", "RE_OK", "SAE_N", "SET_OK", "RE_LB");
     inverter(&mut sc, "BRE", RE_BUS_N, BUS_P, "RE_LB", "RE_L");
-    // TRIP pulls RE_L down at once, overriding its driver for the half
-    // nanosecond until SAE_N reaches it: at sf_cold the bitlines fell another
-    // 0.6 V after TRIP, past the inputs of the sense latch. TRIP is high only
-    // while the replica bitline is down, which is only in read.
-    nmos(&mut sc, "MKR", RE_BUS_N, "RE_L", "TRIP", "VSS");
+    // TRIP pulls RE_L down at once in read, overriding its driver for the
+    // half nanosecond until SAE_N reaches it: at sf_cold the bitlines fell
+    // another 0.6 V after TRIP, past the inputs of the sense latch.
+    nmos(&mut sc, "MKR", RE_BUS_N, "RE_L", "TRIP", "KR");
+    nmos(&mut sc, "MKQ", RE_BUS_N, "KR", "RE_OK", "VSS");
 
     // Capture: SAE and SAE delayed
     let mut previous = "SAE_K".to_string();
@@ -221,7 +221,7 @@ pub fn bands() -> Vec<Vec<Group>> {
         Group::of(&["MKE", "MKN"], &["MKP"]),
         Group::of(&["MLE", "MLS"], &["MLR"]),
         inverter_group("BSAE"),
-        Group::of(&["MRD", "MKR"], &[]),
+        Group::of(&["MRD", "MKR", "MKQ"], &[]),
     ];
     let mut decode: Vec<Group> = ["SET", "RE", "WE", "ERASE"].iter().map(|i| inverter_group(&format!("IN{}", i))).collect();
     for name in ["DS", "DR", "DW", "DE"] {
