@@ -3,16 +3,19 @@ control modes: nvctrl outputs for every combination of SET, RE, WE and ERASE
 * control_modes.sp : nvctrl outputs against the mode table
 * ------------------------------------------------------------------------------
 *
-* The inputs count through the 16 combinations twice, 10 ns each, first with
+* The inputs count through the 16 combinations twice, 20 ns each, first with
 * the replica bitline RBLR at VDD and then with it at 0 V, as after the
 * replica has discharged. Slot k holds combination k mod 16, in the order
 * SET, RE, WE, ERASE from the top bit. The outputs are sampled at the end of
-* each slot, after CAP has followed SAE.
+* each slot, after CAP has followed SAE: at ss_hot the delay line and the
+* bus load take more than 9.9 ns from RE to CAP, past the end of a 10 ns slot.
+* The largest time step is 17 ps: with 20 ps, a step landed a rounding error
+* short of an input's edge and ngspice stopped with a time step too small.
 *
 * A slot is wrong where an output differs from the mode table or stands
 * between 10 % and 90 % of VDD. Two or more inputs high must give idle.
 
-.param slot = 10n
+.param slot = 20n
 .param t0   = 1n
 .param edge = 50p
 
@@ -29,15 +32,77 @@ Csae  sae   0 50f
 Ccap  cap   0 50f
 Cset  set_l 0 50f
 
-* Inputs, ERASE the fastest. They change 1 ps apart, because edges of
-* several pulse sources at one instant stopped ngspice with a time step too
-* small.
+* Inputs, ERASE the fastest, written edge by edge: periodic pulse sources
+* put two breakpoints one rounding step apart after a few periods, and
+* ngspice stopped there with a time step too small. WE, RE and SET change
+* 0.5, 1 and 1.5 ns into a slot, so no two inputs switch at one instant.
 Vvdd   vdd   0 pwl(0 0 0.2n {vdd})
-Verase erase 0 pulse(0 {vdd} {t0 + slot} {edge} {edge} {slot - edge} {2 * slot})
-Vwe    we    0 pulse(0 {vdd} {t0 + 2 * slot + 1p} {edge} {edge} {2 * slot - edge} {4 * slot})
-Vre    re    0 pulse(0 {vdd} {t0 + 4 * slot + 2p} {edge} {edge} {4 * slot - edge} {8 * slot})
-Vset   set   0 pulse(0 {vdd} {t0 + 8 * slot + 3p} {edge} {edge} {8 * slot - edge} {16 * slot})
-Vrblr  rblr  0 pwl(0 0 0.2n {vdd} {t0 + 16 * slot} {vdd} {t0 + 16 * slot + edge} 0)
+Verase erase 0 pwl(0 0
++ {t0 + 1 * slot} 0 {t0 + 1 * slot + edge} {vdd}
++ {t0 + 2 * slot} {vdd} {t0 + 2 * slot + edge} 0
++ {t0 + 3 * slot} 0 {t0 + 3 * slot + edge} {vdd}
++ {t0 + 4 * slot} {vdd} {t0 + 4 * slot + edge} 0
++ {t0 + 5 * slot} 0 {t0 + 5 * slot + edge} {vdd}
++ {t0 + 6 * slot} {vdd} {t0 + 6 * slot + edge} 0
++ {t0 + 7 * slot} 0 {t0 + 7 * slot + edge} {vdd}
++ {t0 + 8 * slot} {vdd} {t0 + 8 * slot + edge} 0
++ {t0 + 9 * slot} 0 {t0 + 9 * slot + edge} {vdd}
++ {t0 + 10 * slot} {vdd} {t0 + 10 * slot + edge} 0
++ {t0 + 11 * slot} 0 {t0 + 11 * slot + edge} {vdd}
++ {t0 + 12 * slot} {vdd} {t0 + 12 * slot + edge} 0
++ {t0 + 13 * slot} 0 {t0 + 13 * slot + edge} {vdd}
++ {t0 + 14 * slot} {vdd} {t0 + 14 * slot + edge} 0
++ {t0 + 15 * slot} 0 {t0 + 15 * slot + edge} {vdd}
++ {t0 + 16 * slot} {vdd} {t0 + 16 * slot + edge} 0
++ {t0 + 17 * slot} 0 {t0 + 17 * slot + edge} {vdd}
++ {t0 + 18 * slot} {vdd} {t0 + 18 * slot + edge} 0
++ {t0 + 19 * slot} 0 {t0 + 19 * slot + edge} {vdd}
++ {t0 + 20 * slot} {vdd} {t0 + 20 * slot + edge} 0
++ {t0 + 21 * slot} 0 {t0 + 21 * slot + edge} {vdd}
++ {t0 + 22 * slot} {vdd} {t0 + 22 * slot + edge} 0
++ {t0 + 23 * slot} 0 {t0 + 23 * slot + edge} {vdd}
++ {t0 + 24 * slot} {vdd} {t0 + 24 * slot + edge} 0
++ {t0 + 25 * slot} 0 {t0 + 25 * slot + edge} {vdd}
++ {t0 + 26 * slot} {vdd} {t0 + 26 * slot + edge} 0
++ {t0 + 27 * slot} 0 {t0 + 27 * slot + edge} {vdd}
++ {t0 + 28 * slot} {vdd} {t0 + 28 * slot + edge} 0
++ {t0 + 29 * slot} 0 {t0 + 29 * slot + edge} {vdd}
++ {t0 + 30 * slot} {vdd} {t0 + 30 * slot + edge} 0
++ {t0 + 31 * slot} 0 {t0 + 31 * slot + edge} {vdd})
+Vwe    we    0 pwl(0 0
++ {t0 + 2 * slot + 0.5n} 0 {t0 + 2 * slot + 0.5n + edge} {vdd}
++ {t0 + 4 * slot + 0.5n} {vdd} {t0 + 4 * slot + 0.5n + edge} 0
++ {t0 + 6 * slot + 0.5n} 0 {t0 + 6 * slot + 0.5n + edge} {vdd}
++ {t0 + 8 * slot + 0.5n} {vdd} {t0 + 8 * slot + 0.5n + edge} 0
++ {t0 + 10 * slot + 0.5n} 0 {t0 + 10 * slot + 0.5n + edge} {vdd}
++ {t0 + 12 * slot + 0.5n} {vdd} {t0 + 12 * slot + 0.5n + edge} 0
++ {t0 + 14 * slot + 0.5n} 0 {t0 + 14 * slot + 0.5n + edge} {vdd}
++ {t0 + 16 * slot + 0.5n} {vdd} {t0 + 16 * slot + 0.5n + edge} 0
++ {t0 + 18 * slot + 0.5n} 0 {t0 + 18 * slot + 0.5n + edge} {vdd}
++ {t0 + 20 * slot + 0.5n} {vdd} {t0 + 20 * slot + 0.5n + edge} 0
++ {t0 + 22 * slot + 0.5n} 0 {t0 + 22 * slot + 0.5n + edge} {vdd}
++ {t0 + 24 * slot + 0.5n} {vdd} {t0 + 24 * slot + 0.5n + edge} 0
++ {t0 + 26 * slot + 0.5n} 0 {t0 + 26 * slot + 0.5n + edge} {vdd}
++ {t0 + 28 * slot + 0.5n} {vdd} {t0 + 28 * slot + 0.5n + edge} 0
++ {t0 + 30 * slot + 0.5n} 0 {t0 + 30 * slot + 0.5n + edge} {vdd})
+Vre    re    0 pwl(0 0
++ {t0 + 4 * slot + 1n} 0 {t0 + 4 * slot + 1n + edge} {vdd}
++ {t0 + 8 * slot + 1n} {vdd} {t0 + 8 * slot + 1n + edge} 0
++ {t0 + 12 * slot + 1n} 0 {t0 + 12 * slot + 1n + edge} {vdd}
++ {t0 + 16 * slot + 1n} {vdd} {t0 + 16 * slot + 1n + edge} 0
++ {t0 + 20 * slot + 1n} 0 {t0 + 20 * slot + 1n + edge} {vdd}
++ {t0 + 24 * slot + 1n} {vdd} {t0 + 24 * slot + 1n + edge} 0
++ {t0 + 28 * slot + 1n} 0 {t0 + 28 * slot + 1n + edge} {vdd})
+Vset   set   0 pwl(0 0
++ {t0 + 8 * slot + 1.5n} 0 {t0 + 8 * slot + 1.5n + edge} {vdd}
++ {t0 + 16 * slot + 1.5n} {vdd} {t0 + 16 * slot + 1.5n + edge} 0
++ {t0 + 24 * slot + 1.5n} 0 {t0 + 24 * slot + 1.5n + edge} {vdd})
+Vrblr  rblr_s 0 pwl(0 0 0.2n {vdd} {t0 + 16 * slot} {vdd} {t0 + 16 * slot + edge} 0)
+
+* The replica bitline through the resistance of a replica cell's read path
+* and with a bitline's capacitance
+Rrblr  rblr_s rblr 1k
+Crblr  rblr  0 10f
 
 * Slot times in s, for the control section
 Vtslot tslot 0 {slot}
@@ -51,7 +116,7 @@ let slot = @vtslot[dc]
 let t0 = @vtzero[dc]
 let t_stop = t0 + 32 * slot
 set t_stop = $&t_stop
-tran 10p $t_stop 0 20p
+tran 10p $t_stop 0 17p
 meas tran vdd_now find v(vdd) at=$&t0
 let low = 0.1 * vdd_now
 let high = 0.9 * vdd_now
