@@ -12,7 +12,7 @@ SIGNOFF   := signoff/nvreg8.toml
 SOURCES   := Cargo.toml Cargo.lock $(shell find src -name '*.rs' -o -name '*.tsv')
 EXTRACTED := ficc ficc_probe comb_probe nvpair nvslice
 
-.PHONY: all views test unit own-checks signoff characterise clean
+.PHONY: all views test unit own-checks signoff sae-room characterise clean
 
 all: $(NVREG8)/ficc.gds
 
@@ -40,7 +40,7 @@ characterise:
 # Tests
 # ------------------------------------------------------------------------------
 
-test: unit own-checks signoff
+test: unit own-checks signoff sae-room
 
 unit:
 	cargo test --release --locked
@@ -67,6 +67,10 @@ own-checks: all
 
 signoff: all
 	signoff run $(SIGNOFF)
+
+# The register's SAE edge inside the slice's window, from the restore runs
+sae-room: signoff
+	python3 scripts/sae_room.py
 
 clean:
 	rm -rf build target

@@ -10,7 +10,8 @@ restore: nvreg8 restore of a pattern and of its complement, one corner
 * bit restores both a 0 and a 1.
 *
 * The differential is taken at each bit's bitlines where SAE crosses half the
-* supply. Q must end within 10 % of the stored level after RE has fallen and
+* supply. The SAE edge is also printed after the start of the read, the last
+* of PRE_B, RE_L and SG to cross half the supply, for the slice's window. Q must end within 10 % of the stored level after RE has fallen and
 * the bitlines are precharged again. A wrong or unsettled Q leaves
 * t_restore_ns and t_ratio unprinted, since no restore time holds then. The
 * energy counts the supply from the rise of SET to the end and the charge
@@ -135,6 +136,14 @@ foreach order 1 2
     meas tran t_sae when v(xdut.sae)=$&half rise=1 from=$t_re
     let t_sae_ns = (t_sae - $t_re) * 1e9
     echo "t_sae_ns_$order = $&t_sae_ns"
+
+    * Read start, the last of PRE_B, RE_L and SG to cross half the supply
+    meas tran t_pre when v(xdut.pre_b)=$&half rise=1 from=$t_re
+    meas tran t_read when v(xdut.re_l)=$&half rise=1 from=$t_re
+    meas tran t_sg when v(xdut.sg)=$&half rise=1 from=$t_re
+    let t_read = max(t_read, max(t_pre, t_sg))
+    let t_sae_read_ns = (t_sae - t_read) * 1e9
+    echo "t_sae_read_ns_$order = $&t_sae_read_ns"
     let cap_top = vecmax(v(xdut.cap))
     if cap_top gt half
       meas tran t_cap when v(xdut.cap)=$&half rise=1 from=$t_re
