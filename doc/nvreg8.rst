@@ -7,7 +7,7 @@ nvreg8 register datasheet
 
 ``nvreg8`` is an 8-bit nonvolatile shadow register. Each bit (``nvslice``) holds a complementary pair of FiCC cells (``nvpair``), an SRAM-style latch sense amplifier and a restore latch. D = 1 programs cell B, so after a store RBL discharges faster than RBL_B and the restore leaves Q = 1.
 
-Of the register, this release contains the bit slice ``nvslice`` (the pair ``nvpair`` over the periphery ``nvsense``), drawn for a row of slices that abut, and the sizing of ``libcage size``. The control block, the replica that times SAE and the register top are not built yet, and their rows stay open in ``signoff/pending``.
+The register top ``nvreg8`` holds the control block ``nvctrl``, the replica slice ``nvreplica`` that times SAE, and eight slices in one row (section 11). Each slice is the pair ``nvpair`` over the periphery ``nvsense``. The register, the slice and every cell below them are clean in DRC, LVS, PEX and LEF in ``signoff run``. The sizing comes from ``libcage size``. The store through the ports (the pattern testbench) is not built yet, and its rows and the rows the register misses stay open in ``signoff/pending`` (section 12).
 
 2 Ports
 =======
@@ -107,7 +107,7 @@ The control block derives the gate enables of every pair from the inputs as in t
 
 Each input acts only while it is the one of ERASE, WE, SET and RE that is high. With two or more high at once the control block treats the register as idle: every gate stays off, the precharge stays on and every Q holds. The row ``Restore, read`` turns the read gates off again when SAE fires, and SAE and CAP come from the control block (section 10). ``pattern`` stays open in ``signoff/pending`` until the pattern testbench shows the store modes through the ports.
 
-The control block ``nvctrl`` derives the buses of the slices from the inputs. Its response to all 16 combinations is listed below, with the replica bitline RBLR at VDD and, in the last three columns, after the replica has discharged it. SG_B and WE_B, the complements of SG and WE_L, are checked too. SAE is set only in read, and it turns the read gates (RE_L) off. ``benches/control_modes.sp`` drives the schematic of ``nvctrl`` through the combinations at every corner, and ``scripts/control_modes.py`` checks each output against the mode table and writes the table, naming the run in its first line.
+The control block ``nvctrl`` derives the buses of the slices from the inputs. Its response to all 16 combinations is listed below, with the replica bitline RBLR at VDD and, in the last three columns, after the replica has discharged it. SG_B and WE_B, the complements of SG and WE_L, are checked too. SAE is set only in read, and it turns the read gates (RE_L) off. ``benches/control_modes.sp`` drives the extracted ``nvctrl`` through the combinations, 20 ns each, at every corner, and ``scripts/control_modes.py`` checks each output against the mode table and writes the table, naming the run in its first line.
 
 .. include:: control_modes.rst
 
@@ -244,7 +244,7 @@ The idle leakage is summed from the characterised off current of each device at 
      - 0.725 nA
      - 0.734 nA
 
-The periphery of every bit, the replica slice and the control block add their devices to the sum, each counted as off with the full supply across it, which bounds their share (section 5). ``libcage size`` gives 3.203 nA for the eight slices, 0.400 nA for the replica and 2.045 nA for the control block, 5.648 nA in all, and ``libcage leak-check`` 5.677 nA from the operating point (``libcage size`` and ``libcage leak-check build/nvreg8`` on this tree). The off currents of the control block's wide devices (nfet_01v8 6/0.15 um, pfet_01v8 0.84, 3, 4 and 12 um at L 0.5 um) are characterised like the others.
+The periphery of every bit, the replica slice and the control block add their devices to the sum, each counted as off with the full supply across it, which bounds their share (section 5). ``libcage size`` gives 3.203 nA for the eight slices, 0.400 nA for the replica and 2.100 nA for the control block, 5.703 nA in all, and ``libcage leak-check`` 5.755 nA from the operating point (``libcage size`` and ``libcage leak-check build/nvreg8`` on this tree). The off currents of the control block's wide devices (nfet_01v8 6/0.15 um, pfet_01v8 0.84, 3, 4 and 12 um at L 0.5 um) are characterised like the others.
 
 5 Bit slice
 ===========
@@ -349,7 +349,7 @@ The least current ratio of the erased and the +0.1 V cell is 1.237, at ff_hot wi
 
 The differential at SAE ranges from 125 mV (sf_cold, CG 1.5 V) to 300 mV (ss_cold, CG 1.3 V), against the restore_margin limit of 50 mV. At tt and CG 1.4 V ``size`` predicts SAE at 2.33 ns with 173 mV, and the testbench gives 2.46 ns with 182 mV. The windows of all 21 points overlap from 1.18 to 4.17 ns, so no fixed SAE time serves every corner: the register times SAE from a replica of the read path. The bitlines peak at 1.979 V after PRE_B rises at fs_hot (VDD 1.89 V), 0.09 V over VDD, from the channel charge of the precharge devices.
 
-``libcage size`` also predicts the restore time of the register at tt and CG 1.4 V, from the rise of RE to the last Q, as the sum of the parts listed below (``build/nvreg8/size.txt`` on this tree). The logic stages count at the characterised delay of the nvsense logic inverter (158.0 ps) and the delay line at that of its own stage (506.2 ps). The replica's bitline falls with the erased cell's current into the slice's bitline capacitance, with its gate capacitor cut to one finger of 0.6 um and the detector's input added, down to the detector's characterised switching level (0.757 V). The loads of the buses across the slices are not counted, so the sum runs short of the register. Row pred_delay holds the simulated time within 0.7 to 1.4 of it.
+``libcage size`` also predicts the restore time of the register at tt and CG 1.4 V, from the rise of RE to the last Q, as the sum of the parts listed below (``build/nvreg8/size.txt`` on this tree). The logic stages count at the characterised delay of the nvsense logic inverter (158.0 ps) and the delay line at that of its own stage (506.2 ps). The replica's bitline falls with the erased cell's current into the slice's bitline capacitance, with its gate capacitor cut to the least device (0.42 by 0.15 um) and the detector's input added, down to the detector's characterised switching level (0.757 V). The loads of the buses across the slices are not counted, so the sum runs short of the register. Row pred_delay holds the simulated time within 0.7 to 1.4 of it, and the register misses it (section 10).
 
 .. list-table::
    :header-rows: 1
@@ -362,7 +362,7 @@ The differential at SAE ranges from 125 mV (sf_cold, CG 1.5 V) to 300 mV (ss_col
      - 0.948
    * - Replica bitline from VDD to the detector level
      - discharge
-     - 1.779
+     - 1.343
    * - Detector, SAE latch and SAE driver
      - 3 logic
      - 0.474
@@ -377,7 +377,7 @@ The differential at SAE ranges from 125 mV (sf_cold, CG 1.5 V) to 300 mV (ss_col
      - 0.474
    * - Restore time
      -
-     - 6.016
+     - 5.580
 
 ``benches/slice_slope.sp`` checks the discharge against a hand formula at tt and CG 1.4 V: the slope of the differential is 78.7 mV/ns simulated against 78.4 mV/ns from (I_erased / C(RBL) - I_programmed / C(RBL_B)), with 11.18 and 8.15 uA and 38.7 fF on each bitline, a ratio of 1.005 (``signoff sim signoff/nvreg8.toml slice_slope --corner tt``).
 
@@ -430,7 +430,7 @@ The row of bitline capacitors takes 40.9 um2 of the periphery for 8 um2 of gate.
 9 Antenna ratios
 ================
 
-Neither floating gate carries a diode, and ``signoff`` does not run antenna rules, so ``scripts/antenna.py`` computes the ratio of each FG net on the written layout against the first number of each rule in the Antenna section of the kit's Magic tech file (model partial, each layer on its own). The figures below come from ``nvslice.gds`` of ``make test`` on this tree and are the same for FGA and FGB.
+Neither floating gate carries a diode, and ``signoff`` does not run antenna rules, so ``scripts/antenna.py`` computes the ratio of each FG net on the written layout against the first number of each rule in the Antenna section of the kit's Magic tech file (model partial, each layer on its own). The figures below come from ``nvreg8.gds`` of ``make test`` on this tree (``python3 scripts/antenna.py build/nvreg8/nvreg8.gds``). They are the same for each of the register's 18 floating gates, FGA0 to FGA7 and FGB0 to FGB7 of the slices and FGAR and FGBR of the replica, and for FGA and FGB of ``nvslice``. No FG reaches via2 or met3.
 
 .. list-table::
    :header-rows: 1
@@ -465,11 +465,126 @@ Neither floating gate carries a diode, and ``signoff`` does not run antenna rule
      - 0.80
      - 77.8
      - 400
+   * - met3
+     - sidewall
+     - 0
+     - 0.80
+     - 0
+     - 400
    * - licon, mcon, via1
      - surface
      - 0.029, 0.029, 0.023
      - 0.80
      - 0.04, 0.04, 0.03
      - 3
+   * - via2
+     - surface
+     - 0
+     - 0.80
+     - 0
+     - 6
 
 The met2 figure agrees with a hand count of the comb's outline: 13 ribs a side of 3.05 um, the spine and the rib ends give 172.92 um of perimeter, times 0.36 um of met2 over 0.8 um2 of gate, 77.81.
+
+10 Control block and replica
+============================
+
+The control block ``nvctrl`` is static CMOS drawn from the project's own device generators, 31.98 um wide and 27.53 um tall. Each of SET, RE, WE and ERASE and its complement feeds four NAND4 gates, one for each mode, so a mode's decode output goes low only while its input is the one input high. The decode outputs drive the bus drivers through at most two stages, and each bus runs across the replica and the eight slices on met3. The devices are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - W / L (um), n and p
+     - Output and role
+   * - INSET, INRE, INWE, INERASE
+     - 0.42 / 0.15, 0.84 / 0.5
+     - Complements of the inputs
+   * - DS, DR, DW, DE (NAND4)
+     - 1.0 / 0.15, 0.84 / 0.5
+     - SET_OKB, RE_OKB, WE_OKB, ER_OKB, low in their own mode alone
+   * - GS (NAND3), ISG, ISO, IRO, IWO
+     - 0.84 / 0.15 and 0.42 / 0.15, 0.84 / 0.5
+     - Source gate enable in set, read and erase, and the true mode signals
+   * - BSG, BSGB, BWE, BWEB, BSL, BPR, BCAP
+     - 1.0 / 0.15, 2.0 / 0.5
+     - Bus drivers of SG, SG_B, WE_L, WE_B, SET_L, PRE_B and CAP
+   * - GRE (AOI21), BRE
+     - 0.84 / 0.15 and 2.0 / 0.15, 2.0 / 0.5
+     - Read gate bus RE_L, on in set, and in read until SAE
+   * - MKR, MKQ
+     - 2.0 / 0.15
+     - Pull RE_L down as soon as the replica trips, in read alone
+   * - IDT
+     - 0.42 / 0.15, 3.0 / 0.5
+     - Detector of the replica bitline RBLR, output TRIP
+   * - MLR, MLS, MLE, ILK, MKN, MKE, MKP
+     - 1.0 / 0.15 and 0.42 / 0.15, 0.84 / 0.5 and 0.42 / 0.5
+     - SAE latch, set by TRIP in read and cleared when RE falls
+   * - BSAE
+     - 6.0 / 0.15, 12.0 / 0.5
+     - SAE driver
+   * - MRD
+     - 0.42 / 0.15
+     - Pulls RBLR down once SAE is high
+   * - ID1 to ID4, GC (NAND2)
+     - 0.42 / 1.0, 0.84 / 0.15 and 0.84 / 0.5
+     - Delay line from SAE to CAP
+
+SAE is timed by the replica slice ``nvreplica``, an ``nvslice`` whose bitline gate capacitors are the least device (0.42 by 0.15 um) in place of two fingers of 2.0 by 1.0 um. Its D is tied to VDD, so a store programs its cell B and leaves cell A erased, and its RBL, the control block's RBLR, falls with the erased cell's current like the fast bitline of a slice, but from about 13 fF against 39 fF, about three times as fast. The detector IDT has a wide PMOS, so its switching level lies near a PMOS threshold under VDD and it trips early in the replica's fall. TRIP sets the SAE latch, which drives SAE, and the read gates turn off, so the slices' bitlines hold their differential while the sense latches decide. CAP follows SAE through four inverters of 1 um gates and captures Q. At sf_cold the bitlines fall fastest, and in the half nanosecond from TRIP to the read gate bus they fell past the sense latch's inputs, so MKR and MKQ pull RE_L down directly from TRIP while RE_OK is high.
+
+The restore at tt and CG 1.4 V runs as listed below, in ns after RE crosses half the supply (``signoff run signoff/nvreg8.toml``, restore bench at tt, on commit 38918df).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time (ns)
+   * - PRE_B rises, precharge off
+     - 1.22
+   * - SG rises, source gates on
+     - 1.92
+   * - RE_L rises, read gates on, start of the read
+     - 2.05
+   * - SAE rises
+     - 5.60
+   * - CAP rises
+     - 10.74
+   * - Last Q within 10 % of its final level
+     - 11.56
+
+The SAE edge of the extracted register must fall inside the read window of the slice (section 6) at every corner and CG level. ``scripts/sae_room.py`` checks this in ``make test`` from the restore runs of ``signoff run``. It takes the window as the latest opening and the earliest closing over both stored values, and the SAE edge after the start of the read as the bench prints it in both data orders, and fails where the room on either side is negative. Its table is listed below.
+
+.. include:: sae_room.rst
+
+The energy of a restore, with the CG charge counted at VDD, is 0.63 to 0.93 pJ a bit over the corners and 0.81 pJ at tt, against the read_energy limit of 0.5 pJ. The row stays open. Three attempts at tt are recorded: a decode of NOR3 gates into wide bus drivers gave 0.864 pJ, the NAND4 decode straight into bus drivers of half the width gave 0.795 pJ, and the SAE driver back at full width with TRIP pulling RE_L, which sf_cold needs, gave 0.801 pJ (each a ``signoff run`` of the extracted register on the commit of that change). Each of them moved the figure by under 10 %. The bitlines, the sense latches and the restore latches of eight bits and the nine buses across the row are charged in every restore, and the control block's decode and drivers are shared by only eight bits, so a design that meets 0.5 pJ needs fewer or lower-swing buses, which this release does not attempt.
+
+The restore time from RE to the last Q is 11.56 ns at tt against 5.58 ns that ``libcage size`` predicts (section 6), a ratio of 2.07 against row pred_delay's 0.7 to 1.4. The model misses the loads of the buses. From RE to the read gates the register takes 2.05 ns against 0.95 ns predicted, the replica and SAE path 3.56 ns against 1.82 ns, SAE to CAP 5.14 ns against 2.34 ns, and CAP to Q 0.82 ns against 0.47 ns. The row stays open.
+
+11 Register
+===========
+
+``nvreg8`` is drawn flat as one row, 165.00 um wide and 28.84 um tall: the control block at the left edge, then the replica slice and the slices of bits 0 to 7 at the 14.78 um pitch. The cells abut, so the buses, the supply rails, CG, SL and the cages join at their common edges. The replica's RBL meets RBLR of the control block at their common edge, and its D is tied to the VDD rail that it crosses. SET, RE, WE and ERASE are pinned on the control block's tracks, D0 to D7 and Q0 to Q7 at the bottom edge of each slice, and CG, SL, VDD and VSS on a bus or rail of the slices. Every other net is labelled by its register name. The area is listed below (``libcage emit`` on this tree).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size (um)
+     - Area (um2)
+   * - ``nvctrl``
+     - 31.98 x 27.53
+     - 880.3
+   * - ``nvreplica``
+     - 14.78 x 28.84
+     - 426.3
+   * - Eight ``nvslice``
+     - 118.24 x 28.84
+     - 3410.1
+   * - ``nvreg8``
+     - 165.00 x 28.84
+     - 4758.5
+
+The register takes 594.8 um2 a bit and misses the stretch row area_per_bit of 800 um2 for the whole register.
+
+The idle current with restore disabled and CG at 0 V, worst stored pattern, is 0.52 to 1.62 nA over the corners (1.62 nA at ff_hot), against the idle_current limit of 50 nA and the bound of 5.70 nA from ``libcage size`` (section 4). ``benches/idle.sp`` holds the replica's restore latch in its idle state with a node set at the operating point, because without it the operating point found that latch at its metastable point and drew 10.2 uA at ff_hot. The floor of about 0.52 nA at the cold corners was not studied further.

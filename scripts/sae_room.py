@@ -172,13 +172,16 @@ def table(points, source):
     return "\n".join(lines) + "\n"
 
 
-def describe(logs):
+def describe(logs, run):
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                               check=True, timeout=60).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True, timeout=60).stdout.strip()
     except (OSError, subprocess.SubprocessError):
-        head = "unknown commit"
-    return f"the restore runs of signoff run signoff/nvreg8.toml in {logs} and the slice window table, commit {head}"
+        head, dirty = "unknown commit", ""
+    state = f"commit {head} with uncommitted changes" if dirty else f"commit {head}"
+    return f"the restore runs of {run} in {logs} and the slice window table, {state}"
 
 
 def main(argv=None):
@@ -187,6 +190,7 @@ def main(argv=None):
     parser.add_argument("--window", default=str(WINDOW), help="slice window table")
     parser.add_argument("--limits", default=str(LIMITS))
     parser.add_argument("--table", default=str(OUT))
+    parser.add_argument("--run", default="signoff run signoff/nvreg8.toml", help="the run that wrote the logs")
     args = parser.parse_args(argv)
     try:
         try:
@@ -202,7 +206,7 @@ def main(argv=None):
         print(f"{p['corner']:8} CG {p['vcg']} V  window {p['window'][0]:5.2f} to {p['window'][1]:5.2f} ns  "
               f"SAE {max(p['edges']):5.2f} ns  room {p['early']:5.2f} before, {p['late']:5.2f} after")
     Path(args.table).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.table).write_text(table(points, describe(args.logs)))
+    Path(args.table).write_text(table(points, describe(args.logs, args.run)))
     bad = outside(points)
     if bad:
         for p in bad:
