@@ -588,3 +588,155 @@ The restore time from RE to the last Q is 11.56 ns at tt against 5.58 ns that ``
 The register takes 594.8 um2 a bit and misses the stretch row area_per_bit of 800 um2 for the whole register.
 
 The idle current with restore disabled and CG at 0 V, worst stored pattern, is 0.52 to 1.62 nA over the corners (1.62 nA at ff_hot), against the idle_current limit of 50 nA and the bound of 5.70 nA from ``libcage size`` (section 4). ``benches/idle.sp`` holds the replica's restore latch in its idle state with a node set at the operating point, because without it the operating point found that latch at its metastable point and drew 10.2 uA at ff_hot. The floor of about 0.52 nA at the cold corners was not studied further.
+
+12 Sign-off results
+===================
+
+The rows of the specification are listed below with the figures of ``signoff run signoff/nvreg8.toml`` on commit 51deaff (its ``spec/table.md``), each the worst over the corners and samples that the row names. The pattern and store_stress rows are not built yet. Rows read_energy and pred_delay are missed (section 10), as is the stretch row area_per_bit (section 11), and all three stay open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Status
+   * - Wrong bits after restore, pairs at 0 V and +0.1 V in both orders
+     - at most 0
+     - 0
+     - bits
+     - tt
+     - met
+   * - Smallest correct-sign bitline differential at SAE, pairs at 0 V and +0.1 V
+     - at least 50
+     - 142.03
+     - mV
+     - ff_hot
+     - met
+   * - Wrong bits after restore, every mismatch sample
+     - at most 0
+     - 0
+     - bits
+     - tt sample 1
+     - met
+   * - Smallest correct-sign bitline differential at SAE, every mismatch sample
+     - at least 50
+     - 108.52
+     - mV
+     - sf_cold sample 15
+     - met
+   * - Wrong bits after restore at the ends of the CG read window
+     - at most 0
+     - 0
+     - bits
+     - tt vcg=1.3
+     - met
+   * - RE to the last Q within 10 % of its final level
+     - at most 50
+     - 15.139
+     - ns
+     - ss_hot
+     - met
+   * - RE to valid Q, every mismatch sample
+     - at most 50
+     - 15.755
+     - ns
+     - ss_cold sample 29
+     - met
+   * - Energy per bit of one restore, CG charge counted at VDD
+     - at most 0.5
+     - 0.92878
+     - pJ
+     - fs_hot
+     - missed
+   * - Supply current with restore disabled, CG at 0 V, worst stored pattern
+     - at most 50
+     - 1.6163
+     - nA
+     - ff_hot
+     - met
+   * - Extracted C(FG, aggressor) of the FiCC over that of an uncaged comb of equal C
+     - at most 0.2
+     - 0
+     - 
+     - tt
+     - met
+   * - C(FG, CG) of the uncaged comb over that of the FiCC
+     - at least 0.9, at most 1.1
+     - 1.0279
+     - 
+     - tt
+     - met
+   * - Coupling ratio against the tenfold reduction reported for FiCC
+     - at most 0.1
+     - 0
+     - 
+     - tt
+     - met (stretch)
+   * - Wrong bits over stored and restored patterns 00, FF, 55, AA
+     - at most 0
+     - not measured
+     - bits
+     - 
+     - not measured
+   * - Largest voltage across any thin-oxide device during erase, program and CG ramps
+     - at most 1.98
+     - not measured
+     - V
+     - 
+     - not measured
+   * - Extracted C(FG, CG) over the C that libcage predicts
+     - at least 0.7, at most 1.4
+     - 0.96504
+     - 
+     - tt
+     - met
+   * - Sigma of the CG-referred pair offset over the sigma that libcage predicts
+     - at least 0.6, at most 1.6
+     - 1.0742
+     - 
+     - tt, sigma of 40 samples
+     - met
+   * - Simulated restore time over the time that libcage predicts
+     - at least 0.7, at most 1.4
+     - 2.0717
+     - 
+     - tt
+     - missed
+   * - Register area, 100 um2 per bit
+     - at most 800
+     - 4758.5
+     - um2
+     - the bounding box of nvreg8
+     - missed (stretch)
+
+The planted faults of the sign-off are listed below with their outcome in the same run. A fault is caught when a row that passes on the design fails under it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Aimed at
+     - Outcome
+   * - cage_via_check, a via column of the cage removed
+     - ``libcage cage-check``
+     - caught
+   * - cage_via_coupling, the same damage
+     - row coupling
+     - missed, C(FG, aggressor) stays 0 aF in Magic's extraction
+   * - sense_quarter_w, one sense-pair device at a quarter of its partner's W
+     - row restore
+     - caught
+   * - rbl_swapped, RBL and RBL_B swapped at the sense amplifier
+     - row restore
+     - caught
+   * - cg_read_1v8_mc, the restore CG at 1.8 V
+     - row restore_mc
+     - caught
+   * - cg_read_1v8_margin, the restore CG at 1.8 V
+     - row restore_margin
+     - missed, 64 to 109 mV against 142 to 275 mV at 1.4 V
+
+With the restore CG at 1.8 V the erased cell still carries more current, so the margin stays above 50 mV at every corner. At ss_cold the bitlines stand at 0.66 to 0.76 V when SAE rises, under the headroom of the sense pair, the latches decide after CAP, and all eight bits restore wrong. Row restore would show that, but the fault is aimed at restore_margin, and the sense amplifier is not weakened to catch it.
