@@ -4,25 +4,26 @@
 
 use std::process::ExitCode;
 
+use clap::error::ErrorKind;
+use clap::Parser;
+use libcage::cmd::{self, Cli};
+
 fn main() -> ExitCode {
-    let args: Vec<String> = std::env::args().skip(1).collect();
-    // check passes signoff's output and exit code through, whatever the verdict
-    if args.first().map(|a| a.as_str()) == Some("check") {
-        return match libcage::cmd::check::run(&args[1..]) {
-            Ok((text, code)) => {
-                print!("{}", text);
-                ExitCode::from(code.clamp(0, 255) as u8)
-            }
-            Err(reason) => {
-                eprintln!("libcage: {}", reason.lines().next().unwrap_or("failed"));
-                ExitCode::FAILURE
-            }
-        };
-    }
-    match libcage::cmd::run(&args) {
-        Ok(text) => {
+    let cli = match Cli::try_parse() {
+        Ok(cli) => cli,
+        Err(error) if matches!(error.kind(), ErrorKind::DisplayHelp | ErrorKind::DisplayVersion) => {
+            error.print().ok();
+            return ExitCode::SUCCESS;
+        }
+        Err(error) => {
+            eprintln!("libcage: {}", cmd::usage_reason(&error));
+            return ExitCode::from(cmd::USAGE_EXIT);
+        }
+    };
+    match cmd::run(cli.command) {
+        Ok((text, code)) => {
             print!("{}", text);
-            ExitCode::SUCCESS
+            ExitCode::from(code)
         }
         Err(reason) => {
             eprintln!("libcage: {}", reason.lines().next().unwrap_or("failed"));

@@ -5,7 +5,8 @@
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
-use super::{flags, parse_capacitance};
+use super::emit::View;
+use super::parse_capacitance;
 use crate::ficc::design::{self, FiccDesign};
 use crate::ficc::model::CapTerms;
 use crate::ficc::{comb_probe_cell, ficc_probe_cell, Built, GENERATOR};
@@ -20,23 +21,48 @@ pub struct CapResult {
     pub table: String,
 }
 
-pub fn run(args: &[String]) -> Result<String, String> {
-    let (opts, words) = flags(args, &["target", "kit", "out"])?;
-    if let Some(w) = words.first() {
-        return Err(format!("unexpected argument '{}'", w));
-    }
-    let target = opts.get("target").ok_or("--target is required, as in --target 30f")?;
-    let kit_name = opts.get("kit").ok_or("--kit is required, as in --kit sky130A")?;
-    let kit = kit::by_name(kit_name)?;
-    let farads = parse_capacitance(target)?;
-    let out = opts.get("out").map(PathBuf::from);
-    if let Some(dir) = &out {
+pub const HELP: &str = "\
+Inputs:
+  --target C   C(FG,CG) to reach, with its unit (30f, 30fF, 0.03pF, 3e-14F)
+  --kit KIT    process kit; sky130A is the one known
+
+Outputs:
+  standard output  geometry per layer, predicted C(FG,CG) and C(FG,AGG) of the caged
+                   cell and of an uncaged comb of equal C, areas and sources
+  --out DIR        ficc, ficc_probe and comb_probe as .gds and .spice, ficc.pred.spice
+                   with the predicted capacitances and cap.txt with the table;
+                   without --out nothing is written
+
+Exit codes:
+  0  geometry found (and written)
+  1  a target that does not fit, an unknown kit or --out not a folder, nothing
+     written; or DIR could not be written
+  2  usage error, a target that is no capacitance or not above zero among them";
+
+#[derive(Debug, clap::Args)]
+pub struct Args {
+    /// Target C(FG,CG), as in 30f
+    #[arg(long, value_name = "C", value_parser = parse_capacitance, allow_hyphen_values = true)]
+    pub target: f64,
+
+    /// Process kit, as in sky130A
+    #[arg(long, value_name = "KIT")]
+    pub kit: String,
+
+    /// Folder for the three FiCC cells and the predictions
+    #[arg(long, value_name = "DIR")]
+    pub out: Option<PathBuf>,
+}
+
+pub fn run(args: &Args) -> Result<String, String> {
+    let kit = kit::by_name(&args.kit)?;
+    if let Some(dir) = &args.out {
         if dir.exists() && !dir.is_dir() {
             return Err(format!("--out {} is not a folder", dir.display()));
         }
     }
-    let result = build(&kit, farads * 1e15)?;
-    if let Some(dir) = &out {
+    let result = build(&kit, args.target * 1e15)?;
+    if let Some(dir) = &args.out {
         write_views(&kit, &result, dir)?;
     }
     Ok(result.table)
@@ -176,7 +202,7 @@ fn report(kit: &Kit, target_ff: f64, d: &FiccDesign, probe: &Built, comb: &Built
 
 pub fn write_views(kit: &Kit, r: &CapResult, dir: &Path) -> Result<(), String> {
     for built in [&r.design.element, &r.probe, &r.comb] {
-        super::emit::write(kit, dir, &built.cell, &built.schematic.to_spice(GENERATOR), &["gds", "spice"])?;
+        super::emit::write(kit, dir, &built.cell, &built.schematic.to_spice(GENERATOR), &[View::Gds, View::Spice])?;
     }
     write_predictions(r, dir)
 }

@@ -123,13 +123,36 @@ pub fn run_in(root: &Path, design_dir: &Path) -> Result<(String, i32), String> {
     Ok((text, code))
 }
 
-pub fn run(args: &[String]) -> Result<(String, i32), String> {
-    let [dir] = args else {
-        return Err("usage: libcage check DIR (the folder that libcage size wrote)".into());
-    };
+pub const HELP: &str = "\
+Inputs:
+  DIR/design.toml                   predicted C(FG,CG), offset sigma and restore delay
+  signoff/nvreg8.toml               run whole and unchanged by signoff run, from the
+                                    project's root ($LIBCAGE_ROOT, else the folder
+                                    that the tool was built in)
+  build/signoff/nvreg8/report.json  the figures of that run
+
+Outputs:
+  build/signoff/nvreg8/  what signoff writes
+  standard output        signoff's own output, the predictions against the simulated
+                         figures, and signoff's verdict as the last line
+
+Exit codes, signoff's own:
+  0  SIGNOFF PASS, OPEN or PARTIAL
+  1  SIGNOFF FAIL, or design.toml can't be read (signoff is not started), signoff
+     can't be started, or it printed no verdict or left no readable report
+  2  SIGNOFF ERROR, or a usage error";
+
+#[derive(Debug, clap::Args)]
+pub struct Args {
+    /// Folder that libcage size wrote
+    #[arg(value_name = "DIR")]
+    pub dir: PathBuf,
+}
+
+pub fn run(args: &Args) -> Result<(String, i32), String> {
     // The project's root, where signoff must run; tests set LIBCAGE_ROOT.
     let root = std::env::var_os("LIBCAGE_ROOT").map(PathBuf::from).unwrap_or_else(|| PathBuf::from(env!("CARGO_MANIFEST_DIR")));
-    let dir = std::fs::canonicalize(dir).map_err(|e| format!("{}: {}", dir, e))?;
+    let dir = std::fs::canonicalize(&args.dir).map_err(|e| format!("{}: {}", args.dir.display(), e))?;
     run_in(&root, &dir)
 }
 

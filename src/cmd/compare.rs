@@ -4,9 +4,8 @@
 
 use std::collections::BTreeMap;
 use std::fmt::Write;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
-use super::flags;
 
 /// Extracted over predicted must lie in this band, which a factor of 2 leaves.
 pub const BAND: (f64, f64) = (0.7, 1.4);
@@ -27,35 +26,81 @@ pub const PAIR_TOLERANCE: f64 = 0.02;
 /// Bitlines of the slice and the names of their predicted wiring capacitance.
 pub const BITLINE_KEYS: [(&str, &str); 2] = [("RBL", "c_pred_rbl"), ("RBL_B", "c_pred_rbl_b")];
 
-pub fn run(args: &[String]) -> Result<String, String> {
-    let (opts, words) = flags(args, &["pred", "extracted", "pairs", "bitlines"])?;
-    if let Some(w) = words.first() {
-        return Err(format!("unexpected argument '{}'", w));
-    }
-    if let Some(netlist) = opts.get("bitlines") {
-        let pred = opts.get("pred").ok_or("--bitlines needs --pred FILE")?;
-        if opts.len() > 2 {
+pub fn help() -> String {
+    format!(
+        "\
+Forms:
+  --pred FILE --extracted DIR             the FiCC cells against the predictions of cap
+  --pairs EXTRACTED.spice                 the two sides of nvpair or nvslice
+  --bitlines EXTRACTED.spice --pred FILE  RBL and RBL_B of nvslice against emit's prediction
+
+Inputs:
+  --pred FILE          .param lines: c_pred_ficc, c_pred_comb and c_pred_agg_comb
+                       (ficc.pred.spice), or with --bitlines c_pred_rbl and
+                       c_pred_rbl_b (nvslice.pred.spice)
+  --extracted DIR      ficc.spice and comb_probe.spice, extracted by signoff extract
+  --pairs, --bitlines  an extracted netlist with its capacitors
+
+Outputs:
+  standard output  each value predicted and extracted with their ratio, or both sides
+                   of each pair with their difference
+  files            none
+
+Exit codes:
+  0  every extracted value within {low} to {high} of its prediction, or every pair within {pair} %
+  1  a value outside its band, a missing or garbled input, or options of two forms
+  2  usage error",
+        low = BAND.0,
+        high = BAND.1,
+        pair = PAIR_TOLERANCE * 100.0
+    )
+}
+
+#[derive(Debug, clap::Args)]
+pub struct Args {
+    /// Prediction file
+    #[arg(long, value_name = "FILE")]
+    pub pred: Option<PathBuf>,
+
+    /// Folder of the extracted FiCC cells
+    #[arg(long, value_name = "DIR")]
+    pub extracted: Option<PathBuf>,
+
+    /// Extracted nvpair or nvslice whose sides must match
+    #[arg(long, value_name = "EXTRACTED.spice")]
+    pub pairs: Option<PathBuf>,
+
+    /// Extracted nvslice whose bitlines are compared with --pred
+    #[arg(long, value_name = "EXTRACTED.spice")]
+    pub bitlines: Option<PathBuf>,
+}
+
+pub fn run(args: &Args) -> Result<String, String> {
+    let given = [&args.pred, &args.extracted, &args.pairs, &args.bitlines].iter().filter(|a| a.is_some()).count();
+    if let Some(netlist) = &args.bitlines {
+        let pred = args.pred.as_ref().ok_or("--bitlines needs --pred FILE")?;
+        if given > 2 {
             return Err("--bitlines takes no other option than --pred".into());
         }
-        return bitlines(Path::new(netlist), Path::new(pred));
+        return bitlines(netlist, pred);
     }
-    if let Some(netlist) = opts.get("pairs") {
-        if opts.len() > 1 {
+    if let Some(netlist) = &args.pairs {
+        if given > 1 {
             return Err("--pairs takes no other option".into());
         }
-        return pairs(Path::new(netlist));
+        return pairs(netlist);
     }
-    let pred = opts.get("pred").ok_or("--pred FILE is required")?;
-    let extracted = opts.get("extracted").ok_or("--extracted DIR is required")?;
-    let params = read_params(Path::new(pred))?;
+    let pred = args.pred.as_ref().ok_or("--pred FILE is required")?;
+    let extracted = args.extracted.as_ref().ok_or("--extracted DIR is required")?;
+    let params = read_params(pred)?;
     let mut out = String::new();
     let mut failed = Vec::new();
     writeln!(out, "{:<12} {:<8} {:>12} {:>12} {:>8}", "cell", "nets", "predicted", "extracted", "ratio").unwrap();
     for (cell, a, b, key) in ROWS {
         let predicted = *params
             .get(key)
-            .ok_or_else(|| format!("{}: no parameter {}", pred, key))?;
-        let netlist = Path::new(extracted).join(format!("{}.spice", cell));
+            .ok_or_else(|| format!("{}: no parameter {}", pred.display(), key))?;
+        let netlist = extracted.join(format!("{}.spice", cell));
         let caps = read_caps(&netlist)?;
         let c = between(&caps, a, b);
         let ratio = judge(c, predicted).map_err(|e| format!("{} {}-{}: {}", cell, a, b, e));

@@ -2,11 +2,10 @@
 // cmd/emit.rs : libcage emit, views of a sized design
 // ------------------------------------------------------------------------------
 
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use super::cap;
 use super::compare;
-use super::flags;
 use crate::cells::{control, devices, pair, register, sense, slice};
 use crate::device::MosSize;
 use crate::geom::um;
@@ -18,7 +17,41 @@ use crate::size::{self, facts::Facts, read};
 /// W L of the FG device that the FiCC cells draw.
 const FG_AREA_UM2: f64 = 1.0 * 0.8;
 
-pub const VIEWS: [&str; 3] = ["spice", "gds", "lef"];
+/// A view that emit can be asked for.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum View {
+    Spice,
+    Gds,
+    Lef,
+    Verilog,
+    Datasheet,
+}
+
+impl View {
+    pub const ALL: [View; 5] = [View::Spice, View::Gds, View::Lef, View::Verilog, View::Datasheet];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            View::Spice => "spice",
+            View::Gds => "gds",
+            View::Lef => "lef",
+            View::Verilog => "verilog",
+            View::Datasheet => "datasheet",
+        }
+    }
+
+    pub fn parse(text: &str) -> Result<View, String> {
+        View::ALL.into_iter().find(|v| v.name() == text).ok_or_else(|| {
+            let names: Vec<&str> = View::ALL.iter().map(|v| v.name()).collect();
+            format!("unknown view '{}': known views are {}", text, names.join(", "))
+        })
+    }
+
+    /// Whether emit writes the view yet.
+    pub fn is_built(self) -> bool {
+        matches!(self, View::Spice | View::Gds | View::Lef)
+    }
+}
 
 /// The register top and its width in bits.
 pub const REGISTER: (&str, usize) = ("nvreg8", 8);
@@ -187,20 +220,51 @@ pub fn write_predictions(dir: &Path, sigma_mv: f64, delay_ns: f64) -> Result<(),
         .map_err(|e| format!("cannot write {}: {}", OFFSET_PREDICTION, e))
 }
 
-pub fn run(args: &[String]) -> Result<String, String> {
-    let (opts, words) = flags(args, &["views", "kit"])?;
-    let [dir] = words.as_slice() else {
-        return Err("usage: libcage emit --views spice,gds,lef DIR".into());
-    };
-    let views: Vec<&str> = opts
-        .get("views")
-        .map(|v| v.split(',').collect())
-        .unwrap_or_else(|| VIEWS.to_vec());
-    if let Some(bad) = views.iter().find(|v| !VIEWS.contains(v)) {
-        return Err(format!("unknown view '{}': known views are {}", bad, VIEWS.join(", ")));
+pub const HELP: &str = "\
+Inputs:
+  DIR/design.toml  the sizing that libcage size wrote, bounded before anything is drawn
+  --views LIST     any of spice, gds, lef, verilog, datasheet, separated by commas
+                   (spice,gds,lef when not given); verilog and datasheet are refused
+                   as not built yet
+
+Outputs, into DIR:
+  CELL.spice, CELL.gds, CELL.lef  the views asked for, of nvreg8, nvctrl, nvreplica,
+                                  nvslice, nvslice_x2, nvpair, nvpair_x2, nvsense,
+                                  nvsense_x2, ficc, ficc_probe, comb_probe and the
+                                  device test cells
+  ficc.pred.spice, cap.txt        predicted FiCC capacitances and their table
+  predicted.inc                   predicted offset sigma and restore time
+  nvslice.pred.spice              predicted bitline wiring capacitance
+  standard output                 the files written, the area per bit and of the register
+
+Exit codes:
+  0  views written
+  1  design.toml missing, garbled or out of range, an unknown kit, a view not built
+     yet, or a cell that can't be drawn, nothing written; or DIR could not be written
+  2  usage error, an unknown view among them";
+
+#[derive(Debug, clap::Args)]
+pub struct Args {
+    /// Views to write, separated by commas
+    #[arg(long, value_name = "LIST", value_delimiter = ',', value_parser = View::parse, default_value = "spice,gds,lef", action = clap::ArgAction::Set)]
+    pub views: Vec<View>,
+
+    /// Process kit
+    #[arg(long, value_name = "KIT", default_value = "sky130A")]
+    pub kit: String,
+
+    /// Folder of the sized design, where the views are written
+    #[arg(value_name = "DIR")]
+    pub dir: PathBuf,
+}
+
+pub fn run(args: &Args) -> Result<String, String> {
+    if let Some(view) = args.views.iter().find(|v| !v.is_built()) {
+        return Err(format!("view {} is not built yet", view.name()));
     }
-    let kit = kit::by_name(opts.get("kit").map(|s| s.as_str()).unwrap_or("sky130A"))?;
-    let dir = Path::new(dir);
+    let views = &args.views;
+    let kit = kit::by_name(&args.kit)?;
+    let dir = args.dir.as_path();
     let text = std::fs::read_to_string(dir.join("design.toml"))
         .map_err(|e| format!("{}: {}", dir.join("design.toml").display(), e))?;
     let design = read_design(&text)?;
@@ -213,7 +277,7 @@ pub fn run(args: &[String]) -> Result<String, String> {
     }
     let mut written = Vec::new();
     for (cell, spice) in &cells {
-        write(&kit, dir, cell, spice, &views)?;
+        write(&kit, dir, cell, spice, views)?;
         written.push(cell.name.clone());
     }
     cap::write_predictions(&ficc, dir)?;
@@ -291,15 +355,15 @@ pub fn build(kit: &Kit, design: &Design, ficc: &cap::CapResult) -> Result<(Vec<(
 }
 
 /// Writes the asked-for views of one cell into `dir`.
-pub fn write(kit: &Kit, dir: &Path, cell: &Cell, spice: &str, views: &[&str]) -> Result<(), String> {
+pub fn write(kit: &Kit, dir: &Path, cell: &Cell, spice: &str, views: &[View]) -> Result<(), String> {
     std::fs::create_dir_all(dir).map_err(|e| format!("cannot create {}: {}", dir.display(), e))?;
-    if views.contains(&"gds") {
+    if views.contains(&View::Gds) {
         cell.write_gds(kit, &dir.join(format!("{}.gds", cell.name)))?;
     }
-    if views.contains(&"lef") {
+    if views.contains(&View::Lef) {
         crate::layout::lef::write_lef(cell, &dir.join(format!("{}.lef", cell.name)))?;
     }
-    if views.contains(&"spice") {
+    if views.contains(&View::Spice) {
         std::fs::write(dir.join(format!("{}.spice", cell.name)), spice)
             .map_err(|e| format!("cannot write {}.spice: {}", cell.name, e))?;
     }

@@ -3,9 +3,9 @@
 // ------------------------------------------------------------------------------
 
 use std::fmt::Write;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
-use super::compare::judge_in;
+use super::compare::{judge_in, BAND};
 use super::ngspice;
 use crate::size::Leaker;
 
@@ -132,11 +132,37 @@ pub fn from_design(text: &str) -> Result<Leakage, String> {
     Ok(Leakage { leakers: out, roles, total_na, vdd })
 }
 
-pub fn run(args: &[String]) -> Result<String, String> {
-    let [dir] = args else {
-        return Err("usage: libcage leak-check DIR (the folder that libcage size wrote)".into());
-    };
-    let dir = Path::new(dir);
+pub fn help() -> String {
+    format!(
+        "\
+Inputs:
+  DIR/design.toml  the leakage table that libcage size wrote: each device, its count,
+                   off current and the supply of the ff corner
+  $PDK_ROOT        the kit's combined models (/opt/pdk when not set), run by ngspice
+
+Outputs:
+  DIR/leakage/     the operating-point deck leakage.sp and its log leakage.sp.log
+  standard output  each device's off current from the table and from ngspice, and the sum
+
+Exit codes:
+  0  every device and the sum within {low} to {high} of design.toml
+  1  a device or the sum outside the band, design.toml missing or garbled (nothing
+     written), or ngspice failed, timed out or printed no current
+  2  usage error",
+        low = BAND.0,
+        high = BAND.1
+    )
+}
+
+#[derive(Debug, clap::Args)]
+pub struct Args {
+    /// Folder that libcage size wrote
+    #[arg(value_name = "DIR")]
+    pub dir: PathBuf,
+}
+
+pub fn run(args: &Args) -> Result<String, String> {
+    let dir = args.dir.as_path();
     let text = std::fs::read_to_string(dir.join("design.toml"))
         .map_err(|e| format!("{}: {}", dir.join("design.toml").display(), e))?;
     let leakage = from_design(&text)?;

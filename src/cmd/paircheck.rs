@@ -197,14 +197,52 @@ fn corner_deck(bench: &str, process: &str, temp: f64, vdd: f64, netlist: &Path) 
     ))
 }
 
-pub fn run(args: &[String]) -> Result<String, String> {
-    let [dir, extracted] = args else {
-        return Err("usage: libcage pair-check DIR EXTRACTED.spice".into());
-    };
-    let dir = PathBuf::from(dir);
+pub fn help() -> String {
+    format!(
+        "\
+Inputs:
+  DIR/design.toml             predicted alpha, supply and FG device that libcage size wrote
+  EXTRACTED.spice             the extracted nvpair
+  benches/pair_check.sp       the bench, with charge_model.inc, charge_alpha.ctl and
+                              charge_start.ctl
+  signoff/nvreg8.limits.toml  the corners {corners}
+  $PDK_ROOT                   the kit's combined models (/opt/pdk when not set)
+
+Outputs:
+  DIR/pair/CORNER/  the deck run.sp, its log run.sp.log and the bench files, per corner
+  standard output   alpha, the read currents in both data orders, the least read current
+                    and the erase field at each corner
+
+Exit codes:
+  0  at every corner: alpha within {alpha} of the prediction, every read from the bitline
+     into the cell and at least {fraction} x the FG device's read current, the +0.1 V cell
+     the weaker in both orders, and an erase field of at least 0.9 x VDD
+  1  any of these fails, an input is missing or garbled (nothing written), or ngspice
+     failed, timed out or printed no value
+  2  usage error",
+        corners = CORNERS.join(", "),
+        alpha = ALPHA_TOLERANCE,
+        fraction = READ_FRACTION
+    )
+}
+
+#[derive(Debug, clap::Args)]
+pub struct Args {
+    /// Folder that libcage size wrote
+    #[arg(value_name = "DIR")]
+    pub dir: PathBuf,
+
+    /// Extracted nvpair netlist
+    #[arg(value_name = "EXTRACTED.spice")]
+    pub extracted: PathBuf,
+}
+
+pub fn run(args: &Args) -> Result<String, String> {
+    let dir = &args.dir;
+    let extracted = &args.extracted;
 
     // Inputs, all read and bounded before the first run
-    let netlist = std::fs::canonicalize(extracted).map_err(|e| format!("{}: {}", extracted, e))?;
+    let netlist = std::fs::canonicalize(extracted).map_err(|e| format!("{}: {}", extracted.display(), e))?;
     let design_path = dir.join("design.toml");
     let text = std::fs::read_to_string(&design_path).map_err(|e| format!("{}: {}", design_path.display(), e))?;
     let design = design(&text)?;

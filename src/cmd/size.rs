@@ -5,7 +5,7 @@
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
-use super::flags;
+use super::{parse_volts, parse_whole};
 use crate::ficc::design::{self, FiccDesign};
 use crate::ficc::GENERATOR;
 use crate::cells::control::DELAY_STAGES;
@@ -27,44 +27,71 @@ pub struct SizeResult {
     pub toml: String,
 }
 
-fn number(opts: &std::collections::BTreeMap<String, String>, key: &str) -> Result<f64, String> {
-    let text = opts.get(key).ok_or_else(|| format!("--{} is required", key))?;
-    let t = text.trim_end_matches('V');
-    t.parse::<f64>()
-        .ok()
-        .filter(|v| v.is_finite())
-        .ok_or_else(|| format!("--{} '{}' is not a number", key, text))
+pub const HELP: &str = "\
+Inputs:
+  --bits, --dvth, --vdd, --vcg-read  the request: register width, threshold step,
+                                     supply and CG level of a restore
+  signoff/nvreg8.limits.toml         corners and limits of the specification
+  src/size/sky130a_devices.tsv       device table of the kit, built into the tool
+
+Outputs:
+  DIR/design.toml   the sizing, which emit, leak-check, pair-check and check read
+  DIR/size.txt      the printed report
+  standard output   every assumption with its source, the thresholds at each corner,
+                    the read window, the restore time and the idle leakage
+
+Exit codes:
+  0  sized and written
+  1  request refused (out of range, window shut at a corner, unknown kit), nothing
+     written; or DIR could not be written
+  2  usage error, a value that is no number among them";
+
+#[derive(Debug, clap::Args)]
+pub struct Args {
+    /// Bits of the register
+    #[arg(long, value_name = "N", value_parser = parse_whole, allow_hyphen_values = true)]
+    pub bits: usize,
+
+    /// Threshold step of a written cell in V
+    #[arg(long, value_name = "V", value_parser = parse_volts, allow_hyphen_values = true)]
+    pub dvth: f64,
+
+    /// Supply in V
+    #[arg(long, value_name = "V", value_parser = parse_volts, allow_hyphen_values = true)]
+    pub vdd: f64,
+
+    /// CG level of a restore in V
+    #[arg(long, value_name = "V", value_parser = parse_volts, allow_hyphen_values = true)]
+    pub vcg_read: f64,
+
+    /// Folder for design.toml and size.txt, created if missing
+    #[arg(long, value_name = "DIR")]
+    pub out: PathBuf,
+
+    /// Process kit
+    #[arg(long, value_name = "KIT", default_value = "sky130A")]
+    pub kit: String,
 }
 
-pub fn run(args: &[String]) -> Result<String, String> {
-    let (opts, words) = flags(args, &["bits", "dvth", "vdd", "vcg-read", "out", "kit"])?;
-    if let Some(w) = words.first() {
-        return Err(format!("unexpected argument '{}'", w));
-    }
-    let kit_name = opts.get("kit").map(|s| s.as_str()).unwrap_or("sky130A");
-    let kit = kit::by_name(kit_name)?;
-    let bits_text = opts.get("bits").ok_or("--bits is required")?;
-    let bits: usize = bits_text
-        .parse()
-        .map_err(|_| format!("--bits '{}' is not a whole number", bits_text))?;
+pub fn run(args: &Args) -> Result<String, String> {
+    let kit = kit::by_name(&args.kit)?;
     let request = Request {
-        bits,
-        dvth: number(&opts, "dvth")?,
-        vdd: number(&opts, "vdd")?,
-        vcg_read: number(&opts, "vcg-read")?,
+        bits: args.bits,
+        dvth: args.dvth,
+        vdd: args.vdd,
+        vcg_read: args.vcg_read,
     };
-    let out = opts.get("out").ok_or("--out DIR is required")?;
-    if out.trim().is_empty() {
+    let out = &args.out;
+    if out.as_os_str().to_string_lossy().trim().is_empty() {
         return Err("--out is empty".into());
     }
-    let out = PathBuf::from(out);
     if out.exists() && !out.is_dir() {
         return Err(format!("--out {} is not a folder", out.display()));
     }
     let facts = Facts::sky130a()?;
     let spec = Spec::read(&spec::limits_path())?;
     let result = build(&kit, &facts, &spec, &request)?;
-    write(&out, &result)?;
+    write(out, &result)?;
     Ok(result.text)
 }
 

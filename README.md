@@ -19,12 +19,12 @@ The machine must also hold the sky130A kit under `$PDK_ROOT`, Magic, Netgen, ngs
 
 ## Commands
 
-The commands below exit non-zero with a one-line reason on bad input and then write nothing.
+The commands are listed below. `libcage help CMD` (or `libcage CMD --help`) names the inputs, outputs and exit codes of each. Bad input ends a command with a one-line reason on standard error, and nothing is written.
 
 | Command | Result |
 |---|---|
 | `libcage size --bits 8 --dvth 0.1 --vdd 1.8 --vcg-read 1.4 --out build/nvreg8` | Sizes the FG device, CG coupling ratio alpha and FiCC, prints every assumption with its source, the program and erase thresholds at each corner, the read window, the restore time and the idle leakage, and writes `design.toml` |
-| `libcage emit --views spice,gds,lef build/nvreg8` | Writes the cells of a sized design: the register `nvreg8`, its control block `nvctrl` and replica `nvreplica`, the bit slice `nvslice` and `nvslice_x2` (two slices abutted at their pitch), its parts `nvpair`, `nvpair_x2`, `nvsense` and `nvsense_x2`, `ficc`, `ficc_probe`, `comb_probe` and the device test cells, with `predicted.inc`, the predicted offset sigma and restore time that `benches/offset.sp` and `benches/restore.sp` read, and `nvslice.pred.spice`, the bitline wiring capacitance predicted from the drawn slice. It prints the area of the slice and of the register, and the register's area per bit |
+| `libcage emit --views spice,gds,lef build/nvreg8` | Writes the cells of a sized design: the register `nvreg8`, its control block `nvctrl` and replica `nvreplica`, the bit slice `nvslice` and `nvslice_x2` (two slices abutted at their pitch), its parts `nvpair`, `nvpair_x2`, `nvsense` and `nvsense_x2`, `ficc`, `ficc_probe`, `comb_probe` and the device test cells, with `predicted.inc`, the predicted offset sigma and restore time that `benches/offset.sp` and `benches/restore.sp` read, and `nvslice.pred.spice`, the bitline wiring capacitance predicted from the drawn slice. It prints the area of the slice and of the register, and the register's area per bit. The views `verilog` and `datasheet` are accepted names that are refused as not built yet |
 | `libcage cap --target 30f --kit sky130A [--out DIR]` | Chooses the FiCC geometry for a target, prints the geometry per layer and the predicted C(FG,CG) and C(FG,AGG) for the caged cell and an uncaged comb of equal C, and writes the three FiCC cells |
 | `libcage cage-check FILE.gds [CELL]` | Checks that the cage around every floating gate of a written cell is closed, one line per gate, and gives the place of each fault in um. A floating gate is a met2 label named FG or FG followed by capitals or digits (FGA, FGB), and a gate net with no other terminal and no port must carry one |
 | `libcage compare --pred FILE --extracted DIR` | Compares the extracted C(FG,CG) and C(FG,AGG) with the predictions, within 0.7 to 1.4 |
@@ -33,6 +33,14 @@ The commands below exit non-zero with a one-line reason on bad input and then wr
 | `libcage leak-check DIR` | Compares the off current of each device in `design.toml`, and their sum, with an ngspice operating point of the same devices at ff, 85 °C and the supply that `size` wrote |
 | `libcage check build/nvreg8` | Runs `signoff run signoff/nvreg8.toml` whole and unchanged from the project's root, prints its output, then the predicted C(FG,CG), offset sigma and restore delay against the simulated ones from its `report.json`, and ends with signoff's verdict and exit code |
 | `libcage pair-check DIR EXTRACTED.spice` | Measures alpha, the read currents in both data orders and the erase field of the extracted `nvpair` at tt, ss_cold and ff_hot, and checks that every read current flows from the bitline into the cell and reaches half the characterised read current of the FG device |
+
+Every command ends with one of the exit codes below. Once signoff has run, `check` ends with the exit code of signoff instead (0 for PASS, OPEN or PARTIAL, 1 for FAIL, 2 for ERROR).
+
+| Code | Meaning |
+|---|---|
+| 0 | The command did its work, or its check passed |
+| 1 | A check failed, the input was refused before anything was written, or a tool or a write failed |
+| 2 | Usage error: an unknown command, option or view, or an argument that is missing, repeated or unreadable |
 
 `python3 scripts/characterise.py` writes the device table `src/size/sky130a_devices.tsv` anew from the kit's models, and `--check` proves the committed one current. `CHARACTERISE_WORKERS` sets how many ngspice runs go at once (2 by default).
 
@@ -44,6 +52,6 @@ The commands below exit non-zero with a one-line reason on bad input and then wr
 
 ## Notes
 
-The crates gds21 and lef21 are used at version 0.2.0, the version that crates.io serves.
+The crates gds21 and lef21 are used at version 0.2.0, the version that crates.io serves. The command line is parsed by clap with its derive API.
 
 The datasheets are `doc/ficc.rst` and `doc/nvreg8.rst`, and the design review table is `doc/design_review.rst`.
