@@ -11,3 +11,4 @@ pub mod geom;
 pub mod kit;
 pub mod layout;
 pub mod size;
+pub mod views;

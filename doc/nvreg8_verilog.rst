@@ -1,0 +1,207 @@
+=====================================
+nvreg8 behavioural model
+=====================================
+
+1 Design
+========
+
+``nvreg8.v`` is a behavioural Verilog model of the register ``nvreg8``. ``libcage emit --views verilog`` writes it from ``design.toml`` next to the other views. The module carries the name of the SPICE subcircuit and its ports under the same names and in the same order (D0 to D7, Q0 to Q7, SET, RE, WE, ERASE, CG, SL, VDD, VSS), so an integrator can swap the model and the netlist in a mixed-signal simulation without renaming a net. The buses D[7:0] and Q[7:0] are therefore single-bit ports, as in the netlist.
+
+The model holds the state of both cells of every bit, the restore latch Q and the mode that the control block decodes. It has no delays, so every response follows its cause in zero time. The restore time of the register is given in section 6 of ``doc/nvreg8.rst``.
+
+CG is a port of type ``real`` that carries the control gate voltage in volts, so the model needs SystemVerilog mode in Icarus Verilog (``iverilog -g2012``). ``verilator --lint-only -Wall`` (Verilator 5.046) passes it without a warning. Verilator simulates two states, however, and shows every x of the model as 0 or 1, so the checks of section 6 need a four-state simulator.
+
+2 Ports
+=======
+
+The ports of the model are listed below. CG and SL are ``inout`` in the netlist, and the model only reads them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Meaning
+   * - D0 to D7
+     - input wire
+     - Data to store
+   * - Q0 to Q7
+     - output wire
+     - Restored data, x while unpowered and until the first restore
+   * - SET, RE, WE, ERASE
+     - input wire
+     - Mode inputs, as in the netlist
+   * - CG
+     - input real
+     - Control gate in V: 0 V idle and erase, 5.0 V program, the read level in restore
+   * - SL
+     - input wire
+     - Source line: 1 at VDD, 0 at 0 V
+   * - VDD, VSS
+     - input wire
+     - Supply: powered while VDD is 1 and VSS is 0
+
+The parameters below come from ``design.toml`` and can be overridden at instantiation. The values are those of the sized ``nvreg8`` (``libcage size --bits 8 --dvth 0.1 --vdd 1.8 --vcg-read 1.4``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Source
+   * - ALPHA
+     - 0.9100
+     - ``coupling.alpha``, CG coupling ratio
+   * - DVTH
+     - 0.1000 V
+     - ``request.dvth``, threshold step of a programmed cell
+   * - VDD_LEVEL
+     - 1.8000 V
+     - ``request.vdd``
+   * - VSTORE
+     - 5.0000 V
+     - CG program level
+   * - VCG_READ
+     - 1.4000 V
+     - ``request.vcg_read``
+   * - VCG_WINDOW
+     - 0.1000 V
+     - Half-width of the CG read window
+
+3 Modes
+=======
+
+The model decodes SET, RE, WE and ERASE as the control block does (``doc/nvreg8.rst`` section 3). The response to each combination is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Inputs
+     - Mode
+     - Cells
+     - Q
+   * - All low
+     - Idle
+     - Hold
+     - Holds
+   * - ERASE alone
+     - Erase
+     - Both cells of every bit erased (0 V), with SL at VDD and CG at 0 V
+     - Holds
+   * - WE alone
+     - Program
+     - Cell B programmed where D = 1, cell A where D = 0, with CG at 5.0 V
+     - Holds
+   * - SET alone
+     - Restore, set
+     - Hold
+     - Set to 1
+   * - RE alone
+     - Restore, read
+     - Hold
+     - Cleared where the pair reads 0, once CG is in the read window
+   * - Two or more high
+     - Idle
+     - Hold
+     - Holds
+   * - One or none high and any other at x or z
+     - Unknown
+     - Hold, unless a bias of section 4 reaches them
+     - x
+
+A store is an erase followed by a program. A restore is a set, then CG raised to the read level, then a read. The pair of a bit reads 1 when cell A is erased and cell B programmed, and 0 the other way round. Where both cells are in the same state the restore is decided by mismatch, so the model reads x. A program without an erase before it therefore leaves x at every bit whose data flipped, because both of its cells end up programmed. An erase alone leaves x at every bit.
+
+A read captures once in each RE pulse, at the first moment CG reaches the bottom of the read window (1.30 V). With CG within the window and SL at 0 V, Q is cleared where the pair reads 0 and keeps its level elsewhere, as the NAND latch does. With CG above the window or SL not at 0 V, Q becomes x where it was 1. An RE pulse that ends before CG reaches the window leaves x where Q was 1 as well.
+
+4 Stated charge model
+=====================
+
+Every cell is decided at the end of each pulse, a pulse lasting as long as the mode stays the same. The largest FG-to-channel voltage and the largest source-to-FG voltage that the cell saw during the pulse are compared with the thresholds of the stated charge model (``doc/nvreg8.rst`` section 4), with FG = ALPHA x (CG - DVTH) for a programmed cell and ALPHA x CG for an erased one. A field at or past its threshold writes the cell, a field at or below the unwritten or kept level leaves it, and a field in between leaves it x. An erase that falls short leaves x only where the cell was not erased already. The thresholds and the CG levels that they give for ``nvreg8`` are listed below. A programmed cell needs DVTH more CG than an erased one to reach the same field.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - Expression
+     - Value (V)
+     - CG level (V)
+   * - Program threshold, FG over channel
+     - 0.9 x ALPHA x VSTORE
+     - 4.095
+     - An erased cell with its channel at 0 V is programmed from 4.500
+   * - Unwritten level, FG over channel
+     - ALPHA x VSTORE - VDD_LEVEL
+     - 2.750
+     - An erased cell with its channel at 0 V keeps up to 3.022, one with its channel at VDD up to 5.000
+   * - Erase threshold, source over FG
+     - 0.9 x VDD_LEVEL
+     - 1.620
+     - A programmed cell with its source at VDD is erased up to 0.298
+   * - Kept level, source over FG
+     - ALPHA x DVTH
+     - 0.091
+     - A programmed cell with its source at 0 V keeps from 0
+   * - Read window
+     - VCG_READ -/+ VCG_WINDOW
+     -
+     - 1.30 to 1.50
+
+The channel and source of each cell follow the mode. In program, the channel of the cell to be written stands at 0 V and the other at VDD. In erase, set and read, SG connects the source and the channel to SL. In idle, while unpowered and in the unknown mode, no node of the cell is driven. The model then counts the channel at 0 V and, in the unknown mode only, the source at SL, and such a pulse can leave a cell x but never writes it. CG above 3.022 V outside program therefore leaves the erased cells x, and CG must rise after WE and fall before WE is released, as in the pattern testbench.
+
+5 Power
+=======
+
+While VDD is not 1 or VSS is not 0, Q is x and no mode acts. The cells keep their state, since no bias reaches them while CG stays at or below 3.022 V. After power-up Q stays x, as the restore latch powers up in either state, until a restore gives the stored data back.
+
+6 Sequence check
+================
+
+``scripts/verilog_check.py MODEL SEQUENCE`` replays a sequence of stores and restores on the model and compares Q at each restore. It reads the sequence, expands each step into port vectors, compiles ``tests/verilog/nvreg8_tb.v`` with the model (``iverilog -g2012``) and runs it in ``vvp``, 10 ns a vector. The testbench compares Q in four states, so an expected x must be x. The check exits with 0 when every comparison holds and with 1 otherwise, printing one line: the first Q that differs, with the line of the sequence, or the reason why the check could not run. A missing ``iverilog``, ``vvp``, model, testbench or sequence, a line that can not be read, a sequence without a comparison, a model that does not compile and a replay that does not reach its last vector all fail.
+
+A sequence holds one step a line, and ``#`` starts a comment. Data are two hex digits, D7 first. An expected Q is two hex digits, Q7 first, where x stands for four unknown bits, or b followed by eight digits of 0, 1 or x. The steps are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Ports driven
+     - Q compared
+   * - ``store 55``
+     - ``erase``, then ``program 55``
+     - No
+   * - ``restore 55``
+     - SET pulse, CG to VCG_READ, RE pulse, CG to 0 V
+     - After RE falls
+   * - ``erase``
+     - SL to VDD, ERASE pulse, SL to 0 V, CG at 0 V
+     - No
+   * - ``program 55``
+     - D set, WE high, CG in four steps to VSTORE and back to 0 V, WE low
+     - No
+   * - ``power-off``, ``power-on``
+     - VDD to 0, VDD to 1
+     - Must be x
+   * - ``drive CG=1.3 SET=1 D=0f``
+     - The named ports, logic ports at 0, 1, x or z
+     - No
+   * - ``check 55``
+     - None
+     - Now
+
+A sequence written from the pattern testbench carries at each restore the Q measured on the extracted register, so the check compares the model with the transistors. The cases below are run by ``tests/test_verilog_check.py`` in ``make unit``, on the committed model ``tests/verilog/nvreg8.v``. A unit test of ``src/views/verilog.rs`` keeps that copy equal to what ``libcage`` writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+   * - ``tests/cases/verilog_pattern.seq``: 00, FF, 55 and AA, each stored, restored, then its complement stored over it and restored
+     - Passes
+   * - ``tests/cases/verilog_modes.seq``: a restore before any store, power-off, two inputs high, erase alone, program without erase, an input at x
+     - Passes
+   * - The model with Q0 and Q1 swapped, on the pattern sequence
+     - Fails at the restore of 55
+   * - ``tests/cases/verilog_garbled.seq``, a missing sequence, model or testbench, no ``iverilog`` or ``vvp``
+     - Fails
+   * - Each CG level of section 4 just inside and just past
+     - Passes inside, fails past

@@ -1,0 +1,274 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# verilog_check.py : replays a store and restore sequence on the Verilog model
+# ------------------------------------------------------------------------------
+
+import argparse
+import math
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TESTBENCH = ROOT / "tests" / "verilog" / "nvreg8_tb.v"
+BITS = 8
+TIMEOUT_S = 600
+
+LOGIC = ("SET", "RE", "WE", "ERASE", "SL", "VDD", "VSS")
+PORTS = ("D",) + LOGIC + ("CG",)
+PARAMETERS = ("VSTORE", "VCG_READ")
+RAMP_STEPS = 4
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PARAMETER = re.compile(rf"parameter\s+real\s+([A-Z_]+)\s*=\s*({NUMBER})")
+WIDTH = re.compile(r"localparam\s+integer\s+BITS\s*=\s*(\d+)\s*;")
+SUMMARY = re.compile(r"^replayed (\d+) vectors, (\d+) checks$")
+MISMATCH = re.compile(r"sequence line (\d+): (.*)$")
+
+
+class CheckError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+
+def model_levels(text, where):
+    """CG levels of the model, by parameter name, and its width in bits."""
+    found = {name: float(value) for name, value in PARAMETER.findall(text)}
+    missing = [name for name in PARAMETERS if name not in found]
+    if missing:
+        raise CheckError(f"{where}: no parameter {', '.join(missing)}")
+    width = WIDTH.search(text)
+    if not width:
+        raise CheckError(f"{where}: no BITS")
+    if int(width.group(1)) != BITS:
+        raise CheckError(f"{where}: {width.group(1)} bits, the testbench drives {BITS}")
+    return {name: found[name] for name in PARAMETERS}
+
+
+# ------------------------------------------------------------------------------
+# Sequence
+# ------------------------------------------------------------------------------
+
+def data(word, where):
+    digits = BITS // 4
+    if not re.fullmatch(rf"[0-9a-fA-F]{{{digits}}}", word):
+        raise CheckError(f"{where}: '{word}' is not {digits} hex digits")
+    return format(int(word, 16), f"0{BITS}b")
+
+
+def expected(word, where):
+    """Expected Q, MSB first, as 0, 1 or x for each bit."""
+    if word.startswith("b"):
+        if not re.fullmatch(rf"[01x]{{{BITS}}}", word[1:]):
+            raise CheckError(f"{where}: '{word}' is not b and {BITS} digits of 0, 1 or x")
+        return word[1:]
+    digits = BITS // 4
+    if not re.fullmatch(rf"[0-9a-fA-Fx]{{{digits}}}", word):
+        raise CheckError(f"{where}: '{word}' is not {digits} digits of hex or x")
+    return "".join("xxxx" if c == "x" else format(int(c, 16), "04b") for c in word)
+
+
+def drive(words, where):
+    changes = {}
+    if not words:
+        raise CheckError(f"{where}: drive names no port")
+    for word in words:
+        port, equals, value = word.partition("=")
+        if not equals or port not in PORTS:
+            raise CheckError(f"{where}: '{word}' is not PORT=VALUE with a port of {', '.join(PORTS)}")
+        if port in changes:
+            raise CheckError(f"{where}: {port} driven twice")
+        if port == "D":
+            changes[port] = data(value, where)
+        elif port == "CG":
+            try:
+                volts = float(value)
+            except ValueError:
+                raise CheckError(f"{where}: CG '{value}' is not a number")
+            if not math.isfinite(volts):
+                raise CheckError(f"{where}: CG '{value}' is not a number")
+            changes[port] = volts
+        elif value in ("0", "1", "x", "z"):
+            changes[port] = value
+        else:
+            raise CheckError(f"{where}: {port} '{value}' is not 0, 1, x or z")
+    return changes
+
+
+def parse_sequence(text, name):
+    """Steps of a sequence as (line, step, argument)."""
+    steps = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        where = f"{name}:{number}"
+        words = raw.split("#", 1)[0].split()
+        if not words:
+            continue
+        step, rest = words[0], words[1:]
+        if step in ("store", "program"):
+            if len(rest) != 1:
+                raise CheckError(f"{where}: {step} takes one data word")
+            steps.append((number, step, data(rest[0], where)))
+        elif step in ("restore", "check"):
+            if len(rest) != 1:
+                raise CheckError(f"{where}: {step} takes one expected Q")
+            steps.append((number, step, expected(rest[0], where)))
+        elif step in ("erase", "power-off", "power-on"):
+            if rest:
+                raise CheckError(f"{where}: {step} takes nothing")
+            steps.append((number, step, None))
+        elif step == "drive":
+            steps.append((number, step, drive(rest, where)))
+        else:
+            raise CheckError(f"{where}: unknown step '{step}'")
+    if not any(step in ("restore", "check") for _, step, _ in steps):
+        raise CheckError(f"{name}: no restore or check, so nothing is compared")
+    return steps
+
+
+# ------------------------------------------------------------------------------
+# Vectors
+# ------------------------------------------------------------------------------
+
+def vectors(steps, levels):
+    """Port vectors of the testbench, one a line, and the number of checks."""
+    state = {"D": "0" * BITS, "SET": "0", "RE": "0", "WE": "0", "ERASE": "0",
+             "SL": "0", "VDD": "1", "VSS": "0", "CG": 0.0}
+    lines = []
+    checks = 0
+
+    def put(line, check=None, **changes):
+        nonlocal checks
+        state.update(changes)
+        flag = 0 if check is None else 1
+        checks += flag
+        fields = [str(line), state["D"]] + [state[p] for p in LOGIC]
+        fields += [f"{state['CG']:.6f}", str(flag), check or "x" * BITS]
+        lines.append(" ".join(fields))
+
+    def erase(line):
+        put(line, SL="1")
+        put(line, ERASE="1")
+        put(line, ERASE="0")
+        put(line, SL="0")
+
+    def program(line, word):
+        vstore = levels["VSTORE"]
+        put(line, D=word)
+        put(line, WE="1")
+        for k in list(range(1, RAMP_STEPS + 1)) + list(range(RAMP_STEPS - 1, -1, -1)):
+            put(line, CG=vstore * k / RAMP_STEPS)
+        put(line, WE="0")
+
+    put(0)
+    for line, step, argument in steps:
+        if step == "store":
+            erase(line)
+            program(line, argument)
+        elif step == "erase":
+            erase(line)
+        elif step == "program":
+            program(line, argument)
+        elif step == "restore":
+            put(line, SET="1")
+            put(line, SET="0")
+            put(line, CG=levels["VCG_READ"])
+            put(line, RE="1")
+            put(line, RE="0")
+            put(line, check=argument, CG=0.0)
+        elif step == "check":
+            put(line, check=argument)
+        elif step == "power-off":
+            put(line, check="x" * BITS, VDD="0")
+        elif step == "power-on":
+            put(line, check="x" * BITS, VDD="1")
+        elif step == "drive":
+            put(line, **argument)
+    return "\n".join(lines) + "\n", len(lines), checks
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+def read(path, what):
+    try:
+        return Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CheckError(f"{what} {path}: {error}")
+
+
+def tool(name):
+    found = shutil.which(name)
+    if not found:
+        raise CheckError(f"{name} is not on the PATH (Icarus Verilog)")
+    return found
+
+
+def run(command, what):
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise CheckError(f"{what} ran past {TIMEOUT_S} s")
+    except OSError as error:
+        raise CheckError(f"{what}: {error}")
+    return result
+
+
+def check(model, sequence, testbench=TESTBENCH):
+    iverilog = tool("iverilog")
+    vvp = tool("vvp")
+    levels = model_levels(read(model, "model"), model)
+    read(testbench, "testbench")
+    steps = parse_sequence(read(sequence, "sequence"), str(sequence))
+    text, count, checks = vectors(steps, levels)
+
+    with tempfile.TemporaryDirectory(prefix="verilog_check_") as work:
+        work = Path(work)
+        (work / "vectors.txt").write_text(text)
+        compiled = run([iverilog, "-g2012", "-o", str(work / "sim.vvp"), str(testbench), str(model)], "iverilog")
+        if compiled.returncode != 0:
+            lines = (compiled.stderr or compiled.stdout).strip().splitlines() or ["no message"]
+            raise CheckError(f"iverilog refused {model}: {lines[0]}")
+        result = run([vvp, "-n", str(work / "sim.vvp"), f"+vectors={work / 'vectors.txt'}"], "vvp")
+
+    output = (result.stdout + result.stderr).splitlines()
+    for line in output:
+        found = MISMATCH.search(line)
+        if found:
+            raise CheckError(f"{sequence}:{found.group(1)}: {found.group(2)}")
+    if result.returncode != 0:
+        trouble = [l.strip() for l in output if l.strip()] or [f"exit code {result.returncode}"]
+        raise CheckError(f"vvp failed: {trouble[0]}")
+    summary = [SUMMARY.match(line.strip()) for line in output]
+    summary = [s for s in summary if s]
+    if len(summary) != 1:
+        raise CheckError("vvp printed no summary, the replay did not finish")
+    if (int(summary[0].group(1)), int(summary[0].group(2))) != (count, checks):
+        raise CheckError(
+            f"vvp replayed {summary[0].group(1)} vectors and {summary[0].group(2)} checks of {count} and {checks}"
+        )
+    restores = sum(1 for _, step, _ in steps if step == "restore")
+    return f"{sequence}: Q of {model} agrees at {restores} restores ({checks} checks, {count} vectors)"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Replays a store and restore sequence on the Verilog model of nvreg8.")
+    parser.add_argument("model", help="model file, as libcage emit writes it (nvreg8.v)")
+    parser.add_argument("sequence", help="sequence file, one step a line")
+    args = parser.parse_args(argv)
+    try:
+        print(check(args.model, args.sequence))
+    except CheckError as error:
+        print(f"verilog_check: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,252 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# test_verilog_check.py : Verilog model of nvreg8 and its sequence runner
+# ------------------------------------------------------------------------------
+#
+# Runs Icarus Verilog on the committed model, tests/verilog/nvreg8.v, which a
+# unit test of src/views/verilog.rs holds equal to what libcage writes.
+
+import contextlib
+import importlib.util
+import io
+import tempfile
+import unittest
+from pathlib import Path
+from unittest import mock
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("verilog_check", ROOT / "scripts" / "verilog_check.py")
+verilog_check = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(verilog_check)
+
+MODEL = ROOT / "tests" / "verilog" / "nvreg8.v"
+CASES = ROOT / "tests" / "cases"
+LEVELS = {"VSTORE": 5.0, "VCG_READ": 1.4}
+
+
+class Scratch(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.dir = Path(self.folder.name)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def file(self, name, text):
+        path = self.dir / name
+        path.write_text(text)
+        return path
+
+    def replay(self, sequence, model=MODEL):
+        return verilog_check.check(model, self.file("case.seq", sequence))
+
+    def refused(self, sequence, words, model=MODEL):
+        with self.assertRaises(verilog_check.CheckError) as caught:
+            self.replay(sequence, model)
+        self.assertIn(words, str(caught.exception))
+        return str(caught.exception)
+
+
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+
+class Cases(Scratch):
+    def test_pattern_and_complements_pass(self):
+        out = verilog_check.check(MODEL, CASES / "verilog_pattern.seq")
+        self.assertIn("agrees at 8 restores", out)
+
+    def test_modes_pass(self):
+        out = verilog_check.check(MODEL, CASES / "verilog_modes.seq")
+        self.assertIn("agrees at 8 restores", out)
+
+    def test_model_with_two_bits_swapped_fails(self):
+        text = MODEL.read_text()
+        for old, new in (("assign Q0 = q[0];", "assign Q0 = q[1];"), ("assign Q1 = q[1];", "assign Q1 = q[0];")):
+            self.assertEqual(text.count(old), 1, old)
+            text = text.replace(old, new)
+        swapped = self.file("nvreg8.v", text)
+        with self.assertRaises(verilog_check.CheckError) as caught:
+            verilog_check.check(swapped, CASES / "verilog_pattern.seq")
+        self.assertIn("verilog_pattern.seq:13: Q 01010110, expected 01010101", str(caught.exception))
+
+    def test_garbled_sequence_fails(self):
+        with self.assertRaises(verilog_check.CheckError) as caught:
+            verilog_check.check(MODEL, CASES / "verilog_garbled.seq")
+        self.assertIn("verilog_garbled.seq:5: 'a' is not 2 digits", str(caught.exception))
+
+    def test_missing_files_fail(self):
+        for model, sequence, testbench, words in (
+            (MODEL, self.dir / "none.seq", verilog_check.TESTBENCH, "sequence"),
+            (self.dir / "none.v", CASES / "verilog_pattern.seq", verilog_check.TESTBENCH, "model"),
+            (MODEL, CASES / "verilog_pattern.seq", self.dir / "none_tb.v", "testbench"),
+        ):
+            with self.assertRaises(verilog_check.CheckError) as caught:
+                verilog_check.check(model, sequence, testbench)
+            self.assertIn(words, str(caught.exception))
+
+    def test_no_icarus_fails(self):
+        for name in ("iverilog", "vvp"):
+            real = verilog_check.shutil.which
+            with mock.patch.object(verilog_check.shutil, "which", lambda tool: None if tool == name else real(tool)):
+                with self.assertRaises(verilog_check.CheckError) as caught:
+                    verilog_check.check(MODEL, CASES / "verilog_pattern.seq")
+            self.assertIn(f"{name} is not on the PATH", str(caught.exception))
+
+    def test_model_that_does_not_compile_fails(self):
+        broken = self.file("nvreg8.v", MODEL.read_text().replace("endmodule", "", 1))
+        self.refused("store 55\nrestore 55\n", "iverilog refused", broken)
+
+    def test_model_of_another_width_fails(self):
+        other = self.file("nvreg8.v", MODEL.read_text().replace("BITS = 8;", "BITS = 4;"))
+        self.refused("store 55\nrestore 55\n", "4 bits, the testbench drives 8", other)
+        bare = self.file("bare.v", MODEL.read_text().replace("parameter real VCG_READ", "parameter real VREAD"))
+        self.refused("store 55\nrestore 55\n", "no parameter VCG_READ", bare)
+
+    def test_replay_cut_short_fails(self):
+        result = mock.Mock(returncode=0, stdout="replayed 3 vectors, 1 checks\n", stderr="")
+        with mock.patch.object(verilog_check, "run", return_value=result):
+            with self.assertRaises(verilog_check.CheckError) as caught:
+                verilog_check.check(MODEL, CASES / "verilog_pattern.seq")
+        self.assertIn("replayed 3 vectors and 1 checks of 169 and 8", str(caught.exception))
+        result.stdout = ""
+        with mock.patch.object(verilog_check, "run", return_value=result):
+            with self.assertRaises(verilog_check.CheckError) as caught:
+                verilog_check.check(MODEL, CASES / "verilog_pattern.seq")
+        self.assertIn("no summary", str(caught.exception))
+
+    def test_command_line_exit_codes(self):
+        for sequence, code in ((CASES / "verilog_pattern.seq", 0), (CASES / "verilog_garbled.seq", 1), (self.dir / "none.seq", 1)):
+            out, err = io.StringIO(), io.StringIO()
+            with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+                self.assertEqual(verilog_check.main([str(MODEL), str(sequence)]), code)
+            self.assertEqual(len((out.getvalue() + err.getvalue()).splitlines()), 1)
+
+
+# ------------------------------------------------------------------------------
+# Sequence reader
+# ------------------------------------------------------------------------------
+
+class Sequence(unittest.TestCase):
+    def parse(self, text):
+        return verilog_check.parse_sequence(text, "s")
+
+    def refused(self, text, words):
+        with self.assertRaises(verilog_check.CheckError) as caught:
+            self.parse(text)
+        self.assertIn(words, str(caught.exception))
+
+    def test_steps_comments_and_blank_lines(self):
+        steps = self.parse("# head\n\nstore 5A  # data\nrestore 5a\nrestore b0101101x\nerase\nprogram ff\n"
+                           "power-off\npower-on\ncheck xx\ndrive D=0f CG=1.25 SL=1 ERASE=x\n")
+        self.assertEqual(steps[0], (3, "store", "01011010"))
+        self.assertEqual(steps[1], (4, "restore", "01011010"))
+        self.assertEqual(steps[2], (5, "restore", "0101101x"))
+        self.assertEqual(steps[7], (10, "check", "xxxxxxxx"))
+        self.assertEqual(steps[8], (11, "drive", {"D": "00001111", "CG": 1.25, "SL": "1", "ERASE": "x"}))
+
+    def test_widths_just_inside_and_just_past(self):
+        self.parse("store 00\nrestore 0x\nrestore b0000000x\n")
+        for text in ("store 5\nrestore 55\n", "store 555\nrestore 55\n", "restore 5\n", "restore 555\n",
+                     "restore b0101010\n", "restore b010101010\n", "restore b0101z101\n", "store x5\nrestore 55\n"):
+            self.refused(text, "s:1:")
+
+    def test_garbled_lines(self):
+        for text, words in (
+            ("stor 55\nrestore 55\n", "unknown step 'stor'"),
+            ("store\nrestore 55\n", "store takes one data word"),
+            ("store 55 aa\nrestore 55\n", "store takes one data word"),
+            ("restore\n", "restore takes one expected Q"),
+            ("erase now\nrestore 55\n", "erase takes nothing"),
+            ("drive\nrestore 55\n", "drive names no port"),
+            ("drive CS=1\nrestore 55\n", "'CS=1' is not PORT=VALUE"),
+            ("drive WE\nrestore 55\n", "'WE' is not PORT=VALUE"),
+            ("drive WE=2\nrestore 55\n", "WE '2' is not 0, 1, x or z"),
+            ("drive CG=high\nrestore 55\n", "CG 'high' is not a number"),
+            ("drive CG=nan\nrestore 55\n", "CG 'nan' is not a number"),
+            ("drive WE=1 WE=0\nrestore 55\n", "WE driven twice"),
+            ("drive D=5g\nrestore 55\n", "'5g' is not 2 hex digits"),
+            ("store 55\n", "no restore or check"),
+            ("store 55\npower-off\n", "no restore or check"),
+            ("", "no restore or check"),
+        ):
+            self.refused(text, words)
+
+    def test_store_raises_we_before_cg_and_drops_it_after(self):
+        text, count, checks = verilog_check.vectors([(1, "store", "01010101")], LEVELS)
+        rows = [line.split() for line in text.splitlines()]
+        self.assertEqual((count, checks), (len(rows), 0))
+        we = [row[4] for row in rows]
+        cg = [float(row[9]) for row in rows]
+        sl = [row[6] for row in rows]
+        erase = [row[5] for row in rows]
+        first_we, last_we = we.index("1"), len(we) - 1 - we[::-1].index("1")
+        raised = [i for i, v in enumerate(cg) if v > 0]
+        self.assertLess(first_we, raised[0])
+        self.assertGreater(last_we, raised[-1])
+        self.assertEqual(max(cg), 5.0)
+        high = [i for i, v in enumerate(erase) if v == "1"]
+        self.assertTrue(high and all(sl[i] == "1" and cg[i] == 0.0 for i in high))
+        self.assertTrue(all(row[1] == "01010101" for row in rows[first_we:]))
+
+
+# ------------------------------------------------------------------------------
+# Model levels, just inside and just past
+# ------------------------------------------------------------------------------
+
+def program_at(word, cg):
+    return f"drive D={word} WE=1\ndrive CG={cg}\ndrive CG=0\ndrive WE=0\n"
+
+
+def restore_at(cg, sl="0"):
+    return f"drive SET=1\ndrive SET=0\ndrive CG={cg} SL={sl}\ndrive RE=1\ndrive RE=0\ndrive CG=0 SL=0\n"
+
+
+class Levels(Scratch):
+    def test_program_threshold(self):
+        self.replay("erase\n" + program_at("55", 4.51) + "restore 55\n")
+        self.refused("erase\n" + program_at("55", 4.49) + "restore 55\n", "Q xxxxxxxx")
+
+    def test_unwritten_cell(self):
+        self.replay("store 55\n" + program_at("55", 5.0) + "restore 55\n")
+        self.refused("store 55\n" + program_at("55", 5.01) + "restore 55\n", "Q xxxxxxxx")
+
+    def test_written_cell_kept(self):
+        self.replay("store 55\n" + program_at("aa", 3.02) + "restore 55\n")
+        self.refused("store 55\n" + program_at("aa", 3.03) + "restore 55\n", "Q xxxxxxxx")
+
+    def test_cg_outside_program(self):
+        self.replay("store 55\ndrive CG=3.02\ndrive CG=0\nrestore 55\n")
+        self.refused("store 55\ndrive CG=3.03\ndrive CG=0\nrestore 55\n", "Q xxxxxxxx")
+        self.refused("store 55\ndrive CG=5.0 SET=1 WE=1\ndrive CG=0 SET=0 WE=0\nrestore 55\n", "Q xxxxxxxx")
+
+    def test_erase_threshold(self):
+        erase = "drive CG={}\ndrive SL=1\ndrive ERASE=1\ndrive ERASE=0\ndrive SL=0\ndrive CG=0\n"
+        self.replay("store 55\n" + erase.format(0.29) + program_at("aa", 5.0) + "restore aa\n")
+        self.refused("store 55\n" + erase.format(0.30) + program_at("aa", 5.0) + "restore aa\n", "Q xxxxxxxx")
+        self.refused("store 55\n" + erase.replace("SL=1", "SL=0").format(0.0) + program_at("aa", 5.0) + "restore aa\n",
+                     "Q xxxxxxxx")
+
+    def test_read_window(self):
+        for cg in (1.3, 1.4, 1.5):
+            self.replay("store 55\n" + restore_at(cg) + "check 55\n")
+        for cg in (1.29, 1.51):
+            self.refused("store 55\n" + restore_at(cg) + "check 55\n", "Q xxxxxxxx")
+
+    def test_read_with_cg_low_or_sl_high(self):
+        self.refused("store 55\n" + restore_at(0.0) + "check 55\n", "Q xxxxxxxx")
+        self.refused("store 55\n" + restore_at(1.4, "1") + "check 55\n", "Q xxxxxxxx")
+        self.refused("store 55\n" + restore_at(1.4, "1") + "restore 55\n", "Q xxxxxxxx")
+
+    def test_power_off_q_is_x(self):
+        self.replay("store 55\nrestore 55\ndrive VDD=0\ncheck xx\ndrive VDD=1\ncheck xx\nrestore 55\n")
+        self.refused("store 55\nrestore 55\ndrive VDD=0\ncheck 55\nrestore 55\n", "Q xxxxxxxx")
+        self.replay("store 55\nrestore 55\ndrive VSS=1\ncheck xx\ndrive VSS=0\nrestore 55\n")
+
+    def test_biases_during_power_off(self):
+        self.replay("store 55\npower-off\nerase\npower-on\nrestore 55\n")
+        self.replay("store 55\npower-off\nstore aa\npower-on\nrestore xx\n")
+
+
+if __name__ == "__main__":
+    unittest.main()

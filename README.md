@@ -15,7 +15,7 @@ Two commands do all the set-up on a fresh machine, from the root of a clone:
 
 `make test` needs the `signoff` command, the sign-off tool of this machine, on the PATH. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `.ci/run` prints.
 
-The machine must also hold the sky130A kit under `$PDK_ROOT`, Magic, Netgen, ngspice and KLayout, and Rust under `/root/.rustup`. `.ci/run` installs the Python `klayout` module, which the fault scripts use.
+The machine must also hold the sky130A kit under `$PDK_ROOT`, Magic, Netgen, ngspice and KLayout, and Rust under `/root/.rustup`. `.ci/run` installs the Python `klayout` module, which the fault scripts use, and Icarus Verilog where `iverilog` is missing.
 
 ## Commands
 
@@ -40,10 +40,12 @@ The commands below exit non-zero with a one-line reason on bad input and then wr
 
 `python3 scripts/control_modes.py` runs the control bench of `nvctrl` through `signoff sim` at every corner, checks every output for all 16 combinations of SET, RE, WE and ERASE against the mode table and writes `build/control_modes/modes.rst`; `doc/control_modes.rst` is the committed copy of its last run.
 
+`python3 scripts/verilog_check.py MODEL SEQUENCE` replays a sequence of stores and restores on the Verilog model of `nvreg8` in Icarus Verilog and fails at the first restore whose Q differs from the sequence's. The model, its rules and the sequence format are described in `doc/nvreg8_verilog.rst`.
+
 `python3 scripts/slice_window.py` runs the slice restore testbench through `signoff sim` at every corner, CG level and data order and writes the read window table `build/slice_window/window.rst`; `doc/slice_window.rst` is the committed copy of its last run.
 
 ## Notes
 
 The crates gds21 and lef21 are used at version 0.2.0, the version that crates.io serves.
 
-The datasheets are `doc/ficc.rst` and `doc/nvreg8.rst`, and the design review table is `doc/design_review.rst`.
+The datasheets are `doc/ficc.rst`, `doc/nvreg8.rst` and `doc/nvreg8_verilog.rst` (the behavioural model), and the design review table is `doc/design_review.rst`.
