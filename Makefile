@@ -25,12 +25,12 @@ $(NVREG8)/design.toml: $(LIBCAGE)
 	$(LIBCAGE) size --bits 8 --dvth 0.1 --vdd 1.8 --vcg-read 1.4 --out $(NVREG8)
 
 $(NVREG8)/ficc.gds: $(NVREG8)/design.toml
-	$(LIBCAGE) emit --views spice,gds,lef $(NVREG8)
+	$(LIBCAGE) emit --views spice,gds,lef,verilog $(NVREG8)
 
 # Writes the views again from the sized design, which a fault's build needs
 # where the sizing itself would refuse the planted change
 views: $(LIBCAGE)
-	$(LIBCAGE) emit --views spice,gds,lef $(NVREG8)
+	$(LIBCAGE) emit --views spice,gds,lef,verilog $(NVREG8)
 
 # Writes the device table anew from the kit's models
 characterise:

@@ -138,8 +138,8 @@ fn emit_refusals() {
     refused(&["emit", "--views", "spice", "--views", "gds", d], 2, "given twice", &dir);
     refused(&["emit", "--views", "spice", d, "extra"], 2, "unexpected argument 'extra'", &dir);
     refused(&["emit", "--views", "spice", d], 1, "design.toml", &dir);
+    refused(&["emit", "--views", "verilog", d], 1, "design.toml", &dir);
     // Views not built yet are refused before design.toml is read
-    refused(&["emit", "--views", "verilog", d], 1, "view verilog is not built yet", &dir);
     refused(&["emit", "--views", "spice,gds,lef,datasheet", d], 1, "view datasheet is not built yet", &dir);
     std::fs::remove_dir_all(&dir).ok();
 }
@@ -151,9 +151,8 @@ fn emit_writes_no_view_when_one_is_not_built() {
     let (ok, _, stderr) = libcage(&["size", "--bits", "8", "--dvth", "0.1", "--vdd", "1.8", "--vcg-read", "1.4", "--out", d]);
     assert!(ok, "{}", stderr);
     assert_eq!(listing(&dir), ["design.toml", "size.txt"]);
-    refused(&["emit", "--views", "spice,gds,lef,verilog", d], 1, "view verilog is not built yet", &dir);
     refused(&["emit", "--views", "datasheet,spice", d], 1, "view datasheet is not built yet", &dir);
-    refused(&["emit", "--views", "spice,gds,lef,verilog,datasheet", d], 1, "view verilog is not built yet", &dir);
+    refused(&["emit", "--views", "spice,gds,lef,verilog,datasheet", d], 1, "view datasheet is not built yet", &dir);
     std::fs::remove_dir_all(&dir).ok();
 }
 

@@ -194,3 +194,25 @@ fn schematics_only_with_the_spice_view() {
     }
     std::fs::remove_dir_all(&dir).ok();
 }
+
+#[test]
+fn verilog_view_writes_the_committed_model() {
+    let dir = sized("verilog");
+    let (ok, stdout, stderr) = libcage(&["emit", "--views", "spice,verilog", dir.to_str().unwrap()]);
+    assert!(ok, "{}", stderr);
+    assert!(stdout.contains("nvreg8.v"), "{}", stdout);
+    let written = std::fs::read_to_string(dir.join("nvreg8.v")).unwrap();
+    let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+    let committed = std::fs::read_to_string(root.join("tests/verilog/nvreg8.v")).unwrap();
+    assert_eq!(written, committed);
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+#[test]
+fn no_verilog_without_its_view() {
+    let dir = sized("no_verilog");
+    let (ok, _, stderr) = libcage(&["emit", "--views", "spice", dir.to_str().unwrap()]);
+    assert!(ok, "{}", stderr);
+    assert!(!dir.join("nvreg8.v").exists());
+    std::fs::remove_dir_all(&dir).ok();
+}

@@ -49,7 +49,7 @@ impl View {
 
     /// Whether emit writes the view yet.
     pub fn is_built(self) -> bool {
-        matches!(self, View::Spice | View::Gds | View::Lef)
+        matches!(self, View::Spice | View::Gds | View::Lef | View::Verilog)
     }
 }
 
@@ -224,8 +224,7 @@ pub const HELP: &str = "\
 Inputs:
   DIR/design.toml  the sizing that libcage size wrote, bounded before anything is drawn
   --views LIST     any of spice, gds, lef, verilog, datasheet, separated by commas
-                   (spice,gds,lef when not given); verilog and datasheet are refused
-                   as not built yet
+                   (spice,gds,lef when not given); datasheet is refused as not built yet
 
 Outputs, into DIR:
   CELL.spice, CELL.gds, CELL.lef  the views asked for, of nvreg8, nvctrl, nvreplica,
@@ -234,6 +233,7 @@ Outputs, into DIR:
                                   device test cells
   ficc.pred.spice, cap.txt        predicted FiCC capacitances and their table
   predicted.inc                   predicted offset sigma and restore time
+  nvreg8.v                        behavioural Verilog model of the register (view verilog)
   nvslice.pred.spice              predicted bitline wiring capacitance
   standard output                 the files written, the area per bit and of the register
 
@@ -268,6 +268,7 @@ pub fn run(args: &Args) -> Result<String, String> {
     let text = std::fs::read_to_string(dir.join("design.toml"))
         .map_err(|e| format!("{}: {}", dir.join("design.toml").display(), e))?;
     let design = read_design(&text)?;
+    let model = if views.contains(&View::Verilog) { Some(crate::views::verilog::read_design(&text)?) } else { None };
     let sigma_offset_mv = read_offset_sigma(&text)?;
     let delay_ns = read_restore_delay(&text)?;
     let ficc = cap::build(&kit, design.c_target_ff)?;
@@ -285,6 +286,9 @@ pub fn run(args: &Args) -> Result<String, String> {
     written.push(OFFSET_PREDICTION.to_string());
     write_bitline_prediction(dir, bitlines.0, bitlines.1)?;
     written.push(BITLINE_PREDICTION.to_string());
+    if let Some(model) = &model {
+        written.push(crate::views::verilog::write_verilog(dir, model)?);
+    }
     let mut out = format!("wrote {} into {}\n", written.join(", "), dir.display());
     out.push_str(&area_per_bit(&cells)?);
     Ok(out)
