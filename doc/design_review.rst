@@ -85,7 +85,7 @@ The table below holds each finding of the design review of the register plan, wi
      - No input selects the erase bias of a store. SET and RE turn on the source and read gates together and WE the write gates alone, so with all three low SL never reaches the cells, and a bench that erases with SET high sets every restore latch. Found by reading the plan (second review).
      - high
      - An ERASE input that turns on the source gates alone, with the read and write gates, SET action and sensing off. The pattern testbench drives only the register's ports (doc/nvreg8.rst, section 3).
-     - Not built yet: pattern row through the ports of nvreg8. At the pair, ``libcage pair-check`` applies the erase bias through the ports of ``nvpair`` alone and checks the erase field.
+     - Closed by the pattern testbench through the ports. ``benches/pattern.sp`` erases the extracted ``nvreg8`` with ERASE alone, SL at VDD and CG at 0 V before each of its 8 stores, at every corner. Every cell's source stands 152 to 259 mV over the erase threshold of 0.9 x VDD above its FG, so every cell maps to 0 V, and every restore after a store gives the stored word (``signoff sim signoff/nvreg8.toml pattern -j 2 --out build/sim_pattern`` on this tree). The rows pattern and store_stress stay open for other causes, listed in ``signoff/pending``. At the pair, ``libcage pair-check`` applies the erase bias through the ports of ``nvpair`` alone and checks the erase field.
    * - 15
      - The bitlines of the first ``nvpair`` were unequal: RBL ran 11.39 um on met3 and RBL_B 4.15 um, 3.46 against 1.52 fF of wiring, and DA, DB, SA and SB differed too. With that wiring the differential at ff_hot fell from 86 to 43 mV, systematically with the data. Found by extraction of the committed pair (issue 8).
      - high
