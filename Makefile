@@ -12,7 +12,7 @@ SIGNOFF   := signoff/nvreg8.toml
 SOURCES   := Cargo.toml Cargo.lock $(shell find src -name '*.rs' -o -name '*.tsv')
 EXTRACTED := ficc ficc_probe comb_probe nvpair nvslice
 
-.PHONY: all views test unit own-checks signoff sae-room characterise clean
+.PHONY: all views test unit own-checks signoff sae-room verilog-check characterise clean
 
 all: $(NVREG8)/ficc.gds
 
@@ -40,7 +40,7 @@ characterise:
 # Tests
 # ------------------------------------------------------------------------------
 
-test: unit own-checks signoff sae-room
+test: unit own-checks signoff sae-room verilog-check
 
 unit:
 	cargo test --release --locked
@@ -71,6 +71,14 @@ signoff: all
 # The register's SAE edge inside the slice's window, from the restore runs
 sae-room: signoff
 	python3 scripts/sae_room.py
+
+# The Verilog model against the Q that the pattern bench gave at each corner
+PATTERN_STEPS = build/signoff/nvreg8/spec/pattern/*/pattern_steps.txt
+verilog-check: signoff
+	@set -e; files=$$(ls $(PATTERN_STEPS) 2>/dev/null || true); \
+	corners=$$(grep -c '^\[\[corner\]\]' signoff/nvreg8.limits.toml); \
+	test "$$(echo $$files | wc -w)" -eq "$$corners" || { echo "verilog-check: $$(echo $$files | wc -w) of $$corners corners in $(PATTERN_STEPS)" >&2; exit 1; }; \
+	for f in $$files; do python3 scripts/verilog_check.py $(NVREG8)/nvreg8.v $$f; done
 
 clean:
 	rm -rf build target

@@ -110,6 +110,19 @@ def parse_sequence(text, name):
         if not words:
             continue
         step, rest = words[0], words[1:]
+        # Lines of the pattern bench's pattern_steps.txt carry the bench's
+        # step number, and a restore carries D as well as the Q it gave
+        if step in ("erase", "program", "restore") and len(rest) == {"erase": 2, "program": 2, "restore": 3}[step]:
+            if not rest[0].isdigit():
+                raise CheckError(f"{where}: step number '{rest[0]}' is not a whole number")
+            data(rest[1], where)
+            rest = {"erase": [], "program": [rest[1]], "restore": rest[2:]}[step]
+        if step == "power":
+            if rest:
+                raise CheckError(f"{where}: power takes nothing")
+            steps.append((number, "power-off", None))
+            steps.append((number, "power-on", None))
+            continue
         if step in ("store", "program"):
             if len(rest) != 1:
                 raise CheckError(f"{where}: {step} takes one data word")

@@ -21,6 +21,8 @@ SPEC.loader.exec_module(verilog_check)
 
 MODEL = ROOT / "tests" / "verilog" / "nvreg8.v"
 CASES = ROOT / "tests" / "cases"
+# pattern_steps.txt of a run of benches/pattern.sp at tt on the extracted register
+BENCH_STEPS = ROOT / "tests" / "fixtures" / "verilog" / "pattern_steps_tt.txt"
 LEVELS = {"VSTORE": 5.0, "VCG_READ": 1.4}
 
 
@@ -69,6 +71,27 @@ class Cases(Scratch):
         with self.assertRaises(verilog_check.CheckError) as caught:
             verilog_check.check(swapped, CASES / "verilog_pattern.seq")
         self.assertIn("verilog_pattern.seq:13: Q 01010110, expected 01010101", str(caught.exception))
+
+    def test_pattern_bench_steps_pass(self):
+        out = verilog_check.check(MODEL, BENCH_STEPS)
+        self.assertIn("agrees at 8 restores", out)
+
+    def test_pattern_bench_steps_with_a_wrong_q_fail(self):
+        text = BENCH_STEPS.read_text().replace("restore 15 aa 55", "restore 15 aa 56")
+        self.refused(text, "Q 01010101, expected 01010110")
+
+    def test_pattern_bench_steps_with_two_bits_swapped_in_the_model_fail(self):
+        text = MODEL.read_text()
+        for old, new in (("assign Q0 = q[0];", "assign Q0 = q[1];"), ("assign Q1 = q[1];", "assign Q1 = q[0];")):
+            text = text.replace(old, new)
+        swapped = self.file("nvreg8.v", text)
+        with self.assertRaises(verilog_check.CheckError):
+            verilog_check.check(swapped, BENCH_STEPS)
+
+    def test_pattern_bench_step_garbled_fails(self):
+        self.refused("power\nerase one 00\nrestore 2 ff 00\n", "step number 'one'")
+        self.refused("power\nprogram 1 0g\nrestore 2 ff 00\n", "0g")
+        self.refused("power now\nrestore 2 ff 00\n", "power takes nothing")
 
     def test_garbled_sequence_fails(self):
         with self.assertRaises(verilog_check.CheckError) as caught:
