@@ -45,22 +45,22 @@ The table below holds each finding of the design review of the register plan, wi
      - CG read level one diode drop below VDD ranges from 0.85 to 1.46 V, and rows 1 and 2 fail at its low end.
      - high
      - The register is specified over a 1.3 to 1.5 V CG window, and alpha is sized at 1.3 V.
-     - ``libcage size`` sizes alpha at the 1.3 V end of the window (unit test ``alpha_from_the_plan``). Not built yet: restore_cg_window row.
+     - ``libcage size`` sizes alpha at the 1.3 V end of the window (unit test ``alpha_from_the_plan``). Row restore_cg_window passes: the extracted ``nvreg8`` restores every bit in both data orders at CG 1.3 and 1.5 V at all seven corners (``signoff run`` on commit 51deaff).
    * - 7
      - At CG 1.8 V the erased cell still carries 17 to 26 % more current, so a fault aimed at spec:restore can not be caught.
      - high
      - restore.margin_mv row added, and the fault aimed at the margin and Monte Carlo rows.
-     - Not built yet: faults cg_read_1v8_margin and cg_read_1v8_mc.
+     - Faults cg_read_1v8_margin and cg_read_1v8_mc are entered. cg_read_1v8_mc is caught. cg_read_1v8_margin is a listed miss: the margin is 64 to 109 mV at CG 1.8 V against 142 to 275 mV at 1.4 V (``signoff run`` on commit 51deaff, doc/nvreg8.rst section 12).
    * - 8
      - Mismatch sizing at W L = 0.6 um2 leaves six sigma at 102 mV before the sense amplifier's share.
      - medium
      - Five sigma of the whole read path within 100 mV, W L >= 0.65 um2 at alpha 0.9.
-     - ``libcage size`` takes W L from the five-sigma budget with the characterised matching constant (unit test ``area_from_the_plan``), giving 14.75 mV against 16 mV, and sizes the whole read path: the read stack's pair sigma from 400 mismatch samples (14.02 mV), the sense pair at W 0.55 um from its 12 mV share (9.73 mV) and 17.06 mV in all. Row pred_offset passes: 40 samples of ``benches/offset.sp`` on the extracted ``nvslice`` give 18.3 mV, a normalised sigma of 1.074 (``signoff run``). Not built yet: the restore Monte Carlo rows.
+     - ``libcage size`` takes W L from the five-sigma budget with the characterised matching constant (unit test ``area_from_the_plan``), giving 14.75 mV against 16 mV, and sizes the whole read path: the read stack's pair sigma from 400 mismatch samples (14.02 mV), the sense pair at W 0.55 um from its 12 mV share (9.73 mV) and 17.06 mV in all. Row pred_offset passes: 40 samples of ``benches/offset.sp`` on the extracted ``nvslice`` give 18.3 mV, a normalised sigma of 1.074 (``signoff run``). Rows restore_mc and restore_margin_mc pass on the extracted ``nvreg8``, with 40 samples each at tt, ss_cold and sf_cold and a least margin of 108.5 mV (sf_cold, ``signoff run`` on commit 51deaff).
    * - 9
      - Idle leakage scaled by width is far off, and four minimum-length 2 um drivers alone exceed 50 nA.
      - medium
      - Leakage summed per device at its own W and L; every PMOS off in idle is hvt or at least 0.5 um long.
-     - ``libcage size`` sums the characterised off current of each device at its own W and L at the ff corners' supply, and ``libcage leak-check`` compares each device class and the sum with an ngspice operating point of the same devices (0.725 against 0.734 nA for the bit cells, ``make test`` on this tree). Not built yet: idle_current row of the whole register.
+     - ``libcage size`` sums the characterised off current of each device at its own W and L at the ff corners' supply, and ``libcage leak-check`` compares each device class and the sum with an ngspice operating point of the same devices (0.725 against 0.734 nA for the bit cells, and 5.703 against 5.755 nA for the register with its periphery, replica and control block, ``make test`` on this tree). Row idle_current passes on the extracted ``nvreg8``, 0.52 to 1.62 nA over the corners (``signoff run`` on commit 51deaff).
    * - 10
      - CI time: about 220 ngspice starts exceed 60 minutes on 2 cores.
      - medium

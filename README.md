@@ -40,6 +40,8 @@ The commands below exit non-zero with a one-line reason on bad input and then wr
 
 `python3 scripts/control_modes.py` runs the control bench of `nvctrl` through `signoff sim` at every corner, checks every output for all 16 combinations of SET, RE, WE and ERASE against the mode table and writes `build/control_modes/modes.rst`; `doc/control_modes.rst` is the committed copy of its last run.
 
+`python3 scripts/sae_room.py` reads the restore runs of the last `signoff run` and the committed slice window table, prints the room on each side of the register's SAE edge at every corner and CG level, writes `build/sae_room/room.rst`, and fails where the edge lies outside the window. `make test` runs it after the sign-off; `doc/sae_room.rst` is a committed copy.
+
 `python3 scripts/slice_window.py` runs the slice restore testbench through `signoff sim` at every corner, CG level and data order and writes the read window table `build/slice_window/window.rst`; `doc/slice_window.rst` is the committed copy of its last run.
 
 ## Notes
