@@ -65,7 +65,7 @@ The table below holds each finding of the design review of the register plan, wi
      - CI time: about 220 ngspice starts exceed 60 minutes on 2 cores.
      - medium
      - One start per point for the alpha step and both data orders, with an explicit maximum step.
-     - The CI time printed by ``.ci/run``. The FiCC benches take seconds; the register's share is not built yet.
+     - The CI time printed by ``.ci/run``: 2733 s on two cores on a clean clone (commit 51deaff, 2026-12-22, README), with one ngspice start per point of the restore bench for the alpha step and both data orders and a 100 ps maximum step.
    * - 11
      - A Dickson pump sized for 5.0 V at ss_cold reaches 8.75 V unloaded at ff_hot.
      - medium

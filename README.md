@@ -46,6 +46,8 @@ The commands below exit non-zero with a one-line reason on bad input and then wr
 
 ## Notes
 
+`.ci/run` on a clean clone on two cores (`taskset -c 0,1`, empty HOME) took 2733 s from the start of `make test` to its verdict on 2026-12-22, commit 51deaff, and ended green with `SIGNOFF OPEN`. The sign-off's rows took 1009 s of it and its planted faults most of the rest, where the Monte Carlo fault runs its 120 restores one after another.
+
 The crates gds21 and lef21 are used at version 0.2.0, the version that crates.io serves.
 
 The datasheets are `doc/ficc.rst` and `doc/nvreg8.rst`, and the design review table is `doc/design_review.rst`.
