@@ -50,9 +50,13 @@ Every command ends with one of the exit codes below. Once signoff has run, `chec
 
 `python3 scripts/verilog_check.py MODEL SEQUENCE` replays a sequence of stores and restores on the Verilog model of `nvreg8` in Icarus Verilog and fails at the first restore whose Q differs from the sequence's. The model, its rules and the sequence format are described in `doc/nvreg8_verilog.rst`.
 
+`python3 scripts/sae_room.py` reads the restore runs of the last `signoff run` and the committed slice window table, prints the room on each side of the register's SAE edge at every corner and CG level, writes `build/sae_room/room.rst`, and fails where the edge lies outside the window. `make test` runs it after the sign-off; `doc/sae_room.rst` is a committed copy.
+
 `python3 scripts/slice_window.py` runs the slice restore testbench through `signoff sim` at every corner, CG level and data order and writes the read window table `build/slice_window/window.rst`; `doc/slice_window.rst` is the committed copy of its last run.
 
 ## Notes
+
+`.ci/run` on a clean clone on two cores (`taskset -c 0,1`, empty HOME) took 2733 s from the start of `make test` to its verdict on 2026-12-22, commit 51deaff, and ended green with `SIGNOFF OPEN`. The sign-off's rows took 1009 s of it and its planted faults most of the rest, where the Monte Carlo fault runs its 120 restores one after another.
 
 The crates gds21 and lef21 are used at version 0.2.0, the version that crates.io serves. The command line is parsed by clap with its derive API.
 
