@@ -76,6 +76,24 @@ INVERTER = ("inverter", 0.42, 0.15)
 DELAY_STAGE = ("delay_stage", 0.42, 1.0)
 DETECTOR = ("detector", 3.0, 0.5)
 
+# Stages of the restore path with their own delay tables (W and L of the NMOS,
+# of the PMOS for the detector), each into a linear load at the output from a
+# linear input ramp, loads in fF and ramps in ps
+STAGES = (INVERTER, DELAY_STAGE, DETECTOR)
+STAGE_LOADS = (1, 3, 10, 30, 100, 300)
+STAGE_RAMPS = (20, 300, 1000, 3000, 10000)
+STAGE_EDGES = ("fall", "rise")
+# Gate capacitance per um of W at each L that nvctrl and nvslice draw, and the
+# junction of a contacted drain end per um of W
+GATE_SIZES = (
+    ("nfet_01v8", 1.0, 0.15),
+    ("nfet_01v8", 1.0, 0.5),
+    ("nfet_01v8", 1.0, 1.0),
+    ("pfet_01v8", 1.0, 0.5),
+    ("pfet_01v8", 1.0, 1.0),
+)
+JUNCTION_SIZES = (("nfet_01v8", 1.0, 0.15), ("pfet_01v8", 1.0, 0.5))
+
 # Mismatch of the read stack: FG sweep of the deck and the levels tabulated
 STACK_SAMPLES = 400
 STACK_SWEEP = tuple(round(1.14 + 0.01 * k, 2) for k in range(33))
@@ -125,6 +143,9 @@ UNITS = {
     "tpd_inv": "ps",
     "tpd_delay": "ps",
     "vm_detect": "V",
+    "cgate_rise": "fF/um",
+    "cgate_fall": "fF/um",
+    "cjunction": "fF/um",
     "stack_samples": "count",
 }
 PREFIX_UNITS = {
@@ -133,6 +154,8 @@ PREFIX_UNITS = {
     "stack_sigma_": "%",
     "stack_gm_": "uA/V",
     "cbl_": "fF",
+    "delay_": "ps",
+    "slew_": "ps",
 }
 
 COLUMNS = ("quantity", "device", "w_um", "l_um", "corner", "value", "unit")
@@ -196,6 +219,11 @@ def read_quantity(fg, bl):
 
 def bitline_quantity(drop):
     return f"cbl_drop{drop:.2f}"
+
+
+def stage_quantity(kind, edge, load, ramp):
+    """Delay or slew of a stage's output edge at a load in fF and an input ramp in ps."""
+    return f"{kind}_{edge}_c{load:g}_t{ramp:g}"
 
 
 # ------------------------------------------------------------------------------
@@ -274,6 +302,18 @@ def plan(corners):
     for corner, (section, temperature, supply) in corners.items():
         expected = (("ion", *ION_SIZE, 1), ("tpd_inv", *INVERTER, 1), ("tpd_delay", *DELAY_STAGE, 1), ("vm_detect", *DETECTOR, 1)) + read
         runs.append(Run(f"read_path_{corner}", "read_path.sp", section, temperature, supply, corner, expected))
+
+    expected = tuple((quantity, *size, 1) for size in GATE_SIZES for quantity in ("cgate_rise", "cgate_fall"))
+    expected += tuple(("cjunction", *size, 1) for size in JUNCTION_SIZES)
+    expected += tuple(
+        (stage_quantity(kind, edge, load, ramp), *stage, 1)
+        for stage in STAGES
+        for kind in ("delay", "slew")
+        for edge in STAGE_EDGES
+        for load in STAGE_LOADS
+        for ramp in STAGE_RAMPS
+    )
+    runs.append(Run("stage_delay_tt", "stage_delay.sp", typical.section, typical.temperature, typical.supply, "tt", expected))
 
     bitline = tuple((bitline_quantity(drop), *device, 1) for drop in BITLINE_DROPS for device in BITLINE_DEVICES)
     for corner, (section, temperature, supply) in corners.items():
@@ -560,6 +600,17 @@ def header(version, refused, corners):
         "#   one of its kind; measured as tpd_inv. W and L of the NMOS.",
         "# vm_detect: replica detector of nvctrl, nfet_01v8 0.42/0.15 and pfet_01v8 3/0.5;",
         "#   the input at which the output crosses VDD / 2, 1 mV DC sweep. W and L of the PMOS.",
+        "# delay_E_cX_tY, slew_E_cX_tY: tt only. The inverter, the delay line stage and the",
+        "#   detector, each alone into a linear X fF at its output, its input a linear",
+        "#   ramp of Y ps from rail to rail; delay from the start of the ramp to the output",
+        "#   at VDD / 2, slew from 10 to 90 % of the output; E is the output edge. Drains",
+        "#   and sources without area, as above.",
+        "# cgate_rise, cgate_fall: tt only. Gate charge over VDD / 2 per um of W, the gate",
+        "#   ramped in 1 ns from 0 (rise) or from VDD (fall) to VDD / 2; drain, source and",
+        "#   body at 0 for an NMOS and at VDD for a PMOS. W = 1 um.",
+        "# cjunction: tt only. Drain charge over VDD per um of W of an off device, the drain",
+        "#   ramped from 0 to VDD (NMOS) or from VDD to 0 (PMOS), with a contacted end",
+        "#   0.29 um long (ad = 0.29 W, pd = 2 (W + 0.29)) less the same without it.",
         "# cbl_dropX: capacitance at RBL of the devices that nvslice hangs on it, in the",
         "#   read state, with RBL at X V under the corner's supply and RBL_B, the far",
         "#   side of the equaliser and of the sense pair, at the same level as an AC",

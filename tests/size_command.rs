@@ -80,6 +80,18 @@ fn read_path_printed_and_written() {
     assert!((sigma - cells.hypot(sense)).abs() < 2e-3);
     assert!(design["sense"]["input_w_um"].as_float().is_some());
     assert!(design["delay"]["t_restore_ns"].as_float().unwrap() > design["delay"]["t_bitline_ns"].as_float().unwrap());
+
+    // The restore path node by node, Q of the last slice last and before the restore time
+    assert!(stdout.contains("Restore NAND2 to Q") && stdout.contains("Read start to SAE"));
+    assert!(stdout.contains("predicted from the drawn nvctrl, nvslice and nvreplica"));
+    let nodes = design["delay"]["node"].as_array().unwrap();
+    let last = nodes.last().unwrap();
+    assert_eq!(last["net"].as_str(), Some("Q7"));
+    assert!(last["at_ns"].as_float().unwrap() < design["delay"]["t_restore_ns"].as_float().unwrap());
+    for net in ["RE_L", "PRE_B", "SG", "SAE", "CAP"] {
+        let load = nodes.iter().find(|n| n["net"].as_str() == Some(net)).unwrap()["load_ff"].as_float().unwrap();
+        assert!(load > 50.0, "{} {}", net, load);
+    }
     assert_eq!(
         design["bitline"]["wire_source"].as_str(),
         Some("predicted from the drawn nvslice, the larger of RBL and RBL_B")

@@ -99,6 +99,15 @@ def read_path_log(run, skip=None):
     return "\n".join(lines) + "\n"
 
 
+def stage_log(run, skip=None):
+    """A stage_delay log holding every fact that the run expects, but the (quantity, device) named `skip`."""
+    lines = ["No. of Data Rows : 32001"]
+    for quantity, device, w, l, _ in run.expected:
+        if (quantity, device) != skip:
+            lines.append(f"fact {quantity} {device} {w:g} {l:g} {1.25 if quantity.startswith('c') else 150}")
+    return "\n".join(lines) + "\n"
+
+
 def bitline_log(run, skip=None):
     """A bitline_cap log holding every fact that the run expects, but the (quantity, device, W) named `skip`."""
     lines = ["No. of Data Rows : 1"]
@@ -253,6 +262,31 @@ class ParseLog(unittest.TestCase):
         with self.assertRaisesRegex(characterise.RunError, "drop 0.30"):
             characterise.parse_log(level, 0, run)
 
+    def test_stage_delay_at_tt_only(self):
+        runs = [r for r in characterise.plan(CORNERS) if r.deck == "stage_delay.sp"]
+        self.assertEqual([r.corner for r in runs], ["tt"])
+        run = runs[0]
+        points = len(characterise.STAGE_LOADS) * len(characterise.STAGE_RAMPS)
+        self.assertEqual(len(run.expected), 2 * len(characterise.GATE_SIZES) + len(characterise.JUNCTION_SIZES) + 3 * 4 * points)
+        facts = characterise.parse_log(stage_log(run), 0, run)
+        found = [(f.quantity, f.device, f.w_um, f.l_um) for f in facts]
+        self.assertIn(("delay_rise_c300_t10000", "delay_stage", 0.42, 1.0), found)
+        self.assertIn(("slew_fall_c1_t20", "detector", 3.0, 0.5), found)
+        self.assertIn(("cgate_fall", "pfet_01v8", 1.0, 1.0), found)
+        self.assertIn(("cjunction", "nfet_01v8", 1.0, 0.15), found)
+        rows, _ = characterise.reduce([(run, facts)], CORNERS)
+        self.assertEqual({r.unit for r in rows}, {"ps", "fF/um"})
+
+    def test_every_stage_point_is_needed(self):
+        run = run_named("stage_delay_tt")
+        for skip in (("delay_fall_c30_t3000", "inverter"), ("slew_rise_c1_t20", "detector"), ("cgate_rise", "nfet_01v8"), ("cjunction", "pfet_01v8")):
+            with self.subTest(skip=skip), self.assertRaisesRegex(characterise.RunError, f"0 values of {skip[0]} of {skip[1]}"):
+                characterise.parse_log(stage_log(run, skip), 0, run)
+        with self.assertRaisesRegex(characterise.RunError, "not positive"):
+            characterise.parse_log(stage_log(run).replace(" 150\n", " -150\n", 1), 0, run)
+        with self.assertRaisesRegex(characterise.RunError, "failed"):
+            characterise.parse_log(stage_log(run) + " meas tran t_rise when v(detector)=0.9 rise=1 failed!\n", 0, run)
+
     def test_stack_sweeps_counted(self):
         run = run_named("mismatch_read_stack")
         facts = characterise.parse_log(stack_log(characterise.STACK_SAMPLES), 0, run)
@@ -373,6 +407,10 @@ class Table(unittest.TestCase):
         self.assertEqual(characterise.unit("stack_sigma_fg1.30"), "%")
         self.assertEqual(characterise.unit("tpd_inv"), "ps")
         self.assertEqual(characterise.unit("cbl_drop0.60"), "fF")
+        self.assertEqual(characterise.unit("delay_rise_c10_t300"), "ps")
+        self.assertEqual(characterise.unit("slew_fall_c300_t20"), "ps")
+        self.assertEqual(characterise.unit("cgate_rise"), "fF/um")
+        self.assertEqual(characterise.unit("cjunction"), "fF/um")
         with self.assertRaises(characterise.RunError):
             characterise.unit("banana")
 

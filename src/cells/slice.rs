@@ -607,7 +607,10 @@ pub fn with_periphery(kit: &Kit, frame: &Slice, sizes: &SenseSizes, name: &str, 
 /// by its terms: the net traced through the drawn cuts and tagged Bitline,
 /// every other wire Other, and the cell's diffusion under the gates.
 pub fn wire_terms(kit: &Kit, cell: &Cell, name: &str) -> Result<CapTerms, String> {
-    let traced = trace(cell)?;
+    traced_terms(kit, cell, &trace(cell)?, name)
+}
+
+fn traced_terms(kit: &Kit, cell: &Cell, traced: &Traced, name: &str) -> Result<CapTerms, String> {
     let net = traced.find(name).ok_or_else(|| format!("{}: no pin or label names {}", cell.name, name))?;
     let shapes: Vec<Tagged> = traced
         .shapes
@@ -618,6 +621,13 @@ pub fn wire_terms(kit: &Kit, cell: &Cell, name: &str) -> Result<CapTerms, String
         .collect();
     let diffusion: Vec<Rect> = cell.on(Layer::Diff).copied().collect();
     Ok(model::total(kit.caps, &shapes, Net::Bitline, &diffusion))
+}
+
+/// The predicted wiring capacitance in fF of each named net of a drawn cell,
+/// traced once.
+pub fn nets_wire_ff(kit: &Kit, cell: &Cell, names: &[&str]) -> Result<Vec<f64>, String> {
+    let traced = trace(cell)?;
+    names.iter().map(|name| Ok(traced_terms(kit, cell, &traced, name)?.total())).collect()
 }
 
 /// The wiring capacitance of RBL and RBL_B of the drawn slice in fF, as

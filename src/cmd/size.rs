@@ -8,19 +8,21 @@ use std::path::{Path, PathBuf};
 use super::flags;
 use crate::ficc::design::{self, FiccDesign};
 use crate::ficc::GENERATOR;
-use crate::cells::control::DELAY_STAGES;
-use crate::cells::slice;
+use crate::cells::slice::{self, SenseSizes, Slice};
+use crate::cells::{control, register};
 use crate::device::MosSize;
 use crate::geom::um;
 use crate::kit;
 use crate::size::facts::Facts;
 use crate::size::read::{self, Edge, ReadPath};
 use crate::size::spec::{self, Spec};
+use crate::size::timing::{self, Restore};
 use crate::size::{self, alpha_of, leakage_na, Request, Sizing, C_PAR_FF, IDLE_TARGET_NA};
 
 pub struct SizeResult {
     pub sizing: Sizing,
     pub read: ReadPath,
+    pub restore: Restore,
     pub ficc: FiccDesign,
     pub alpha_predicted: f64,
     pub text: String,
@@ -77,8 +79,9 @@ pub fn build(kit: &kit::Kit, facts: &Facts, spec: &Spec, request: &Request) -> R
         ));
     }
     let ficc = design::for_target(kit, sizing.c_ficc_target_ff)?;
-    let read = drawn_read_path(kit, facts, spec, &sizing, &ficc)?;
+    let (read, bit) = drawn_read_path(kit, facts, spec, &sizing, &ficc)?;
     let sense = read::sense_sizes(read.sense_w, read.sense_l);
+    let restore = drawn_restore(kit, facts, spec, &sizing, &bit, &sense, request.bits)?;
     let periphery = size::periphery_leakers(facts, &sense, request.bits, sizing.leak_vdd)?;
     sizing.leakers.extend(periphery);
     let thin = MosSize { w: um(size::THIN_W), l: um(sizing.thin_l()?), fingers: 1 };
@@ -86,11 +89,12 @@ pub fn build(kit: &kit::Kit, facts: &Facts, spec: &Spec, request: &Request) -> R
     sizing.leakers.extend(register);
     let c_pred = ficc.element.c_fg_cg.total();
     let alpha_predicted = alpha_of(c_pred, sizing.c_gate_ff, C_PAR_FF);
-    let text = report(&sizing, &read, &ficc, alpha_predicted);
-    let toml = design_toml(&sizing, &read, &ficc, alpha_predicted);
+    let text = report(&sizing, &read, &restore, &ficc, alpha_predicted);
+    let toml = design_toml(&sizing, &read, &restore, &ficc, alpha_predicted);
     Ok(SizeResult {
         sizing,
         read,
+        restore,
         ficc,
         alpha_predicted,
         text,
@@ -101,8 +105,8 @@ pub fn build(kit: &kit::Kit, facts: &Facts, spec: &Spec, request: &Request) -> R
 /// The read path with the bitline wiring of the drawn slice. The slice is drawn
 /// with the sense pair that an estimate of the wiring chose, and the read path is
 /// sized again with the wiring predicted from that drawing, until the sense pair
-/// stays the same.
-fn drawn_read_path(kit: &kit::Kit, facts: &Facts, spec: &Spec, sizing: &Sizing, ficc: &FiccDesign) -> Result<ReadPath, String> {
+/// stays the same. The slice drawn with that pair goes with it.
+fn drawn_read_path(kit: &kit::Kit, facts: &Facts, spec: &Spec, sizing: &Sizing, ficc: &FiccDesign) -> Result<(ReadPath, Slice), String> {
     let thin_l = sizing.thin_l()?;
     let thin = MosSize { w: um(size::THIN_W), l: um(thin_l), fingers: 1 };
     let mut read = read::read_path(facts, spec, sizing, read::WIRE_ESTIMATE_FF, read::WIRE_SOURCE)?;
@@ -114,7 +118,7 @@ fn drawn_read_path(kit: &kit::Kit, facts: &Facts, spec: &Spec, sizing: &Sizing, 
         let settled = next.sense_w == read.sense_w && next.sense_l == read.sense_l;
         read = next;
         if settled && read.wire_source == WIRE_DRAWN {
-            return Ok(read);
+            return Ok((read, drawn));
         }
     }
     Err("the sense pair did not settle between the drawn slice's wiring and the read path".into())
@@ -123,7 +127,52 @@ fn drawn_read_path(kit: &kit::Kit, facts: &Facts, spec: &Spec, sizing: &Sizing, 
 /// Source of the bitline wiring in the sizing.
 const WIRE_DRAWN: &str = "predicted from the drawn nvslice, the larger of RBL and RBL_B";
 
-fn report(s: &Sizing, rp: &ReadPath, f: &FiccDesign, alpha_predicted: f64) -> String {
+/// Source of the wiring of the restore path.
+const WIRE_RESTORE: &str = "predicted from the drawn nvctrl, nvslice and nvreplica, Magic's nominal rules";
+
+/// The restore path at tt with the wiring of the drawn control block, slice
+/// and replica. A bus is its part in nvctrl and its part in one slice for
+/// every slice and the replica; each part is predicted from its cell alone.
+fn drawn_restore(
+    kit: &kit::Kit,
+    facts: &Facts,
+    spec: &Spec,
+    sizing: &Sizing,
+    bit: &Slice,
+    sense: &SenseSizes,
+    bits: usize,
+) -> Result<Restore, String> {
+    let thin = MosSize { w: um(size::THIN_W), l: um(sizing.thin_l()?), fingers: 1 };
+    let replica = control::replica_layout(kit, bit, thin, sense)?;
+    let ctrl = control::layout(kit, register::control_edges(&replica.cell)?, bit.height())?;
+    let wiring = timing::restore_wiring(bits);
+
+    // Each part's nets traced once in their own cell
+    let part = |cell: &crate::layout::Cell, names: Vec<&str>| -> Result<std::collections::BTreeMap<String, f64>, String> {
+        let values = slice::nets_wire_ff(kit, cell, &names)?;
+        Ok(names.iter().map(|n| n.to_string()).zip(values).collect())
+    };
+    let in_ctrl = part(&ctrl.cell, wiring.iter().filter_map(|w| w.control.as_deref()).collect())?;
+    let in_slice = part(&bit.cell, wiring.iter().filter_map(|w| w.slice.as_ref().map(|s| s.0.as_str())).collect())?;
+    let in_replica = part(&replica.cell, wiring.iter().filter_map(|w| w.replica.as_deref()).collect())?;
+    let mut wires = std::collections::BTreeMap::new();
+    for w in &wiring {
+        let mut ff = 0.0;
+        if let Some(net) = &w.control {
+            ff += in_ctrl[net];
+        }
+        if let Some((net, copies)) = &w.slice {
+            ff += *copies as f64 * in_slice[net];
+        }
+        if let Some(net) = &w.replica {
+            ff += in_replica[net];
+        }
+        wires.insert(w.net.clone(), ff);
+    }
+    timing::restore(facts, spec, sizing, sense, bits, &wires, WIRE_RESTORE)
+}
+
+fn report(s: &Sizing, rp: &ReadPath, restore: &Restore, f: &FiccDesign, alpha_predicted: f64) -> String {
     let mut out = String::new();
     let r = &s.request;
     writeln!(
@@ -183,6 +232,8 @@ fn report(s: &Sizing, rp: &ReadPath, f: &FiccDesign, alpha_predicted: f64) -> St
     }
     writeln!(out).unwrap();
     read_report(&mut out, s, rp);
+    writeln!(out).unwrap();
+    restore_report(&mut out, restore, s.request.vdd);
     writeln!(out).unwrap();
     writeln!(out, "Idle leakage at ff, 85 C, {:.3} V, devices off in idle", s.leak_vdd).unwrap();
     writeln!(out, "  {:<16} {:<16} {:>6} {:>6} {:>6} {:>10} {:>9}", "role", "device", "W um", "L um", "count", "each pA", "sum nA").unwrap();
@@ -417,46 +468,88 @@ fn read_report(out: &mut String, s: &Sizing, rp: &ReadPath) {
     for (k, v) in rows {
         writeln!(out, "  {:<54} {}", k, v).unwrap();
     }
-
-    writeln!(out).unwrap();
-    writeln!(out, "Predicted restore delay at tt, RE to the last Q").unwrap();
-    let logic = |stages: f64| format!("{:.0} x {:.1} ps = {:.3} ns", stages, rp.tpd_inv_ps, stages * rp.tpd_inv_ps * 1e-3);
-    let rows: Vec<(String, String)> = vec![
-        ("RE to the read gates, nvctrl".into(), logic(read::ENABLE_STAGES)),
-        (
-            format!("Replica bitline to the detector level {:.3} V", rp.vm_detect),
-            format!("{:.3} ns", rp.t_replica_ns),
-        ),
-        ("Detector, SAE latch and driver".into(), logic(read::SAE_STAGES)),
-        (
-            "SAE to CAP, delay line".into(),
-            format!(
-                "{} x {:.1} ps = {:.3} ns",
-                DELAY_STAGES,
-                rp.tpd_delay_ps,
-                DELAY_STAGES as f64 * rp.tpd_delay_ps * 1e-3
-            ),
-        ),
-        ("SAE to CAP, NAND and driver".into(), logic(read::CAPTURE_STAGES)),
-        ("CAP to Q, restore latch".into(), logic(read::LATCH_STAGES)),
-        ("Restore delay".into(), format!("{:.3} ns", rp.delay_ns)),
-    ];
-    for (k, v) in rows {
-        writeln!(out, "  {:<54} {}", k, v).unwrap();
-    }
-    writeln!(
-        out,
-        "  The logic stages count at the characterised inverter of the nvsense logic sizes, fanout 2, and the"
-    )
-    .unwrap();
-    writeln!(
-        out,
-        "  bus loads of the slices are not counted. The replica bitline falls with the erased cell's current."
-    )
-    .unwrap();
 }
 
-fn design_toml(s: &Sizing, rp: &ReadPath, f: &FiccDesign, alpha_predicted: f64) -> String {
+fn restore_report(out: &mut String, r: &Restore, vdd: f64) {
+    writeln!(out, "Predicted restore delay at tt, RE to the last Q at 10 % of VDD").unwrap();
+    writeln!(
+        out,
+        "  {:<30} {:<7} {:<5} {:<12} {:>6} {:>7} {:>7} {:>7} {:>8} {:>7} {:>7}",
+        "stage", "output", "edge", "table", "drive", "gate", "drains", "wire", "ramp in", "delay", "at"
+    )
+    .unwrap();
+    writeln!(
+        out,
+        "  {:<30} {:<7} {:<5} {:<12} {:>6} {:>7} {:>7} {:>7} {:>8} {:>7} {:>7}",
+        "", "", "", "", "", "fF", "fF", "fF", "ps", "ps", "ns"
+    )
+    .unwrap();
+    for a in r.arrivals.iter().skip(1) {
+        let edge = a.edge.map(timing::Edge::name).unwrap_or("");
+        match a.stage {
+            Some((table, drive)) => writeln!(
+                out,
+                "  {:<30} {:<7} {:<5} {:<12} {:>6.2} {:>7.2} {:>7.2} {:>7.2} {:>8.0} {:>7.0} {:>7.3}",
+                a.label, a.net, edge, table, drive, a.load.gate_ff, a.load.junction_ff, a.load.wire_ff, a.ramp_in_ps, a.delay_ps, a.ns
+            ),
+            None if a.net == "RBLR" => writeln!(
+                out,
+                "  {:<30} {:<7} {:<5} {:<12} {:>6} {:>7.2} {:>7} {:>7.2} {:>8} {:>7.0} {:>7.3}",
+                a.label, a.net, edge, "bitline", "", r.replica_device_ff, "", r.replica_wire_ff, "", a.delay_ps, a.ns
+            ),
+            None => writeln!(out, "  {:<30} {:<7} {:<5} {:<12} {:>60.3}", format!("{}, {}", a.label, a.from), a.net, "", "", a.ns),
+        }
+        .unwrap();
+    }
+    let last = r.arrivals.last().expect("a restore path");
+    writeln!(
+        out,
+        "  {:<30} {:<7} {:<5} {:<12} {:>52.0} {:>7.3}",
+        format!("{} to 10 % of VDD", last.net),
+        last.net,
+        "fall",
+        "",
+        (r.delay_ns - last.ns) * 1e3,
+        r.delay_ns
+    )
+    .unwrap();
+    writeln!(out).unwrap();
+
+    // Parts between the nodes that the restore bench prints
+    let at = |net: &str| r.at(net).unwrap_or(f64::NAN);
+    let read = r.arrivals.iter().find(|a| a.net == "READ").map(|a| a.from.clone()).unwrap_or_default();
+    let parts = [
+        (format!("RE to the read start ({})", read), at("READ")),
+        ("Read start to SAE".to_string(), at("SAE") - at("READ")),
+        ("SAE to CAP".to_string(), at("CAP") - at("SAE")),
+        (format!("CAP to {} at 10 % of VDD", last.net), r.delay_ns - at("CAP")),
+        ("Restore delay".to_string(), r.delay_ns),
+    ];
+    for (name, ns) in parts {
+        writeln!(out, "  {:<54} {:.3} ns", name, ns).unwrap();
+    }
+    let notes = [
+        "Each stage is read from its delay table (the delay_ and slew_ rows at tt) at its load over its drive".to_string(),
+        "and at its input's ramp, the input's 10 to 90 % time over 0.8. Drive is the W of the conducting path in".to_string(),
+        "series over the W of the table's device of the same polarity and L. Load is the gate capacitance of every".to_string(),
+        "gate on the node (cgate_rise, cgate_fall per um of W), the junction of every drain and source end on it".to_string(),
+        "(cjunction) and its wiring. A bus is its part in nvctrl and one slice's part for each slice and the replica.".to_string(),
+        format!("Wiring {}.", r.wire_source),
+        format!(
+            "The replica bitline falls from {:.2} V with its erased cell at V_FG {:.3} V from the read start, and its",
+            vdd, r.read_fg
+        ),
+        format!("ramp is VDD over its slope at VDD / 2, {:.3} V/ns.", r.replica_slope),
+        format!("Device facts from {}.", crate::size::facts::SOURCE),
+        "Not counted: the SAE keeper against the latch, the overlap of drains outside the driving path, the".to_string(),
+        "charge that PRE_B pushes onto the bitlines as it rises, and the resistance of the buses.".to_string(),
+    ];
+    for line in notes {
+        writeln!(out, "  {}", line).unwrap();
+    }
+}
+
+fn design_toml(s: &Sizing, rp: &ReadPath, restore: &Restore, f: &FiccDesign, alpha_predicted: f64) -> String {
     let mut t = String::new();
     writeln!(t, "# design.toml : generated by {} size, do not edit", GENERATOR).unwrap();
     writeln!(t).unwrap();
@@ -547,12 +640,19 @@ fn design_toml(s: &Sizing, rp: &ReadPath, f: &FiccDesign, alpha_predicted: f64) 
     writeln!(t, "sense_mv = {:.3}", rp.sense_mv).unwrap();
     writeln!(t).unwrap();
     writeln!(t, "[delay]").unwrap();
-    writeln!(t, "t_restore_ns = {:.4}", rp.delay_ns).unwrap();
+    writeln!(t, "t_restore_ns = {:.4}", restore.delay_ns).unwrap();
     writeln!(t, "t_bitline_ns = {:.4}", rp.t_sae_ns).unwrap();
-    writeln!(t, "t_replica_ns = {:.4}", rp.t_replica_ns).unwrap();
-    writeln!(t, "vm_detect_v  = {:.4}", rp.vm_detect).unwrap();
-    writeln!(t, "tpd_inv_ps   = {:.2}", rp.tpd_inv_ps).unwrap();
-    writeln!(t, "tpd_delay_ps = {:.2}", rp.tpd_delay_ps).unwrap();
+    writeln!(t, "t_replica_ns = {:.4}", restore.replica_fall_ns).unwrap();
+    writeln!(t, "wire_source  = \"{}\"", restore.wire_source).unwrap();
+    for a in restore.arrivals.iter().skip(1) {
+        writeln!(t).unwrap();
+        writeln!(t, "[[delay.node]]").unwrap();
+        writeln!(t, "net      = \"{}\"", a.net).unwrap();
+        writeln!(t, "from     = \"{}\"", a.from).unwrap();
+        writeln!(t, "load_ff  = {:.4}", a.load.total()).unwrap();
+        writeln!(t, "delay_ps = {:.2}", a.delay_ps).unwrap();
+        writeln!(t, "at_ns    = {:.4}", a.ns).unwrap();
+    }
     writeln!(t).unwrap();
     writeln!(t, "[leakage]").unwrap();
     writeln!(t, "vdd      = {:.4}", s.leak_vdd).unwrap();

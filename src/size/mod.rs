@@ -5,6 +5,7 @@
 pub mod facts;
 pub mod read;
 pub mod spec;
+pub mod timing;
 
 use crate::cells::control::{control_schematic, replica_schematic};
 use crate::cells::slice::{sense_schematic, SenseSizes};

@@ -7,7 +7,6 @@ use std::f64::consts::SQRT_2;
 use super::facts::{self, Facts};
 use super::spec::Spec;
 use super::{Assumption, Sizing, THIN_W};
-use crate::cells::control::{DELAY, DELAY_STAGES, DETECT_P, REPLICA_CAP};
 use crate::cells::slice::SenseSizes;
 use crate::device::MosSize;
 use crate::geom::{to_um, um};
@@ -48,17 +47,6 @@ pub const GAIN_STEP_V: f64 = 0.005;
 /// last step falls outside them.
 pub const DEEP_MARGIN_V: f64 = 0.05;
 
-/// Restore delay from RE to the last Q, stages of nvctrl and the slice counted
-/// at the logic inverter's delay. RE to the read gates, the slowest enable of
-/// the read: decode NAND and inverter, the two NANDs of the read gate enable,
-/// its inverter and bus driver.
-pub const ENABLE_STAGES: f64 = 6.0;
-/// The replica detector, the SAE latch and the SAE driver.
-pub const SAE_STAGES: f64 = 3.0;
-/// After the delay line: the NAND of SAE and its delayed copy, and the CAP driver.
-pub const CAPTURE_STAGES: f64 = 2.0;
-/// The three NAND stages of the restore latch from CAP to Q.
-pub const LATCH_STAGES: f64 = 3.0;
 /// Device group of the replica detector on the replica's bitline.
 pub const DETECT_GROUP: &str = "bitline_detect";
 
@@ -76,12 +64,12 @@ pub struct ReadTable {
     current: Vec<Vec<f64>>,
 }
 
-fn ascending(axis: &[f64]) -> bool {
+pub(crate) fn ascending(axis: &[f64]) -> bool {
     axis.len() >= 2 && axis.windows(2).all(|p| p[0] < p[1]) && axis.iter().all(|v| v.is_finite())
 }
 
 /// Index i and share t with axis[i] <= x <= axis[i + 1].
-fn bracket(axis: &[f64], x: f64) -> Option<(usize, f64)> {
+pub(crate) fn bracket(axis: &[f64], x: f64) -> Option<(usize, f64)> {
     if !(x >= axis[0] && x <= axis[axis.len() - 1]) {
         return None;
     }
@@ -649,26 +637,26 @@ pub fn sense_sizes(input_w_um: f64, input_l_um: f64) -> SenseSizes {
     SenseSizes { input: MosSize { w: um(input_w_um), l: um(input_l_um), fingers: 1 }, ..SenseSizes::default() }
 }
 
-/// Time for the replica's bitline to fall from the precharge level to the
-/// detector's switching level, in ns, its erased cell at `fg`.
-pub fn replica_fall_ns(table: &ReadTable, cap: &BitlineCap, fg: f64, vdd: f64, level: f64) -> Result<f64, String> {
+/// Time for the replica's bitline to fall from the precharge level to
+/// `level`, in ns, its erased cell at `fg`, and its slope there in V/ns, a
+/// central difference over one step each side.
+pub fn replica_edge(table: &ReadTable, cap: &BitlineCap, fg: f64, vdd: f64, level: f64) -> Result<(f64, f64), String> {
     let floor = table.bl_floor().max(cap.floor());
     if !(level > floor && level < vdd) {
         return Err(format!(
-            "the detector's level {:.3} V at {} lies outside the tables' {:.3} V to the precharge level {:.3} V",
+            "the replica's level {:.3} V at {} lies outside the tables' {:.3} V to the precharge level {:.3} V",
             level, table.corner, floor, vdd
         ));
     }
     let trace = discharge(table, cap, fg, fg, vdd, floor.max(level - 0.1))?;
-    crossing(&trace.a, trace.step_ns, level, 0, false)
-        .ok_or_else(|| format!("the replica's bitline stays above the detector's level {:.3} V", level))
-}
-
-/// RE to the last Q: the enable stages, the replica's fall, the SAE stages,
-/// the delay line and the capture and latch stages.
-pub fn restore_delay_ns(t_replica_ns: f64, tpd_inv_ps: f64, tpd_delay_ps: f64, delay_stages: usize) -> f64 {
-    let logic = ENABLE_STAGES + SAE_STAGES + CAPTURE_STAGES + LATCH_STAGES;
-    t_replica_ns + (logic * tpd_inv_ps + delay_stages as f64 * tpd_delay_ps) * 1e-3
+    let t = crossing(&trace.a, trace.step_ns, level, 0, false)
+        .ok_or_else(|| format!("the replica's bitline stays above {:.3} V", level))?;
+    let k = (t / trace.step_ns).floor() as usize;
+    if k == 0 || k + 1 >= trace.a.len() {
+        return Err(format!("the replica's bitline crosses {:.3} V at the edge of its trace", level));
+    }
+    let slope = (trace.a[k - 1] - trace.a[k + 1]) / (2.0 * trace.step_ns);
+    Ok((t, slope))
 }
 
 // ------------------------------------------------------------------------------
@@ -729,14 +717,7 @@ pub struct ReadPath {
     pub sense_vth_sigma_mv: f64,
     pub sense_mv: f64,
     pub offset_mv: f64,
-    pub tpd_inv_ps: f64,
-    pub tpd_delay_ps: f64,
-    /// Switching level of the replica detector at tt.
-    pub vm_detect: f64,
     pub t_sae_ns: f64,
-    /// The replica's bitline from the precharge level to the detector's level at tt.
-    pub t_replica_ns: f64,
-    pub delay_ns: f64,
     pub assumptions: Vec<Assumption>,
 }
 
@@ -745,7 +726,7 @@ fn note(list: &mut Vec<Assumption>, name: &str, value: String, source: &str) {
 }
 
 /// Read currents, bitline capacitance, SAE windows, read-path sigma, sense
-/// pair and restore delay of a sized pair, at every corner and CG level of
+/// pair and bitline time to SAE of a sized pair, at every corner and CG level of
 /// the specification. `wire_ff` is the wiring capacitance of each bitline.
 pub fn read_path(facts: &Facts, spec: &Spec, sizing: &Sizing, wire_ff: f64, wire_source: &str) -> Result<ReadPath, String> {
     let thin_l = sizing.thin_l()?;
@@ -881,44 +862,14 @@ pub fn read_path(facts: &Facts, spec: &Spec, sizing: &Sizing, wire_ff: f64, wire
         ));
     }
 
-    // Offset and delay
+    // Offset and the bitline's time to SAE
     let sense_mv = chosen.referred_mv();
     let offset_mv = offset_sigma_mv(cells_mv, sense_mv);
-    let tpd_inv_ps = facts.get("tpd_inv", "inverter", 0.42, 0.15, "tt")?;
     let t_sae_ns = points
         .iter()
         .find(|p| p.corner == "tt" && (p.vcg - tt.vcg).abs() < 1e-9)
         .map(|p| p.window.sae_ns)
         .ok_or("no read point at tt and its CG level")?;
-    let tpd_delay_ps = facts.get("tpd_delay", "delay_stage", to_um(DELAY.w), to_um(DELAY.l), "tt")?;
-    let vm_detect = facts.get("vm_detect", "detector", to_um(DETECT_P.w), to_um(DETECT_P.l), "tt")?;
-    let replica = BitlineCap::replica_from_facts(
-        facts,
-        "tt",
-        tt.vdd,
-        &sizes,
-        REPLICA_CAP,
-        (to_um(DETECT_P.w), to_um(DETECT_P.l)),
-        wire_ff,
-    )?;
-    let t_replica_ns = replica_fall_ns(&tt_table, &replica, alpha * tt.vcg, tt.vdd, vm_detect)?;
-    let delay_ns = restore_delay_ns(t_replica_ns, tpd_inv_ps, tpd_delay_ps, DELAY_STAGES);
-    note(
-        &mut a,
-        "Restore delay model",
-        format!(
-            "{:.0} x tpd + replica fall + {} x delay stage",
-            ENABLE_STAGES + SAE_STAGES + CAPTURE_STAGES + LATCH_STAGES,
-            DELAY_STAGES
-        ),
-        "RE to the read gates 6, detector to SAE 3, capture 2, restore latch 3 stages of nvctrl and the slice",
-    );
-    note(
-        &mut a,
-        "Replica bitline",
-        format!("gate capacitor W {:.1} um, detector", to_um(REPLICA_CAP.w)),
-        "the slice's bitline with the capacitor scaled by W, and the detector's input, characterised",
-    );
 
     let pelgrom_mv = sizing.pair_sigma_mv;
     Ok(ReadPath {
@@ -941,12 +892,7 @@ pub fn read_path(facts: &Facts, spec: &Spec, sizing: &Sizing, wire_ff: f64, wire
         sense_vth_sigma_mv: chosen.sigma_vth_mv,
         sense_mv,
         offset_mv,
-        tpd_inv_ps,
-        tpd_delay_ps,
-        vm_detect,
         t_sae_ns,
-        t_replica_ns,
-        delay_ns,
         assumptions: a,
     })
 }
@@ -954,6 +900,7 @@ pub fn read_path(facts: &Facts, spec: &Spec, sizing: &Sizing, wire_ff: f64, wire
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::cells::control::REPLICA_CAP;
     use crate::size::{size, Request};
 
     /// A table whose current is I0 exp(k (V_FG - 1)) at every bitline level,
@@ -1499,23 +1446,16 @@ stack_gm_fg1.30\tread_stack\t1.00\t0.80\ttt\t40.0\tuA/V\n";
     }
 
     #[test]
-    fn restore_delay_by_hand() {
-        // 2.0 ns of replica fall, 14 x 158 ps of logic, 4 x 506 ps of delay line
-        assert!((restore_delay_ns(2.0, 158.0, 506.0, 4) - 6.236).abs() < 1e-12);
-        assert!((restore_delay_ns(2.0, 158.0, 506.0, 5) - 6.742).abs() < 1e-12);
-    }
-
-    #[test]
     fn replica_fall_by_hand() {
         // A constant 10 uA into a constant 10 fF falls 1 V/ns: 1.8 V to 0.75 V in 1.05 ns
         let table = flat(10.0, 10.0);
         let cap = constant(10.0);
-        let t = replica_fall_ns(&table, &cap, 1.2, 1.8, 0.75).unwrap();
-        assert!((t - 1.05).abs() < 2e-3, "{}", t);
-        let t = replica_fall_ns(&table, &constant(20.0), 1.2, 1.8, 0.75).unwrap();
-        assert!((t - 2.1).abs() < 4e-3, "{}", t);
+        let (t, slope) = replica_edge(&table, &cap, 1.2, 1.8, 0.75).unwrap();
+        assert!((t - 1.05).abs() < 2e-3 && (slope - 1.0).abs() < 1e-6, "{} {}", t, slope);
+        let (t, slope) = replica_edge(&table, &constant(20.0), 1.2, 1.8, 0.75).unwrap();
+        assert!((t - 2.1).abs() < 4e-3 && (slope - 0.5).abs() < 1e-6, "{} {}", t, slope);
         for level in [1.8, 1.9, 0.2, 0.0] {
-            assert!(replica_fall_ns(&table, &cap, 1.2, 1.8, level).is_err(), "{}", level);
+            assert!(replica_edge(&table, &cap, 1.2, 1.8, level).is_err(), "{}", level);
         }
     }
 
@@ -1556,7 +1496,6 @@ stack_gm_fg1.30\tread_stack\t1.00\t0.80\ttt\t40.0\tuA/V\n";
         assert!(rp.sense_options.iter().any(|o| o.w == rp.sense_w && o.gain == rp.gain));
         assert!(rp.sense_mv <= sizing.sigma_sense_mv && rp.cells_mv <= sizing.sigma_cells_mv);
         assert!((rp.offset_mv - rp.cells_mv.hypot(rp.sense_mv)).abs() < 1e-12);
-        assert!(rp.delay_ns > rp.t_sae_ns);
         assert_eq!(rp.bitline.len(), spec.corners.len());
         for b in &rp.bitline {
             assert!((b.groups_vdd.iter().sum::<f64>() - b.device_vdd).abs() < 1e-9);
