@@ -349,35 +349,31 @@ The least current ratio of the erased and the +0.1 V cell is 1.237, at ff_hot wi
 
 The differential at SAE ranges from 125 mV (sf_cold, CG 1.5 V) to 300 mV (ss_cold, CG 1.3 V), against the restore_margin limit of 50 mV. At tt and CG 1.4 V ``size`` predicts SAE at 2.33 ns with 173 mV, and the testbench gives 2.46 ns with 182 mV. The windows of all 21 points overlap from 1.18 to 4.17 ns, so no fixed SAE time serves every corner: the register times SAE from a replica of the read path. The bitlines peak at 1.979 V after PRE_B rises at fs_hot (VDD 1.89 V), 0.09 V over VDD, from the channel charge of the precharge devices.
 
-``libcage size`` also predicts the restore time of the register at tt and CG 1.4 V, from the rise of RE to the last Q, as the sum of the parts listed below (``build/nvreg8/size.txt`` on this tree). The logic stages count at the characterised delay of the nvsense logic inverter (158.0 ps) and the delay line at that of its own stage (506.2 ps). The replica's bitline falls with the erased cell's current into the slice's bitline capacitance, with its gate capacitor cut to the least device (0.42 by 0.15 um) and the detector's input added, down to the detector's characterised switching level (0.757 V). The loads of the buses across the slices are not counted, so the sum runs short of the register. Row pred_delay holds the simulated time within 0.7 to 1.4 of it, and the register misses it (section 10).
+``libcage size`` also predicts the restore time of the register at tt and CG 1.4 V, from RE crossing half the supply to the last Q within 10 % of VDD, stage by stage along the path listed below (``build/nvreg8/size.txt`` on this tree). Each stage's delay is read from a table of the characterised delay of a unit stage (the logic inverter, the delay line stage and the detector) against its load over its drive and against the ramp at its input. The drive is the width of the conducting path over the unit device's width. The load is the gate capacitance of every gate on the node, the junctions of every drain and source on it, and its wiring, predicted from the drawn cells: the bus's part in ``nvctrl`` and nine times its part in one slice. The replica's bitline falls with the erased cell's current into its own capacitance and drawn wiring (9.61 fF) to half the supply, and its slope there is the detector's input ramp. No factor is fitted to the simulated time. Row pred_delay holds the simulated time within 0.7 to 1.4 of the prediction.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
-     - Stages
-     - Delay (ns)
-   * - RE to the read gates: decode NAND and inverter, read gate enable, bus driver
-     - 6 logic
-     - 0.948
-   * - Replica bitline from VDD to the detector level
-     - discharge
-     - 1.343
-   * - Detector, SAE latch and SAE driver
-     - 3 logic
-     - 0.474
-   * - SAE to CAP: delay line
-     - 4 delay
+     - Predicted (ns)
+     - Simulated (ns)
+   * - RE to the read start (RE_L)
      - 2.025
-   * - SAE to CAP: NAND and CAP driver
-     - 2 logic
-     - 0.316
-   * - CAP to Q: restore latch
-     - 3 logic
-     - 0.474
+     - 2.05
+   * - Read start to SAE: replica bitline, detector, SAE latch and driver
+     - 3.116
+     - 3.56
+   * - SAE to CAP: SAE_K, delay line, NAND and CAP driver
+     - 4.713
+     - 5.14
+   * - CAP to the last Q at 10 % of VDD
+     - 0.824
+     - 0.82
    * - Restore time
-     -
-     - 5.580
+     - 10.678
+     - 11.56
+
+The simulated times come from the restore bench at tt on the extracted register (``signoff run`` on commit 51deaff, and the model changed no device), a ratio of 11.56 over 10.68, 1.083. Every part is predicted a little fast. The replica's fall is 1.44 ns predicted against about 1.72 ns, since the charge that PRE_B pushes onto RBLR and the slow rise of RE_L are not counted, and the delay line is 3.16 ns against 3.44 ns. The drawn-geometry wiring of RE_L and SG is 67.7 and 78.3 fF against 52.6 and 56.0 fF in the extraction.
 
 ``benches/slice_slope.sp`` checks the discharge against a hand formula at tt and CG 1.4 V: the slope of the differential is 78.7 mV/ns simulated against 78.4 mV/ns from (I_erased / C(RBL) - I_programmed / C(RBL_B)), with 11.18 and 8.15 uA and 38.7 fF on each bitline, a ratio of 1.005 (``signoff sim signoff/nvreg8.toml slice_slope --corner tt``).
 
@@ -559,7 +555,7 @@ The SAE edge of the extracted register must fall inside the read window of the s
 
 The energy of a restore, with the CG charge counted at VDD, is 0.63 to 0.93 pJ a bit over the corners and 0.81 pJ at tt, against the read_energy limit of 0.5 pJ. The row stays open. Three attempts at tt are recorded: a decode of NOR3 gates into wide bus drivers gave 0.864 pJ, the NAND4 decode straight into bus drivers of half the width gave 0.795 pJ, and the SAE driver back at full width with TRIP pulling RE_L, which sf_cold needs, gave 0.801 pJ (each a ``signoff run`` of the extracted register on the commit of that change). Each of them moved the figure by under 10 %. The bitlines, the sense latches and the restore latches of eight bits and the nine buses across the row are charged in every restore, and the control block's decode and drivers are shared by only eight bits, so a design that meets 0.5 pJ needs fewer or lower-swing buses, which this release does not attempt.
 
-The restore time from RE to the last Q is 11.56 ns at tt against 5.58 ns that ``libcage size`` predicts (section 6), a ratio of 2.07 against row pred_delay's 0.7 to 1.4. The model misses the loads of the buses. From RE to the read gates the register takes 2.05 ns against 0.95 ns predicted, the replica and SAE path 3.56 ns against 1.82 ns, SAE to CAP 5.14 ns against 2.34 ns, and CAP to Q 0.82 ns against 0.47 ns. The row stays open.
+The restore time from RE to the last Q is 11.56 ns at tt. ``libcage size`` predicts 10.68 ns from the loads of the drawn buses (section 6), a ratio of 1.08 within row pred_delay's 0.7 to 1.4. An earlier model, which counted each stage at fanout 2 with no bus or wiring load, predicted 5.58 ns.
 
 11 Register
 ===========

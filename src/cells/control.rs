@@ -37,8 +37,8 @@ const SAE_P: MosSize = size(12000, 500);
 /// PMOS threshold under VDD, so it fires as early in the fall as an inverter can.
 const DETECT_N: MosSize = size(420, 150);
 pub const DETECT_P: MosSize = size(3000, 500);
-/// Delay from SAE to CAP: four inverters of 1 um gates, about 2 ns at tt and
-/// 3.7 ns at ss_hot, after the slowest decision of the sense latch (0.95 ns).
+/// Delay from SAE to CAP: four inverters of 1 um gates, 3.4 ns at tt in the
+/// register, after the slowest decision of the sense latch (0.95 ns).
 pub const DELAY: MosSize = size(420, 1000);
 pub const DELAY_STAGES: usize = 4;
 
