@@ -12,7 +12,7 @@ SIGNOFF   := signoff/nvreg8.toml
 SOURCES   := Cargo.toml Cargo.lock $(shell find src -name '*.rs' -o -name '*.tsv')
 EXTRACTED := ficc ficc_probe comb_probe nvpair nvslice
 
-.PHONY: all views test unit own-checks signoff sae-room characterise clean
+.PHONY: all views test unit own-checks signoff sae-room datasheet characterise clean
 
 all: $(NVREG8)/ficc.gds
 
@@ -40,7 +40,7 @@ characterise:
 # Tests
 # ------------------------------------------------------------------------------
 
-test: unit own-checks signoff sae-room
+test: unit own-checks signoff sae-room datasheet
 
 unit:
 	cargo test --release --locked
@@ -56,7 +56,9 @@ own-checks: all
 	$(LIBCAGE) cage-check $(NVREG8)/nvslice_x2.gds
 	python3 scripts/antenna.py $(NVREG8)/nvslice.gds
 	$(LIBCAGE) cage-check $(NVREG8)/nvreg8.gds
-	python3 scripts/antenna.py $(NVREG8)/nvreg8.gds
+	python3 scripts/antenna.py $(NVREG8)/nvreg8.gds > $(NVREG8)/antenna.txt || \
+		{ cat $(NVREG8)/antenna.txt; rm -f $(NVREG8)/antenna.txt; exit 1; }
+	tail -n 1 $(NVREG8)/antenna.txt
 	$(LIBCAGE) leak-check $(NVREG8)
 	signoff extract $(SIGNOFF) $(EXTRACTED)
 	$(LIBCAGE) compare --pred $(NVREG8)/ficc.pred.spice --extracted build/extracted
@@ -71,6 +73,10 @@ signoff: all
 # The register's SAE edge inside the slice's window, from the restore runs
 sae-room: signoff
 	python3 scripts/sae_room.py
+
+# The datasheet with the figures of the run and the antenna report of own-checks
+datasheet: signoff own-checks
+	$(LIBCAGE) emit --views datasheet $(NVREG8) --run build/signoff/nvreg8
 
 clean:
 	rm -rf build target

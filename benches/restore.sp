@@ -205,6 +205,14 @@ foreach order 1 2
   let e_bit_most = max($e_bit_most, e_bit)
   set e_bit_most = $&e_bit_most
   echo "e_bit_pj_$order = $&e_bit"
+
+  * Waveforms of the pattern's restore for the datasheet, about 50 kB at the
+  * 100 ps step, into the run folder
+  if $order eq 1
+    set wr_singlescale
+    set wr_vecnames
+    wrdata restore_wave.txt v(re) v(xdut.pre_b) v(xdut.re_l) v(xdut.sae) v(xdut.cap) v(cg) v(xdut.rbl0) v(xdut.rbl_b0) v(q0)
+  end
 end
 
 * ------------------------------------------------------------------------------

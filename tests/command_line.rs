@@ -139,20 +139,23 @@ fn emit_refusals() {
     refused(&["emit", "--views", "spice", d, "extra"], 2, "unexpected argument 'extra'", &dir);
     refused(&["emit", "--views", "spice", d], 1, "design.toml", &dir);
     refused(&["emit", "--views", "verilog", d], 1, "design.toml", &dir);
-    // Views not built yet are refused before design.toml is read
-    refused(&["emit", "--views", "spice,gds,lef,datasheet", d], 1, "view datasheet is not built yet", &dir);
+    // The datasheet takes its figures from a run, and the run is read by it alone
+    refused(&["emit", "--views", "spice,gds,lef,datasheet", d], 2, "--run <RUNDIR> is required", &dir);
+    refused(&["emit", "--views", "spice", "--run", d, d], 1, "--run is read by the datasheet view alone", &dir);
     std::fs::remove_dir_all(&dir).ok();
 }
 
 #[test]
-fn emit_writes_no_view_when_one_is_not_built() {
+fn emit_writes_no_view_when_the_run_is_missing() {
     let dir = empty("emit_sized");
     let d = dir.to_str().unwrap();
     let (ok, _, stderr) = libcage(&["size", "--bits", "8", "--dvth", "0.1", "--vdd", "1.8", "--vcg-read", "1.4", "--out", d]);
     assert!(ok, "{}", stderr);
     assert_eq!(listing(&dir), ["design.toml", "size.txt"]);
-    refused(&["emit", "--views", "datasheet,spice", d], 1, "view datasheet is not built yet", &dir);
-    refused(&["emit", "--views", "spice,gds,lef,verilog,datasheet", d], 1, "view datasheet is not built yet", &dir);
+    let run = dir.join("nosuch");
+    let run = run.to_str().unwrap();
+    refused(&["emit", "--views", "datasheet,spice", d, "--run", run], 1, "no such run folder", &dir);
+    refused(&["emit", "--views", "spice,gds,lef,verilog,datasheet", "--run", run, d], 1, "no such run folder", &dir);
     std::fs::remove_dir_all(&dir).ok();
 }
 

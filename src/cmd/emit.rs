@@ -13,6 +13,7 @@ use crate::ficc::GENERATOR;
 use crate::kit::{self, Kit};
 use crate::layout::Cell;
 use crate::size::{self, facts::Facts, read};
+use crate::views::datasheet::Sheet;
 
 /// W L of the FG device that the FiCC cells draw.
 const FG_AREA_UM2: f64 = 1.0 * 0.8;
@@ -45,11 +46,6 @@ impl View {
             let names: Vec<&str> = View::ALL.iter().map(|v| v.name()).collect();
             format!("unknown view '{}': known views are {}", text, names.join(", "))
         })
-    }
-
-    /// Whether emit writes the view yet.
-    pub fn is_built(self) -> bool {
-        matches!(self, View::Spice | View::Gds | View::Lef | View::Verilog)
     }
 }
 
@@ -224,7 +220,12 @@ pub const HELP: &str = "\
 Inputs:
   DIR/design.toml  the sizing that libcage size wrote, bounded before anything is drawn
   --views LIST     any of spice, gds, lef, verilog, datasheet, separated by commas
-                   (spice,gds,lef when not given); datasheet is refused as not built yet
+                   (spice,gds,lef when not given)
+  --run RUNDIR     for the datasheet, the folder of a signoff run of nvreg8: report.json,
+                   spec/table.md, spec/values.csv, spec/restore/tt/run.sp, run.log and
+                   restore_wave.txt, and spec/pattern/tt/run.sp where the pattern bench ran
+  DIR/antenna.txt  for the datasheet, the output of scripts/antenna.py on DIR/nvreg8.gds,
+                   newer than that file
 
 Outputs, into DIR:
   CELL.spice, CELL.gds, CELL.lef  the views asked for, of nvreg8, nvctrl, nvreplica,
@@ -235,13 +236,17 @@ Outputs, into DIR:
   predicted.inc                   predicted offset sigma and restore time
   nvreg8.v                        behavioural Verilog model of the register (view verilog)
   nvslice.pred.spice              predicted bitline wiring capacitance
+  nvreg8_datasheet.rst            datasheet of the register with the figures of the run,
+  nvreg8_margin.svg,              its plots of the margin per corner and of the restore
+  nvreg8_restore.svg              waveform at tt (view datasheet)
   standard output                 the files written, the area per bit and of the register
 
 Exit codes:
   0  views written
-  1  design.toml missing, garbled or out of range, an unknown kit, a view not built
-     yet, or a cell that can't be drawn, nothing written; or DIR could not be written
-  2  usage error, an unknown view among them";
+  1  design.toml missing, garbled or out of range, an unknown kit, a cell that can't
+     be drawn, an input of the datasheet missing or garbled, or --run without the
+     datasheet view, nothing written; or DIR could not be written
+  2  usage error, an unknown view or the datasheet view without --run among them";
 
 #[derive(Debug, clap::Args)]
 pub struct Args {
@@ -253,58 +258,90 @@ pub struct Args {
     #[arg(long, value_name = "KIT", default_value = "sky130A")]
     pub kit: String,
 
+    /// Folder of the signoff run that the datasheet takes its figures from
+    #[arg(long, value_name = "RUNDIR", required_if_eq("views", "datasheet"))]
+    pub run: Option<PathBuf>,
+
     /// Folder of the sized design, where the views are written
     #[arg(value_name = "DIR")]
     pub dir: PathBuf,
 }
 
 pub fn run(args: &Args) -> Result<String, String> {
-    if let Some(view) = args.views.iter().find(|v| !v.is_built()) {
-        return Err(format!("view {} is not built yet", view.name()));
-    }
     let views = &args.views;
+    let sheet_asked = views.contains(&View::Datasheet);
+    if args.run.is_some() && !sheet_asked {
+        return Err("--run is read by the datasheet view alone, which --views does not name".into());
+    }
     let kit = kit::by_name(&args.kit)?;
     let dir = args.dir.as_path();
     let text = std::fs::read_to_string(dir.join("design.toml"))
         .map_err(|e| format!("{}: {}", dir.join("design.toml").display(), e))?;
     let design = read_design(&text)?;
-    let model = if views.contains(&View::Verilog) { Some(crate::views::verilog::read_design(&text)?) } else { None };
+    let model = if views.contains(&View::Verilog) || sheet_asked { Some(crate::views::verilog::read_design(&text)?) } else { None };
     let sigma_offset_mv = read_offset_sigma(&text)?;
     let delay_ns = read_restore_delay(&text)?;
+    let (name, bits) = REGISTER;
+    let sheet = match (&args.run, sheet_asked) {
+        (Some(run), true) => Some(Sheet::read(run, dir, name, bits)?),
+        (None, true) => return Err("the datasheet view needs --run RUNDIR".into()),
+        _ => None,
+    };
     let ficc = cap::build(&kit, design.c_target_ff)?;
     let (mut cells, bitlines) = build(&kit, &design, &ficc)?;
     for built in [&ficc.design.element, &ficc.probe, &ficc.comb] {
         cells.push((built.cell.clone(), built.schematic.to_spice(GENERATOR)));
     }
+
+    // The datasheet's text is made before any file is written
+    let sheet_files = match (&sheet, &model) {
+        (Some(sheet), Some(model)) => {
+            let mut area = Vec::new();
+            for part in ["nvpair", "nvsense", "nvslice", "nvctrl", "nvreplica", name] {
+                let (w, h) = drawn_size(&cells, part)?;
+                area.push((part.to_string(), w, h));
+            }
+            sheet.files(model, &area)?
+        }
+        _ => Vec::new(),
+    };
+
     let mut written = Vec::new();
+    let drawn = views.iter().any(|v| matches!(v, View::Spice | View::Gds | View::Lef));
     for (cell, spice) in &cells {
         write(&kit, dir, cell, spice, views)?;
-        written.push(cell.name.clone());
+        if drawn {
+            written.push(cell.name.clone());
+        }
     }
     cap::write_predictions(&ficc, dir)?;
     write_predictions(dir, sigma_offset_mv, delay_ns)?;
     written.push(OFFSET_PREDICTION.to_string());
     write_bitline_prediction(dir, bitlines.0, bitlines.1)?;
     written.push(BITLINE_PREDICTION.to_string());
-    if let Some(model) = &model {
+    if let (Some(model), true) = (&model, views.contains(&View::Verilog)) {
         written.push(crate::views::verilog::write_verilog(dir, model)?);
     }
+    written.extend(Sheet::write(dir, &sheet_files)?);
     let mut out = format!("wrote {} into {}\n", written.join(", "), dir.display());
     out.push_str(&area_per_bit(&cells)?);
     Ok(out)
 }
 
+/// Width and height of a drawn cell in um.
+pub fn drawn_size(cells: &[(Cell, String)], name: &str) -> Result<(f64, f64), String> {
+    let extent = cells
+        .iter()
+        .find(|(c, _)| c.name == name)
+        .and_then(|(c, _)| c.extent())
+        .ok_or_else(|| format!("no drawn {} to measure", name))?;
+    Ok((extent.width() as f64 / 1e3, extent.height() as f64 / 1e3))
+}
+
 /// Area of one bit, the slice and its two parts, and of the register and
 /// its parts, as drawn, with the register's area per bit.
 pub fn area_per_bit(cells: &[(Cell, String)]) -> Result<String, String> {
-    let size = |name: &str| -> Result<(f64, f64), String> {
-        let extent = cells
-            .iter()
-            .find(|(c, _)| c.name == name)
-            .and_then(|(c, _)| c.extent())
-            .ok_or_else(|| format!("no drawn {} to measure", name))?;
-        Ok((extent.width() as f64 / 1e3, extent.height() as f64 / 1e3))
-    };
+    let size = |name: &str| drawn_size(cells, name);
     let mut out = String::from("area per bit\n");
     for name in ["nvpair", "nvsense", "nvslice"] {
         let (w, h) = size(name)?;

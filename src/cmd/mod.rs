@@ -309,7 +309,8 @@ mod tests {
         };
         assert_eq!(views(&["emit", "d"]), [View::Spice, View::Gds, View::Lef]);
         assert_eq!(views(&["emit", "--views", "lef,spice", "d"]), [View::Lef, View::Spice]);
-        assert_eq!(views(&["emit", "--views", "spice,gds,lef,verilog,datasheet", "d"]), View::ALL);
+        assert_eq!(views(&["emit", "--views", "spice,gds,lef,verilog,datasheet", "--run", "r", "d"]), View::ALL);
+        assert!(reason(&["emit", "--views", "spice,datasheet", "d"]).starts_with("--run <RUNDIR> is required"));
         assert!(reason(&["emit", "--views", "spice", "--views", "gds", "d"]).starts_with("option '--views' given twice"));
         assert!(reason(&["emit", "--views", "", "d"]).contains("unknown view ''"));
     }

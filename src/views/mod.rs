@@ -2,4 +2,5 @@
 // views/mod.rs : views of the register beyond its cells
 // ------------------------------------------------------------------------------
 
+pub mod datasheet;
 pub mod verilog;

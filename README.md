@@ -9,7 +9,7 @@ This release sizes the read path from the kit's device models, and draws the FiC
 Two commands do all the set-up on a fresh machine, from the root of a clone:
 
     make          # builds the tool, sizes the register and writes its views under build/nvreg8
-    make test     # unit tests, own checks, then signoff run signoff/nvreg8.toml
+    make test     # unit tests, own checks, signoff run signoff/nvreg8.toml, then the datasheet
 
 `make views` writes the views again from the sized design without sizing it anew, as the builds of the faults `sense_quarter_w` and `rbl_swapped` do.
 
@@ -24,7 +24,8 @@ The commands are listed below. `libcage help CMD` (or `libcage CMD --help`) name
 | Command | Result |
 |---|---|
 | `libcage size --bits 8 --dvth 0.1 --vdd 1.8 --vcg-read 1.4 --out build/nvreg8` | Sizes the FG device, CG coupling ratio alpha and FiCC, prints every assumption with its source, the program and erase thresholds at each corner, the read window, the restore time and the idle leakage, and writes `design.toml` |
-| `libcage emit --views spice,gds,lef build/nvreg8` | Writes the cells of a sized design: the register `nvreg8`, its control block `nvctrl` and replica `nvreplica`, the bit slice `nvslice` and `nvslice_x2` (two slices abutted at their pitch), its parts `nvpair`, `nvpair_x2`, `nvsense` and `nvsense_x2`, `ficc`, `ficc_probe`, `comb_probe` and the device test cells, with `predicted.inc`, the predicted offset sigma and restore time that `benches/offset.sp` and `benches/restore.sp` read, and `nvslice.pred.spice`, the bitline wiring capacitance predicted from the drawn slice. It prints the area of the slice and of the register, and the register's area per bit. The views `verilog` and `datasheet` are accepted names that are refused as not built yet |
+| `libcage emit --views spice,gds,lef build/nvreg8` | Writes the cells of a sized design: the register `nvreg8`, its control block `nvctrl` and replica `nvreplica`, the bit slice `nvslice` and `nvslice_x2` (two slices abutted at their pitch), its parts `nvpair`, `nvpair_x2`, `nvsense` and `nvsense_x2`, `ficc`, `ficc_probe`, `comb_probe` and the device test cells, with `predicted.inc`, the predicted offset sigma and restore time that `benches/offset.sp` and `benches/restore.sp` read, and `nvslice.pred.spice`, the bitline wiring capacitance predicted from the drawn slice. It prints the area of the slice and of the register, and the register's area per bit. The view `verilog` writes `nvreg8.v`, the behavioural model of the register |
+| `libcage emit --views datasheet build/nvreg8 --run build/signoff/nvreg8` | Writes the datasheet `nvreg8_datasheet.rst` of the register with the figures of a `signoff run` (its `report.json`, `spec/table.md`, `spec/values.csv` and the restore runs at tt) and two SVG plots beside it, `nvreg8_margin.svg` (the bitline differential at SAE per corner against its limit) and `nvreg8_restore.svg` (the restore waveform at tt). It reads the antenna ratios from `antenna.txt`, which `make test` saves from `scripts/antenna.py`, and refuses a missing or garbled input, or an `antenna.txt` older than `nvreg8.gds`, before writing anything |
 | `libcage cap --target 30f --kit sky130A [--out DIR]` | Chooses the FiCC geometry for a target, prints the geometry per layer and the predicted C(FG,CG) and C(FG,AGG) for the caged cell and an uncaged comb of equal C, and writes the three FiCC cells |
 | `libcage cage-check FILE.gds [CELL]` | Checks that the cage around every floating gate of a written cell is closed, one line per gate, and gives the place of each fault in um. A floating gate is a met2 label named FG or FG followed by capitals or digits (FGA, FGB), and a gate net with no other terminal and no port must carry one |
 | `libcage compare --pred FILE --extracted DIR` | Compares the extracted C(FG,CG) and C(FG,AGG) with the predictions, within 0.7 to 1.4 |
@@ -44,7 +45,7 @@ Every command ends with one of the exit codes below. Once signoff has run, `chec
 
 `python3 scripts/characterise.py` writes the device table `src/size/sky130a_devices.tsv` anew from the kit's models, and `--check` proves the committed one current. `CHARACTERISE_WORKERS` sets how many ngspice runs go at once (2 by default).
 
-`python3 scripts/antenna.py FILE.gds [CELL]` prints the antenna ratio of every floating gate of a written cell on each layer against the rules of the kit's Magic tech file, and fails over a limit.
+`python3 scripts/antenna.py FILE.gds [CELL]` prints the antenna ratio of every floating gate of a written cell on each layer against the rules of the kit's Magic tech file, and fails over a limit. `make test` saves its report of `nvreg8.gds` as `build/nvreg8/antenna.txt` for the datasheet.
 
 `python3 scripts/control_modes.py` runs the control bench of `nvctrl` through `signoff sim` at every corner, checks every output for all 16 combinations of SET, RE, WE and ERASE against the mode table and writes `build/control_modes/modes.rst`; `doc/control_modes.rst` is the committed copy of its last run.
 
@@ -56,4 +57,4 @@ Every command ends with one of the exit codes below. Once signoff has run, `chec
 
 The crates gds21 and lef21 are used at version 0.2.0, the version that crates.io serves. The command line is parsed by clap with its derive API.
 
-The datasheets are `doc/ficc.rst`, `doc/nvreg8.rst` and `doc/nvreg8_verilog.rst` (the behavioural model), and the design review table is `doc/design_review.rst`.
+The datasheets are `doc/ficc.rst`, `doc/nvreg8.rst` and `doc/nvreg8_verilog.rst` (the behavioural model), and the design review table is `doc/design_review.rst`. `make test` writes the register's datasheet with the figures of its own sign-off run as `build/nvreg8/nvreg8_datasheet.rst`.
