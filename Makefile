@@ -12,7 +12,7 @@ SIGNOFF   := signoff/nvreg8.toml
 SOURCES   := Cargo.toml Cargo.lock $(shell find src -name '*.rs' -o -name '*.tsv')
 EXTRACTED := ficc ficc_probe comb_probe nvpair nvslice
 
-.PHONY: all views test unit own-checks signoff sae-room verilog-check characterise clean
+.PHONY: all views test unit own-checks signoff sae-room verilog-check datasheet characterise clean
 
 all: $(NVREG8)/ficc.gds
 
@@ -40,7 +40,7 @@ characterise:
 # Tests
 # ------------------------------------------------------------------------------
 
-test: unit own-checks signoff sae-room verilog-check
+test: unit own-checks signoff sae-room verilog-check datasheet
 
 unit:
 	cargo test --release --locked
@@ -56,7 +56,9 @@ own-checks: all
 	$(LIBCAGE) cage-check $(NVREG8)/nvslice_x2.gds
 	python3 scripts/antenna.py $(NVREG8)/nvslice.gds
 	$(LIBCAGE) cage-check $(NVREG8)/nvreg8.gds
-	python3 scripts/antenna.py $(NVREG8)/nvreg8.gds
+	python3 scripts/antenna.py $(NVREG8)/nvreg8.gds > $(NVREG8)/antenna.txt || \
+		{ cat $(NVREG8)/antenna.txt; rm -f $(NVREG8)/antenna.txt; exit 1; }
+	tail -n 1 $(NVREG8)/antenna.txt
 	$(LIBCAGE) leak-check $(NVREG8)
 	signoff extract $(SIGNOFF) $(EXTRACTED)
 	$(LIBCAGE) compare --pred $(NVREG8)/ficc.pred.spice --extracted build/extracted
@@ -79,6 +81,10 @@ verilog-check: signoff
 	corners=$$(grep -c '^\[\[corner\]\]' signoff/nvreg8.limits.toml); \
 	test "$$(echo $$files | wc -w)" -eq "$$corners" || { echo "verilog-check: $$(echo $$files | wc -w) of $$corners corners in $(PATTERN_STEPS)" >&2; exit 1; }; \
 	for f in $$files; do python3 scripts/verilog_check.py $(NVREG8)/nvreg8.v $$f; done
+
+# The datasheet with the figures of the run and the antenna report of own-checks
+datasheet: signoff own-checks
+	$(LIBCAGE) emit --views datasheet $(NVREG8) --run build/signoff/nvreg8
 
 clean:
 	rm -rf build target
