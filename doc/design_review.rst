@@ -20,7 +20,7 @@ The table below holds each finding of the design review of the register plan, wi
      - Store classification with a fixed 4.5 V "written" threshold: a written cell reaches only alpha x 5.0 V (4.40 V at alpha 0.88), so every bit is misread.
      - high
      - Program and erase thresholds derived from the alpha measured in the same run.
-     - ``libcage size`` prints both thresholds at every corner and refuses a request whose window is shut (doc/nvreg8.rst, section 4). The unit tests ``window_open_for_every_accepted_request`` and ``classifier_just_inside_and_just_past_each_threshold`` in ``src/size`` classify fields just inside and just past the program, unwritten and erase levels at 27 accepted requests. Not built yet: pattern row.
+     - ``libcage size`` prints both thresholds at every corner and refuses a request whose window is shut (doc/nvreg8.rst, section 4). The unit tests ``window_open_for_every_accepted_request`` and ``classifier_just_inside_and_just_past_each_threshold`` in ``src/size`` classify fields just inside and just past the program, unwritten and erase levels at 27 accepted requests. ``benches/pattern.sp`` maps every cell of the extracted ``nvreg8`` with the alpha measured in its own run: every written cell clears the program threshold and every restore gives the stored word, but row pattern stays open, because the unwritten cells' field lies 43 to 215 mV over the unwritten level alpha x 5.0 V - VDD, the FG following its channel at VDD (doc/nvreg8.rst, section 3).
    * - 2
      - Thin-oxide overstress in store: an NMOS-only write gate lets the FG channel boost the drain and source nodes to 2.0 to 4.0 V.
      - high
@@ -35,12 +35,12 @@ The table below holds each finding of the design review of the register plan, wi
      - Store residue on the drain and source nodes reads the wrong sign early in the next restore.
      - high
      - During SET, with CG at 0 V, the read and source gates are on under precharge.
-     - Not built yet: pattern row, which stores and restores in one transient.
+     - Not covered. ``benches/pattern.sp`` starts each pulse and each restore from 0 V on every node but the FGs, so no residue of a store reaches the next restore.
    * - 5
      - No erase: storing 1 then 0 leaves both cells programmed.
      - high
      - A store is an erase of both cells followed by a program of one.
-     - ``libcage pair-check`` applies the erase bias (CG 0 V, SG on, SL at VDD) to the extracted ``nvpair`` and checks a source-to-FG field of at least 0.9 x VDD on both cells. Not built yet: pattern row writing a pattern and then its complement.
+     - ``libcage pair-check`` applies the erase bias (CG 0 V, SG on, SL at VDD) to the extracted ``nvpair`` and checks a source-to-FG field of at least 0.9 x VDD on both cells. ``benches/pattern.sp`` stores each of 00, FF, 55 and AA and then its complement over it through the ports of the extracted ``nvreg8``, with an erase before every program, and every restore at every corner gives the stored word.
    * - 6
      - CG read level one diode drop below VDD ranges from 0.85 to 1.46 V, and rows 1 and 2 fail at its low end.
      - high
@@ -75,7 +75,7 @@ The table below holds each finding of the design review of the register plan, wi
      - The data polarity was not fixed, so an inversion would be caught by the pattern row only.
      - low
      - D = 1 programs cell B, RBL discharges faster, and Q = 1.
-     - ``libcage pair-check`` starts the pair at (0 V, +0.1 V) and (+0.1 V, 0 V) and checks, at tt, ss_cold and ff_hot, that every read flows from the bitline into the cell, reaches half the characterised current of the FG device at that corner, and that the +0.1 V cell carries less. Not built yet: the D = 1 to cell B polarity through the write path, and the restore and pattern rows in both orders.
+     - ``libcage pair-check`` starts the pair at (0 V, +0.1 V) and (+0.1 V, 0 V) and checks, at tt, ss_cold and ff_hot, that every read flows from the bitline into the cell, reaches half the characterised current of the FG device at that corner, and that the +0.1 V cell carries less. ``benches/pattern.sp`` programs through the write path from D and restores Q = D at every corner and for all four patterns and their complements, with D held at the complement during each restore.
    * - 13
      - One via column removed from the cage: Magic's 2.5-D extraction keeps C(FG,AGG) at zero, because the met2 ring faces the aggressor and the floor and roof cover the gap.
      - medium
