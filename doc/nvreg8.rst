@@ -7,7 +7,7 @@ nvreg8 register datasheet
 
 ``nvreg8`` is an 8-bit nonvolatile shadow register. Each bit (``nvslice``) holds a complementary pair of FiCC cells (``nvpair``), an SRAM-style latch sense amplifier and a restore latch. D = 1 programs cell B, so after a store RBL discharges faster than RBL_B and the restore leaves Q = 1.
 
-The register top ``nvreg8`` holds the control block ``nvctrl``, the replica slice ``nvreplica`` that times SAE, and eight slices in one row (section 11). Each slice is the pair ``nvpair`` over the periphery ``nvsense``. The register, the slice and every cell below them are clean in DRC, LVS, PEX and LEF in ``signoff run``. The sizing comes from ``libcage size``. The store through the ports (the pattern testbench) is not built yet, and its rows and the rows the register misses stay open in ``signoff/pending`` (section 12).
+The register top ``nvreg8`` holds the control block ``nvctrl``, the replica slice ``nvreplica`` that times SAE, and eight slices in one row (section 11). Each slice is the pair ``nvpair`` over the periphery ``nvsense``. The register, the slice and every cell below them are clean in DRC, LVS, PEX and LEF in ``signoff run``. The sizing comes from ``libcage size``. The pattern testbench stores and restores through the ports alone (section 13). The rows that the register misses stay open in ``signoff/pending`` (section 12).
 
 2 Ports
 =======
@@ -105,7 +105,7 @@ The control block derives the gate enables of every pair from the inputs as in t
      - off
      - reset where the pair reads 0
 
-Each input acts only while it is the one of ERASE, WE, SET and RE that is high. With two or more high at once the control block treats the register as idle: every gate stays off, the precharge stays on and every Q holds. The row ``Restore, read`` turns the read gates off again when SAE fires, and SAE and CAP come from the control block (section 10). ``pattern`` stays open in ``signoff/pending`` until the pattern testbench shows the store modes through the ports.
+Each input acts only while it is the one of ERASE, WE, SET and RE that is high. With two or more high at once the control block treats the register as idle: every gate stays off, the precharge stays on and every Q holds. The row ``Restore, read`` turns the read gates off again when SAE fires, and SAE and CAP come from the control block (section 10). The pattern testbench drives the store modes through the ports (section 13).
 
 The control block ``nvctrl`` derives the buses of the slices from the inputs. Its response to all 16 combinations is listed below, with the replica bitline RBLR at VDD and, in the last three columns, after the replica has discharged it. SG_B and WE_B, the complements of SG and WE_L, are checked too. SAE is set only in read, and it turns the read gates (RE_L) off. ``benches/control_modes.sp`` drives the extracted ``nvctrl`` through the combinations, 20 ns each, at every corner, and ``scripts/control_modes.py`` checks each output against the mode table and writes the table, naming the run in its first line.
 
@@ -736,3 +736,50 @@ The planted faults of the sign-off are listed below with their outcome in the sa
      - missed, 64 to 109 mV against 142 to 275 mV at 1.4 V
 
 With the restore CG at 1.8 V the erased cell still carries more current, so the margin stays above 50 mV at every corner. At ss_cold the bitlines stand at 0.66 to 0.76 V when SAE rises, under the headroom of the sense pair, the latches decide after CAP, and all eight bits restore wrong. Row restore would show that, but the fault is aimed at restore_margin, and the sense amplifier is not weakened to catch it.
+
+13 Store
+========
+
+A store is an erase of both cells of every bit followed by a program of one. The erase holds ERASE high with CG at 0 V and SL at VDD, so the source gates alone connect SL to the cells' sources. The program asserts WE, ramps CG to 5.0 V and back inside it, and then releases WE. The write gates hold each cell's drain at D or D_B, so the cell whose drain is at 0 V sees the full field and is programmed, and the other cell's channel follows its drain at VDD. The write itself is not simulated. ``benches/pattern.sp`` drives only the ports of the extracted ``nvreg8``, starts every FG from the stated charge model, and stores each of 00, FF, 55 and AA and then its complement over it, restoring after every store. ``scripts/pattern_post.py`` maps the field of every cell at the end of each pulse through the model, with each cell's own alpha measured in the same run, counts every wrong Q and every cell whose mapped threshold differs from the one the store intends or whose field lies between the unwritten level and the program threshold, and takes the largest voltage between any two terminals of every thin-oxide device.
+
+The figures of ``signoff run signoff/nvreg8.toml`` on this branch are listed below. Every restore gives the stored word at every corner, every written cell clears the program threshold, and every erased cell's source stands over the erase threshold. The count of 72 is the unwritten cells of the 8 programs, each bit's and the replica's cell A: their field lies 43 to 215 mV over the unwritten level alpha x 5.0 V - VDD, and 1.17 to 1.36 V under the program threshold. The inverted channel at VDD couples the FG up through the gate capacitance, about (1 - alpha) x VDD, which the stated level leaves out, so the row pattern can not pass with the level as stated. It stays open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pattern.errors
+     - Wrong Q
+     - Largest thin-oxide voltage, erase, program, restore (V)
+   * - tt
+     - 72
+     - 0
+     - 2.289, 2.130, 2.311
+   * - ss_cold
+     - 72
+     - 0
+     - 2.229, 2.049, 2.215
+   * - ss_hot
+     - 72
+     - 0
+     - 2.158, 2.033, 2.208
+   * - ff_hot
+     - 72
+     - 0
+     - 2.340, 2.203, 2.404
+   * - ff_cold
+     - 72
+     - 0
+     - 2.406, 2.234, 2.411
+   * - sf_cold
+     - 72
+     - 0
+     - 2.189, 2.027, 2.226
+   * - fs_hot
+     - 72
+     - 0
+     - 2.367, 2.226, 2.394
+
+The thin-oxide devices see up to 2.41 V, against the store_stress limit of 1.98 V. With every gate of the pair off, CG falling from the read level leaves the cells' drains and sources about 0.5 V under ground, held there by their junctions, and CG falling from 5.0 V leaves the programmed cell's source 0.31 to 0.34 V under ground. Three changes were measured at tt and ff_cold and none reached the limit: the source gates on in every state but program gave 2.17 and 2.25 V, the same with a stronger SG driver 2.43 and 2.56 V, and the same with a hold transistor from each drain to its source on a new bus, added by hand to the extracted netlist, 2.03 and 2.11 V. The hold transistor widens the slice by about 15 % and needs a new bus, and the remaining peaks lie on the WE_B bus and in the logic. No change is drawn, and store_stress stays open with these figures.
+
+The behavioural Verilog model ``nvreg8.v``, written by ``libcage emit --views verilog`` and described in ``doc/nvreg8_verilog.rst``, is replayed in ``make test`` on the port sequence that the pattern testbench ran at each corner, and its Q must equal the Q of the extracted register at every restore (``scripts/verilog_check.py``).
