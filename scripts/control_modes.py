@@ -10,6 +10,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import signoff_sim  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/nvreg8.toml"
 LIMITS = ROOT / "signoff" / "nvreg8.limits.toml"
@@ -185,11 +188,9 @@ def table(results, run):
 
 def commit():
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise TableError(f"git: {error}")
-    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+        return signoff_sim.commit(ROOT)
+    except signoff_sim.SimError as error:
+        raise TableError(str(error))
 
 
 # ------------------------------------------------------------------------------
@@ -197,25 +198,17 @@ def commit():
 # ------------------------------------------------------------------------------
 
 def netlists(output, where):
-    """What signoff sim simulated, from its closing line."""
-    for line in reversed(output.splitlines()):
-        match = re.match(r"^Not a sign-off\. ([^;]+);", line.strip())
-        if match:
-            return match.group(1).rstrip(".")
-    raise TableError(f"{where}: no closing line that names the netlists")
+    try:
+        return signoff_sim.netlists(output, where)
+    except signoff_sim.SimError as error:
+        raise TableError(str(error))
 
 
 def simulate(out, config=CONFIG):
-    command = ["signoff", "sim", "-j", "2", "--out", str(out), config, BENCH]
     try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise TableError(f"{' '.join(command)}: {error}")
-    if result.returncode != 0:
-        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
-        raise TableError(f"{' '.join(command)} exited with {result.returncode}: {' / '.join(tail)}")
-    kind = netlists(result.stdout, " ".join(command))
-    return ROOT / out / "spec" / BENCH, f"{' '.join(command)} ({kind})"
+        return signoff_sim.simulate(out, config, BENCH, [], TIMEOUT_S, ROOT)
+    except signoff_sim.SimError as error:
+        raise TableError(str(error))
 
 
 def main(argv=None):

@@ -6,10 +6,12 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import signoff_sim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "nvreg8.limits.toml"
@@ -174,13 +176,9 @@ def table(points, source):
 
 def describe(logs, run):
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True, timeout=60).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True, timeout=60).stdout.strip()
-    except (OSError, subprocess.SubprocessError):
-        head, dirty = "unknown commit", ""
-    state = f"commit {head} with uncommitted changes" if dirty else f"commit {head}"
+        state = f"commit {signoff_sim.commit(ROOT)}"
+    except signoff_sim.SimError:
+        state = "unknown commit"
     return f"the restore runs of {run} in {logs} and the slice window table, {state}"
 
 

@@ -78,7 +78,7 @@ pub struct Design {
 }
 
 /// A number of design.toml, written as a float or a whole number.
-fn number(value: &toml::Value, table: &str, key: &str) -> Result<f64, String> {
+pub(crate) fn number(value: &toml::Value, table: &str, key: &str) -> Result<f64, String> {
     value
         .get(table)
         .and_then(|t| t.get(key))

@@ -5,7 +5,7 @@
 use std::path::Path;
 
 use crate::cells::register;
-use crate::cmd::emit::REGISTER;
+use crate::cmd::emit::{number, REGISTER};
 use crate::ficc::GENERATOR;
 use crate::size::{Request, ALPHA_FLOOR, ALPHA_MAX, VCG_WINDOW, VSTORE};
 
@@ -18,14 +18,6 @@ pub struct Model {
     pub dvth: f64,
     pub vdd: f64,
     pub vcg_read: f64,
-}
-
-fn number(value: &toml::Value, table: &str, key: &str) -> Result<f64, String> {
-    value
-        .get(table)
-        .and_then(|t| t.get(key))
-        .and_then(|v| v.as_float().or_else(|| v.as_integer().map(|i| i as f64)))
-        .ok_or_else(|| format!("design.toml: no {}.{}", table, key))
 }
 
 /// Reads the model's values from design.toml. The model stands in for the
