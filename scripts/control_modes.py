@@ -33,8 +33,7 @@ LINE = re.compile(rf"^([a-z][a-z0-9_]*)\s*=\s*({NUMBER})\s*$")
 TROUBLE = re.compile(r"error|fatal|aborted|failed|doesn't converge|timestep too small", re.IGNORECASE)
 
 
-class TableError(Exception):
-    pass
+TableError = signoff_sim.TableError
 
 
 # ------------------------------------------------------------------------------
@@ -186,29 +185,8 @@ def table(results, run):
     return "\n".join(lines) + "\n"
 
 
-def commit():
-    try:
-        return signoff_sim.commit(ROOT)
-    except signoff_sim.SimError as error:
-        raise TableError(str(error))
-
-
-# ------------------------------------------------------------------------------
-# Run
-# ------------------------------------------------------------------------------
-
-def netlists(output, where):
-    try:
-        return signoff_sim.netlists(output, where)
-    except signoff_sim.SimError as error:
-        raise TableError(str(error))
-
-
 def simulate(out, config=CONFIG):
-    try:
-        return signoff_sim.simulate(out, config, BENCH, [], TIMEOUT_S, ROOT)
-    except signoff_sim.SimError as error:
-        raise TableError(str(error))
+    return signoff_sim.simulate(out, config, BENCH, [], TIMEOUT_S, ROOT)
 
 
 def main(argv=None):
@@ -222,7 +200,7 @@ def main(argv=None):
             folder, run = Path(args.logs), f"the run logs in {args.logs}"
         else:
             folder, run = simulate(OUT, args.config)
-        run = f"{run}, commit {commit()}"
+        run = f"{run}, commit {signoff_sim.commit(ROOT)}"
         results = [(corner, read_corner(folder / corner / "run.log", corner)) for corner in corners()]
         text = table(results, run)
         path = Path(args.table)

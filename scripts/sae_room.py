@@ -177,7 +177,7 @@ def table(points, source):
 def describe(logs, run):
     try:
         state = f"commit {signoff_sim.commit(ROOT)}"
-    except signoff_sim.SimError:
+    except signoff_sim.TableError:
         state = "unknown commit"
     return f"the restore runs of {run} in {logs} and the slice window table, {state}"
 

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
-class SimError(Exception):
+class TableError(Exception):
     pass
 
 
@@ -22,7 +22,7 @@ def commit(root=ROOT):
         dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
                                capture_output=True, text=True, check=True, timeout=60)
     except (OSError, subprocess.SubprocessError) as error:
-        raise SimError(f"git: {error}")
+        raise TableError(f"git: {error}")
     return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
@@ -32,7 +32,7 @@ def netlists(output, where):
         match = re.match(r"^Not a sign-off\. ([^;]+);", line.strip())
         if match:
             return match.group(1).rstrip(".")
-    raise SimError(f"{where}: no closing line that names the netlists")
+    raise TableError(f"{where}: no closing line that names the netlists")
 
 
 def simulate(out, config, bench, extra, timeout, root=ROOT):
@@ -41,9 +41,9 @@ def simulate(out, config, bench, extra, timeout, root=ROOT):
     try:
         result = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=timeout)
     except (OSError, subprocess.TimeoutExpired) as error:
-        raise SimError(f"{' '.join(command)}: {error}")
+        raise TableError(f"{' '.join(command)}: {error}")
     if result.returncode != 0:
         tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
-        raise SimError(f"{' '.join(command)} exited with {result.returncode}: {' / '.join(tail)}")
+        raise TableError(f"{' '.join(command)} exited with {result.returncode}: {' / '.join(tail)}")
     kind = netlists(result.stdout, " ".join(command))
     return root / out / "spec" / bench, f"{' '.join(command)} ({kind})"

@@ -35,8 +35,7 @@ LINE = re.compile(rf"^([a-z][a-z0-9_]*)\s*=\s*({NUMBER})\s*$")
 TROUBLE = re.compile(r"error|fatal|aborted|failed|doesn't converge|timestep too small", re.IGNORECASE)
 
 
-class TableError(Exception):
-    pass
+TableError = signoff_sim.TableError
 
 
 # ------------------------------------------------------------------------------
@@ -184,29 +183,8 @@ def table(results, run):
     return "\n".join(lines) + "\n"
 
 
-def commit():
-    try:
-        return signoff_sim.commit(ROOT)
-    except signoff_sim.SimError as error:
-        raise TableError(str(error))
-
-
-# ------------------------------------------------------------------------------
-# Run
-# ------------------------------------------------------------------------------
-
-def netlists(output, where):
-    try:
-        return signoff_sim.netlists(output, where)
-    except signoff_sim.SimError as error:
-        raise TableError(str(error))
-
-
 def simulate(out, config=CONFIG):
-    try:
-        return signoff_sim.simulate(out, config, BENCH, ["--at", "vcg=" + ",".join(CG_LEVELS)], TIMEOUT_S, ROOT)
-    except signoff_sim.SimError as error:
-        raise TableError(str(error))
+    return signoff_sim.simulate(out, config, BENCH, ["--at", "vcg=" + ",".join(CG_LEVELS)], TIMEOUT_S, ROOT)
 
 
 def main(argv=None):
@@ -220,7 +198,7 @@ def main(argv=None):
             folder, run = Path(args.logs), f"the run logs in {args.logs}"
         else:
             folder, run = simulate(OUT, args.config)
-        run = f"{run}, commit {commit()}"
+        run = f"{run}, commit {signoff_sim.commit(ROOT)}"
         results = []
         for corner, vcg in points(corners()):
             rows = read_point(folder / f"{corner}_vcg_{vcg}" / "run.log", corner, vcg)

@@ -269,7 +269,7 @@ class Main(unittest.TestCase):
         self.assertEqual(folder, slice_window.ROOT / slice_window.OUT / "spec" / "slice_restore")
         self.assertTrue(text.endswith("(Extracted netlists)"))
         schematic = "Not a sign-off. Schematic of nvslice; runs in build/slice_window/spec"
-        self.assertEqual(slice_window.netlists(schematic, "x"), "Schematic of nvslice")
+        self.assertEqual(slice_window.signoff_sim.netlists(schematic, "x"), "Schematic of nvslice")
 
     def test_run_without_its_closing_line_fails(self):
         for stdout in ("", "row x, met\n", "Not a sign-off, runs in build/slice_window/spec\n"):
