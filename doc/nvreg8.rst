@@ -588,7 +588,7 @@ The idle current with restore disabled and CG at 0 V, worst stored pattern, is 0
 12 Sign-off results
 ===================
 
-The rows of the specification are listed below with the figures of ``signoff run signoff/nvreg8.toml`` on commit 51deaff (its ``spec/table.md``), each the worst over the corners and samples that the row names. The pattern and store_stress rows are not built yet. Rows read_energy and pred_delay are missed (section 10), as is the stretch row area_per_bit (section 11), and all three stay open in ``signoff/pending``.
+The rows of the specification are listed below with the figures of ``signoff run signoff/nvreg8.toml`` in ``.ci/run`` on a clean clone of commit 42df7a6 (its ``spec/table.md``), each the worst over the corners and samples that the row names. Rows read_energy, pattern and store_stress are missed (sections 10 and 13), as is the stretch row area_per_bit (section 11), and all four stay open in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -673,16 +673,16 @@ The rows of the specification are listed below with the figures of ``signoff run
      - met (stretch)
    * - Wrong bits over stored and restored patterns 00, FF, 55, AA
      - at most 0
-     - not measured
+     - 72
      - bits
-     - 
-     - not measured
+     - tt
+     - missed
    * - Largest voltage across any thin-oxide device during erase, program and CG ramps
      - at most 1.98
-     - not measured
+     - 2.411
      - V
-     - 
-     - not measured
+     - ff_cold
+     - missed
    * - Extracted C(FG, CG) over the C that libcage predicts
      - at least 0.7, at most 1.4
      - 0.96504
@@ -697,10 +697,10 @@ The rows of the specification are listed below with the figures of ``signoff run
      - met
    * - Simulated restore time over the time that libcage predicts
      - at least 0.7, at most 1.4
-     - 2.0717
+     - 1.0826
      - 
      - tt
-     - missed
+     - met
    * - Register area, 100 um2 per bit
      - at most 800
      - 4758.5
@@ -742,7 +742,7 @@ With the restore CG at 1.8 V the erased cell still carries more current, so the 
 
 A store is an erase of both cells of every bit followed by a program of one. The erase holds ERASE high with CG at 0 V and SL at VDD, so the source gates alone connect SL to the cells' sources. The program asserts WE, ramps CG to 5.0 V and back inside it, and then releases WE. The write gates hold each cell's drain at D or D_B, so the cell whose drain is at 0 V sees the full field and is programmed, and the other cell's channel follows its drain at VDD. The write itself is not simulated. ``benches/pattern.sp`` drives only the ports of the extracted ``nvreg8``, starts every FG from the stated charge model, and stores each of 00, FF, 55 and AA and then its complement over it, restoring after every store. ``scripts/pattern_post.py`` maps the field of every cell at the end of each pulse through the model, with each cell's own alpha measured in the same run, counts every wrong Q and every cell whose mapped threshold differs from the one the store intends or whose field lies between the unwritten level and the program threshold, and takes the largest voltage between any two terminals of every thin-oxide device.
 
-The figures of ``signoff run signoff/nvreg8.toml`` on this branch are listed below. Every restore gives the stored word at every corner, every written cell clears the program threshold, and every erased cell's source stands over the erase threshold. The count of 72 is the unwritten cells of the 8 programs, each bit's and the replica's cell A: their field lies 43 to 215 mV over the unwritten level alpha x 5.0 V - VDD, and 1.17 to 1.36 V under the program threshold. The inverted channel at VDD couples the FG up through the gate capacitance, about (1 - alpha) x VDD, which the stated level leaves out, so the row pattern can not pass with the level as stated. It stays open.
+The figures of ``signoff run signoff/nvreg8.toml`` in ``.ci/run`` on a clean clone of commit 42df7a6 are listed below. Every restore gives the stored word at every corner, every written cell clears the program threshold, and every erased cell's source stands over the erase threshold. The count of 72 is the unwritten cells of the 8 programs, each bit's and the replica's cell A: their field lies 43 to 215 mV over the unwritten level alpha x 5.0 V - VDD, and 1.17 to 1.36 V under the program threshold. The inverted channel at VDD couples the FG up through the gate capacitance, about (1 - alpha) x VDD, which the stated level leaves out, so the row pattern can not pass with the level as stated. It stays open.
 
 .. list-table::
    :header-rows: 1

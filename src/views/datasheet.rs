@@ -1320,14 +1320,13 @@ pub fn margin_svg(corners: &[Corner], limit: f64, label: &str) -> Result<String,
     Ok(out)
 }
 
-/// One lane a signal, the bitlines sharing a taller one that shows the upper
-/// half of the scale, against time in ns.
+/// One lane a signal, the bitlines sharing a taller one, against time in ns.
 pub fn restore_svg(wave: &Wave, label: &str) -> String {
     let lane = 46.0;
     let gap = 12.0;
     let (left, right, top) = (110.0, 700.0, 40.0);
     let lanes: Vec<(&[&str], f64, f64)> =
-        LANES.iter().map(|signals| if signals.len() > 1 { (*signals, 0.5, 2.0 * lane) } else { (*signals, 0.0, lane) }).collect();
+        LANES.iter().map(|signals| if signals.len() > 1 { (*signals, 0.0, 2.0 * lane) } else { (*signals, 0.0, lane) }).collect();
     let bottom = top + lanes.iter().map(|(_, _, h)| h + gap).sum::<f64>() - gap;
     let caption = wrap(&format!("From the {}", label), 90);
     let (width, height) = (720.0, bottom + 56.0 + 16.0 * caption.len() as f64);

@@ -61,4 +61,4 @@ Every command ends with one of the exit codes below. Once signoff has run, `chec
 
 The crates gds21 and lef21 are used at version 0.2.0, the version that crates.io serves. The command line is parsed by clap with its derive API.
 
-The datasheets are `doc/ficc.rst`, `doc/nvreg8.rst` and `doc/nvreg8_verilog.rst` (the behavioural model), and the design review table is `doc/design_review.rst`. `make test` writes the register's datasheet with the figures of its own sign-off run as `build/nvreg8/nvreg8_datasheet.rst`.
+The datasheets are `doc/ficc.rst`, `doc/nvreg8.rst` and `doc/nvreg8_verilog.rst` (the behavioural model), and the design review table is `doc/design_review.rst`. `doc/nvreg8_datasheet.rst` and its two plots are the committed copy of the datasheet that `make test` wrote in `.ci/run` on a clean clone of commit 42df7a6. `make test` writes the register's datasheet with the figures of its own sign-off run as `build/nvreg8/nvreg8_datasheet.rst`.
