@@ -4,10 +4,8 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -15,7 +13,7 @@ import signoff_sim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/nvreg8.toml"
-LIMITS = ROOT / "signoff" / "nvreg8.limits.toml"
+LIMITS = signoff_sim.LIMITS
 BENCH = "control_modes"
 OUT = Path("build") / "control_modes"
 TIMEOUT_S = 1800
@@ -27,10 +25,6 @@ SLOTS = 2 * COMBINATIONS
 
 # Level codes that the bench prints
 LOW, HIGH, BETWEEN = 0, 1, 2
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-LINE = re.compile(rf"^([a-z][a-z0-9_]*)\s*=\s*({NUMBER})\s*$")
-TROUBLE = re.compile(r"error|fatal|aborted|failed|doesn't converge|timestep too small", re.IGNORECASE)
 
 
 TableError = signoff_sim.TableError
@@ -80,18 +74,7 @@ def expected(combination, tripped):
 # Log
 # ------------------------------------------------------------------------------
 
-def parse_log(text, where):
-    """Figures of one run log, by name; the last of a repeated name holds."""
-    figures = {}
-    for line in text.splitlines():
-        match = LINE.match(line.strip())
-        if not match and TROUBLE.search(line):
-            raise TableError(f"{where}: {line.strip()}")
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    if "errors" not in figures:
-        raise TableError(f"{where}: no 'errors' line, the run did not finish")
-    return figures
+parse_log = signoff_sim.read_figures
 
 
 def read_corner(log, corner):
@@ -126,14 +109,7 @@ def read_corner(log, corner):
 
 
 def corners(limits=LIMITS):
-    try:
-        data = tomllib.loads(Path(limits).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise TableError(f"{limits}: {error}")
-    names = [c.get("name") for c in data.get("corner", [])]
-    if not names or not all(isinstance(n, str) for n in names):
-        raise TableError(f"{limits}: no corners")
-    return names
+    return signoff_sim.corners(limits)
 
 
 # ------------------------------------------------------------------------------

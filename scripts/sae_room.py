@@ -5,16 +5,14 @@
 
 import argparse
 import math
-import re
 import sys
-import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import signoff_sim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "nvreg8.limits.toml"
+LIMITS = signoff_sim.LIMITS
 LOGS = Path("build") / "signoff" / "nvreg8" / "spec" / "restore"
 WINDOW = ROOT / "doc" / "slice_window.rst"
 OUT = Path("build") / "sae_room" / "room.rst"
@@ -28,13 +26,9 @@ ORDERS = (1, 2)
 SLICE_EDGE_NS = 0.025
 
 WINDOW_COLUMNS = 11
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-LINE = re.compile(rf"^([a-z][a-z0-9_]*)\s*=\s*({NUMBER})\s*$")
-TROUBLE = re.compile(r"error|fatal|aborted|failed|doesn't converge|timestep too small", re.IGNORECASE)
 
 
-class RoomError(Exception):
-    pass
+RoomError = signoff_sim.TableError
 
 
 # ------------------------------------------------------------------------------
@@ -42,14 +36,7 @@ class RoomError(Exception):
 # ------------------------------------------------------------------------------
 
 def corners(limits=LIMITS):
-    try:
-        data = tomllib.loads(Path(limits).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise RoomError(f"{limits}: {error}")
-    names = [c.get("name") for c in data.get("corner", [])]
-    if not names or not all(isinstance(n, str) for n in names):
-        raise RoomError(f"{limits}: no corners")
-    return names
+    return signoff_sim.corners(limits)
 
 
 def folder(corner, vcg):
@@ -100,18 +87,7 @@ def parse_window(text, where):
 
 def parse_log(text, where):
     """SAE edges after the read start, one per order."""
-    figures = {}
-    for line in text.splitlines():
-        match = LINE.match(line.strip())
-        if not match and TROUBLE.search(line):
-            raise RoomError(f"{where}: {line.strip()}")
-        if match:
-            value = float(match.group(2))
-            if not math.isfinite(value):
-                raise RoomError(f"{where}: {line.strip()}")
-            figures[match.group(1)] = value
-    if "errors" not in figures:
-        raise RoomError(f"{where}: no 'errors' line, the run did not finish")
+    figures = signoff_sim.read_figures(text, where)
     edges = []
     for order in ORDERS:
         name = f"t_sae_read_ns_{order}"

@@ -4,11 +4,8 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import math
-import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -16,7 +13,7 @@ import signoff_sim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/nvreg8.toml"
-LIMITS = ROOT / "signoff" / "nvreg8.limits.toml"
+LIMITS = signoff_sim.LIMITS
 BENCH = "slice_restore"
 OUT = Path("build") / "slice_window"
 CG_LEVELS = ("1.3", "1.4", "1.5")
@@ -30,10 +27,6 @@ FLAGGED = {"open": ("t_open_ns", "t_close_ns"), "decided": ("t_decide_ns",)}
 # Q after CAP counts as settled outside this span of VDD
 SETTLED = (0.1, 0.9)
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-LINE = re.compile(rf"^([a-z][a-z0-9_]*)\s*=\s*({NUMBER})\s*$")
-TROUBLE = re.compile(r"error|fatal|aborted|failed|doesn't converge|timestep too small", re.IGNORECASE)
-
 
 TableError = signoff_sim.TableError
 
@@ -43,14 +36,7 @@ TableError = signoff_sim.TableError
 # ------------------------------------------------------------------------------
 
 def corners(limits=LIMITS):
-    try:
-        data = tomllib.loads(Path(limits).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise TableError(f"{limits}: {error}")
-    names = [c.get("name") for c in data.get("corner", [])]
-    if not names or not all(isinstance(n, str) for n in names):
-        raise TableError(f"{limits}: no corners")
-    return names
+    return signoff_sim.corners(limits)
 
 
 def points(corner_names):
@@ -61,21 +47,7 @@ def points(corner_names):
 # Log
 # ------------------------------------------------------------------------------
 
-def parse_log(text, where):
-    """Figures of one run log, by name; the last of a repeated name holds."""
-    figures = {}
-    for line in text.splitlines():
-        match = LINE.match(line.strip())
-        if not match and TROUBLE.search(line):
-            raise TableError(f"{where}: {line.strip()}")
-        if match:
-            value = float(match.group(2))
-            if not math.isfinite(value):
-                raise TableError(f"{where}: {line.strip()}")
-            figures[match.group(1)] = value
-    if "errors" not in figures:
-        raise TableError(f"{where}: no 'errors' line, the run did not finish")
-    return figures
+parse_log = signoff_sim.read_figures
 
 
 def order_row(figures, order, where):
