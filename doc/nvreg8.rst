@@ -780,6 +780,6 @@ The figures of ``signoff run signoff/nvreg8.toml`` in ``.ci/run`` on a clean clo
      - 0
      - 2.367, 2.226, 2.394
 
-The thin-oxide devices see up to 2.41 V, against the store_stress limit of 1.98 V. With every gate of the pair off, CG falling from the read level leaves the cells' drains and sources about 0.5 V under ground, held there by their junctions, and CG falling from 5.0 V leaves the programmed cell's source 0.31 to 0.34 V under ground. Three changes were measured at tt and ff_cold and none reached the limit: the source gates on in every state but program gave 2.17 and 2.25 V, the same with a stronger SG driver 2.43 and 2.56 V, and the same with a hold transistor from each drain to its source on a new bus, added by hand to the extracted netlist, 2.03 and 2.11 V. The hold transistor widens the slice by about 15 % and needs a new bus, and the remaining peaks lie on the WE_B bus and in the logic. No change is drawn, and store_stress stays open with these figures.
+The thin-oxide devices see up to 2.41 V, against the store_stress limit of 1.98 V. With every gate of the pair off, CG falling from the read level leaves the cells' drains and sources about 0.5 V under ground, held there by their junctions, and CG falling from 5.0 V leaves the programmed cell's source 0.31 to 0.34 V under ground. Three changes were measured at tt and ff_cold and none reached the limit: the source gates on in every state but program gave 2.17 and 2.25 V, the same with a stronger SG driver 2.43 and 2.56 V, and the same with a hold transistor from each drain to its source on a new bus, written into the extracted netlist by a script and not drawn, 2.03 and 2.11 V. The hold transistor widens the slice by about 15 % and needs a new bus, and the remaining peaks lie on the WE_B bus and in the logic. No change is drawn, and store_stress stays open with these figures.
 
 The behavioural Verilog model ``nvreg8.v``, written by ``libcage emit --views verilog`` and described in ``doc/nvreg8_verilog.rst``, is replayed in ``make test`` on the port sequence that the pattern testbench ran at each corner, and its Q must equal the Q of the extracted register at every restore (``scripts/verilog_check.py``).
