@@ -72,9 +72,13 @@ fn datasheet_and_plots_are_written() {
     assert!(ok, "{}", stderr);
     with_antenna(&design);
 
+    let predicted = std::fs::read(design.join("predicted.inc")).unwrap();
+    std::fs::write(design.join("predicted.inc"), "* left as it was\n").unwrap();
     let (ok, stdout, stderr) = emit(&design, &run);
     assert!(ok, "{}", stderr);
-    assert!(stdout.starts_with("wrote predicted.inc, nvslice.pred.spice, nvreg8_datasheet.rst, nvreg8_margin.svg, nvreg8_restore.svg into"), "{}", stdout);
+    assert!(stdout.starts_with("wrote nvreg8_datasheet.rst, nvreg8_margin.svg, nvreg8_restore.svg into"), "{}", stdout);
+    assert_eq!(std::fs::read_to_string(design.join("predicted.inc")).unwrap(), "* left as it was\n");
+    std::fs::write(design.join("predicted.inc"), predicted).unwrap();
     for file in FILES {
         assert!(design.join(file).exists(), "no {}", file);
     }

@@ -232,10 +232,11 @@ Outputs, into DIR:
                                   nvslice, nvslice_x2, nvpair, nvpair_x2, nvsense,
                                   nvsense_x2, ficc, ficc_probe, comb_probe and the
                                   device test cells
-  ficc.pred.spice, cap.txt        predicted FiCC capacitances and their table
-  predicted.inc                   predicted offset sigma and restore time
+  ficc.pred.spice, cap.txt        predicted FiCC capacitances and their table, with a
+                                  spice, gds or lef view
+  predicted.inc                   predicted offset sigma and restore time, likewise
+  nvslice.pred.spice              predicted bitline wiring capacitance, likewise
   nvreg8.v                        behavioural Verilog model of the register (view verilog)
-  nvslice.pred.spice              predicted bitline wiring capacitance
   nvreg8_datasheet.rst            datasheet of the register with the figures of the run,
   nvreg8_margin.svg,              its plots of the margin per corner and of the restore
   nvreg8_restore.svg              waveform at tt (view datasheet)
@@ -314,11 +315,15 @@ pub fn run(args: &Args) -> Result<String, String> {
             written.push(cell.name.clone());
         }
     }
-    cap::write_predictions(&ficc, dir)?;
-    write_predictions(dir, sigma_offset_mv, delay_ns)?;
-    written.push(OFFSET_PREDICTION.to_string());
-    write_bitline_prediction(dir, bitlines.0, bitlines.1)?;
-    written.push(BITLINE_PREDICTION.to_string());
+    // The predictions go with the drawn views, so the datasheet view alone
+    // leaves untouched what a sign-off run has just read
+    if drawn {
+        cap::write_predictions(&ficc, dir)?;
+        write_predictions(dir, sigma_offset_mv, delay_ns)?;
+        written.push(OFFSET_PREDICTION.to_string());
+        write_bitline_prediction(dir, bitlines.0, bitlines.1)?;
+        written.push(BITLINE_PREDICTION.to_string());
+    }
     if let (Some(model), true) = (&model, views.contains(&View::Verilog)) {
         written.push(crate::views::verilog::write_verilog(dir, model)?);
     }

@@ -205,10 +205,10 @@ pub fn window(corner: &str, vdd: f64, alpha: f64, vstore: f64, dvth: f64) -> Win
     Window {
         corner: corner.to_string(),
         vdd,
-        program_threshold: 0.9 * alpha * vstore,
+        program_threshold: PROGRAM_SHARE * alpha * vstore,
         written_field: alpha * vstore + fg_programmed.min(0.0),
         unwritten_field: alpha * vstore - vdd,
-        erase_threshold: 0.9 * vdd,
+        erase_threshold: ERASE_SHARE * vdd,
         erased_field: vdd - 0.0,
         kept_field: 0.0 - fg_programmed,
     }
@@ -403,6 +403,10 @@ pub const DVTH_MIN: f64 = 0.05;
 /// threshold 0.9 alpha VSTORE, so dVth must stay under 0.1 VSTORE.
 pub const DVTH_MAX: f64 = 0.1 * VSTORE;
 pub const ALPHA_MARGIN: f64 = 0.03;
+/// Shares of alpha x the store level and of VDD at which the stated charge
+/// model programs and erases a cell.
+pub const PROGRAM_SHARE: f64 = 0.9;
+pub const ERASE_SHARE: f64 = 0.9;
 pub const ALPHA_FLOOR: f64 = 0.90;
 pub const ALPHA_MAX: f64 = 0.97;
 pub const C_PAR_FF: f64 = 0.5;

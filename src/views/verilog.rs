@@ -7,7 +7,7 @@ use std::path::Path;
 use crate::cells::register;
 use crate::cmd::emit::{number, REGISTER};
 use crate::ficc::GENERATOR;
-use crate::size::{Request, ALPHA_FLOOR, ALPHA_MAX, VCG_WINDOW, VSTORE};
+use crate::size::{Request, ALPHA_FLOOR, ALPHA_MAX, ERASE_SHARE, PROGRAM_SHARE, VCG_WINDOW, VSTORE};
 
 /// The values of design.toml that the model carries.
 #[derive(Clone, Debug, PartialEq)]
@@ -105,6 +105,8 @@ pub fn text(model: &Model) -> String {
         .replace("@PARAMETERS@", &parameters.join(",\n"))
         .replace("@PORTS@", &ports(model.bits))
         .replace("@BITS@", &model.bits.to_string())
+        .replace("@PROGRAM_SHARE@", &format!("{:.1}", PROGRAM_SHARE))
+        .replace("@ERASE_SHARE@", &format!("{:.1}", ERASE_SHARE))
         .replace("@DATA@", &data.join(", "))
         .replace("@OUTPUTS@", &outputs.join("\n"))
 }
@@ -124,9 +126,9 @@ module @NAME@ #(
     localparam integer BITS = @BITS@;
 
     // Stated charge model, in V
-    localparam real PROGRAM_THRESHOLD = 0.9 * ALPHA * VSTORE;
+    localparam real PROGRAM_THRESHOLD = @PROGRAM_SHARE@ * ALPHA * VSTORE;
     localparam real UNWRITTEN_FIELD   = ALPHA * VSTORE - VDD_LEVEL;
-    localparam real ERASE_THRESHOLD   = 0.9 * VDD_LEVEL;
+    localparam real ERASE_THRESHOLD   = @ERASE_SHARE@ * VDD_LEVEL;
     localparam real KEPT_FIELD        = ALPHA * DVTH;
     localparam real CG_READ_MIN       = VCG_READ - VCG_WINDOW;
     localparam real CG_READ_MAX       = VCG_READ + VCG_WINDOW;
