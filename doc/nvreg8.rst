@@ -744,6 +744,84 @@ A store is an erase of both cells of every bit followed by a program of one. The
 
 The figures of ``signoff run signoff/nvreg8.toml`` in ``.ci/run`` on a clean clone of commit 42df7a6 are listed below. Every restore gives the stored word at every corner, every written cell clears the program threshold, and every erased cell's source stands over the erase threshold. The count of 72 is the unwritten cells of the 8 programs, each bit's and the replica's cell A: their field lies 43 to 215 mV over the unwritten level alpha x 5.0 V - VDD, and 1.17 to 1.36 V under the program threshold. The inverted channel at VDD couples the FG up through the gate capacitance, about (1 - alpha) x VDD, which the stated level leaves out, so the row pattern can not pass with the level as stated. It stays open.
 
+An unwritten cell whose channel stands at Vch sees a field of alpha x 5.0 V - (1 - c) x Vch, where c is the FG's coupling ratio to its inverted channel, so it lies at or under the stated level only when Vch >= VDD / (1 - c). The gaps of ``signoff sim signoff/nvreg8.toml pattern -j 6`` on commit b84d6e5, read from the cell records of each corner's run log with each cell's alpha, give c and the channel level that the row would need:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD (V)
+     - Gap over the level (mV)
+     - c (largest)
+     - Channel needed (V)
+   * - tt
+     - 1.80
+     - 70 to 76
+     - 0.042
+     - 1.88
+   * - ss_cold
+     - 1.71
+     - 43 to 50
+     - 0.029
+     - 1.76
+   * - ss_hot
+     - 1.71
+     - 45 to 61
+     - 0.036
+     - 1.77
+   * - ff_hot
+     - 1.89
+     - 206 to 215
+     - 0.114
+     - 2.13
+   * - ff_cold
+     - 1.89
+     - 197 to 199
+     - 0.105
+     - 2.11
+   * - sf_cold
+     - 1.71
+     - 47 to 51
+     - 0.030
+     - 1.76
+   * - fs_hot
+     - 1.89
+     - 128 to 145
+     - 0.077
+     - 2.05
+
+At ff_cold the channel takes nearly all of the FG's capacitance other than the FiCC: with c = 1 - alpha (alpha 0.8963) the formula gives 2.787 V for a fresh unwritten cell against the 2.790 V simulated. At tt c is about half of 1 - alpha. Every drain and source of the pair meets a thin-oxide read, write or source gate whose body is at 0 V, so at the three 1.89 V corners a channel over 1.98 V would itself break store_stress: with thin-oxide gates on the cell's nodes the rows pattern and store_stress can not both pass there. Four changes were measured at tt and ff_cold, each written by a script into a copy of the corner's extracted netlist or deck from the same run and simulated with the same deck and ``scripts/pattern_post.py``; none is drawn:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - pattern.errors, tt and ff_cold
+     - Gap over the level, tt and ff_cold (mV)
+     - pattern.v_thin_max, tt and ff_cold (V)
+   * - None (the same copies, unchanged)
+     - 72, 72
+     - 70 to 76, 197 to 199
+     - 2.311, 2.410
+   * - 1: 70 fF more from each FG to CG, a FiCC about three times as large (alpha 0.977 and 0.970)
+     - 72, 72
+     - 19 to 21, 58 to 59
+     - 2.325, 2.425
+   * - 2: write gates of NMOS only (the PMOS of every write transmission gate removed), so the unwritten drain boosts with its channel
+     - 0, 72
+     - -58 to -40, 70 to 88
+     - 2.314, 2.413
+   * - 3: VDD at 1.98 V during the programs only, outside the corners, to show the bound
+     - 0, 72
+     - -94 to -88, 115 to 117
+     - 2.318, 2.410
+   * - 4: every 01v8 device on the pair's drains and sources made a g5v0d10v5 device (L at least 0.5 um), with the write gates of NMOS only
+     - 44, 72
+     - -11 to 8, 114 to 133
+     - 2.038, 2.125
+
+A larger FiCC narrows the gap but can not close it, and the boosted or raised channel closes it at tt and not at ff_cold, as the table above foresees. With thick-oxide gates on the cell's nodes (change 4) the pair's own nodes no longer count for store_stress, and the largest thin-oxide voltage falls to 2.04 and 2.13 V, now on the logic: the CAP gate, the delay line and the SG and WE_B buses; the NMOS-only write gate then passes VDD less a thick-oxide threshold, so the boost starts low and the gap at ff_cold stays over 100 mV. Change 4 would redraw the pair with five thick-oxide devices a side, against the plan's thin-oxide gates, and is not drawn.
+
 .. list-table::
    :header-rows: 1
 
