@@ -74,13 +74,17 @@ signoff: all
 sae-room: signoff
 	python3 scripts/sae_room.py
 
-# The Verilog model against the Q that the pattern bench gave at each corner
+# The Verilog model against the Q that the pattern bench gave at each corner,
+# and against the Q of a restore at tt whose RE is shorter than the datasheet's
 PATTERN_STEPS = build/signoff/nvreg8/spec/pattern/*/pattern_steps.txt
+SHORT_RESTORE = build/short_restore
 verilog-check: signoff
 	@set -e; files=$$(ls $(PATTERN_STEPS) 2>/dev/null || true); \
 	corners=$$(grep -c '^\[\[corner\]\]' signoff/nvreg8.limits.toml); \
 	test "$$(echo $$files | wc -w)" -eq "$$corners" || { echo "verilog-check: $$(echo $$files | wc -w) of $$corners corners in $(PATTERN_STEPS)" >&2; exit 1; }; \
 	for f in $$files; do python3 scripts/verilog_check.py $(NVREG8)/nvreg8.v $$f; done
+	signoff sim $(SIGNOFF) short_restore --corner tt -j 1 --out $(SHORT_RESTORE)
+	python3 scripts/verilog_check.py $(NVREG8)/nvreg8.v $(SHORT_RESTORE)/spec/short_restore/tt/short_restore_steps.txt
 
 # The datasheet with the figures of the run and the antenna report of own-checks
 datasheet: signoff own-checks

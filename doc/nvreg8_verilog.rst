@@ -156,7 +156,7 @@ While VDD is not 1 or VSS is not 0, Q is x and no mode acts. The cells keep thei
 6 Sequence check
 ================
 
-``scripts/verilog_check.py MODEL SEQUENCE`` replays a sequence of stores and restores on the model and compares Q at each restore. It reads the sequence, expands each step into port vectors, compiles ``tests/verilog/nvreg8_tb.v`` with the model (``iverilog -g2012``) and runs it in ``vvp``, 10 ns a vector. The testbench compares Q in four states, so an expected x must be x. The check exits with 0 when every comparison holds and with 1 otherwise, printing one line: the first Q that differs, with the line of the sequence, or the reason why the check could not run. A missing ``iverilog``, ``vvp``, model, testbench or sequence, a line that can not be read, a sequence without a comparison, a model that does not compile and a replay that does not reach its last vector all fail.
+``scripts/verilog_check.py MODEL SEQUENCE`` replays a sequence of stores and restores on the model and compares Q at each restore. It reads the sequence, expands each step into port vectors, compiles ``tests/verilog/nvreg8_tb.v`` with the model (``iverilog -g2012``) and runs it in ``vvp``. Each vector lasts 20 ns unless its step gives another time, so a ``drive`` of SET or RE for one vector is a pulse of 20 ns. The testbench compares Q at the end of a vector in four states, so an expected x must be x. A restore marked ``x-allowed`` also lets Q be x where the expected bit is 0 or 1, while a 0 or 1 of Q must still equal it. The check exits with 0 when every comparison holds and with 1 otherwise, printing one line: the first Q that differs, with the line of the sequence, or the reason why the check could not run. A missing ``iverilog``, ``vvp``, model, testbench or sequence, a line that can not be read, a sequence without a comparison, a model that does not compile and a replay that does not reach its last vector all fail.
 
 A sequence holds one step a line, and ``#`` starts a comment. Data are two hex digits, D7 first. An expected Q is two hex digits, Q7 first, where x stands for four unknown bits, or b followed by eight digits of 0, 1 or x. The steps are listed below.
 
@@ -170,8 +170,11 @@ A sequence holds one step a line, and ``#`` starts a comment. Data are two hex d
      - ``erase``, then ``program 55``
      - No
    * - ``restore 55``
-     - SET pulse, CG to VCG_READ, RE pulse, CG to 0 V
-     - After RE falls
+     - SET for 2.5 ns, CG to VCG_READ 0.5 ns later, RE for 14 ns 1.2 ns after that, CG to 0 V 4 ns after RE falls: the sequence of ``benches/pattern.sp`` and ``benches/restore.sp``
+     - When CG falls
+   * - ``restore ff set=2.5 re=5 x-allowed``
+     - The same with SET and RE high for the widths given in ns
+     - When CG falls, x allowed
    * - ``erase``
      - SL to VDD, ERASE pulse, SL to 0 V, CG at 0 V
      - No
@@ -188,7 +191,7 @@ A sequence holds one step a line, and ``#`` starts a comment. Data are two hex d
      - None
      - Now
 
-A sequence written from the pattern testbench carries at each restore the Q measured on the extracted register, so the check compares the model with the transistors. The cases below are run by ``tests/test_verilog_check.py`` in ``make unit``, on the committed model ``tests/verilog/nvreg8.v``. A unit test of ``src/views/verilog.rs`` keeps that copy equal to what ``libcage`` writes.
+A sequence written from the pattern testbench carries at each restore the Q measured on the extracted register, so the check compares the model with the transistors. So does the one that ``benches/short_restore.sp`` writes at tt: the register holds 55 by the stated charge model and is restored with RE high for 5 ns, and the restore line carries the Q that the register gave, marked ``x-allowed``, since the pulse is shorter than the datasheet's. ``make verilog-check`` runs that bench through ``signoff sim`` and replays both, on the model that ``make`` writes. The cases below are run by ``tests/test_verilog_check.py`` in ``make unit``, on the committed model ``tests/verilog/nvreg8.v``. A unit test of ``src/views/verilog.rs`` keeps that copy equal to what ``libcage`` writes.
 
 .. list-table::
    :header-rows: 1

@@ -17,6 +17,23 @@ TESTBENCH = ROOT / "tests" / "verilog" / "nvreg8_tb.v"
 BITS = 8
 TIMEOUT_S = 600
 
+# Time of each vector in ns, unless a step gives its own. A drive of SET or
+# RE for one vector is thus a pulse of STEP_NS.
+STEP_NS = 20.0
+
+# A restore replays the sequence of benches/pattern.sp and restore.sp, in ns:
+# SET high, SET low to CG, CG at the read level to RE, RE high, RE low to the
+# fall of CG, where Q is compared
+RESTORE_SET_NS = 2.5
+RESTORE_CG_NS = 0.5
+RESTORE_WAIT_NS = 1.2
+RESTORE_RE_NS = 14.0
+RESTORE_HOLD_NS = 4.0
+
+# Compare flags of the testbench: Q must equal the expected word in four
+# states, or a bit of Q may be x where the expected bit is 0 or 1
+EXACT, X_ALLOWED = 1, 2
+
 LOGIC = ("SET", "RE", "WE", "ERASE", "SL", "VDD", "VSS")
 PORTS = ("D",) + LOGIC + ("CG",)
 PARAMETERS = ("VSTORE", "VCG_READ")
@@ -31,6 +48,16 @@ MISMATCH = re.compile(r"sequence line (\d+): (.*)$")
 
 class CheckError(Exception):
     pass
+
+
+class Restore(str):
+    """Expected Q of a restore, MSB first, carrying the widths of its SET and
+    RE in ns and its compare flag."""
+
+    def __new__(cls, word, set_ns=RESTORE_SET_NS, re_ns=RESTORE_RE_NS, flag=EXACT):
+        restore = super().__new__(cls, word)
+        restore.set_ns, restore.re_ns, restore.flag = set_ns, re_ns, flag
+        return restore
 
 
 # ------------------------------------------------------------------------------
@@ -101,6 +128,37 @@ def drive(words, where):
     return changes
 
 
+def width(word, where):
+    """Width in ns of a restore's SET= or RE= option."""
+    try:
+        value = float(word)
+    except ValueError:
+        raise CheckError(f"{where}: width '{word}' is not a number of ns")
+    if not math.isfinite(value) or value <= 0:
+        raise CheckError(f"{where}: width '{word}' is not a positive number of ns")
+    return value
+
+
+def restore_options(words, where):
+    """Positional words of a restore, and its widths and compare flag."""
+    options = {"set": RESTORE_SET_NS, "re": RESTORE_RE_NS, "flag": EXACT}
+    seen = set()
+    positional = []
+    for word in words:
+        key, equals, value = word.partition("=")
+        if word == "x-allowed" or (equals and key in ("set", "re")):
+            name = "flag" if word == "x-allowed" else key
+            if name in seen:
+                raise CheckError(f"{where}: '{word}' given twice")
+            seen.add(name)
+            options[name] = X_ALLOWED if name == "flag" else width(value, where)
+        elif equals or seen:
+            raise CheckError(f"{where}: '{word}' is not set=NS, re=NS or x-allowed after the expected Q")
+        else:
+            positional.append(word)
+    return positional, options
+
+
 def parse_sequence(text, name):
     """Steps of a sequence as (line, step, argument)."""
     steps = []
@@ -110,6 +168,9 @@ def parse_sequence(text, name):
         if not words:
             continue
         step, rest = words[0], words[1:]
+        options = None
+        if step == "restore":
+            rest, options = restore_options(rest, where)
         # Lines of the pattern bench's pattern_steps.txt carry the bench's
         # step number, and a restore carries D as well as the Q it gave
         if step in ("erase", "program", "restore") and len(rest) == {"erase": 2, "program": 2, "restore": 3}[step]:
@@ -127,9 +188,14 @@ def parse_sequence(text, name):
             if len(rest) != 1:
                 raise CheckError(f"{where}: {step} takes one data word")
             steps.append((number, step, data(rest[0], where)))
-        elif step in ("restore", "check"):
+        elif step == "restore":
             if len(rest) != 1:
-                raise CheckError(f"{where}: {step} takes one expected Q")
+                raise CheckError(f"{where}: restore takes one expected Q")
+            steps.append((number, step, Restore(expected(rest[0], where), options["set"], options["re"],
+                                                options["flag"])))
+        elif step == "check":
+            if len(rest) != 1:
+                raise CheckError(f"{where}: check takes one expected Q")
             steps.append((number, step, expected(rest[0], where)))
         elif step in ("erase", "power-off", "power-on"):
             if rest:
@@ -155,13 +221,13 @@ def vectors(steps, levels):
     lines = []
     checks = 0
 
-    def put(line, check=None, **changes):
+    def put(line, check=None, ns=STEP_NS, flag=EXACT, **changes):
         nonlocal checks
         state.update(changes)
-        flag = 0 if check is None else 1
-        checks += flag
+        flag = 0 if check is None else flag
+        checks += flag != 0
         fields = [str(line), state["D"]] + [state[p] for p in LOGIC]
-        fields += [f"{state['CG']:.6f}", str(flag), check or "x" * BITS]
+        fields += [f"{state['CG']:.6f}", f"{ns:.3f}", str(flag), check or "x" * BITS]
         lines.append(" ".join(fields))
 
     def erase(line):
@@ -188,12 +254,12 @@ def vectors(steps, levels):
         elif step == "program":
             program(line, argument)
         elif step == "restore":
-            put(line, SET="1")
-            put(line, SET="0")
-            put(line, CG=levels["VCG_READ"])
-            put(line, RE="1")
-            put(line, RE="0")
-            put(line, check=argument, CG=0.0)
+            put(line, ns=argument.set_ns, SET="1")
+            put(line, ns=RESTORE_CG_NS, SET="0")
+            put(line, ns=RESTORE_WAIT_NS, CG=levels["VCG_READ"])
+            put(line, ns=argument.re_ns, RE="1")
+            put(line, ns=RESTORE_HOLD_NS, RE="0")
+            put(line, check=str(argument), flag=argument.flag, CG=0.0)
         elif step == "check":
             put(line, check=argument)
         elif step == "power-off":

@@ -23,6 +23,9 @@ MODEL = ROOT / "tests" / "verilog" / "nvreg8.v"
 CASES = ROOT / "tests" / "cases"
 # pattern_steps.txt of a run of benches/pattern.sp at tt on the extracted register
 BENCH_STEPS = ROOT / "tests" / "fixtures" / "verilog" / "pattern_steps_tt.txt"
+# short_restore_steps.txt of a run of benches/short_restore.sp at tt: 55 held,
+# RE 5 ns, and the Q of the extracted register, ff
+SHORT_STEPS = ROOT / "tests" / "fixtures" / "verilog" / "short_restore_steps_tt.txt"
 LEVELS = {"VSTORE": 5.0, "VCG_READ": 1.4}
 
 
@@ -87,6 +90,23 @@ class Cases(Scratch):
         swapped = self.file("nvreg8.v", text)
         with self.assertRaises(verilog_check.CheckError):
             verilog_check.check(swapped, BENCH_STEPS)
+
+    def test_short_restore_bench_steps_pass(self):
+        out = verilog_check.check(MODEL, SHORT_STEPS)
+        self.assertIn("agrees at 1 restores", out)
+
+    def test_short_restore_bench_steps_without_x_allowed_fail(self):
+        text = SHORT_STEPS.read_text()
+        self.assertEqual(text.count(" x-allowed"), 1)
+        self.refused(text.replace(" x-allowed", ""), "Q xxxxxxxx, expected 11111111")
+
+    def test_model_that_reads_within_any_re_fails_on_the_short_restore(self):
+        text = MODEL.read_text()
+        self.assertEqual(text.count("parameter real RE_MIN_NS  = 14.0000"), 1)
+        anytime = self.file("nvreg8.v", text.replace("parameter real RE_MIN_NS  = 14.0000", "parameter real RE_MIN_NS  = 0.0000"))
+        with self.assertRaises(verilog_check.CheckError) as caught:
+            verilog_check.check(anytime, SHORT_STEPS)
+        self.assertIn("Q 01010101, expected 11111111 or x", str(caught.exception))
 
     def test_pattern_bench_step_garbled_fails(self):
         self.refused("power\nerase one 00\nrestore 2 ff 00\n", "step number 'one'")
@@ -174,6 +194,31 @@ class Sequence(unittest.TestCase):
                      "restore b0101010\n", "restore b010101010\n", "restore b0101z101\n", "store x5\nrestore 55\n"):
             self.refused(text, "s:1:")
 
+    def test_restore_widths_and_compare_flag(self):
+        steps = self.parse("restore 55\nrestore 55 set=1.5 re=5 x-allowed\nrestore 3 aa 55 re=20\n"
+                           "restore b0101010x x-allowed set=3\n")
+        self.assertEqual([s[2] for s in steps], ["01010101", "01010101", "01010101", "0101010x"])
+        widths = [(s[2].set_ns, s[2].re_ns, s[2].flag) for s in steps]
+        exact, loose = verilog_check.EXACT, verilog_check.X_ALLOWED
+        self.assertEqual(widths, [(2.5, 14.0, exact), (1.5, 5.0, loose), (2.5, 20.0, exact), (3.0, 14.0, loose)])
+
+    def test_restore_options_garbled(self):
+        for text, words in (
+            ("restore 55 re=abc\n", "width 'abc' is not a number"),
+            ("restore 55 re=0\n", "width '0' is not a positive number"),
+            ("restore 55 set=-1\n", "width '-1' is not a positive number"),
+            ("restore 55 re=nan\n", "width 'nan' is not a positive number"),
+            ("restore 55 re=inf\n", "width 'inf' is not a positive number"),
+            ("restore 55 set=1 set=2\n", "'set=2' given twice"),
+            ("restore 55 x-allowed x-allowed\n", "'x-allowed' given twice"),
+            ("restore re=5 55\n", "'55' is not set=NS"),
+            ("restore 55 we=5\n", "'we=5' is not set=NS"),
+            ("restore 55 re=5 aa\n", "'aa' is not set=NS"),
+            ("restore re=5\n", "restore takes one expected Q"),
+            ("store 55 re=5\nrestore 55\n", "store takes one data word"),
+        ):
+            self.refused(text, words)
+
     def test_garbled_lines(self):
         for text, words in (
             ("stor 55\nrestore 55\n", "unknown step 'stor'"),
@@ -194,6 +239,29 @@ class Sequence(unittest.TestCase):
             ("", "no restore or check"),
         ):
             self.refused(text, words)
+
+    def test_restore_replays_the_pattern_bench_widths(self):
+        text, count, checks = verilog_check.vectors([(1, "restore", verilog_check.Restore("01010101"))], LEVELS)
+        rows = [line.split() for line in text.splitlines()]
+        self.assertEqual((count, checks), (7, 1))
+        set_rows = [row for row in rows if row[2] == "1"]
+        re_rows = [row for row in rows if row[3] == "1"]
+        self.assertEqual([float(row[10]) for row in set_rows], [2.5])
+        self.assertEqual([float(row[10]) for row in re_rows], [14.0])
+        self.assertEqual([float(row[9]) for row in re_rows], [1.4])
+        self.assertEqual(rows[-1][11:], ["1", "01010101"])
+        short = verilog_check.Restore("11111111", 2.5, 5.0, verilog_check.X_ALLOWED)
+        rows = [line.split() for line in verilog_check.vectors([(1, "restore", short)], LEVELS)[0].splitlines()]
+        self.assertEqual([float(row[10]) for row in rows if row[3] == "1"], [5.0])
+        self.assertEqual(rows[-1][11:], ["2", "11111111"])
+
+    def test_widths_are_those_of_the_benches(self):
+        for bench in ("pattern.sp", "restore.sp", "short_restore.sp"):
+            text = (ROOT / "benches" / bench).read_text()
+            self.assertIn(f".param set_len = {verilog_check.RESTORE_SET_NS:g}n\n", text, bench)
+        for bench in ("pattern.sp", "restore.sp"):
+            text = (ROOT / "benches" / bench).read_text()
+            self.assertIn(f".param re_len  = {verilog_check.RESTORE_RE_NS:g}n\n", text, bench)
 
     def test_store_raises_we_before_cg_and_drops_it_after(self):
         text, count, checks = verilog_check.vectors([(1, "store", "01010101")], LEVELS)
@@ -260,6 +328,30 @@ class Levels(Scratch):
         self.refused("store 55\n" + restore_at(0.0) + "check 55\n", "Q xxxxxxxx")
         self.refused("store 55\n" + restore_at(1.4, "1") + "check 55\n", "Q xxxxxxxx")
         self.refused("store 55\n" + restore_at(1.4, "1") + "restore 55\n", "Q xxxxxxxx")
+
+    def test_least_set_width(self):
+        # Bits that read 1 and were 0 before the set need the whole SET
+        self.replay("store 55\nrestore 55\nstore aa\nrestore aa set=2.5\n")
+        self.refused("store 55\nrestore 55\nstore aa\nrestore aa set=2.499\n", "Q x0x0x0x0, expected 10101010")
+        self.replay("store 55\nrestore 55\nstore aa\nrestore bx0x0x0x0 set=2.499\n")
+
+    def test_least_re_width(self):
+        self.replay("store 55\nrestore 55 re=14\n")
+        self.refused("store 55\nrestore 55 re=13.999\n", "Q xxxxxxxx, expected 01010101")
+        self.replay("store 55\nrestore xx re=13.999\n")
+        # A 0 that the set did not reach stays 0 through a short read
+        self.replay("store 55\nrestore 55\nstore aa\nrestore bx0x0x0x0 set=1 re=5\n")
+
+    def test_x_allowed_compare(self):
+        # x of the model passes against 0 or 1 only where the line allows it
+        self.replay("store 55\nrestore ff re=5 x-allowed\n")
+        self.replay("store 55\nrestore 00 re=5 x-allowed\n")
+        self.refused("store 55\nrestore ff re=5\n", "Q xxxxxxxx, expected 11111111")
+        # a 0 or 1 of the model must still equal the expected bit, in both orders
+        self.refused("store 55\nrestore 54 x-allowed\n", "Q 01010101, expected 01010100 or x")
+        self.refused("store 54\nrestore 55 x-allowed\n", "Q 01010100, expected 01010101 or x")
+        # an expected x asks for x
+        self.refused("store 55\nrestore 5x x-allowed\n", "Q 01010101, expected 0101xxxx or x")
 
     def test_power_off_q_is_x(self):
         self.replay("store 55\nrestore 55\ndrive VDD=0\ncheck xx\ndrive VDD=1\ncheck xx\nrestore 55\n")

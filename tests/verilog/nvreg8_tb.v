@@ -6,9 +6,10 @@
 
 module nvreg8_tb;
 
-    localparam integer BITS    = 8;
-    localparam integer STEP_NS = 10;
-    localparam integer FIELDS  = 12;
+    localparam integer BITS      = 8;
+    localparam integer FIELDS    = 13;
+    localparam integer EXACT     = 1;
+    localparam integer X_ALLOWED = 2;
 
     reg  [BITS-1:0] d;
     reg             set;
@@ -19,6 +20,7 @@ module nvreg8_tb;
     reg             vdd;
     reg             vss;
     real            cg;
+    real            ns;
     wire [BITS-1:0] q;
 
     nvreg8 dut (
@@ -35,9 +37,14 @@ module nvreg8_tb;
     integer          check;
     integer          vectors;
     integer          checks;
+    integer          k;
+    reg              differs;
 
     // One vector a line: sequence line, D, SET, RE, WE, ERASE, SL, VDD, VSS,
-    // CG in V, check flag, expected Q (0, 1 or x for each bit)
+    // CG in V, time the vector lasts in ns, check flag, expected Q (0, 1 or x
+    // for each bit). Q is compared at the end of the vector: with flag 1 it
+    // must equal the expected word in four states, with flag 2 a bit of Q may
+    // also be x where the expected bit is 0 or 1.
     initial begin
         if (!$value$plusargs("vectors=%s", path))
             $fatal(1, "no +vectors=FILE");
@@ -51,16 +58,25 @@ module nvreg8_tb;
         #1;
 
         while (!$feof(file)) begin
-            found = $fscanf(file, "%d %b %b %b %b %b %b %b %b %f %d %b\n",
-                            line, d, set, re, we, erase, sl, vdd, vss, cg, check, expected);
+            found = $fscanf(file, "%d %b %b %b %b %b %b %b %b %f %f %d %b\n",
+                            line, d, set, re, we, erase, sl, vdd, vss, cg, ns, check, expected);
             if (found != FIELDS)
                 $fatal(1, "vector %0d: %0d of %0d fields", vectors + 1, found, FIELDS);
+            if (!(ns > 0.0))
+                $fatal(1, "vector %0d: %f ns", vectors + 1, ns);
+            if (check != 0 && check != EXACT && check != X_ALLOWED)
+                $fatal(1, "vector %0d: check flag %0d", vectors + 1, check);
             vectors = vectors + 1;
-            #STEP_NS;
+            #(ns);
             if (check != 0) begin
                 checks = checks + 1;
-                if (q !== expected)
-                    $fatal(1, "sequence line %0d: Q %b, expected %b", line, q, expected);
+                differs = 1'b0;
+                for (k = 0; k < BITS; k = k + 1)
+                    if (q[k] !== expected[k] && !(check == X_ALLOWED && q[k] === 1'bx && expected[k] !== 1'bx))
+                        differs = 1'b1;
+                if (differs)
+                    $fatal(1, "sequence line %0d: Q %b, expected %b%0s", line, q, expected,
+                           check == X_ALLOWED ? " or x" : "");
             end
         end
         $fclose(file);
