@@ -28,10 +28,10 @@ The ports of the register top are listed below. ERASE is a port of its own, beca
      - Restored data
    * - SET
      - in
-     - Set pulse, first step of restore
+     - Set pulse, first step of restore. SET must stay high for at least 2.5 ns, the width that the restore bench runs at every corner and mismatch sample
    * - RE
      - in
-     - Read enable, second step of restore
+     - Read enable, second step of restore. RE must stay high for at least 14 ns, the width that the restore bench runs at every corner and mismatch sample, and a shorter RE can end before CAP and leave every Q at 1
    * - WE
      - in
      - Write enable, program step of a store

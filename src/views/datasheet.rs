@@ -1018,6 +1018,13 @@ impl Sheet {
                 vec!["Read".into(), "RE".into(), ns(s.t_re), ns(s.re_len), "VDD".into()],
             ],
         );
+        let _ = write!(
+            out,
+            "SET must stay high for at least {} ns and RE for at least {} ns, the widths that the restore bench runs at \
+             every corner and mismatch sample, and a shorter RE can end before CAP and leave every Q at 1.\n\n",
+            ns(s.set_len),
+            ns(s.re_len)
+        );
         let typical = self.corners.iter().find(|c| c.name == TYPICAL).ok_or_else(|| {
             format!("values.csv: no {} or {} at {}", MARGIN_ROW, TIME_ROW, TYPICAL)
         })?;
