@@ -111,3 +111,8 @@ The table below holds each finding of the design review of the register plan, wi
      - low
      - ``nvpair`` drawn again with one device row a side, shared n-well and taps: 203.2 um2. No device sits under the cages, because the channel's nine met3 levels and the n-well clearance set the height equally.
      - LVS figures of ``signoff run``: ``nvpair`` 203.2 um2, ``nvsense`` 223.0 um2, ``nvslice`` 426.3 um2 (doc/nvreg8.rst, section 8). The stretch row area_per_bit stays unmet.
+   * - 20
+     - The Verilog model restored the word after any SET or RE, where the register needs 2.5 and 14 ns (issue 17).
+     - high
+     - x after a shorter pulse.
+     - Replay of a 5 ns RE at tt in ``make verilog-check``.

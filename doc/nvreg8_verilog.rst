@@ -7,7 +7,7 @@ nvreg8 behavioural model
 
 ``nvreg8.v`` is a behavioural Verilog model of the register ``nvreg8``. ``libcage emit --views verilog`` writes it from ``design.toml`` next to the other views. The module carries the name of the SPICE subcircuit and its ports under the same names and in the same order (D0 to D7, Q0 to Q7, SET, RE, WE, ERASE, CG, SL, VDD, VSS), so an integrator can swap the model and the netlist in a mixed-signal simulation without renaming a net. The buses D[7:0] and Q[7:0] are therefore single-bit ports, as in the netlist.
 
-The model holds the state of both cells of every bit, the restore latch Q and the mode that the control block decodes. It has no delays, so every response follows its cause in zero time. The restore time of the register is given in section 6 of ``doc/nvreg8.rst``.
+The model holds the state of both cells of every bit, the restore latch Q and the mode that the control block decodes. It has no delays, so every response follows its cause in zero time, and the only time it measures is the width of a SET or RE pulse (section 3). The restore time of the register is given in section 6 of ``doc/nvreg8.rst``.
 
 CG is a port of type ``real`` that carries the control gate voltage in volts, so the model needs SystemVerilog mode in Icarus Verilog (``iverilog -g2012``). ``verilator --lint-only -Wall`` (Verilator 5.046) passes it without a warning. Verilator simulates two states, however, and shows every x of the model as 0 or 1, so the checks of section 6 need a four-state simulator.
 
@@ -67,6 +67,12 @@ The parameters below come from ``design.toml`` and can be overridden at instanti
    * - VCG_WINDOW
      - 0.1000 V
      - Half-width of the CG read window
+   * - SET_MIN_NS
+     - 2.5000 ns
+     - Least width of SET in a restore, as stated in ``doc/nvreg8.rst`` section 2
+   * - RE_MIN_NS
+     - 14.0000 ns
+     - Least width of RE in a restore, as stated in ``doc/nvreg8.rst`` section 2
 
 3 Modes
 =======
@@ -95,11 +101,11 @@ The model decodes SET, RE, WE and ERASE as the control block does (``doc/nvreg8.
    * - SET alone
      - Restore, set
      - Hold
-     - Set to 1
+     - Set to 1 when SET falls, if it lasted SET_MIN_NS
    * - RE alone
      - Restore, read
      - Hold
-     - Cleared where the pair reads 0, once CG is in the read window
+     - Cleared where the pair reads 0, once CG is in the read window, when RE falls, if it lasted RE_MIN_NS
    * - Two or more high
      - Idle
      - Hold
@@ -112,6 +118,8 @@ The model decodes SET, RE, WE and ERASE as the control block does (``doc/nvreg8.
 A store is an erase followed by a program. A restore is a set, then CG raised to the read level, then a read. The pair of a bit reads 1 when cell A is erased and cell B programmed, and 0 the other way round. Where both cells are in the same state the restore is decided by mismatch, so the model reads x. A program without an erase before it therefore leaves x at every bit whose data flipped, because both of its cells end up programmed. An erase alone leaves x at every bit.
 
 A read captures once in each RE pulse, at the first moment CG reaches the bottom of the read window (1.30 V). With CG within the window and SL at 0 V, Q is cleared where the pair reads 0 and keeps its level elsewhere, as the NAND latch does. With CG above the window or SL not at 0 V, Q becomes x where it was 1. An RE pulse that ends before CG reaches the window leaves x where Q was 1 as well.
+
+A set or read pulse lasts as long as its mode, from the moment its input is the only one high to the moment it is not. While it lasts, Q is x wherever the pulse can change it: where Q was 0 before a set and where it was 1 before a read. When it ends, Q takes the pulse's outcome if the pulse lasted at least SET_MIN_NS or RE_MIN_NS, and otherwise stays x there. The register needs these widths: an RE that ends before CAP leaves every Q as the set left it, and a short SET leaves latches that were 0 undecided. A width is compared to within half a ps, the model's time precision.
 
 4 Stated charge model
 =====================
@@ -208,3 +216,11 @@ A sequence written from the pattern testbench carries at each restore the Q meas
      - Fails
    * - Each CG level of section 4 just inside and just past
      - Passes inside, fails past
+   * - ``tests/fixtures/verilog/short_restore_steps_tt.txt``, the short restore bench's sequence of one run at tt (Q ff)
+     - Passes
+   * - The same without ``x-allowed``
+     - Fails at the restore
+   * - The model with RE_MIN_NS at 0, on the same sequence
+     - Fails at the restore, Q 55
+   * - SET of 2.5 ns and 2.499 ns, RE of 14 ns and 13.999 ns, and Q during each pulse
+     - x at each Q that the shorter pulse could change

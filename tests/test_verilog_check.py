@@ -339,8 +339,13 @@ class Levels(Scratch):
         self.replay("store 55\nrestore 55 re=14\n")
         self.refused("store 55\nrestore 55 re=13.999\n", "Q xxxxxxxx, expected 01010101")
         self.replay("store 55\nrestore xx re=13.999\n")
-        # A 0 that the set did not reach stays 0 through a short read
-        self.replay("store 55\nrestore 55\nstore aa\nrestore bx0x0x0x0 set=1 re=5\n")
+        # Both short: every Q is x
+        self.replay("store 55\nrestore 55\nstore aa\nrestore xx set=1 re=5\n")
+
+    def test_q_while_a_pulse_lasts(self):
+        # x wherever the pulse can change Q, until it ends
+        self.replay("store 55\nrestore 55\ndrive SET=1\ncheck bx1x1x1x1\ndrive SET=0\ncheck ff\n"
+                    "drive CG=1.4\ndrive RE=1\ncheck xx\ndrive RE=0\ncheck 55\ndrive CG=0\ncheck 55\n")
 
     def test_x_allowed_compare(self):
         # x of the model passes against 0 or 1 only where the line allows it

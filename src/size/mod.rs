@@ -407,6 +407,11 @@ pub const ALPHA_MARGIN: f64 = 0.03;
 /// model programs and erases a cell.
 pub const PROGRAM_SHARE: f64 = 0.9;
 pub const ERASE_SHARE: f64 = 0.9;
+/// Least widths of SET and RE in a restore, in ns: those that
+/// benches/restore.sp runs at every corner and mismatch sample. A shorter RE
+/// can end before CAP and leave every Q at 1.
+pub const SET_MIN_NS: f64 = 2.5;
+pub const RE_MIN_NS: f64 = 14.0;
 pub const ALPHA_FLOOR: f64 = 0.90;
 pub const ALPHA_MAX: f64 = 0.97;
 pub const C_PAR_FF: f64 = 0.5;

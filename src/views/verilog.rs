@@ -7,7 +7,9 @@ use std::path::Path;
 use crate::cells::register;
 use crate::cmd::emit::{number, REGISTER};
 use crate::ficc::GENERATOR;
-use crate::size::{Request, ALPHA_FLOOR, ALPHA_MAX, ERASE_SHARE, PROGRAM_SHARE, VCG_WINDOW, VSTORE};
+use crate::size::{
+    Request, ALPHA_FLOOR, ALPHA_MAX, ERASE_SHARE, PROGRAM_SHARE, RE_MIN_NS, SET_MIN_NS, VCG_WINDOW, VSTORE,
+};
 
 /// The values of design.toml that the model carries.
 #[derive(Clone, Debug, PartialEq)]
@@ -95,6 +97,8 @@ pub fn text(model: &Model) -> String {
         ("VSTORE", VSTORE),
         ("VCG_READ", model.vcg_read),
         ("VCG_WINDOW", VCG_WINDOW),
+        ("SET_MIN_NS", SET_MIN_NS),
+        ("RE_MIN_NS", RE_MIN_NS),
     ];
     let parameters: Vec<String> =
         parameters.iter().map(|(key, value)| format!("    parameter real {:<10} = {:.4}", key, value)).collect();
@@ -134,6 +138,9 @@ module @NAME@ #(
     localparam real CG_READ_MAX       = VCG_READ + VCG_WINDOW;
     localparam real NO_FIELD          = -1.0e9;
 
+    // Half the time precision, in ns, against which a pulse's width is compared
+    localparam real HALF_PS           = 0.0005;
+
     // Modes
     localparam [2:0] MODE_OFF     = 3'd0;
     localparam [2:0] MODE_IDLE    = 3'd1;
@@ -150,9 +157,13 @@ module @NAME@ #(
     reg  [BITS-1:0] cell_b;
     reg  [BITS-1:0] q;
 
-    // Pulse: the largest fields since the mode last changed
+    // Pulse: the largest fields since the mode last changed, when it started,
+    // Q before it and the Q it gives if it lasts its least width
     reg  [2:0]      mode;
     reg             captured;
+    realtime        started;
+    reg  [BITS-1:0] q_before;
+    reg  [BITS-1:0] q_next;
     reg  [BITS-1:0] vague;
     real            program_a [0:BITS-1];
     real            program_b [0:BITS-1];
@@ -250,8 +261,18 @@ module @NAME@ #(
             end
             vague    = {BITS{1'b0}};
             captured = 1'b0;
+            started  = $realtime;
+            q_before = q;
+            q_next   = q;
         end
     endtask
+
+    // Whether the pulse now ending lasted at least a width in ns
+    function automatic lasted(input real least);
+        begin
+            lasted = $realtime - started > least - HALF_PS;
+        end
+    endfunction
 
     task automatic end_pulse;
         integer i;
@@ -260,8 +281,13 @@ module @NAME@ #(
                 cell_a[i] = settle(cell_a[i], program_a[i], erase_a[i], vague[i]);
                 cell_b[i] = settle(cell_b[i], program_b[i], erase_b[i], vague[i]);
             end
-            if (mode == MODE_READ && !captured)
-                q = q & {BITS{1'bx}};
+            // A set or read that ends before its least width leaves x at every
+            // Q that it could have changed: where Q was 0 for a set, where it
+            // was 1 for a read
+            if (mode == MODE_SET)
+                q = lasted(SET_MIN_NS) ? q_next : q_before | {BITS{1'bx}};
+            else if (mode == MODE_READ)
+                q = (captured && lasted(RE_MIN_NS)) ? q_next : q_before & {BITS{1'bx}};
         end
     endtask
 
@@ -318,22 +344,28 @@ module @NAME@ #(
         end
     endtask
 
-    // Restore latch. A read captures once, when CG first reaches the read
-    // window; CG past the window or SL off 0 V leaves x where Q was 1.
+    // Restore latch. A set gives 1 at every Q. A read captures once, when CG
+    // first reaches the read window; CG past the window or SL off 0 V leaves
+    // x where Q was 1. While a set or read lasts, Q is x wherever the pulse
+    // can change it, and it takes the pulse's outcome when the pulse ends.
     task automatic respond;
         integer i;
         begin
             case (mode)
                 MODE_OFF, MODE_UNKNOWN:
                     q = {BITS{1'bx}};
-                MODE_SET:
-                    q = {BITS{1'b1}};
-                MODE_READ:
+                MODE_SET: begin
+                    q_next = {BITS{1'b1}};
+                    q      = q_before | {BITS{1'bx}};
+                end
+                MODE_READ: begin
                     if (!captured && (SL !== 1'b0 || CG >= CG_READ_MIN)) begin
                         for (i = 0; i < BITS; i = i + 1)
-                            q[i] = q[i] & ((SL === 1'b0 && CG <= CG_READ_MAX) ? pair(cell_a[i], cell_b[i]) : 1'bx);
+                            q_next[i] = q_before[i] & ((SL === 1'b0 && CG <= CG_READ_MAX) ? pair(cell_a[i], cell_b[i]) : 1'bx);
                         captured = 1'b1;
                     end
+                    q = q_before & {BITS{1'bx}};
+                end
                 default: ;
             endcase
         end
@@ -437,12 +469,21 @@ mod tests {
             "parameter real VDD_LEVEL  = 1.6200,",
             "parameter real VSTORE     = 5.0000,",
             "parameter real VCG_READ   = 1.3100,",
-            "parameter real VCG_WINDOW = 0.1000\n",
+            "parameter real VCG_WINDOW = 0.1000,",
+            "parameter real SET_MIN_NS = 2.5000,",
+            "parameter real RE_MIN_NS  = 14.0000\n",
             "localparam integer BITS = 8;",
             "// nvreg8.v : behavioural model of nvreg8, generated by libcage emit, do not edit",
         ] {
             assert!(text.contains(line), "{}", line);
         }
+    }
+
+    #[test]
+    fn least_widths_are_those_of_the_restore_bench() {
+        let bench = include_str!("../../benches/restore.sp");
+        assert!(bench.contains(&format!("\n.param set_len = {}n\n", SET_MIN_NS)), "set_len of benches/restore.sp");
+        assert!(bench.contains(&format!("\n.param re_len  = {}n\n", RE_MIN_NS)), "re_len of benches/restore.sp");
     }
 
     #[test]
