@@ -40,7 +40,16 @@ characterise:
 # Tests
 # ------------------------------------------------------------------------------
 
-test: unit own-checks signoff sae-room verilog-check datasheet
+# The sign-off runs beside the unit tests and own checks, and the steps that
+# read its run follow it. Its Monte Carlo fault runs one restore at a time,
+# so the other cores are free for them.
+test: all
+	$(MAKE) -j3 --output-sync=target unit own-checks signoff
+	$(MAKE) AFTER_SIGNOFF=1 sae-room verilog-check datasheet
+
+# Inside test, the steps after the sign-off read the run that test made
+RUN_SIGNOFF := $(if $(AFTER_SIGNOFF),,signoff)
+RUN_OWN     := $(if $(AFTER_SIGNOFF),,own-checks)
 
 unit:
 	cargo test --release --locked
@@ -60,7 +69,7 @@ own-checks: all
 		{ cat $(NVREG8)/antenna.txt; rm -f $(NVREG8)/antenna.txt; exit 1; }
 	tail -n 1 $(NVREG8)/antenna.txt
 	$(LIBCAGE) leak-check $(NVREG8)
-	signoff extract $(SIGNOFF) $(EXTRACTED)
+	signoff extract --out build/signoff_extract $(SIGNOFF) $(EXTRACTED)
 	$(LIBCAGE) compare --pred $(NVREG8)/ficc.pred.spice --extracted build/extracted
 	$(LIBCAGE) compare --pairs build/extracted/nvpair.spice
 	$(LIBCAGE) compare --pairs build/extracted/nvslice.spice
@@ -71,14 +80,14 @@ signoff: all
 	signoff run $(SIGNOFF)
 
 # The register's SAE edge inside the slice's window, from the restore runs
-sae-room: signoff
+sae-room: $(RUN_SIGNOFF)
 	python3 scripts/sae_room.py
 
 # The Verilog model against the Q that the pattern bench gave at each corner,
 # and against the Q of a restore at tt whose RE is shorter than the datasheet's
 PATTERN_STEPS = build/signoff/nvreg8/spec/pattern/*/pattern_steps.txt
 SHORT_RESTORE = build/short_restore
-verilog-check: signoff
+verilog-check: $(RUN_SIGNOFF)
 	@set -e; files=$$(ls $(PATTERN_STEPS) 2>/dev/null || true); \
 	corners=$$(grep -c '^\[\[corner\]\]' signoff/nvreg8.limits.toml); \
 	test "$$(echo $$files | wc -w)" -eq "$$corners" || { echo "verilog-check: $$(echo $$files | wc -w) of $$corners corners in $(PATTERN_STEPS)" >&2; exit 1; }; \
@@ -87,7 +96,7 @@ verilog-check: signoff
 	python3 scripts/verilog_check.py $(NVREG8)/nvreg8.v $(SHORT_RESTORE)/spec/short_restore/tt/short_restore_steps.txt
 
 # The datasheet with the figures of the run and the antenna report of own-checks
-datasheet: signoff own-checks
+datasheet: $(RUN_SIGNOFF) $(RUN_OWN)
 	$(LIBCAGE) emit --views datasheet $(NVREG8) --run build/signoff/nvreg8
 
 clean:
