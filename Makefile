@@ -84,16 +84,18 @@ sae-room: $(RUN_SIGNOFF)
 	python3 scripts/sae_room.py
 
 # The Verilog model against the Q that the pattern bench gave at each corner,
-# and against the Q of a restore at tt whose RE is shorter than the datasheet's
+# and against the Q of restores at tt outside the datasheet's sequence: RE
+# shorter than its least width, and CG at the read level for part of RE
 PATTERN_STEPS = build/signoff/nvreg8/spec/pattern/*/pattern_steps.txt
-SHORT_RESTORE = build/short_restore
+MODEL_CASES = build/model_cases
 verilog-check: $(RUN_SIGNOFF)
 	@set -e; files=$$(ls $(PATTERN_STEPS) 2>/dev/null || true); \
 	corners=$$(grep -c '^\[\[corner\]\]' signoff/nvreg8.limits.toml); \
 	test "$$(echo $$files | wc -w)" -eq "$$corners" || { echo "verilog-check: $$(echo $$files | wc -w) of $$corners corners in $(PATTERN_STEPS)" >&2; exit 1; }; \
 	for f in $$files; do python3 scripts/verilog_check.py $(NVREG8)/nvreg8.v $$f; done
-	signoff sim $(SIGNOFF) short_restore --corner tt -j 1 --out $(SHORT_RESTORE)
-	python3 scripts/verilog_check.py $(NVREG8)/nvreg8.v $(SHORT_RESTORE)/spec/short_restore/tt/short_restore_steps.txt
+	signoff sim $(SIGNOFF) short_restore partial_cg --corner tt -j 2 --out $(MODEL_CASES)
+	python3 scripts/verilog_check.py $(NVREG8)/nvreg8.v $(MODEL_CASES)/spec/short_restore/tt/short_restore_steps.txt
+	python3 scripts/verilog_check.py $(NVREG8)/nvreg8.v $(MODEL_CASES)/spec/partial_cg/tt/partial_cg_steps.txt
 
 # The datasheet with the figures of the run and the antenna report of own-checks
 datasheet: $(RUN_SIGNOFF) $(RUN_OWN)

@@ -183,6 +183,9 @@ A sequence holds one step a line, and ``#`` starts a comment. Data are two hex d
    * - ``restore ff set=2.5 re=5 x-allowed``
      - The same with SET and RE high for the widths given in ns
      - When CG falls, x allowed
+   * - ``restore ff set=10 gap=5 re=20 cg=17,25``
+     - The same with RE rising ``gap`` ns after SET falls, and CG at VCG_READ from the first to the second time of ``cg``, in ns after RE rises (a negative time is before it); the default ``cg`` is -1.2 and 4 ns past the RE width
+     - 20 ns after the last edge
    * - ``erase``
      - SL to VDD, ERASE pulse, SL to 0 V, CG at 0 V
      - No
@@ -199,7 +202,7 @@ A sequence holds one step a line, and ``#`` starts a comment. Data are two hex d
      - None
      - Now
 
-A sequence written from the pattern testbench carries at each restore the Q measured on the extracted register, so the check compares the model with the transistors. So does the one that ``benches/short_restore.sp`` writes at tt: the register holds 55 by the stated charge model and is restored with RE high for 5 ns, and the restore line carries the Q that the register gave, marked ``x-allowed``, since the pulse is shorter than the datasheet's. ``make verilog-check`` runs that bench through ``signoff sim`` and replays both, on the model that ``make`` writes. The cases below are run by ``tests/test_verilog_check.py`` in ``make unit``, on the committed model ``tests/verilog/nvreg8.v``. A unit test of ``src/views/verilog.rs`` keeps that copy equal to what ``libcage`` writes.
+A sequence written from the pattern testbench carries at each restore the Q measured on the extracted register, so the check compares the model with the transistors. So do the ones that two benches write at tt, in each of which the register holds 55 by the stated charge model: ``benches/short_restore.sp`` restores it with RE high for 5 ns, and ``benches/partial_cg.sp`` twice with SET high 10 ns and RE high 20 ns from 5 ns after SET falls, once with CG at the read level from 17 ns after RE rises until 5 ns after it falls (late) and once from 10 ns before RE rises until 2 ns after it (early). Each restore line carries the Q that the register gave, marked ``x-allowed``, since the sequence lies outside the datasheet's. ``make verilog-check`` runs both benches through ``signoff sim`` and replays their sequences and the pattern bench's, on the model that ``make`` writes. The cases below are run by ``tests/test_verilog_check.py`` in ``make unit``, on the committed model ``tests/verilog/nvreg8.v``. A unit test of ``src/views/verilog.rs`` keeps that copy equal to what ``libcage`` writes.
 
 .. list-table::
    :header-rows: 1

@@ -23,7 +23,7 @@ STEP_NS = 20.0
 
 # A restore replays the sequence of benches/pattern.sp and restore.sp, in ns:
 # SET high, SET low to CG, CG at the read level to RE, RE high, RE low to the
-# fall of CG, where Q is compared
+# fall of CG. Q is compared STEP_NS after the last of these edges.
 RESTORE_SET_NS = 2.5
 RESTORE_CG_NS = 0.5
 RESTORE_WAIT_NS = 1.2
@@ -51,12 +51,16 @@ class CheckError(Exception):
 
 
 class Restore(str):
-    """Expected Q of a restore, MSB first, carrying the widths of its SET and
-    RE in ns and its compare flag."""
+    """Expected Q of a restore, MSB first, carrying its times in ns and its
+    compare flag: the widths of SET and RE, the time from SET falling to RE
+    rising, and the times after RE rises at which CG steps to the read level
+    and back to 0 V (by default 1.2 ns before RE and 4 ns after it falls)."""
 
-    def __new__(cls, word, set_ns=RESTORE_SET_NS, re_ns=RESTORE_RE_NS, flag=EXACT):
+    def __new__(cls, word, set_ns=RESTORE_SET_NS, re_ns=RESTORE_RE_NS, flag=EXACT, gap_ns=None, cg_ns=None):
         restore = super().__new__(cls, word)
         restore.set_ns, restore.re_ns, restore.flag = set_ns, re_ns, flag
+        restore.gap_ns = RESTORE_CG_NS + RESTORE_WAIT_NS if gap_ns is None else gap_ns
+        restore.cg_ns = (-RESTORE_WAIT_NS, re_ns + RESTORE_HOLD_NS) if cg_ns is None else cg_ns
         return restore
 
 
@@ -139,21 +143,41 @@ def width(word, where):
     return value
 
 
+def cg_times(word, where):
+    """Times of a restore's CG= option, FROM,TO in ns after RE rises."""
+    parts = word.split(",")
+    try:
+        if len(parts) != 2:
+            raise ValueError
+        first, last = float(parts[0]), float(parts[1])
+    except ValueError:
+        raise CheckError(f"{where}: cg '{word}' is not FROM,TO in ns")
+    if not (math.isfinite(first) and math.isfinite(last)) or first >= last:
+        raise CheckError(f"{where}: cg '{word}' is not FROM,TO in ns with FROM before TO")
+    return first, last
+
+
 def restore_options(words, where):
-    """Positional words of a restore, and its widths and compare flag."""
-    options = {"set": RESTORE_SET_NS, "re": RESTORE_RE_NS, "flag": EXACT}
+    """Positional words of a restore, and its times and compare flag."""
+    options = {"set": RESTORE_SET_NS, "re": RESTORE_RE_NS, "gap": None, "cg": None, "flag": EXACT}
     seen = set()
     positional = []
     for word in words:
         key, equals, value = word.partition("=")
-        if word == "x-allowed" or (equals and key in ("set", "re")):
+        if word == "x-allowed" or (equals and key in ("set", "re", "gap", "cg")):
             name = "flag" if word == "x-allowed" else key
             if name in seen:
                 raise CheckError(f"{where}: '{word}' given twice")
             seen.add(name)
-            options[name] = X_ALLOWED if name == "flag" else width(value, where)
+            if name == "flag":
+                options[name] = X_ALLOWED
+            elif name == "cg":
+                options[name] = cg_times(value, where)
+            else:
+                options[name] = width(value, where)
         elif equals or seen:
-            raise CheckError(f"{where}: '{word}' is not set=NS, re=NS or x-allowed after the expected Q")
+            raise CheckError(
+                f"{where}: '{word}' is not set=NS, re=NS, gap=NS, cg=FROM,TO or x-allowed after the expected Q")
         else:
             positional.append(word)
     return positional, options
@@ -192,7 +216,7 @@ def parse_sequence(text, name):
             if len(rest) != 1:
                 raise CheckError(f"{where}: restore takes one expected Q")
             steps.append((number, step, Restore(expected(rest[0], where), options["set"], options["re"],
-                                                options["flag"])))
+                                                options["flag"], options["gap"], options["cg"])))
         elif step == "check":
             if len(rest) != 1:
                 raise CheckError(f"{where}: check takes one expected Q")
@@ -254,12 +278,20 @@ def vectors(steps, levels):
         elif step == "program":
             program(line, argument)
         elif step == "restore":
-            put(line, ns=argument.set_ns, SET="1")
-            put(line, ns=RESTORE_CG_NS, SET="0")
-            put(line, ns=RESTORE_WAIT_NS, CG=levels["VCG_READ"])
-            put(line, ns=argument.re_ns, RE="1")
-            put(line, ns=RESTORE_HOLD_NS, RE="0")
-            put(line, check=str(argument), flag=argument.flag, CG=0.0)
+            # Edges in ns from SET rising; edges at one time make one vector,
+            # which lasts until the next edge, and Q is compared STEP_NS
+            # after the last
+            re_on = argument.set_ns + argument.gap_ns
+            edges = {}
+            for at, port, value in ((0.0, "SET", "1"), (argument.set_ns, "SET", "0"),
+                                    (re_on, "RE", "1"), (re_on + argument.re_ns, "RE", "0"),
+                                    (re_on + argument.cg_ns[0], "CG", levels["VCG_READ"]),
+                                    (re_on + argument.cg_ns[1], "CG", 0.0)):
+                edges.setdefault(round(at, 3), {})[port] = value
+            times = sorted(edges)
+            for at, following in zip(times, times[1:]):
+                put(line, ns=following - at, **edges[at])
+            put(line, check=str(argument), flag=argument.flag, **edges[times[-1]])
         elif step == "check":
             put(line, check=argument)
         elif step == "power-off":

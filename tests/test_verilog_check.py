@@ -26,6 +26,10 @@ BENCH_STEPS = ROOT / "tests" / "fixtures" / "verilog" / "pattern_steps_tt.txt"
 # short_restore_steps.txt of a run of benches/short_restore.sp at tt: 55 held,
 # RE 5 ns, and the Q of the extracted register, ff
 SHORT_STEPS = ROOT / "tests" / "fixtures" / "verilog" / "short_restore_steps_tt.txt"
+# partial_cg_steps.txt of a run of benches/partial_cg.sp at tt: 55 held, RE
+# 20 ns, CG at the read level from 17 ns after RE rises (late) or until 2 ns
+# after it (early), and the Q of the extracted register, ff in both
+PARTIAL_STEPS = ROOT / "tests" / "fixtures" / "verilog" / "partial_cg_steps_tt.txt"
 LEVELS = {"VSTORE": 5.0, "VCG_READ": 1.4}
 
 
@@ -107,6 +111,24 @@ class Cases(Scratch):
         with self.assertRaises(verilog_check.CheckError) as caught:
             verilog_check.check(anytime, SHORT_STEPS)
         self.assertIn("Q 01010101, expected 11111111 or x", str(caught.exception))
+
+    def test_partial_cg_bench_steps_pass(self):
+        out = verilog_check.check(MODEL, PARTIAL_STEPS)
+        self.assertIn("agrees at 2 restores", out)
+
+    def test_partial_cg_bench_steps_each_pass(self):
+        lines = PARTIAL_STEPS.read_text().splitlines()
+        restores = [line for line in lines if line.startswith("restore ")]
+        self.assertEqual(len(restores), 2)
+        for restore in restores:
+            self.replay(f"store 55\n{restore}\n")
+
+    def test_partial_cg_bench_steps_without_x_allowed_fail(self):
+        lines = PARTIAL_STEPS.read_text().splitlines()
+        restores = [line for line in lines if line.startswith("restore ")]
+        for restore in restores:
+            self.assertEqual(restore.count(" x-allowed"), 1)
+            self.refused(f"store 55\n{restore.replace(' x-allowed', '')}\n", "Q xxxxxxxx, expected 11111111")
 
     def test_pattern_bench_step_garbled_fails(self):
         self.refused("power\nerase one 00\nrestore 2 ff 00\n", "step number 'one'")
@@ -202,8 +224,25 @@ class Sequence(unittest.TestCase):
         exact, loose = verilog_check.EXACT, verilog_check.X_ALLOWED
         self.assertEqual(widths, [(2.5, 14.0, exact), (1.5, 5.0, loose), (2.5, 20.0, exact), (3.0, 14.0, loose)])
 
+    def test_restore_gap_and_cg_times(self):
+        steps = self.parse("restore 55\nrestore 55 set=10 gap=5 re=20 cg=17,25 x-allowed\n"
+                           "restore 55 cg=-10,2 re=20\nrestore 55 gap=0.5\n")
+        times = [(s[2].set_ns, s[2].gap_ns, s[2].re_ns, s[2].cg_ns) for s in steps]
+        self.assertEqual(times, [(2.5, 1.7, 14.0, (-1.2, 18.0)), (10.0, 5.0, 20.0, (17.0, 25.0)),
+                                 (2.5, 1.7, 20.0, (-10.0, 2.0)), (2.5, 0.5, 14.0, (-1.2, 18.0))])
+
     def test_restore_options_garbled(self):
         for text, words in (
+            ("restore 55 gap=0\n", "width '0' is not a positive number"),
+            ("restore 55 gap=1 gap=2\n", "'gap=2' given twice"),
+            ("restore 55 cg=1\n", "cg '1' is not FROM,TO"),
+            ("restore 55 cg=1,2,3\n", "cg '1,2,3' is not FROM,TO"),
+            ("restore 55 cg=a,2\n", "cg 'a,2' is not FROM,TO"),
+            ("restore 55 cg=2,2\n", "cg '2,2' is not FROM,TO in ns with FROM before TO"),
+            ("restore 55 cg=3,2\n", "cg '3,2' is not FROM,TO in ns with FROM before TO"),
+            ("restore 55 cg=nan,2\n", "cg 'nan,2' is not FROM,TO in ns with FROM before TO"),
+            ("restore 55 cg=-inf,2\n", "cg '-inf,2' is not FROM,TO in ns with FROM before TO"),
+            ("restore 55 cg=0,1 cg=0,2\n", "'cg=0,2' given twice"),
             ("restore 55 re=abc\n", "width 'abc' is not a number"),
             ("restore 55 re=0\n", "width '0' is not a positive number"),
             ("restore 55 set=-1\n", "width '-1' is not a positive number"),
@@ -255,11 +294,35 @@ class Sequence(unittest.TestCase):
         self.assertEqual([float(row[10]) for row in rows if row[3] == "1"], [5.0])
         self.assertEqual(rows[-1][11:], ["2", "11111111"])
 
+    def test_restore_edges_in_time_order(self):
+        # late: CG steps up after RE rises and down after RE falls; early: CG
+        # steps up during SET and down while RE is high
+        late = verilog_check.Restore("11111111", 10.0, 20.0, verilog_check.X_ALLOWED, 5.0, (17.0, 25.0))
+        early = verilog_check.Restore("11111111", 10.0, 20.0, verilog_check.X_ALLOWED, 5.0, (-10.0, 2.0))
+        for restore, times, columns in (
+            (late, [10.0, 5.0, 17.0, 3.0, 5.0, 20.0],
+             [("1", "0", 0.0), ("0", "0", 0.0), ("0", "1", 0.0), ("0", "1", 1.4), ("0", "0", 1.4), ("0", "0", 0.0)]),
+            (early, [5.0, 5.0, 5.0, 2.0, 18.0, 20.0],
+             [("1", "0", 0.0), ("1", "0", 1.4), ("0", "0", 1.4), ("0", "1", 1.4), ("0", "1", 0.0), ("0", "0", 0.0)]),
+        ):
+            text, count, checks = verilog_check.vectors([(1, "restore", restore)], LEVELS)
+            rows = [line.split() for line in text.splitlines()][1:]
+            self.assertEqual((count, checks), (7, 1))
+            self.assertEqual([float(row[10]) for row in rows], times)
+            self.assertEqual([(row[2], row[3], float(row[9])) for row in rows], columns)
+            self.assertEqual(rows[-1][11:], ["2", "11111111"])
+        # edges at one time make one vector
+        same = verilog_check.Restore("01010101", 2.5, 14.0, verilog_check.EXACT, 1.7, (0.0, 14.0))
+        rows = [line.split() for line in verilog_check.vectors([(1, "restore", same)], LEVELS)[0].splitlines()][1:]
+        self.assertEqual([float(row[10]) for row in rows], [2.5, 1.7, 14.0, 20.0])
+        self.assertEqual([(row[2], row[3], float(row[9])) for row in rows],
+                         [("1", "0", 0.0), ("0", "0", 0.0), ("0", "1", 1.4), ("0", "0", 0.0)])
+
     def test_widths_are_those_of_the_benches(self):
-        for bench in ("pattern.sp", "restore.sp", "short_restore.sp"):
+        for bench in ("pattern.sp", "restore.sp", "short_restore.sp", "partial_cg.sp"):
             text = (ROOT / "benches" / bench).read_text()
             self.assertIn(f".param set_len = {verilog_check.RESTORE_SET_NS:g}n\n", text, bench)
-        for bench in ("pattern.sp", "restore.sp"):
+        for bench in ("pattern.sp", "restore.sp", "partial_cg.sp"):
             text = (ROOT / "benches" / bench).read_text()
             self.assertIn(f".param re_len  = {verilog_check.RESTORE_RE_NS:g}n\n", text, bench)
 
@@ -334,6 +397,18 @@ class Levels(Scratch):
         self.replay("store 55\nrestore 55\nstore aa\nrestore aa set=2.5\n")
         self.refused("store 55\nrestore 55\nstore aa\nrestore aa set=2.499\n", "Q x0x0x0x0, expected 10101010")
         self.replay("store 55\nrestore 55\nstore aa\nrestore bx0x0x0x0 set=2.499\n")
+
+    def test_cg_for_the_whole_read(self):
+        # CG at the read level from RE rising to RE falling, just inside and
+        # just past at each end
+        timing = "set=10 gap=5 re=20"
+        self.replay(f"store 55\nrestore 55 {timing} cg=0,20\n")
+        self.replay(f"store 55\nrestore 55 {timing} cg=-10,25\n")
+        for cg in ("0.001,25", "-10,19.999", "17,25", "-10,2", "5,15"):
+            self.refused(f"store 55\nrestore 55 {timing} cg={cg}\n", "Q xxxxxxxx, expected 01010101")
+            self.replay(f"store 55\nrestore xx {timing} cg={cg}\n")
+        # a read that misses CG leaves 0 where Q was 0 before it
+        self.replay("store 55\nrestore 55\ndrive CG=1.4\ndrive RE=1\ndrive CG=0\ndrive RE=0\ncheck b0x0x0x0x\n")
 
     def test_least_re_width(self):
         self.replay("store 55\nrestore 55 re=14\n")

@@ -49,7 +49,7 @@ Every command ends with one of the exit codes below. Once signoff has run, `chec
 
 `python3 scripts/control_modes.py` runs the control bench of `nvctrl` through `signoff sim` at every corner, checks every output for all 16 combinations of SET, RE, WE and ERASE against the mode table and writes `build/control_modes/modes.rst`; `doc/control_modes.rst` is the committed copy of its last run.
 
-`python3 scripts/verilog_check.py MODEL SEQUENCE` replays a sequence of stores and restores on the Verilog model of `nvreg8` in Icarus Verilog and fails at the first restore whose Q differs from the sequence's. The model, its rules and the sequence format are described in `doc/nvreg8_verilog.rst`. `make test` replays the pattern bench's sequence of every corner of its sign-off run, then runs `benches/short_restore.sp` at tt through `signoff sim` (a restore of 55 with RE high for 5 ns) and replays the sequence that it writes.
+`python3 scripts/verilog_check.py MODEL SEQUENCE` replays a sequence of stores and restores on the Verilog model of `nvreg8` in Icarus Verilog and fails at the first restore whose Q differs from the sequence's. The model, its rules and the sequence format are described in `doc/nvreg8_verilog.rst`. `make test` replays the pattern bench's sequence of every corner of its sign-off run, then runs `benches/short_restore.sp` (a restore of 55 with RE high for 5 ns) and `benches/partial_cg.sp` (two restores of 55 with CG at the read level for part of RE) at tt through `signoff sim` and replays the sequences that they write.
 
 `python3 scripts/sae_room.py` reads the restore runs of the last `signoff run` and the committed slice window table, prints the room on each side of the register's SAE edge at every corner and CG level, writes `build/sae_room/room.rst`, and fails where the edge lies outside the window. `make test` runs it after the sign-off; `doc/sae_room.rst` is a committed copy.
 
