@@ -116,3 +116,8 @@ The table below holds each finding of the design review of the register plan, wi
      - high
      - x after a shorter pulse.
      - Replay of a 5 ns RE at tt in ``make verilog-check``.
+   * - 21
+     - The model restored the word where CG missed part of RE; the register did not (issue 21).
+     - high
+     - x unless CG stays in the read window through RE.
+     - Late and early CG replayed at tt in ``make verilog-check``.

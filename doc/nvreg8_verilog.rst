@@ -105,7 +105,7 @@ The model decodes SET, RE, WE and ERASE as the control block does (``doc/nvreg8.
    * - RE alone
      - Restore, read
      - Hold
-     - Cleared where the pair reads 0, once CG is in the read window, when RE falls, if it lasted RE_MIN_NS
+     - Cleared where the pair reads 0 when RE falls, if RE lasted RE_MIN_NS with CG in the read window throughout
    * - Two or more high
      - Idle
      - Hold
@@ -117,7 +117,7 @@ The model decodes SET, RE, WE and ERASE as the control block does (``doc/nvreg8.
 
 A store is an erase followed by a program. A restore is a set, then CG raised to the read level, then a read. The pair of a bit reads 1 when cell A is erased and cell B programmed, and 0 the other way round. Where both cells are in the same state the restore is decided by mismatch, so the model reads x. A program without an erase before it therefore leaves x at every bit whose data flipped, because both of its cells end up programmed. An erase alone leaves x at every bit.
 
-A read captures once in each RE pulse, at the first moment CG reaches the bottom of the read window (1.30 V). With CG within the window and SL at 0 V, Q is cleared where the pair reads 0 and keeps its level elsewhere, as the NAND latch does. With CG above the window or SL not at 0 V, Q becomes x where it was 1. An RE pulse that ends before CG reaches the window leaves x where Q was 1 as well.
+A read gives its outcome only if CG stays inside the read window (1.30 to 1.50 V) and SL at 0 V for the whole read, from the moment RE is the only input high to the moment it is not. Q is then cleared where the pair reads 0 and keeps its level elsewhere, as the NAND latch does. A read in which CG is outside the window or SL is not at 0 V at any moment, as where CG reaches the window after RE rises or leaves it before RE falls, leaves x where Q was 1. The register senses over time: SAE waits for the replica bitline, which discharges only while CG is at the read level, CAP follows SAE, and RE falling clears the sense latch, so such a read can leave every Q at 1 (``benches/partial_cg.sp``).
 
 A set or read pulse lasts as long as its mode, from the moment its input is the only one high to the moment it is not. While it lasts, Q is x wherever the pulse can change it: where Q was 0 before a set and where it was 1 before a read. When it ends, Q takes the pulse's outcome if the pulse lasted at least SET_MIN_NS or RE_MIN_NS, and otherwise stays x there. The register needs these widths: an RE that ends before CAP leaves every Q as the set left it, and a short SET leaves latches that were 0 undecided. A width is compared to within half a ps, the model's time precision.
 
@@ -227,3 +227,11 @@ A sequence written from the pattern testbench carries at each restore the Q meas
      - Fails at the restore, Q 55
    * - SET of 2.5 ns and 2.499 ns, RE of 14 ns and 13.999 ns, and Q during each pulse
      - x at each Q that the shorter pulse could change
+   * - ``tests/fixtures/verilog/partial_cg_steps_tt.txt``, the partial CG bench's sequence of one run at tt (Q ff at both restores), whole and each restore alone
+     - Passes
+   * - The same without ``x-allowed``
+     - Fails at each restore
+   * - The model that keeps reading when CG leaves the window, on each restore of the same sequence
+     - Fails at the restore, Q 55
+   * - CG at the read level from RE rising to RE falling, and from 1 ps after RE rises or until 1 ps before it falls
+     - 55 with CG for the whole read, x at each Q that was 1 otherwise

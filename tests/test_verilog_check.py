@@ -130,6 +130,15 @@ class Cases(Scratch):
             self.assertEqual(restore.count(" x-allowed"), 1)
             self.refused(f"store 55\n{restore.replace(' x-allowed', '')}\n", "Q xxxxxxxx, expected 11111111")
 
+    def test_model_that_ignores_cg_leaving_the_window_fails_on_the_partial_cg_restores(self):
+        text = MODEL.read_text()
+        self.assertEqual(text.count("held = 1'b0;"), 1)
+        careless = self.file("nvreg8.v", text.replace("held = 1'b0;", "held = held;"))
+        for restore in [line for line in PARTIAL_STEPS.read_text().splitlines() if line.startswith("restore ")]:
+            with self.assertRaises(verilog_check.CheckError) as caught:
+                verilog_check.check(careless, self.file("case.seq", f"store 55\n{restore}\n"))
+            self.assertIn("Q 01010101, expected 11111111 or x", str(caught.exception))
+
     def test_pattern_bench_step_garbled_fails(self):
         self.refused("power\nerase one 00\nrestore 2 ff 00\n", "step number 'one'")
         self.refused("power\nprogram 1 0g\nrestore 2 ff 00\n", "0g")

@@ -158,9 +158,10 @@ module @NAME@ #(
     reg  [BITS-1:0] q;
 
     // Pulse: the largest fields since the mode last changed, when it started,
-    // Q before it and the Q it gives if it lasts its least width
+    // whether CG has stayed in the read window and SL at 0 V since then, Q
+    // before it and the Q it gives if it lasts its least width
     reg  [2:0]      mode;
-    reg             captured;
+    reg             held;
     realtime        started;
     reg  [BITS-1:0] q_before;
     reg  [BITS-1:0] q_next;
@@ -260,7 +261,7 @@ module @NAME@ #(
                 erase_b[i]   = NO_FIELD;
             end
             vague    = {BITS{1'b0}};
-            captured = 1'b0;
+            held     = 1'b1;
             started  = $realtime;
             q_before = q;
             q_next   = q;
@@ -281,13 +282,14 @@ module @NAME@ #(
                 cell_a[i] = settle(cell_a[i], program_a[i], erase_a[i], vague[i]);
                 cell_b[i] = settle(cell_b[i], program_b[i], erase_b[i], vague[i]);
             end
-            // A set or read that ends before its least width leaves x at every
+            // A set or read that ends before its least width, or a read in
+            // which CG left the read window or SL left 0 V, leaves x at every
             // Q that it could have changed: where Q was 0 for a set, where it
             // was 1 for a read
             if (mode == MODE_SET)
                 q = lasted(SET_MIN_NS) ? q_next : q_before | {BITS{1'bx}};
             else if (mode == MODE_READ)
-                q = (captured && lasted(RE_MIN_NS)) ? q_next : q_before & {BITS{1'bx}};
+                q = (held && lasted(RE_MIN_NS)) ? q_next : q_before & {BITS{1'bx}};
         end
     endtask
 
@@ -344,10 +346,11 @@ module @NAME@ #(
         end
     endtask
 
-    // Restore latch. A set gives 1 at every Q. A read captures once, when CG
-    // first reaches the read window; CG past the window or SL off 0 V leaves
-    // x where Q was 1. While a set or read lasts, Q is x wherever the pulse
-    // can change it, and it takes the pulse's outcome when the pulse ends.
+    // Restore latch. A set gives 1 at every Q. A read gives the pairs only
+    // if CG stays in the read window and SL at 0 V from the moment RE is the
+    // only input high until it is not; otherwise it leaves x where Q was 1.
+    // While a set or read lasts, Q is x wherever the pulse can change it, and
+    // it takes the pulse's outcome when the pulse ends.
     task automatic respond;
         integer i;
         begin
@@ -359,11 +362,11 @@ module @NAME@ #(
                     q      = q_before | {BITS{1'bx}};
                 end
                 MODE_READ: begin
-                    if (!captured && (SL !== 1'b0 || CG >= CG_READ_MIN)) begin
+                    if (SL !== 1'b0 || CG < CG_READ_MIN || CG > CG_READ_MAX)
+                        held = 1'b0;
+                    if (held)
                         for (i = 0; i < BITS; i = i + 1)
-                            q_next[i] = q_before[i] & ((SL === 1'b0 && CG <= CG_READ_MAX) ? pair(cell_a[i], cell_b[i]) : 1'bx);
-                        captured = 1'b1;
-                    end
+                            q_next[i] = q_before[i] & pair(cell_a[i], cell_b[i]);
                     q = q_before & {BITS{1'bx}};
                 end
                 default: ;
