@@ -31,7 +31,7 @@ The ports of the register top are listed below. ERASE is a port of its own, beca
      - Set pulse, first step of restore. SET must stay high for at least 2.5 ns, the width that the restore bench runs at every corner and mismatch sample
    * - RE
      - in
-     - Read enable, second step of restore. RE must stay high for at least 14 ns, the width that the restore bench runs at every corner and mismatch sample, and a shorter RE can end before CAP and leave every Q at 1
+     - Read enable, second step of restore. RE must stay high for at least 14 ns, the width that the restore bench runs at every corner and mismatch sample, and a shorter RE can end before CAP and leave every Q at 1. CG must be at its read level before RE rises and stay there until RE falls, as the restore bench runs at every corner and mismatch sample, and a CG that reaches the level late or leaves it early can leave every Q at 1
    * - WE
      - in
      - Write enable, program step of a store
@@ -40,7 +40,7 @@ The ports of the register top are listed below. ERASE is a port of its own, beca
      - Erase step of a store
    * - CG
      - inout, analog
-     - Control gate, 0 V idle and erase, 5.0 V program, 1.4 V restore
+     - Control gate, 0 V idle and erase, 5.0 V program, 1.4 V restore. CG must be at its read level before RE rises and stay there until RE falls, as the restore bench runs at every corner and mismatch sample, and a CG that reaches the level late or leaves it early can leave every Q at 1
    * - SL
      - inout
      - Source line, VDD during erase, 0 V otherwise

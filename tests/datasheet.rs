@@ -93,7 +93,9 @@ fn datasheet_and_plots_are_written() {
     assert!(text.contains("The store pulses were not measured in this run"));
     assert!(text.contains(
         "SET must stay high for at least 2.50 ns and RE for at least 14.00 ns, the widths that the restore bench runs at \
-         every corner and mismatch sample, and a shorter RE can end before CAP and leave every Q at 1.\n"
+         every corner and mismatch sample, and a shorter RE can end before CAP and leave every Q at 1. CG must be at its \
+         read level before RE rises and stay there until RE falls, as the restore bench runs at every corner and mismatch \
+         sample, and a CG that reaches the level late or leaves it early can leave every Q at 1.\n"
     ));
     assert!(text.contains("   * - ff_hot\n     - 9.21\n     - 142.0\n"));
     assert!(text.contains(".. figure:: nvreg8_margin.svg\n") && text.contains(".. figure:: nvreg8_restore.svg\n"));

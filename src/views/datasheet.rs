@@ -1021,7 +1021,9 @@ impl Sheet {
         let _ = write!(
             out,
             "SET must stay high for at least {} ns and RE for at least {} ns, the widths that the restore bench runs at \
-             every corner and mismatch sample, and a shorter RE can end before CAP and leave every Q at 1.\n\n",
+             every corner and mismatch sample, and a shorter RE can end before CAP and leave every Q at 1. CG must be at its \
+             read level before RE rises and stay there until RE falls, as the restore bench runs at every corner and mismatch \
+             sample, and a CG that reaches the level late or leaves it early can leave every Q at 1.\n\n",
             ns(s.set_len),
             ns(s.re_len)
         );
