@@ -57,8 +57,8 @@ Every command ends with one of the exit codes below. Once signoff has run, `chec
 
 ## Notes
 
-`.ci/run` on a clean clone on two cores (`taskset -c 0,1`, empty HOME) took 2733 s from the start of `make test` to its verdict on 2026-12-22, commit 51deaff, and ended green with `SIGNOFF OPEN`. The sign-off's rows took 1009 s of it and its planted faults most of the rest, where the Monte Carlo fault runs its 120 restores one after another. With the pattern bench, the Verilog replay and the datasheet added, `.ci/run` on a clean clone of commit 42df7a6 took 2153 s on four cores (`taskset -c 0-3`) on 2026-12-22; the two-core time of that commit was not measured. Commit d236264 took 1929 s on five cores (`taskset -c 0-4`) on 2026-12-22. On the machine of 2026-12-23, commit 07e96b5 took 3706 s on five cores, over the 60 minutes that CI may take: the sign-off took 2959 s of it, 1994 s of that in the Monte Carlo fault, which signoff runs one restore after another, at about 17 s a restore. Commit ad0d881, which runs the unit tests and own checks beside the sign-off, took 3865 s there, with about 22 s a restore in the same fault, so the time follows the machine's speed. Since then the sign-off's ngspice runs start in its skywaterpdk mode (`[spice]` of `signoff/nvreg8.toml`), which, beside signoff's own start-up lines, expanded the register with the kit's models in 2.0 to 2.6 s against 2.3 to 3.5 s, three times in every restore run, a small part of a restore run's 17 to 23 s; `signoff sim signoff/nvreg8.toml restore pattern idle --corner tt,ss_cold,ff_hot --samples 0` gave all 28 of its figures equal to those of the run of ad0d881.
+`.ci/run` on a clean clone on two cores (`taskset -c 0,1`, empty HOME) took 2733 s from the start of `make test` to its verdict on 2026-12-22, commit 51deaff, and ended green with `SIGNOFF OPEN`. The sign-off's rows took 1009 s of it and its planted faults most of the rest, where the Monte Carlo fault runs its 120 restores one after another. With the pattern bench, the Verilog replay and the datasheet added, `.ci/run` on a clean clone of commit 42df7a6 took 2153 s on four cores (`taskset -c 0-3`) on 2026-12-22; the two-core time of that commit was not measured. Commit d236264 took 1929 s on five cores (`taskset -c 0-4`) on 2026-12-22. On the machine of 2026-12-23, commit 07e96b5 took 3706 s on five cores, over the 60 minutes that CI may take: the sign-off took 2959 s of it, 1994 s of that in the Monte Carlo fault, which signoff runs one restore after another, at about 17 s a restore. Commit ad0d881, which runs the unit tests and own checks beside the sign-off, took 3865 s there, with about 22 s a restore in the same fault, so the time follows the machine's speed. Since then the sign-off's ngspice runs start in its skywaterpdk mode (`[spice]` of `signoff/nvreg8.toml`), which, beside signoff's own start-up lines, expanded the register with the kit's models in 2.0 to 2.6 s against 2.3 to 3.5 s, three times in every restore run, a small part of a restore run's 17 to 23 s; `signoff sim signoff/nvreg8.toml restore pattern idle --corner tt,ss_cold,ff_hot --samples 0` gave all 28 of its figures equal to those of the run of ad0d881. Commit 30f41b2 took 2998 s on seven cores (`taskset -c 0-6`) on 2026-12-23 and ended green with `SIGNOFF OPEN`: the sign-off's rows took 896 s and its planted faults 2022 s.
 
 The crates gds21 and lef21 are used at version 0.2.0, the version that crates.io serves. The command line is parsed by clap with its derive API.
 
-The datasheets are `doc/ficc.rst`, `doc/nvreg8.rst` and `doc/nvreg8_verilog.rst` (the behavioural model), and the design review table is `doc/design_review.rst`. `doc/nvreg8_datasheet.rst` and its two plots are the committed copy of the datasheet that `make test` wrote in `.ci/run` on a clean clone of commit ad0d881. `make test` writes the register's datasheet with the figures of its own sign-off run as `build/nvreg8/nvreg8_datasheet.rst`.
+The datasheets are `doc/ficc.rst`, `doc/nvreg8.rst` and `doc/nvreg8_verilog.rst` (the behavioural model), and the design review table is `doc/design_review.rst`. `doc/nvreg8_datasheet.rst` and its two plots are the committed copy of the datasheet that `make test` wrote in `.ci/run` on a clean clone of commit 30f41b2. `make test` writes the register's datasheet with the figures of its own sign-off run as `build/nvreg8/nvreg8_datasheet.rst`.
