@@ -105,7 +105,7 @@ The model decodes SET, RE, WE and ERASE as the control block does (``doc/nvreg8.
    * - RE alone
      - Restore, read
      - Hold
-     - Cleared where the pair reads 0 when RE falls, if RE lasted RE_MIN_NS with CG in the read window throughout
+     - Cleared where the pair reads 0 when RE falls, if RE lasted RE_MIN_NS with CG in the read window and SL at 0 V throughout
    * - Two or more high
      - Idle
      - Hold
@@ -179,12 +179,12 @@ A sequence holds one step a line, and ``#`` starts a comment. Data are two hex d
      - No
    * - ``restore 55``
      - SET for 2.5 ns, CG to VCG_READ 0.5 ns later, RE for 14 ns 1.2 ns after that, CG to 0 V 4 ns after RE falls: the sequence of ``benches/pattern.sp`` and ``benches/restore.sp``
-     - When CG falls
+     - 20 ns after CG falls
    * - ``restore ff set=2.5 re=5 x-allowed``
      - The same with SET and RE high for the widths given in ns
-     - When CG falls, x allowed
+     - 20 ns after CG falls, x allowed
    * - ``restore ff set=10 gap=5 re=20 cg=17,25``
-     - The same with RE rising ``gap`` ns after SET falls, and CG at VCG_READ from the first to the second time of ``cg``, in ns after RE rises (a negative time is before it); the default ``cg`` is -1.2 and 4 ns past the RE width
+     - The same with RE rising ``gap`` ns after SET falls (1.7 by default), and CG at VCG_READ from the first to the second time of ``cg``, in ns after RE rises (a negative time is before it; by default -1.2 and 4 ns past the RE width)
      - 20 ns after the last edge
    * - ``erase``
      - SL to VDD, ERASE pulse, SL to 0 V, CG at 0 V
