@@ -108,9 +108,11 @@ set to_ns   = ( 25 2 )
 set rise_ns = ( 1 0.2 )
 set fall_ns = ( 0.2 0.2 )
 
-* Kept as set variables, which outlive each transient's plot
+* Kept as set variables, which outlive each transient's plot; lines holds
+* one restore line for each case
 set unsettled = 0
 set index = 0
+set lines = ( )
 foreach case $cases
   let index = $index + 1
   set index = $&index
@@ -171,7 +173,8 @@ foreach case $cases
   end
   set unsettled = $&unsettled_now
   echo "$case: Q is $word"
-  set line_$index = "restore $word set=$set_ns[$index] gap=$gap_ns[$index] re=$re_ns[$index] cg=$from_ns[$index],$to_ns[$index] x-allowed"
+  set line = "restore $word set=$set_ns[$index] gap=$gap_ns[$index] re=$re_ns[$index] cg=$from_ns[$index],$to_ns[$index] x-allowed"
+  set lines = ( $lines "$line" )
 end
 
 echo "unsettled = $unsettled"
@@ -179,8 +182,9 @@ if $unsettled eq 0
   echo "# Port sequence of benches/partial_cg.sp, written by the deck from its run at this corner" > partial_cg_steps.txt
   echo "# the register holds 55 by the stated charge model; Q is the register's, 4 ns after RE and CG fall" >> partial_cg_steps.txt
   echo "store 55" >> partial_cg_steps.txt
-  echo "$line_1" >> partial_cg_steps.txt
-  echo "$line_2" >> partial_cg_steps.txt
+  foreach line $lines
+    echo "$line" >> partial_cg_steps.txt
+  end
 else
   echo "partial_cg: $unsettled Q unsettled, no sequence written"
 end

@@ -30,6 +30,7 @@ SHORT_STEPS = ROOT / "tests" / "fixtures" / "verilog" / "short_restore_steps_tt.
 # 20 ns, CG at the read level from 17 ns after RE rises (late) or until 2 ns
 # after it (early), and the Q of the extracted register, ff in both
 PARTIAL_STEPS = ROOT / "tests" / "fixtures" / "verilog" / "partial_cg_steps_tt.txt"
+PARTIAL_RESTORES = [line for line in PARTIAL_STEPS.read_text().splitlines() if line.startswith("restore ")]
 LEVELS = {"VSTORE": 5.0, "VCG_READ": 1.4}
 
 
@@ -117,16 +118,12 @@ class Cases(Scratch):
         self.assertIn("agrees at 2 restores", out)
 
     def test_partial_cg_bench_steps_each_pass(self):
-        lines = PARTIAL_STEPS.read_text().splitlines()
-        restores = [line for line in lines if line.startswith("restore ")]
-        self.assertEqual(len(restores), 2)
-        for restore in restores:
+        self.assertEqual(len(PARTIAL_RESTORES), 2)
+        for restore in PARTIAL_RESTORES:
             self.replay(f"store 55\n{restore}\n")
 
     def test_partial_cg_bench_steps_without_x_allowed_fail(self):
-        lines = PARTIAL_STEPS.read_text().splitlines()
-        restores = [line for line in lines if line.startswith("restore ")]
-        for restore in restores:
+        for restore in PARTIAL_RESTORES:
             self.assertEqual(restore.count(" x-allowed"), 1)
             self.refused(f"store 55\n{restore.replace(' x-allowed', '')}\n", "Q xxxxxxxx, expected 11111111")
 
@@ -134,7 +131,7 @@ class Cases(Scratch):
         text = MODEL.read_text()
         self.assertEqual(text.count("held = 1'b0;"), 1)
         careless = self.file("nvreg8.v", text.replace("held = 1'b0;", "held = held;"))
-        for restore in [line for line in PARTIAL_STEPS.read_text().splitlines() if line.startswith("restore ")]:
+        for restore in PARTIAL_RESTORES:
             with self.assertRaises(verilog_check.CheckError) as caught:
                 verilog_check.check(careless, self.file("case.seq", f"store 55\n{restore}\n"))
             self.assertIn("Q 01010101, expected 11111111 or x", str(caught.exception))
